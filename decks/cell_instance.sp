@@ -1,0 +1,5 @@
+
+* $cell
+x${tag} ${ports} ${cell}
+${sources}
+c${tag}_load ${output} 0 {cload_${tag}}

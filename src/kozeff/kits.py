@@ -1,0 +1,207 @@
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+class KitError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    shipped_liberty: str
+
+
+@dataclass(frozen=True)
+class Driver:
+    name: str
+    function: str
+    output: str
+    load_max: float
+    extra: bool = False
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    pdk: str
+    signoff_kit: str
+    library: str
+    model_lines: tuple
+    netlist: str
+    lef: str
+    tech_lef: str
+    verilog: str
+    spiceinit_source: str
+    spiceinit_lines: tuple
+    supplies: dict
+    corners: tuple
+    drivers: tuple
+    slew_range: tuple
+    load_min: float
+    settle_resistance: float
+    receivers: tuple = field(default_factory=tuple)
+
+    @property
+    def root(self):
+        return Path(pdk_root())
+
+    def path(self, text):
+        return Path(text.format(root=pdk_root()))
+
+    def corner(self, name=None):
+        if name is None:
+            return self.corners[0]
+        for corner in self.corners:
+            if corner.name == name:
+                return corner
+        raise KitError(f"kit {self.name} has no corner {name}")
+
+    def driver(self, name):
+        for driver in self.drivers:
+            if driver.name == name:
+                return driver
+        raise KitError(f"kit {self.name} has no driver {name}")
+
+    def models(self, corner):
+        return [line.format(root=pdk_root(), process=corner.process) for line in self.model_lines]
+
+    def environment(self):
+        return {"PDK": self.pdk, "PDK_ROOT": pdk_root(), "OMP_NUM_THREADS": "1"}
+
+    def spiceinit(self):
+        # the kit's own start-up file comes first where it has one, so its osdi loads stay as shipped
+        lines = []
+        if self.spiceinit_source:
+            source = self.path(self.spiceinit_source)
+            if not source.is_file():
+                raise KitError(f"kit {self.name}: missing {source}")
+            lines.append(source.read_text().rstrip("\n"))
+        lines.extend(self.spiceinit_lines)
+        return "\n".join(lines) + "\n"
+
+    def subckt_ports(self, cell):
+        return subckt_ports(self.path(self.netlist), cell)
+
+    def macro(self, cell):
+        return lef_macro(self.path(self.lef), cell)
+
+
+def pdk_root():
+    return os.environ.get("PDK_ROOT", "/opt/pdk")
+
+
+# kit tables
+
+SKY130 = Kit(
+    name="sky130",
+    pdk="sky130A",
+    signoff_kit="sky130hd",
+    library="sky130_fd_sc_hd",
+    model_lines=(".lib {root}/sky130A/libs.tech/combined/sky130.lib.spice {process}",),
+    netlist="{root}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+    lef="{root}/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef",
+    tech_lef="{root}/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef",
+    verilog="{root}/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v",
+    spiceinit_source="",
+    spiceinit_lines=("set num_threads=1", "set ngbehavior=hsa"),
+    supplies={"VPWR": "vdd", "VPB": "vdd", "VGND": "gnd", "VNB": "gnd"},
+    corners=(
+        Corner("tt_025C_1v80", "tt", 1.80, 25.0,
+               "{root}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"),
+    ),
+    drivers=(
+        Driver("sky130_fd_sc_hd__buf_8", "A", "X", 600e-15),
+        Driver("sky130_fd_sc_hd__clkinv_4", "!A", "Y", 300e-15),
+    ),
+    slew_range=(5e-12, 1.5e-9),
+    load_min=0.5e-15,
+    settle_resistance=40e3,
+)
+
+SG13G2 = Kit(
+    name="sg13g2",
+    pdk="ihp-sg13g2",
+    signoff_kit="ihp-sg13g2",
+    library="sg13g2_stdcell",
+    model_lines=(".lib {root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_{process}",),
+    netlist="{root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+    lef="{root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef",
+    tech_lef="{root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef",
+    verilog="{root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v",
+    spiceinit_source="{root}/ihp-sg13g2/libs.tech/ngspice/.spiceinit",
+    spiceinit_lines=("set num_threads=1",),
+    supplies={"VDD": "vdd", "VSS": "gnd"},
+    corners=(
+        Corner("typ_1p20V_25C", "tt", 1.20, 25.0,
+               "{root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"),
+    ),
+    drivers=(
+        Driver("sg13g2_buf_4", "A", "X", 400e-15),
+        Driver("sg13g2_inv_1", "!A", "Y", 120e-15, extra=True),
+    ),
+    slew_range=(5e-12, 1.2e-9),
+    load_min=0.5e-15,
+    settle_resistance=60e3,
+)
+
+KITS = {kit.name: kit for kit in (SKY130, SG13G2)}
+
+
+def kit(name):
+    if name not in KITS:
+        raise KitError(f"unknown kit {name!r}; known kits: {', '.join(sorted(KITS))}")
+    return KITS[name]
+
+
+# kit views read at run time
+
+def subckt_ports(netlist, cell):
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise KitError(f"missing netlist {netlist}")
+    text = netlist.read_text()
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise KitError(f"{netlist}: no subcircuit {cell}")
+    return tuple(match[1].split())
+
+
+@dataclass(frozen=True)
+class Macro:
+    name: str
+    width: float
+    height: float
+    pins: dict
+
+    @property
+    def area(self):
+        return self.width * self.height
+
+
+def lef_macro(lef, cell):
+    lef = Path(lef)
+    if not lef.is_file():
+        raise KitError(f"missing LEF {lef}")
+    text = lef.read_text()
+    match = re.search(rf"^MACRO\s+{re.escape(cell)}\s*$(.*?)^END\s+{re.escape(cell)}\s*$", text, re.M | re.S)
+    if not match:
+        raise KitError(f"{lef}: no macro {cell}")
+    body = match[1]
+    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", body, re.M)
+    if not size:
+        raise KitError(f"{lef}: macro {cell} has no SIZE")
+    pins = {}
+    for pin in re.finditer(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", body, re.M | re.S):
+        direction = re.search(r"DIRECTION\s+(\w+)", pin[2])
+        use = re.search(r"USE\s+(\w+)", pin[2])
+        pins[pin[1]] = {
+            "direction": direction[1].lower() if direction else "",
+            "use": use[1].lower() if use else "signal",
+        }
+    return Macro(cell, float(size[1]), float(size[2]), pins)

@@ -1,0 +1,437 @@
+import hashlib
+import json
+import math
+import os
+import re
+import shutil
+import string
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+DECKS = Path(__file__).resolve().parents[2] / "decks"
+
+
+class SpiceError(Exception):
+    pass
+
+
+class RunFailed(SpiceError):
+    def __init__(self, run, message):
+        super().__init__(f"{run}: {message}")
+        self.run = run
+
+
+class CacheError(SpiceError):
+    pass
+
+
+# decks
+
+def template(name):
+    path = DECKS / name
+    if not path.is_file():
+        raise SpiceError(f"missing deck template {path}")
+    return string.Template(path.read_text())
+
+
+def render(name, **fields):
+    try:
+        return template(name).substitute(**fields)
+    except KeyError as missing:
+        raise SpiceError(f"deck template {name} needs {missing}") from None
+
+
+def number(value):
+    return f"{value:.9g}"
+
+
+def parameter_lines(params):
+    return "\n".join(f".param {name.lower()}={number(value)}" for name, value in sorted(params.items()))
+
+
+@dataclass
+class Run:
+    name: str
+    params: dict
+    stop: float
+    max_step: float
+    measures: list
+    expect: tuple
+
+    def control(self):
+        lines = [f"alterparam {name.lower()}={number(value)}" for name, value in sorted(self.params.items())]
+        lines += ["reset", f"tran {number(self.max_step / 10)} {number(self.stop)} 0 {number(self.max_step)}"]
+        lines += self.measures
+        lines += [
+            "rusage accept rejected",
+            "let kz_points = length(time)",
+            "let kz_steps = time[1,kz_points-1] - time[0,kz_points-2]",
+            "print vecmin(kz_steps)",
+            "destroy all",
+        ]
+        return "\n".join(lines)
+
+
+@dataclass
+class Result:
+    name: str
+    values: dict
+    accepted: int
+    rejected: int
+    smallest_step: float
+    cached: bool = False
+
+    def to_json(self):
+        return {"name": self.name, "values": self.values, "accepted": self.accepted,
+                "rejected": self.rejected, "smallest_step": self.smallest_step}
+
+
+@dataclass
+class Bench:
+    """A deck for one kit and corner whose runs differ only in .param values."""
+    name: str
+    kit: object
+    corner: object
+    body: str
+    defaults: dict
+    includes: list = field(default_factory=list)
+
+    def text(self, params=None):
+        values = dict(self.defaults)
+        for key, value in (params or {}).items():
+            if key not in values:
+                raise SpiceError(f"bench {self.name} has no parameter {key}")
+            values[key] = value
+        return self.body.replace("@PARAMETERS@", parameter_lines(values))
+
+
+# result cache
+
+_NGSPICE_VERSION = None
+
+
+def ngspice_version():
+    global _NGSPICE_VERSION
+    if _NGSPICE_VERSION is None:
+        if not shutil.which("ngspice"):
+            raise SpiceError("ngspice is not on PATH")
+        output = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60).stdout
+        match = re.search(r"ngspice-(\S+)", output)
+        if not match:
+            raise SpiceError(f"cannot read the ngspice version from: {output.strip()[:200]}")
+        _NGSPICE_VERSION = match[1]
+    return _NGSPICE_VERSION
+
+
+# a .lib line with one word opens a section, so only the two-word form includes a file
+_INCLUDE = re.compile(r"^\s*(?:\.(?:include|inc)\s+['\"]?([^\s'\"]+)['\"]?|\.lib\s+['\"]?([^\s'\"]+)['\"]?\s+\w+)\s*$",
+                      re.I | re.M)
+_OSDI = re.compile(r"^\s*osdi\s+['\"]?([^'\"\n]+?)['\"]?\s*$", re.M)
+
+
+def included_files(text, base):
+    """Every file that a deck pulls in through .include and .lib, followed into the files themselves."""
+    found = []
+    pending = [(text, Path(base))]
+    while pending:
+        body, folder = pending.pop()
+        for match in _INCLUDE.finditer(body):
+            path = Path(os.path.expandvars(match[1] or match[2]))
+            if not path.is_absolute():
+                path = folder / path
+            path = path.resolve()
+            if path in found:
+                continue
+            if not path.is_file():
+                raise SpiceError(f"included file {path} is missing")
+            found.append(path)
+            pending.append((path.read_text(errors="replace"), path.parent))
+    return found
+
+
+def spiceinit_files(text, environment):
+    paths = []
+    for match in _OSDI.finditer(text):
+        path = Path(re.sub(r"\$\{?(\w+)\}?", lambda name: environment.get(name[1], name[0]), match[1]))
+        if not path.is_file():
+            raise SpiceError(f".spiceinit loads {path}, which is missing")
+        paths.append(path)
+    return paths
+
+
+class Cache:
+    """Results keyed by everything that can change them (design-review finding R7)."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self._file_digests = {}
+
+    def _digest(self, path):
+        if path not in self._file_digests:
+            self._file_digests[path] = hashlib.sha256(Path(path).read_bytes()).hexdigest()
+        return self._file_digests[path]
+
+    def context(self, bench, spiceinit, environment):
+        """The part of every key that one session shares: model and netlist bytes, start-up file, variables, version."""
+        digest = hashlib.sha256()
+        for path in included_files(bench.text(), Path.cwd()):
+            digest.update(f"{path}\0{self._digest(path)}\0".encode())
+        digest.update(spiceinit.encode())
+        for path in spiceinit_files(spiceinit, environment):
+            digest.update(f"{path}\0{self._digest(path)}\0".encode())
+        for name in ("PDK", "PDK_ROOT"):
+            digest.update(f"{name}={environment.get(name, '')}\0".encode())
+        digest.update(f"ngspice {ngspice_version()}\0".encode())
+        return digest.hexdigest()
+
+    def key(self, bench, run, context):
+        digest = hashlib.sha256()
+        digest.update(bench.text(run.params).encode())
+        digest.update(run.control().encode())
+        digest.update(context.encode())
+        return digest.hexdigest()
+
+    def path(self, key):
+        return self.folder / key[:2] / f"{key}.json"
+
+    def get(self, key, name):
+        path = self.path(key)
+        if not path.exists():
+            return None
+        try:
+            entry = json.loads(path.read_text())
+            body = entry["result"]
+            check = hashlib.sha256(json.dumps(body, sort_keys=True).encode()).hexdigest()
+            if entry["key"] != key or entry["check"] != check:
+                raise ValueError("checksum or key does not match")
+            values = {name_: float(value) for name_, value in body["values"].items()}
+            result = Result(name, values, int(body["accepted"]), int(body["rejected"]),
+                            float(body["smallest_step"]), cached=True)
+        except (ValueError, KeyError, TypeError) as problem:
+            raise CacheError(f"cache entry {path} for {name} is garbled ({problem}); remove it to rerun") from None
+        return result
+
+    def put(self, key, result):
+        path = self.path(key)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        body = result.to_json()
+        entry = {"key": key, "check": hashlib.sha256(json.dumps(body, sort_keys=True).encode()).hexdigest(),
+                 "result": body}
+        temporary = path.with_suffix(".tmp")
+        temporary.write_text(json.dumps(entry, sort_keys=True))
+        temporary.replace(path)
+
+
+# ngspice output
+
+_VALUE = re.compile(r"^\s*([A-Za-z_][\w()]*)\s*=\s*([-+0-9.eE]+|nan|inf)(?:\s|$)", re.I)
+_TROUBLE = re.compile(r"^\s*(error\b|error:|fatal\b)|failed!|timestep too small|simulation\(s\) aborted|"
+                      r"no such vector|not available or has zero length|no such command|singular matrix|"
+                      r"unknown subckt|could not find|can't find|unable to open", re.I)
+_PROMPT = re.compile(r"^ngspice \d+ -> ")
+
+
+def trouble(text):
+    return [line.strip() for line in text.splitlines() if not _PROMPT.match(line) and _TROUBLE.search(line)]
+
+
+def parse_run(run, body):
+    """One run's measurements and convergence from its part of the session log; any trouble fails the run."""
+    problems = trouble(body)
+    if problems:
+        raise RunFailed(run.name, "; ".join(problems[:4]))
+    values = {}
+    for line in body.splitlines():
+        if _PROMPT.match(line):
+            continue
+        match = _VALUE.match(line)
+        if match:
+            values[match[1]] = float(match[2])
+    accepted = _counter(body, "Accepted timepoints", run.name)
+    rejected = _counter(body, "Rejected timepoints", run.name)
+    if "vecmin(kz_steps)" not in values:
+        raise RunFailed(run.name, "no smallest time step in the log")
+    smallest = values.pop("vecmin(kz_steps)")
+    measured = {}
+    for name in run.expect:
+        if name not in values:
+            raise RunFailed(run.name, f"measurement {name} is missing")
+        if not math.isfinite(values[name]):
+            raise RunFailed(run.name, f"measurement {name} is {values[name]}")
+        measured[name] = values[name]
+    return Result(run.name, measured, accepted, rejected, smallest)
+
+
+def _counter(body, label, name):
+    match = re.search(rf"^\s*{label}\s*=\s*(\d+)", body, re.M)
+    if not match:
+        raise RunFailed(name, f"no '{label}' in the log")
+    return int(match[1])
+
+
+# sessions
+
+@dataclass
+class Report:
+    sessions: int = 0
+    simulated: int = 0
+    cached: int = 0
+    seconds: float = 0.0
+    results: list = field(default_factory=list)
+
+    def lines(self):
+        rows = ["run,cached,accepted_points,rejected_points,smallest_step_s"]
+        for result in self.results:
+            rows.append(f"{result.name},{int(result.cached)},{result.accepted},{result.rejected},{result.smallest_step:.3e}")
+        return rows
+
+    def summary(self):
+        simulated = [result for result in self.results if not result.cached]
+        rejected = sum(result.rejected for result in simulated)
+        worst = max((result.rejected for result in simulated), default=0)
+        smallest = min((result.smallest_step for result in simulated), default=float("nan"))
+        return (f"ngspice sessions (model loads) {self.sessions}, runs simulated {self.simulated}, "
+                f"from cache {self.cached}, rejected time points {rejected} (worst run {worst}), "
+                f"smallest step {smallest:.3g} s, simulation wall time {self.seconds:.1f} s")
+
+
+class Session:
+    """One ngspice process in pipe mode that holds a bench's circuit and models for all of its runs."""
+
+    def __init__(self, bench, folder, spiceinit, environment):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(spiceinit)
+        deck = self.folder / f"{bench.name}.sp"
+        deck.write_text(bench.text())
+        self.log = open(self.folder / f"{bench.name}.log", "w")
+        if not shutil.which("ngspice") or not shutil.which("stdbuf"):
+            raise SpiceError("ngspice and stdbuf must be on PATH")
+        # stdbuf keeps ngspice's output line by line, so each run's part ends at its marker
+        self.process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-p", deck.name], cwd=self.folder,
+                                        env=environment, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        preamble = self._exchange("set num_threads=1", "@@ready")
+        problems = trouble(preamble)
+        if problems:
+            self.close()
+            raise SpiceError(f"ngspice could not load {deck}: {'; '.join(problems[:4])}")
+
+    def _exchange(self, commands, marker):
+        self.process.stdin.write(commands + f"\necho {marker}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("\n".join(lines) + "\n")
+                self.log.flush()
+                tail = trouble("\n".join(lines))[-3:]
+                raise SpiceError("ngspice stopped" + (": " + " | ".join(tail) if tail else " with no message"))
+            line = line.rstrip("\n")
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        text = "\n".join(lines)
+        self.log.write(text + "\n")
+        self.log.flush()
+        return text
+
+    def run(self, run):
+        try:
+            body = self._exchange(run.control(), f"@@end {run.name}")
+        except SpiceError as problem:
+            raise RunFailed(run.name, str(problem)) from None
+        return parse_run(run, body)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=60)
+            except (BrokenPipeError, subprocess.TimeoutExpired):
+                self.process.kill()
+        self.log.close()
+
+
+class Simulator:
+    """Runs a bench's runs in a fixed number of ngspice sessions, one run folder and one thread each."""
+
+    def __init__(self, kit, folder, workers=1, cache=None):
+        if workers < 1:
+            raise SpiceError(f"worker count must be at least 1, not {workers}")
+        self.kit = kit
+        self.folder = Path(folder)
+        self.workers = workers
+        self.cache = cache
+        self.report = Report()
+        self.sessions = {}
+        self.environment = {**os.environ, **kit.environment()}
+        self.spiceinit = kit.spiceinit()
+        self.contexts = {}
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+    def close(self):
+        for sessions in self.sessions.values():
+            for session in sessions:
+                if session is not None:
+                    session.close()
+        self.sessions = {}
+
+    def _session(self, bench, index):
+        sessions = self.sessions.setdefault(bench.name, [None] * self.workers)
+        if sessions[index] is None:
+            sessions[index] = Session(bench, self.folder / f"worker{index}", self.spiceinit, self.environment)
+            self.report.sessions += 1
+        return sessions[index]
+
+    def run(self, bench, runs):
+        runs = list(runs)
+        names = [run.name for run in runs]
+        if len(set(names)) != len(names):
+            raise SpiceError(f"bench {bench.name} has runs with the same name")
+        started = time.monotonic()
+        if self.cache and bench.name not in self.contexts:
+            self.contexts[bench.name] = self.cache.context(bench, self.spiceinit, self.environment)
+        results = {}
+        missing = []
+        keys = {}
+        for run in runs:
+            if self.cache:
+                keys[run.name] = self.cache.key(bench, run, self.contexts[bench.name])
+                hit = self.cache.get(keys[run.name], run.name)
+                if hit:
+                    results[run.name] = hit
+                    continue
+            missing.append(run)
+
+        shares = [(index, missing[index::self.workers]) for index in range(self.workers)]
+        shares = [(index, share) for index, share in shares if share]
+
+        def work(index, share):
+            session = self._session(bench, index)
+            return [session.run(run) for run in share]
+
+        with ThreadPoolExecutor(max_workers=max(1, len(shares))) as pool:
+            futures = [pool.submit(work, index, share) for index, share in shares]
+            for future in futures:
+                for result in future.result():
+                    results[result.name] = result
+                    if self.cache:
+                        self.cache.put(keys[result.name], result)
+
+        ordered = [results[name] for name in names]
+        self.report.simulated += len(missing)
+        self.report.cached += len(runs) - len(missing)
+        self.report.seconds += time.monotonic() - started
+        self.report.results.extend(ordered)
+        return ordered
