@@ -155,7 +155,7 @@ def run_name(cell, arc, state, edge, slew, load):
     return f"{cell.driver.name}.{arc.pin}.{side}.{edge}.s{slew * 1e12:.6g}p.c{load * 1e15:.6g}f"
 
 
-def arc_run(kit, corner, cell, arc, state, edge, slew, load, resistance=None):
+def arc_run(kit, corner, cell, arc, state, edge, slew, load, resistance=None, step_scale=1.0):
     """One transient of an arc. Its window and largest step follow the output time constant, estimated
     from the calibration run (resistance) or, for that run itself, from the kit's weakest-drive guess."""
     params = {f"slew_{cell.tag}": slew, f"cload_{cell.tag}": load}
@@ -180,7 +180,7 @@ def arc_run(kit, corner, cell, arc, state, edge, slew, load, resistance=None):
                             middle=spice.number(DELAY_POINT * corner.vdd), low=spice.number(SLEW_LOW * corner.vdd),
                             high=spice.number(SLEW_HIGH * corner.vdd), start=spice.number(TIME_DELAY / 2),
                             end=spice.number(0.999 * stop), stop=spice.number(stop), source=node(cell, arc.pin))
-    return spice.Run(run_name(cell, arc, state, edge, slew, load), params, stop, largest_step,
+    return spice.Run(run_name(cell, arc, state, edge, slew, load), params, stop, largest_step * step_scale,
                      measures.strip().splitlines(), ("t_in", "t_out", "t_low", "t_high", "v_start", "v_end", "q_in"))
 
 
@@ -537,3 +537,13 @@ def _power(kit):
 
 def _ground(kit):
     return next(port for port, role in kit.supplies.items() if _PG_TYPES[port] == "primary_ground")
+
+
+def sample(text, cell):
+    """The library's header and templates with one of its cells."""
+    start = re.search(rf"^  cell \({re.escape(cell)}\) {{$", text, re.M)
+    if not start:
+        raise CharacteriseError(f"the library has no cell {cell}")
+    first = re.search(r"^  cell \(", text, re.M)
+    end = re.search(r"^  }$", text[start.start():], re.M)
+    return text[:first.start()] + text[start.start():start.start() + end.end()] + "\n}\n"

@@ -1,0 +1,40 @@
+PYTHON ?= python3.11
+VENV := build/venv
+RUN := $(VENV)/bin/python
+WORKERS ?= 2
+SIGNOFF ?= signoff
+
+.PHONY: venv libraries samples test check signoff pending clean
+
+$(VENV)/done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+venv: $(VENV)/done
+
+libraries: venv
+	$(RUN) -m kozeff library --kit sky130 --workers $(WORKERS)
+	$(RUN) -m kozeff library --kit sg13g2 --workers $(WORKERS)
+
+samples: libraries
+	$(RUN) -m kozeff sample --kit sky130 --cell sky130_fd_sc_hd__clkinv_4
+	$(RUN) -m kozeff sample --kit sg13g2 --cell sg13g2_inv_1
+
+test: venv
+	$(RUN) -m pytest -q
+
+signoff: libraries
+	$(SIGNOFF) run signoff/sky130.toml
+	$(SIGNOFF) run signoff/sg13g2.toml
+
+pending: venv
+	$(RUN) -m kozeff pending
+
+# the test command of the README and of CI
+check: venv
+	@bash scripts/check.sh
+
+clean:
+	rm -rf build

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and got only the specification and the plan. Their findings R1 to R11 are kept here with the test or run that covers each. S1 and S2 come from a second reading of the plan, and B1 was found by the first library build. A finding whose part is not built yet says so, and its part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R1
+     - Step 2 fed the table ramp straight into the net without Rd, so the far capacitance no longer charged through the driver. buf_8 rise into 500 um met1 (446 ohm, 42 fF, 7 fF sink) at 100 ps: driver slew -8%, sink slew -9%; 1 mm met1: driver slew -36%.
+     - high
+     - The fitted saturated ramp drives Rd plus the net, Rd enters G for the node moments, and a two-pole model is fitted at every node including the driver output.
+     - Not built yet (``kozeff:ceff:two-step``). It will be covered by the stage check on held-out nets and a linear Thevenin driver test against an exact solve within 0.5%.
+   * - R2
+     - Delay and slew give two conditions for three Thevenin unknowns. 1 mm met1 with the table matched exactly: Rd 600 ohm gives driver slew -23%, 1113 ohm +1.5%, 1600 ohm no solution.
+     - high
+     - Rd from the load slope of the slew table at the current input slew, divided by ln 4.
+     - Not built yet (``kozeff:ceff:iteration``). It will be covered by a hand calculation of Rd, t0 and dt at one table point.
+   * - R3
+     - The pi model naming was reversed against the lecture and OpenSTA. Unit ladder y1 = 4, y2 = -30, y3 = 246 gives far 150/41, near 14/41, R 1681/750.
+     - medium
+     - C1 is the far capacitance behind R, C2 the near one.
+     - Not built yet (``kozeff:pi-model``). It will be covered by the exact sympy test of the three values and the C1/C2 swap fault.
+   * - R4
+     - Multiplying Rd by 1000 makes the Thevenin fit impossible, so the step stops with an error, which is no catch. buf_8 at 43.5 fF: Rd 1.07 Mohm gives a least slew of 64 ns against 0.11 ns.
+     - high
+     - The planted fault divides Rd by 1000.
+     - Not built yet (``kozeff:fault:rd-divided``). It will be a ``[[fault]]`` entry on a named resistive net.
+   * - R5
+     - The library's own 5% can use up the whole stage bound, and signoff checks one between-grid point per table. A 3% table error plus 2.3% method error gives 5.3% on 1 mm met1.
+     - high
+     - The bound is shared out (table 1.5%, method 2.5%, time step 0.5%, receiver 0.5%), and the characteriser adds index points until every cell centre is within 1.5% or 0.6 ps.
+     - Built over the whole index range of the four single-input drivers. Every build prints the worst centre per driver; the figures of the recorded run are in :doc:`results`. Limiting it to the range that stage pairs use waits for the nets (``kozeff:interpolation:stage-range``).
+   * - R6
+     - The far-end net range went beyond what a pi model and one Rd can describe. 2 mm li1 is 150 kohm, up to 300 times Rd, and Ceff stays at C1 = 31 fF against an effective 5.8 fF (+24% delay).
+     - high
+     - Gated families keep wire R over Rd below a limit, and a family beyond it keeps its ngspice values with flagged model values, each listed with its error. S1 bounds that limit from below.
+     - Not built yet (``kozeff:nets:gated-range``).
+   * - R7
+     - The deck-hash cache collided under the alterparam loop and missed changed model files. Rise and fall at two input slews of one pair shared one deck text and one key.
+     - high
+     - The key covers the deck with the run's parameter values substituted, the run's control lines, every included file's bytes, ``.spiceinit`` and the files it loads, PDK, PDK_ROOT and the ngspice version.
+     - ``tests/test_spice.py``: two runs that differ in one parameter get two keys, a changed include misses, a garbled entry is refused.
+   * - R8
+     - The sign-flip fault was guarded only on the exact sympy path. A flip in the float recursion leaves 1, -10, 85, -707 intact and negates odd moments on real nets.
+     - medium
+     - One recursion routine for both number types, and the float path also run on the unit ladder within 1e-12.
+     - Not built yet (``kozeff:moments:recursion``, ``kozeff:fault:moment-sign-flip``).
+   * - R9
+     - Yosys cannot map onto the sg13g2 library without an inverter, and the library held mux2_1, nor2_1 and buf_4.
+     - high
+     - sg13g2_inv_1 is characterised and written too.
+     - sg13g2_inv_1 is in the sg13g2 library and passes signoff's liberty and arcs checks. The own mapping check is not built yet (``kozeff:yosys:map``).
+   * - R10
+     - A hand check of the moment metrics on a lumped RC cannot tell m2 from m1 squared. A wrong S2M is 28% off at the unit ladder's far node and exact on the lumped RC.
+     - low
+     - A second hand-calculated point at the unit ladder's far node (Elmore 10, D2M 7.518, S2M 18.38).
+     - Not built yet (``kozeff:metrics``).
+   * - R11
+     - A fault's named net must pass on a clean copy, or signoff refuses the fault entry.
+     - medium
+     - Fault nets are chosen on the tuning set, where the clean model passes and the patched one fails.
+     - Not built yet. No ``[[fault]]`` entry exists, because none of the parts that the faults patch is built.
+   * - S1
+     - The ratio limit of wire resistance over Rd was set as the largest ratio at which the model holds, with no floor. Far-end tuning nets at ratios 1, 2 and 4 with errors of 4%, 7% and 12% give a limit of 1, so ordinary met1 nets at 2 to 4 are only flagged and the stage check cannot fail.
+     - high
+     - The gated range is fixed per driver before any model runs, from the routing layers and wire lengths, and includes a stated low Ceff over Ctotal. A held-out miss inside it fails CI. A model weakness is then a listed miss of a named net, never a lower limit.
+     - Not built yet (``kozeff:nets:gated-range``). The rule stands in that row.
+   * - S2
+     - Reference runs and data rows did not name the input pin or side state. a21oi_2 with B1 falling is driven through two parallel PMOS with A1 = A2 = 0 and one with A1 = 1, A2 = 0, and mux2_1 S can raise X by rising or falling, under one key.
+     - medium
+     - Decks, cache keys, the gate sample and the CSV rows are keyed by input pin, input edge and side-pin values, the state is the one the library recorded for the arc, and the gate sample holds every arc of each driver.
+     - Characterisation runs are named and cached by pin, side state, input edge, slew and load. The reference runs are not built yet (``kozeff:reference:runs``), and the multi-input drivers that show the case come with the next issue.
+   * - B1
+     - A largest time step of a five-hundredth of the window gave steps of 122 ps against output edges of 440 ps on sg13g2_buf_4 at 400 fF, and output slews that scattered by 60 ps along a column of the table. At 874 ps input and 0.5 fF, a 35 ps step gave 52.9 ps output slew against 48.7 ps with 5 ps or 1 ps steps.
+     - high
+     - A calibration run per arc gives the output time constant, and the largest step is a tenth of 10 ps plus ln 4 time constants, whatever the input slew.
+     - The cell-centre budget of every build, which the scattered tables failed by up to five times and the rebuilt ones meet.

@@ -1,0 +1,62 @@
+Driver characterisation
+=======================
+
+kozeff characterises its drivers in ngspice from the kit's own cell netlist and device models, the same ones that the reference runs and signoff use. The shipped Liberty tables were characterised on layout-extracted netlists by another simulator, and on a lumped load they differ from ngspice on the plain netlist by more than the stage bound, so they cannot carry the gated stage model.
+
+Kits and drivers
+----------------
+
+Every kit fact is kept in ``src/kozeff/kits.py``. The port order of a cell is read from the ``.subckt`` line of the kit netlist, and the area and pin directions from the kit LEF, when the library is built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - models
+     - netlist
+     - corner
+     - drivers in the library
+   * - sky130
+     - ``libs.tech/combined/sky130.lib.spice``, section ``tt``, with ``set ngbehavior=hsa``
+     - ``sky130_fd_sc_hd.spice`` (plain)
+     - tt_025C_1v80 (1.80 V, 25 C)
+     - sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__clkinv_4
+   * - sg13g2
+     - ``cornerMOSlv.lib``, section ``mos_tt``, PSP through the kit's ``.spiceinit`` with ``PDK=ihp-sg13g2``
+     - ``sg13g2_stdcell.spice`` (plain)
+     - typ_1p20V_25C (1.20 V, 25 C)
+     - sg13g2_buf_4, sg13g2_inv_1
+
+sg13g2_inv_1 is in the library because Yosys maps onto a library only when it holds an inverter as well as a buffer. The kit's ``.spiceinit`` is copied beside each deck with ``set num_threads=1`` added.
+
+Benches
+-------
+
+One bench per kit holds an instance of every driver, each with its own ramp sources and load. A run switches one input of one instance through ``alterparam`` and leaves every other input static, so one circuit serves the whole characterisation. The templates are ``decks/cells.sp``, ``decks/cell_instance.sp``, ``decks/input_ramp.sp`` and ``decks/arc.meas``.
+
+The input is a straight ramp. Its 0% to 100% time is the 20% to 80% slew divided by 0.6, so a table's ``input_net_transition`` is the 20% to 80% time (``slew_derate_from_library`` 1.0). Delay is measured from the input 50% point to the output 50% point, and slew from 20% to 80% of the supply. A run fails by name unless the output starts within 2% of the expected rail and ends within 2% of the other one.
+
+Each run first gets its window and largest time step from a calibration run of its arc at the smallest slew and largest load, which gives an output resistance (the 20% to 80% output slew divided by ln 4 and the load). The window is the input ramp plus 0.5 ns plus twelve output time constants. The largest step is a tenth of 10 ps plus ln 4 output time constants. The input ramp does not set the step, because the output edge of a buffer stays fast under a slow input.
+
+Sessions and cache
+------------------
+
+Each worker is one ngspice process in pipe mode (``ngspice -p`` under ``stdbuf -oL``) in its own run folder, with one thread. It loads the models and the bench once and then takes its runs one at a time (``alterparam``, ``reset``, ``tran``, measurements, ``destroy all``). The number of workers is set by a count (``--workers``, ``WORKERS`` in the Makefile). A run whose log section holds an error, a failed measurement or a missing value stops the build with the run's name and the ngspice message.
+
+Every result is cached under ``build/cache`` with a key made of the deck text with the run's parameter values in its ``.param`` lines, the run's control lines, the bytes of every file that the deck includes (followed through ``.lib`` and ``.include``), the ``.spiceinit`` text and the files that it loads, ``PDK``, ``PDK_ROOT`` and the ngspice version. A cache entry carries a checksum of its result, and an entry that does not match is refused with its path.
+
+The run report (``build/lib/KIT/CORNER/runs.csv``) lists the accepted and rejected time points and the smallest time step of every run. A time-step failure aborts the run and stops the build, so every run in the report converged.
+
+Index and interpolation budget
+------------------------------
+
+Both indices start as eight geometrically spaced points, input slew from 5 ps to 1.5 ns (sky130) or 1.2 ns (sg13g2), and load from 0.5 fF to a per-driver maximum. The specification's stage bound of 5% or 2 ps is shared out as table interpolation 1.5%, stage method 2.5%, simulator time step 0.5% and receiver capacitance 0.5%. Table interpolation is therefore held to 1.5% or 0.6 ps, whichever is larger.
+
+The characteriser simulates the centre of every grid cell and compares it with the bilinear value of the table there. Where a centre is over the budget, the midpoints of the cell's edges are simulated too, and the axis with the larger one-dimensional error gets the cell's midpoint as a new index point. The worst intervals are split first. The loop ends when every centre is within the budget or an index reaches 20 points, and the build prints the worst centre and the points added for every driver.
+
+An arc with more than one sensitising side state keeps the slowest state at every point, by delay, and its slew comes from the same state.
+
+Pin capacitance
+---------------
+
+Pin capacitance is the charge drawn from the input source over the whole run divided by the supply, at the middle point of the starting grid, for the input rising (``rise_capacitance``) and falling (``fall_capacitance``). ``capacitance`` is the larger of the two.

@@ -1,0 +1,149 @@
+import itertools
+
+import pytest
+
+from kozeff import spice
+from kozeff.characterise import Arc, Budget, CharacteriseError, arcs, evaluate, measure
+from kozeff.kits import Corner
+
+CORNER = Corner("tt_025C_1v80", "tt", 1.8, 25.0, "")
+
+
+# cell logic
+
+TRUTH = [
+    ("A", ("A",), lambda pins: pins["A"]),
+    ("!A", ("A",), lambda pins: 1 - pins["A"]),
+    ("!((A1&A2)|B1)", ("A1", "A2", "B1"), lambda pins: int(not ((pins["A1"] and pins["A2"]) or pins["B1"]))),
+    ("(!S&A0)|(S&A1)", ("A0", "A1", "S"), lambda pins: pins["A1"] if pins["S"] else pins["A0"]),
+    ("!(A|B)", ("A", "B"), lambda pins: int(not (pins["A"] or pins["B"]))),
+    ("A^B", ("A", "B"), lambda pins: pins["A"] ^ pins["B"]),
+    ("!!A", ("A",), lambda pins: pins["A"]),
+]
+
+
+@pytest.mark.parametrize("function, pins, truth", TRUTH, ids=[case[0] for case in TRUTH])
+def test_evaluate_truth_table(function, pins, truth):
+    for values in itertools.product((0, 1), repeat=len(pins)):
+        state = dict(zip(pins, values))
+        assert evaluate(function, state) == truth(state), state
+
+
+def test_evaluate_unknown_pin():
+    with pytest.raises(CharacteriseError, match="pin"):
+        evaluate("A&C", {"A": 1, "B": 0})
+
+
+@pytest.mark.parametrize("function", ["A&", "(A|B", "A|B)", "A!", "A&&B", "", "A-B", "A/B"])
+def test_evaluate_garbled(function):
+    with pytest.raises(CharacteriseError):
+        evaluate(function, {"A": 1, "B": 0})
+
+
+def test_arcs_aoi():
+    found = {arc.pin: arc for arc in arcs("!((A1&A2)|B1)", ("A1", "A2", "B1"), "Y", "aoi")}
+
+    assert sorted(found) == ["A1", "A2", "B1"]
+    assert {arc.sense for arc in found.values()} == {"negative_unate"}
+    assert len(found["B1"].states) == 3
+    assert set(found["B1"].states) == {(("A1", 0), ("A2", 0)), (("A1", 0), ("A2", 1)), (("A1", 1), ("A2", 0))}
+
+
+def test_arcs_mux_select():
+    found = {arc.pin: arc for arc in arcs("(!S&A0)|(S&A1)", ("A0", "A1", "S"), "X", "mux")}
+
+    assert found["S"].sense == "non_unate"
+    assert set(found["S"].states) == {(("A0", 0), ("A1", 1)), (("A0", 1), ("A1", 0))}
+    assert found["A0"].sense == found["A1"].sense == "positive_unate"
+
+
+def test_arcs_buffer():
+    assert arcs("A", ("A",), "X", "buf") == [Arc("buf", "A", "X", "positive_unate", ((),), "A")]
+
+
+def test_arcs_skip_pin_that_never_switches():
+    found = arcs("A&B", ("A", "B", "C"), "X", "and")
+
+    assert [arc.pin for arc in found] == ["A", "B"]
+
+
+@pytest.mark.parametrize("function, input_edge, output_edge", [
+    ("!A", "rise", "fall"), ("!A", "fall", "rise"), ("A", "rise", "rise"), ("A", "fall", "fall"),
+])
+def test_output_edge(function, input_edge, output_edge):
+    arc = arcs(function, ("A",), "Y", "cell")[0]
+
+    assert arc.output_edge(input_edge, ()) == output_edge
+
+
+# measurements
+
+def result(**values):
+    base = {"t_in": 100e-12, "t_out": 130e-12, "t_low": 120e-12, "t_high": 145e-12,
+            "v_start": 0.0, "v_end": 1.8, "q_in": -2e-15}
+    return spice.Result("buf.A.none.rise", {**base, **values}, 100, 0, 1e-14)
+
+
+@pytest.mark.parametrize("output_edge, start", [("rise", 0.037), ("fall", 1.8 - 0.037)])
+def test_measure_start_off_rail(output_edge, start):
+    end = 1.8 if output_edge == "rise" else 0.0
+
+    with pytest.raises(CharacteriseError, match="starts"):
+        measure(result(v_start=start, v_end=end), CORNER, output_edge)
+
+
+@pytest.mark.parametrize("output_edge, start", [("rise", 0.035), ("fall", 1.8 - 0.035)])
+def test_measure_start_just_inside(output_edge, start):
+    end = 1.8 if output_edge == "rise" else 0.0
+
+    assert measure(result(v_start=start, v_end=end), CORNER, output_edge).delay == pytest.approx(30e-12)
+
+
+@pytest.mark.parametrize("output_edge, start, end", [("rise", 0.0, 1.75), ("fall", 1.8, 0.05)])
+def test_measure_end_not_settled(output_edge, start, end):
+    with pytest.raises(CharacteriseError, match="settle"):
+        measure(result(v_start=start, v_end=end), CORNER, output_edge)
+
+
+def test_measure_rising_output():
+    point = measure(result(t_in=100e-12, t_out=137e-12, t_low=121e-12, t_high=158e-12), CORNER, "rise")
+
+    assert point.delay == pytest.approx(37e-12)
+    assert point.slew == pytest.approx(37e-12)
+    assert point.charge == -2e-15
+
+
+def test_measure_falling_output():
+    values = {"t_in": 100e-12, "t_out": 142e-12, "t_low": 171e-12, "t_high": 118e-12, "v_start": 1.8, "v_end": 0.0}
+    point = measure(result(**values), CORNER, "fall")
+
+    assert point.delay == pytest.approx(42e-12)
+    assert point.slew == pytest.approx(53e-12)
+
+
+# error budget
+
+def test_budget_floor():
+    budget = Budget()
+
+    assert budget.allowed(20e-12) == pytest.approx(0.6e-12)
+    assert budget.allowed(-20e-12) == pytest.approx(0.6e-12)
+    assert budget.allowed(40e-12) == pytest.approx(0.6e-12)
+
+
+def test_budget_fraction():
+    budget = Budget()
+
+    assert budget.allowed(100e-12) == pytest.approx(1.5e-12)
+    assert budget.allowed(41e-12) == pytest.approx(0.615e-12)
+
+
+@pytest.mark.parametrize("reference, inside, outside", [
+    (20e-12, 0.599e-12, 0.601e-12),
+    (100e-12, 1.499e-12, 1.501e-12),
+])
+def test_budget_limit(reference, inside, outside):
+    budget = Budget()
+
+    assert inside / budget.allowed(reference) <= 1
+    assert outside / budget.allowed(reference) > 1

@@ -1,0 +1,273 @@
+import json
+
+import pytest
+
+from kozeff import spice
+
+ENVIRONMENT = {"PDK": "sky130A", "PDK_ROOT": "/opt/pdk"}
+
+
+@pytest.fixture
+def model(tmp_path):
+    path = tmp_path / "model.sp"
+    path.write_text(".model nfast nmos level=1 vto=0.4\n")
+    return path
+
+
+@pytest.fixture
+def bench(model):
+    body = f"* probe bench\n.include {model}\n@PARAMETERS@\nvsupply vdd 0 {{vdd}}\nr1 vdd a {{rload}}\n.end\n"
+    return spice.Bench("probe", None, None, body, {"vdd": 1.8, "rload": 1e3})
+
+
+def probe_run(rload=2e3, name="probe.r"):
+    return spice.Run(name, {"rload": rload}, 1e-9, 1e-12, ["meas tran t_in when v(a)=0.9 cross=1"], ("t_in",))
+
+
+def probe_result(name="probe.r"):
+    return spice.Result(name, {"t_in": 1.833333e-10}, 3014, 0, 1e-14)
+
+
+# cache keys
+
+def test_key_follows_parameters(tmp_path, bench):
+    cache = spice.Cache(tmp_path / "cache")
+    context = cache.context(bench, "", ENVIRONMENT)
+
+    first = cache.key(bench, probe_run(2e3), context)
+    second = cache.key(bench, probe_run(3e3), context)
+
+    assert first != second
+    assert cache.key(bench, probe_run(2e3), context) == first
+
+
+def test_changed_include_misses(tmp_path, bench, model):
+    cache = spice.Cache(tmp_path / "cache")
+    run = probe_run()
+    key = cache.key(bench, run, cache.context(bench, "", ENVIRONMENT))
+    cache.put(key, probe_result())
+    assert cache.get(key, run.name).values == {"t_in": 1.833333e-10}
+
+    model.write_text(".model nfast nmos level=1 vto=0.5\n")
+    fresh = spice.Cache(tmp_path / "cache")
+    changed = fresh.key(bench, run, fresh.context(bench, "", ENVIRONMENT))
+
+    assert changed != key
+    assert fresh.get(changed, run.name) is None
+
+
+def test_changed_include_misses_in_same_cache(tmp_path, bench, model):
+    cache = spice.Cache(tmp_path / "cache")
+    run = probe_run()
+    key = cache.key(bench, run, cache.context(bench, "", ENVIRONMENT))
+    cache.put(key, probe_result())
+
+    model.write_text(".model nfast nmos level=1 vto=0.5\n")
+    changed = cache.key(bench, run, cache.context(bench, "", ENVIRONMENT))
+
+    assert changed != key
+    assert cache.get(changed, run.name) is None
+
+
+@pytest.mark.parametrize("name, value", [("PDK", "ihp-sg13g2"), ("PDK_ROOT", "/opt/other")])
+def test_context_follows_pdk_variables(tmp_path, bench, name, value):
+    cache = spice.Cache(tmp_path / "cache")
+
+    assert cache.context(bench, "", ENVIRONMENT) != cache.context(bench, "", {**ENVIRONMENT, name: value})
+
+
+def test_context_follows_spiceinit(tmp_path, bench):
+    cache = spice.Cache(tmp_path / "cache")
+
+    assert cache.context(bench, "set num_threads=1\n", ENVIRONMENT) != cache.context(bench, "", ENVIRONMENT)
+
+
+# garbled entries
+
+def stored_entry(tmp_path):
+    cache = spice.Cache(tmp_path / "cache")
+    key = "ab" + "0" * 62
+    cache.put(key, probe_result())
+    return cache, key, cache.path(key)
+
+
+def test_truncated_entry_is_refused(tmp_path):
+    cache, key, path = stored_entry(tmp_path)
+    path.write_text(path.read_text()[:40])
+
+    with pytest.raises(spice.CacheError, match=str(path)):
+        cache.get(key, "probe.r")
+
+
+def test_edited_entry_is_refused(tmp_path):
+    cache, key, path = stored_entry(tmp_path)
+    entry = json.loads(path.read_text())
+    entry["result"]["values"]["t_in"] = 2e-10
+    path.write_text(json.dumps(entry))
+
+    with pytest.raises(spice.CacheError, match=str(path)):
+        cache.get(key, "probe.r")
+
+
+def test_entry_under_another_key_is_refused(tmp_path):
+    cache, key, path = stored_entry(tmp_path)
+    other = "ab" + "1" * 62
+    cache.path(other).write_text(path.read_text())
+
+    with pytest.raises(spice.CacheError, match=other):
+        cache.get(other, "probe.r")
+
+
+def test_missing_entry_is_none(tmp_path):
+    assert spice.Cache(tmp_path / "cache").get("cd" + "0" * 62, "probe.r") is None
+
+
+# start-up file
+
+def test_spiceinit_expands_pdk_variables(tmp_path):
+    osdi = tmp_path / "sky" / "osdi" / "psp103.osdi"
+    osdi.parent.mkdir(parents=True)
+    osdi.write_bytes(b"\0")
+    text = "* models\nosdi  '$PDK_ROOT/$PDK/osdi/psp103.osdi'\n*osdi '/nowhere/r3_cmc.osdi'\n"
+
+    assert spice.spiceinit_files(text, {"PDK_ROOT": str(tmp_path), "PDK": "sky"}) == [osdi]
+
+
+def test_spiceinit_missing_osdi(tmp_path):
+    text = "osdi '$PDK_ROOT/$PDK/osdi/missing.osdi'\n"
+
+    with pytest.raises(spice.SpiceError, match="missing.osdi"):
+        spice.spiceinit_files(text, {"PDK_ROOT": str(tmp_path), "PDK": "sky"})
+
+
+# included files
+
+def test_included_files_follow_nested_paths(tmp_path):
+    top = tmp_path / "top"
+    (top / "models").mkdir(parents=True)
+    (top / "devices").mkdir()
+    (top / "cells").mkdir()
+    corners = top / "models" / "corners.lib"
+    nmos = top / "devices" / "nmos.sp"
+    cells = top / "cells" / "cells.sp"
+    corners.write_text(".lib tt\n.include ../devices/nmos.sp\n.endl tt\n")
+    nmos.write_text(".model nfast nmos level=1\n")
+    cells.write_text(".subckt inv a y\n.ends\n")
+    deck = ".lib models/corners.lib tt\n.INCLUDE 'cells/cells.sp'\n.lib tt\n.endl tt\n"
+
+    assert sorted(spice.included_files(deck, top)) == sorted([corners, nmos, cells])
+
+
+def test_included_file_that_includes_itself(tmp_path):
+    path = tmp_path / "loop.sp"
+    path.write_text(".include loop.sp\n")
+
+    assert spice.included_files(".inc loop.sp\n", tmp_path) == [path]
+
+
+def test_missing_included_file(tmp_path):
+    (tmp_path / "top.sp").write_text(".include gone.sp\n")
+
+    with pytest.raises(spice.SpiceError, match="gone.sp"):
+        spice.included_files(".include top.sp\n", tmp_path)
+
+
+# run logs
+
+LOG = """ngspice 12 -> meas tran t_in when v(a)=0.9 cross=1
+t_in                =  1.833333e-10
+ngspice 13 -> meas tran t_out when v(y)=0.9 cross=1
+t_out               =  2.416667e-10
+ngspice 14 -> rusage accept rejected
+Accepted timepoints = 3014
+
+Rejected timepoints = 0
+ngspice 15 -> print vecmin(kz_steps)
+vecmin(kz_steps) = 1.000000e-14
+"""
+
+
+def log_run():
+    return spice.Run("buf.A.none.rise", {}, 1e-9, 1e-12, [], ("t_in", "t_out"))
+
+
+def test_parse_run_reads_values():
+    result = spice.parse_run(log_run(), LOG)
+
+    assert result.values == {"t_in": 1.833333e-10, "t_out": 2.416667e-10}
+    assert (result.accepted, result.rejected, result.smallest_step) == (3014, 0, 1e-14)
+    assert not result.cached
+
+
+def test_parse_run_missing_measurement():
+    body = LOG.replace("t_out               =  2.416667e-10\n", "")
+
+    with pytest.raises(spice.RunFailed, match="t_out"):
+        spice.parse_run(log_run(), body)
+
+
+@pytest.mark.parametrize("line", [
+    " meas tran t_out when v(y)=0.9 cross=1 failed!",
+    "Error: measure  t_out  when(WHEN) : out of interval",
+])
+def test_parse_run_failed_measure(line):
+    with pytest.raises(spice.RunFailed, match="buf.A.none.rise"):
+        spice.parse_run(log_run(), LOG + line + "\n")
+
+
+def test_parse_run_missing_rejected_count():
+    body = LOG.replace("Rejected timepoints = 0\n", "")
+
+    with pytest.raises(spice.RunFailed, match="Rejected timepoints"):
+        spice.parse_run(log_run(), body)
+
+
+def test_parse_run_missing_smallest_step():
+    body = LOG.replace("vecmin(kz_steps) = 1.000000e-14\n", "")
+
+    with pytest.raises(spice.RunFailed):
+        spice.parse_run(log_run(), body)
+
+
+@pytest.mark.parametrize("value", ["nan", "NaN", "-nan", "inf"])
+def test_parse_run_value_not_finite(value):
+    body = LOG.replace("2.416667e-10", value)
+
+    with pytest.raises(spice.RunFailed, match="t_out"):
+        spice.parse_run(log_run(), body)
+
+
+def test_parse_run_ignores_prompt_lines():
+    body = LOG.replace("t_out               =  2.416667e-10\n", "ngspice 16 -> t_out = 2.416667e-10\n")
+
+    with pytest.raises(spice.RunFailed, match="t_out is missing"):
+        spice.parse_run(log_run(), body)
+
+
+# guards
+
+def test_simulator_needs_a_worker(tmp_path):
+    with pytest.raises(spice.SpiceError, match="worker"):
+        spice.Simulator(None, tmp_path, workers=0)
+
+
+def test_bench_unknown_parameter(bench):
+    with pytest.raises(spice.SpiceError, match="cload"):
+        bench.text({"cload": 1e-15})
+
+
+def test_bench_text_sets_parameters(bench):
+    text = bench.text({"rload": 2e3})
+
+    assert ".param rload=2000\n.param vdd=1.8\n" in text
+    assert "@PARAMETERS@" not in text
+
+
+def test_render_missing_template():
+    with pytest.raises(spice.SpiceError, match="nodeck.sp"):
+        spice.render("nodeck.sp")
+
+
+def test_render_missing_field():
+    with pytest.raises(spice.SpiceError, match="pin"):
+        spice.render("input_ramp.sp", tag="c0")

@@ -1,0 +1,43 @@
+# kozeff
+
+kozeff produces reference stage delays for a driver cell that drives an RC net. For every driver and net it gives the delay and slew at the driver output and at every sink from a transistor-level ngspice run, beside the values of its own net and stage models (moments, AWE, pi model, Ceff) and of OpenSTA. A delay calculator under test reads the same Liberty and SPEF files and is compared with these numbers.
+
+The gated numbers stand on a driver library that kozeff characterises itself in ngspice, from the same kit netlists and device models as the reference runs. The library is written in Liberty (NLDM) under `build/lib/KIT/CORNER/`, one file per kit and corner, and its file and library names say kozeff, the kit and the corner. Nothing in it comes from a shipped Liberty file.
+
+What is built so far is the driver library of the single-input drivers at the first corner of each kit. The rest of the specification stands in `signoff/pending`, one row per part, with its reason.
+
+## Setting up a fresh machine
+
+The machine needs ngspice 45, OpenSTA (`sta`), Yosys, the `signoff` command, Python 3.11 and the process kits under `$PDK_ROOT` (sky130A and ihp-sg13g2). Python packages are installed into a virtual environment under `build/venv` by the Makefile.
+
+| command | what it does |
+|---|---|
+| `make libraries` | the main job: installs the Python packages and characterises the driver libraries of both kits |
+| `make check` | the test command: unit tests, both libraries, `signoff run` on both kit configurations, and the open items |
+
+`.ci/run` installs the Debian packages that these need and then runs `make check`. Set `WORKERS=N` to choose the number of ngspice sessions per kit (default 2).
+
+## Sign-off
+
+`signoff` is a tool the project needs. It is installed on the machine and tested there, and it re-simulates the written libraries against the kit netlists (logic, delay and slew at and between grid points, pin capacitance) and compares them with the kit's own tables. CI runs `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml` whole on what it has just built, and fails when either fails. Only a last line of `SIGNOFF PASS` is signed off.
+
+The limits files `signoff/sky130.limits.toml` and `signoff/sg13g2.limits.toml` are locked copies and are never edited here. Open items are listed in `signoff/pending`, and CI prints them. No release is cut while the list holds a row.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `src/kozeff/kits.py` | kit tables: model lines, netlist, LEF, supplies, corners, drivers and index ranges |
+| `src/kozeff/spice.py` | deck rendering, ngspice sessions, the result cache and the run report |
+| `src/kozeff/characterise.py` | driver characterisation, the cell-centre refinement and the Liberty writer |
+| `src/kozeff/liberty.py` | NLDM table lookup |
+| `decks/` | SPICE deck templates |
+| `signoff/` | signoff configurations, locked limits and the open items |
+| `doc/` | reference manual, design review and Liberty samples |
+| `tests/` | unit tests; `tests/cases/` for inputs the project writes and `tests/fixtures/` for files from elsewhere |
+
+The manual in `doc/` describes the method (`doc/method.rst`), the measured results (`doc/results.rst`) and the design review (`doc/design_review.rst`).
+
+## Packages
+
+The specification names Python 3.11 with numpy, scipy, sympy, pandas, matplotlib, pytest and liberty-parser. All of them are served by the package registry and are installed as named.
