@@ -78,7 +78,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Decks, cache keys, the gate sample and the CSV rows are keyed by input pin, input edge and side-pin values, the state is the one the library recorded for the arc, and the gate sample holds every arc of each driver.
      - Characterisation runs are named and cached by pin, side state, input edge, slew and load. The reference runs are not built yet (``kozeff:reference:runs``), and the multi-input drivers that show the case come with the next issue.
    * - B1
-     - A largest time step of a five-hundredth of the window gave steps of 122 ps against output edges of 440 ps on sg13g2_buf_4 at 400 fF, and output slews that scattered by 60 ps along a column of the table. At 874 ps input and 0.5 fF, a 35 ps step gave 52.9 ps output slew against 48.7 ps with 5 ps or 1 ps steps.
+     - A largest time step of a five-hundredth of the window (122 ps at 400 fF on sg13g2_buf_4, against output edges of about 440 ps) let the output slews of one table column scatter from 423 to 484 ps with no trend, and cell centres missed the interpolation budget by up to five times.
      - high
      - A calibration run per arc gives the output time constant, and the largest step is a tenth of 10 ps plus ln 4 time constants, whatever the input slew.
-     - The cell-centre budget of every build, which the scattered tables failed by up to five times and the rebuilt ones meet.
+     - ``tests/test_time_step.py``: a ten-times smaller step agrees within 0.5% at a slow input into 0.5 fF and at a fast input into 400 fF. The cell-centre budget of every build.

@@ -60,3 +60,5 @@ Pin capacitance
 ---------------
 
 Pin capacitance is the charge drawn from the input source over the whole run divided by the supply, at the middle point of the starting grid, for the input rising (``rise_capacitance``) and falling (``fall_capacitance``). ``capacitance`` is the larger of the two.
+
+The figure is checked at one pin of each kit (sky130_fd_sc_hd__buf_8 A and sg13g2_buf_4 A) against a second bench, ``decks/pin_rc.sp``, in which a step drives the pin through 100 kohm. The area between the pin voltage and its final rail, divided by the swing and the resistance, must lie within 25% of the characterised value (``tests/test_pin_capacitance.py``). A threshold reading of the same waveform is not used. The input stage switches near half swing and draws most of its Miller charge there, so t50 / (R ln 2) read 3.4 to 3.7 fF on sg13g2_buf_4 against 4.5 fF, and t63 moved with the resistor.

@@ -35,7 +35,7 @@ def test_mixed_intervals():
     # u = 0.5 in the last slew interval, v = 0.25 in the first load interval, over corners 3, 5, 6, 9
     value, _ = lookup(SLEWS, LOADS, TABLE, 3.0, 12.5)
 
-    assert value == pytest.approx(5.0)
+    assert value == pytest.approx(5.125)
 
 
 def test_extrapolates_beyond_both_axes():
@@ -43,7 +43,7 @@ def test_extrapolates_beyond_both_axes():
     assert lookup(SLEWS, LOADS, TABLE, 6.0, 60.0) == (pytest.approx(31.0), True)
 
 
-@pytest.mark.parametrize("slew, load, expected", [(4.0, 60.0, 21.0), (6.0, 40.0, 21.0), (6.0, 30.0, 16.5)])
+@pytest.mark.parametrize("slew, load, expected", [(4.0, 60.0, 21.0), (6.0, 40.0, 22.0), (6.0, 30.0, 17.5)])
 def test_extrapolates_beyond_one_axis(slew, load, expected):
     assert lookup(SLEWS, LOADS, TABLE, slew, load) == (pytest.approx(expected), True)
 

@@ -271,3 +271,11 @@ def test_render_missing_template():
 def test_render_missing_field():
     with pytest.raises(spice.SpiceError, match="pin"):
         spice.render("input_ramp.sp", tag="c0")
+
+
+def test_relative_include_in_a_bench_is_refused(tmp_path):
+    bench = spice.Bench("relative", None, None, "* relative\n.include models.sp\n@PARAMETERS@\n.end\n", {"x": 1.0})
+    cache = spice.Cache(tmp_path / "cache")
+
+    with pytest.raises(spice.SpiceError, match="relative path"):
+        cache.context(bench, "", {"PDK": "sky130A", "PDK_ROOT": str(tmp_path)})

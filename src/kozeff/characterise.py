@@ -34,6 +34,8 @@ def evaluate(function, values):
         text = re.sub(rf"\b{re.escape(name)}\b", str(int(values[name])), text)
     if re.search(r"[A-Za-z_']", text):
         raise CharacteriseError(f"function {function!r} names a pin that the cell does not have")
+    if re.search(r"[^01!&*|+^()\s]", text):
+        raise CharacteriseError(f"cannot read function {function!r}")
     # bit 0 carries the logic value, so ~ serves as not
     text = text.replace("!", "~").replace("*", "&").replace("+", "|")
     try:

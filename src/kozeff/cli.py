@@ -22,6 +22,8 @@ def command_library(arguments):
     path = library_path(kit, corner)
     command = f"python -m kozeff library --kit {kit.name} --corner {corner.name}"
     characterise.write_liberty(kit, corner, library, path, command)
+    rows = ["cell,pin,edge,table,slew_points,load_points,added_slew,added_load,worst_centre_error_ps,"
+            "worst_centre_reference_ps,share_of_budget"]
     for entry in library:
         cell = entry["cell"]
         worst = max(entry["centre_errors"], key=lambda error: error["ratio"])
@@ -29,10 +31,23 @@ def command_library(arguments):
               f"and {entry['added']['load']} load points; worst centre {worst['kind']} {worst['pin']} {worst['edge']} "
               f"{worst['error'] * 1e12:+.3f} ps ({worst['ratio']:.2f} of the budget); "
               f"{len(entry['failing'])} centres over the budget")
+        tables = {}
+        for error in entry["centre_errors"]:
+            key = (error["pin"], error["edge"], error["kind"])
+            if key not in tables or error["ratio"] > tables[key]["ratio"]:
+                tables[key] = error
+        for (pin, edge, kind), error in sorted(tables.items()):
+            table = f"cell_{edge}" if kind == "delay" else f"{edge}_transition"
+            rows.append(f"{cell.driver.name},{pin},{edge},{table},{len(cell.slews)},{len(cell.loads)},"
+                        f"{entry['added']['slew']},{entry['added']['load']},{error['error'] * 1e12:.4f},"
+                        f"{error['reference'] * 1e12:.4f},{error['ratio']:.3f}")
+    centres = path.with_name("centres.csv")
+    centres.write_text("\n".join(rows) + "\n")
     report = path.with_name("runs.csv")
     report.write_text("\n".join(simulator.report.lines()) + "\n")
     print(f"{path.relative_to(ROOT)}: {len(library)} cells, {simulator.report.summary()}, "
-          f"build {time.monotonic() - started:.1f} s; run report {report.relative_to(ROOT)}")
+          f"build {time.monotonic() - started:.1f} s; run report {report.relative_to(ROOT)}, "
+          f"cell centres {centres.relative_to(ROOT)}")
     return 0
 
 

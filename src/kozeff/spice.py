@@ -135,12 +135,14 @@ _OSDI = re.compile(r"^\s*osdi\s+['\"]?([^'\"\n]+?)['\"]?\s*$", re.M)
 def included_files(text, base):
     """Every file that a deck pulls in through .include and .lib, followed into the files themselves."""
     found = []
-    pending = [(text, Path(base))]
+    pending = [(text, Path(base) if base is not None else None)]
     while pending:
         body, folder = pending.pop()
         for match in _INCLUDE.finditer(body):
             path = Path(os.path.expandvars(match[1] or match[2]))
             if not path.is_absolute():
+                if folder is None:
+                    raise SpiceError(f"deck includes {path} by a relative path, which only its run folder resolves")
                 path = folder / path
             path = path.resolve()
             if path in found:
@@ -170,14 +172,17 @@ class Cache:
         self._file_digests = {}
 
     def _digest(self, path):
-        if path not in self._file_digests:
-            self._file_digests[path] = hashlib.sha256(Path(path).read_bytes()).hexdigest()
-        return self._file_digests[path]
+        # a file edited in place changes its size or time stamp, so it is hashed again
+        status = Path(path).stat()
+        stamp = (str(path), status.st_mtime_ns, status.st_size)
+        if stamp not in self._file_digests:
+            self._file_digests[stamp] = hashlib.sha256(Path(path).read_bytes()).hexdigest()
+        return self._file_digests[stamp]
 
     def context(self, bench, spiceinit, environment):
         """The part of every key that one session shares: model and netlist bytes, start-up file, variables, version."""
         digest = hashlib.sha256()
-        for path in included_files(bench.text(), Path.cwd()):
+        for path in included_files(bench.text(), None):
             digest.update(f"{path}\0{self._digest(path)}\0".encode())
         digest.update(spiceinit.encode())
         for path in spiceinit_files(spiceinit, environment):
@@ -227,7 +232,7 @@ class Cache:
 
 # ngspice output
 
-_VALUE = re.compile(r"^\s*([A-Za-z_][\w()]*)\s*=\s*([-+0-9.eE]+|nan|inf)(?:\s|$)", re.I)
+_VALUE = re.compile(r"^\s*([A-Za-z_][\w()]*)\s*=\s*([-+0-9.eE]+|[-+]?nan|[-+]?inf)(?:\s|$)", re.I)
 _TROUBLE = re.compile(r"^\s*(error\b|error:|fatal\b)|failed!|timestep too small|simulation\(s\) aborted|"
                       r"no such vector|not available or has zero length|no such command|singular matrix|"
                       r"unknown subckt|could not find|can't find|unable to open", re.I)
