@@ -1,7 +1,7 @@
 Results
 =======
 
-The figures below come from one run of ``make libraries WORKERS=2`` followed by ``signoff run`` on both configurations, with an empty result cache, on 2026-12-20 at commit @COMMIT@ (an 8-core machine, two ngspice sessions per kit). The build writes them again on every run, in ``build/lib/KIT/CORNER/centres.csv`` and ``runs.csv``.
+The figures below come from one run of ``.ci/run`` on a clean clone of commit a8a39af with an empty home folder and an empty result cache, on 2026-12-20, on an 8-core machine with two ngspice sessions per kit. It builds both libraries with ``make libraries WORKERS=2`` and then runs ``signoff run`` on both configurations. The build writes them again on every run, in ``build/lib/KIT/CORNER/centres.csv`` and ``runs.csv``.
 
 Library builds
 --------------
@@ -20,13 +20,13 @@ Library builds
      - 2
      - 2116
      - 68 (at most 3 in one run)
-     - 254 s
+     - 224 s
    * - sg13g2
      - 2
      - 2
      - 1364
      - 10 (at most 2 in one run)
-     - 71 s
+     - 69 s
 
 Every run converged, since a run that fails stops the build.
 

@@ -22,8 +22,11 @@ done
 
 step "unit tests" make --no-print-directory test
 step "driver libraries" make --no-print-directory libraries
-step "signoff sky130" signoff run signoff/sky130.toml
-step "signoff sg13g2" signoff run signoff/sg13g2.toml
+for kit in sky130 sg13g2; do
+    step "signoff $kit" signoff run signoff/$kit.toml
+    build/venv/bin/python -c 'import json, sys; print("figures:", json.load(open(sys.argv[1]))["figures"])' \
+        "build/signoff/$kit/report.json" || status=1
+done
 step "open items" make --no-print-directory pending
 
 exit $status
