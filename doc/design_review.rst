@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and got only the specification and the plan. Their findings R1 to R11 are kept here with the test or run that covers each. S1 and S2 come from a second reading of the plan, and B1 was found by the first library build. A finding whose part is not built yet says so, and its part stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it and got only the specification and the plan. Their findings R1 to R11 are kept here with the test or run that covers each. S1 and S2 come from a second reading of the plan, and B1 and B2 were found by the library builds. A finding whose part is not built yet says so, and its part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The library's own 5% can use up the whole stage bound, and signoff checks one between-grid point per table. A 3% table error plus 2.3% method error gives 5.3% on 1 mm met1.
      - high
      - The bound is shared out (table 1.5%, method 2.5%, time step 0.5%, receiver 0.5%), and the characteriser adds index points until every cell centre is within 1.5% or 0.6 ps.
-     - Built over the whole index range of the four single-input drivers. Every build prints the worst centre per driver; the figures of the recorded run are in :doc:`results`. Limiting it to the range that stage pairs use waits for the nets (``kozeff:interpolation:stage-range``).
+     - Built over the whole index range of all seven drivers, which contains the range that stage pairs will use. Every build prints the worst centre per driver and writes it per table; the figures of the recorded run are in :doc:`results`.
    * - R6
      - The far-end net range went beyond what a pi model and one Rd can describe. 2 mm li1 is 150 kohm, up to 300 times Rd, and Ceff stays at C1 = 31 fF against an effective 5.8 fF (+24% delay).
      - high
@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Yosys cannot map onto the sg13g2 library without an inverter, and the library held mux2_1, nor2_1 and buf_4.
      - high
      - sg13g2_inv_1 is characterised and written too.
-     - sg13g2_inv_1 is in the sg13g2 library and passes signoff's liberty and arcs checks. The own mapping check is not built yet (``kozeff:yosys:map``).
+     - sg13g2_inv_1 is in the sg13g2 library with sg13g2_buf_4, and Yosys reads the library in signoff's liberty check. The own mapping check is not built yet (``kozeff:yosys:map``).
    * - R10
      - A hand check of the moment metrics on a lumped RC cannot tell m2 from m1 squared. A wrong S2M is 28% off at the unit ladder's far node and exact on the lumped RC.
      - low
@@ -76,9 +76,14 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Reference runs and data rows did not name the input pin or side state. a21oi_2 with B1 falling is driven through two parallel PMOS with A1 = A2 = 0 and one with A1 = 1, A2 = 0, and mux2_1 S can raise X by rising or falling, under one key.
      - medium
      - Decks, cache keys, the gate sample and the CSV rows are keyed by input pin, input edge and side-pin values, the state is the one the library recorded for the arc, and the gate sample holds every arc of each driver.
-     - Characterisation runs are named and cached by pin, side state, input edge, slew and load. The reference runs are not built yet (``kozeff:reference:runs``), and the multi-input drivers that show the case come with the next issue.
+     - The case holds in the library build of :doc:`results`. At 130 ps and 17.4 fF, a21oi_2 B1 falling gives Y rising in 170.9 ps with A1 = A2 = 0, 208.3 ps with A2 = 1 and 227.2 ps with A1 = 1. At 115 ps and 13.0 fF, mux2_1 X rises 154.3 ps after S rises (A0 = 0, A1 = 1) and 188.5 ps after S falls (A0 = 1, A1 = 0). Characterisation runs are named and cached by pin, side state, input edge, slew and load, and every state is simulated at every grid point. The reference runs are not built yet (``kozeff:reference:runs``).
    * - B1
      - A largest time step of a five-hundredth of the window (122 ps at 400 fF on sg13g2_buf_4, against output edges of about 440 ps) let the output slews of one table column scatter from 423 to 484 ps with no trend, and cell centres missed the interpolation budget by up to five times.
      - high
      - A calibration run per arc gives the output time constant, and the largest step is a tenth of 10 ps plus ln 4 time constants, whatever the input slew.
      - ``tests/test_time_step.py``: a ten-times smaller step agrees within 0.5% at a slow input into 0.5 fF and at a fast input into 400 fF. The cell-centre budget of every build.
+   * - B2
+     - Taking the slew of the side state with the largest delay made the transition tables of sg13g2_mux2_1 jump wherever another state became the slowest. With 20 by 20 points its A0 fall_transition still missed the interpolation budget by 7.6 times (8.5 ps at 74.9 ps) and S rise_transition by 12.6 times.
+     - high
+     - Each table keeps the largest delay or the largest slew over the states at each point, each on its own.
+     - ``tests/test_characterise.py`` (the larger delay and the larger slew from different states, in both orders). The cell-centre budget of the build, which sg13g2_mux2_1 now meets with 11 by 9 points.

@@ -20,14 +20,37 @@ Every kit fact is kept in ``src/kozeff/kits.py``. The port order of a cell is re
      - ``libs.tech/combined/sky130.lib.spice``, section ``tt``, with ``set ngbehavior=hsa``
      - ``sky130_fd_sc_hd.spice`` (plain)
      - tt_025C_1v80 (1.80 V, 25 C)
-     - sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__clkinv_4
+     - sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__clkinv_4
    * - sg13g2
      - ``cornerMOSlv.lib``, section ``mos_tt``, PSP through the kit's ``.spiceinit`` with ``PDK=ihp-sg13g2``
      - ``sg13g2_stdcell.spice`` (plain)
      - typ_1p20V_25C (1.20 V, 25 C)
-     - sg13g2_buf_4, sg13g2_inv_1
+     - sg13g2_mux2_1, sg13g2_nor2_1, sg13g2_buf_4, sg13g2_inv_1
 
 sg13g2_inv_1 is in the library because Yosys maps onto a library only when it holds an inverter as well as a buffer. The kit's ``.spiceinit`` is copied beside each deck with ``set num_threads=1`` added.
+
+Arcs and side states
+--------------------
+
+Each driver's function is written in its kit table, in Liberty syntax. The characteriser takes from it every input that can switch the output, the side-pin values that let it do so, and the timing sense (non_unate where the output follows the input in one side state and opposes it in another, as for sg13g2_mux2_1 S to X). signoff's logic check simulates the transistors through every input vector and holds both the written function and the kit's Verilog model to them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - driver
+     - function
+     - arcs (sensitising side states)
+   * - sky130_fd_sc_hd__a21oi_2
+     - ``!((A1&A2)|B1)``
+     - A1 (A2=1, B1=0), A2 (A1=1, B1=0), B1 (A1 A2 = 00, 01, 10), all negative_unate
+   * - sg13g2_mux2_1
+     - ``(!S&A0)|(S&A1)``
+     - A0 (S=0, A1 either), A1 (S=1, A0 either), positive_unate; S (A0 A1 = 01 or 10), non_unate
+   * - sg13g2_nor2_1
+     - ``!(A|B)``
+     - A (B=0), B (A=0), negative_unate
+
+Every side state is simulated at every grid point, and the table keeps, at each point, the largest delay and the largest slew over the states that give its output edge, each taken on its own. Taking the slew of the state with the largest delay made the transition tables of sg13g2_mux2_1 jump wherever another state became the slowest, and no index could interpolate them. Inside a grid cell, at the centres and edge midpoints of the refinement, only the states and edges that are worst at one of the cell's corners are simulated.
 
 Benches
 -------
@@ -54,11 +77,18 @@ Both indices start as eight geometrically spaced points, input slew from 5 ps to
 
 The characteriser simulates the centre of every grid cell and compares it with the bilinear value of the table there. Where a centre is over the budget, the midpoints of the cell's edges are simulated too, and the axis with the larger one-dimensional error gets the cell's midpoint as a new index point. The worst intervals are split first. The loop ends when every centre is within the budget or an index reaches 20 points, and the build prints the worst centre and the points added for every driver.
 
-An arc with more than one sensitising side state keeps the slowest state at every point, by delay, and its slew comes from the same state.
+The budget is held over the whole index range of every table. The stage pairs will use input slews and effective capacitances inside that range, but the nets that set their exact range are not generated yet, so the whole range is the smallest range known to contain them.
 
 Pin capacitance
 ---------------
 
-Pin capacitance is the charge drawn from the input source over the whole run divided by the supply, at the middle point of the starting grid, for the input rising (``rise_capacitance``) and falling (``fall_capacitance``). ``capacitance`` is the larger of the two.
+Pin capacitance is the charge drawn from the input source over the whole run divided by the supply, at the middle point of the starting grid, for the input rising (``rise_capacitance``) and falling (``fall_capacitance``), and the largest over the pin's side states. ``capacitance`` is the larger of the two edges.
 
 The figure is checked at one pin of each kit (sky130_fd_sc_hd__buf_8 A and sg13g2_buf_4 A) against a second bench, ``decks/pin_rc.sp``, in which a step drives the pin through 100 kohm. The area between the pin voltage and its final rail, divided by the swing and the resistance, must lie within 25% of the characterised value (``tests/test_pin_capacitance.py``). A threshold reading of the same waveform is not used. The input stage switches near half swing and draws most of its Miller charge there, so t50 / (R ln 2) read 3.4 to 3.7 fF on sg13g2_buf_4 against 4.5 fF, and t63 moved with the resistor.
+
+Reading Liberty
+---------------
+
+``src/kozeff/liberty.py`` reads the kit's shipped Liberty files and kozeff's own through liberty-parser when a model needs them, and never copies a table into the repository. Values are converted to seconds and farads from the file's ``time_unit`` and ``capacitive_load_unit``. A table is returned with input slew as its first axis and load as its second, transposed where its template has them the other way round. Pin capacitance is read by edge (``rise_capacitance`` or ``fall_capacitance``, else ``capacitance``).
+
+A missing file, cell, pin, arc or table, a table whose values do not fit its indices, an index that does not rise, an unknown unit or template, and an arc with several ``when`` conditions and none named, are each refused with the file and the name. Lookup is bilinear inside the grid. Beyond the last index it extrapolates linearly from the last interval and returns a flag with the value, so the caller can record the point as extrapolated.

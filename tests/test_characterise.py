@@ -2,7 +2,7 @@ import itertools
 
 import pytest
 
-from kozeff import spice
+from kozeff import characterise, spice
 from kozeff.characterise import Arc, Budget, CharacteriseError, arcs, evaluate, measure
 from kozeff.kits import Corner
 
@@ -147,3 +147,42 @@ def test_budget_limit(reference, inside, outside):
 
     assert inside / budget.allowed(reference) <= 1
     assert outside / budget.allowed(reference) > 1
+
+
+# side states
+
+DRIVER = type("Driver", (), {"name": "test_cell"})()
+
+
+def fake_measurements(points):
+    measurements = characterise.Measurements(None, None, None, None)
+    measurements.points.update(points)
+    return measurements
+
+
+@pytest.mark.parametrize("first, second", [((100e-12, 40e-12), (90e-12, 60e-12)),
+                                           ((90e-12, 60e-12), (100e-12, 40e-12))])
+def test_table_entry_takes_largest_delay_and_slew_separately(first, second):
+    arc = characterise.arcs("!((A1&A2)|B1)", ("A1", "A2", "B1"), "Y", "a21oi")[2]
+    cell = characterise.Cell("c0", DRIVER, (), ("A1", "A2", "B1"), (1e-11,), (1e-15,))
+    states = arc.states[:2]
+    measurements = fake_measurements({
+        ("c0", "B1", states[0], "fall", 1e-11, 1e-15): characterise.Point(*first, 0.0),
+        ("c0", "B1", states[1], "fall", 1e-11, 1e-15): characterise.Point(*second, 0.0),
+        ("c0", "B1", states[0], "rise", 1e-11, 1e-15): characterise.Point(50e-12, 30e-12, 0.0),
+    })
+
+    entry = measurements.slowest(cell, arc, "rise", 1e-11, 1e-15)
+
+    assert entry.delay == 100e-12
+    assert entry.slew == 60e-12
+    assert measurements.worst_cases(cell, arc, 1e-11, 1e-15) >= {(states[0], "fall"), (states[1], "fall")}
+
+
+def test_missing_output_edge_fails_by_name():
+    arc = characterise.arcs("!A", ("A",), "Y", "inv")[0]
+    cell = characterise.Cell("c0", DRIVER, (), ("A",), (1e-11,), (1e-15,))
+    measurements = fake_measurements({("c0", "A", (), "rise", 1e-11, 1e-15): characterise.Point(1e-11, 1e-11, 0.0)})
+
+    with pytest.raises(characterise.CharacteriseError, match="test_cell: arc A has no rise run"):
+        measurements.slowest(cell, arc, "rise", 1e-11, 1e-15)

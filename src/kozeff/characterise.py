@@ -254,16 +254,32 @@ class Measurements:
         for (key, (cell, arc, state, edge, slew, load)), result in zip(wanted, self.simulator.run(self.deck, runs)):
             self.points[key] = measure(result, self.corner, arc.output_edge(edge, state))
 
-    def slowest(self, cell, arc, output_edge, slew, load):
-        """The slowest sensitising side state at one point, as the table keeps it."""
-        found = None
+    def cases(self, cell, arc, output_edge, slew, load):
+        """The simulated side states and input edges that give this output edge at one point."""
+        found = []
         for state in arc.states:
             for edge in ("rise", "fall"):
-                if arc.output_edge(edge, state) != output_edge:
-                    continue
-                point = self.points[(cell.tag, arc.pin, state, edge, slew, load)]
-                if found is None or point.delay > found.delay:
-                    found = point
+                key = (cell.tag, arc.pin, state, edge, slew, load)
+                if arc.output_edge(edge, state) == output_edge and key in self.points:
+                    found.append(((state, edge), self.points[key]))
+        if not found:
+            raise CharacteriseError(f"{cell.driver.name}: arc {arc.pin} has no {output_edge} run at "
+                                    f"{slew * 1e12:.4g} ps, {load * 1e15:.4g} fF")
+        return found
+
+    def slowest(self, cell, arc, output_edge, slew, load):
+        """The table's entry: the largest delay and the largest slew over the side states, each on its own,
+        so neither table jumps where another state becomes the slowest."""
+        points = [point for _, point in self.cases(cell, arc, output_edge, slew, load)]
+        return Point(max(point.delay for point in points), max(point.slew for point in points), 0.0)
+
+    def worst_cases(self, cell, arc, slew, load):
+        """The states and edges that give the largest delay or slew for either output edge at one point."""
+        found = set()
+        for output_edge in ("rise", "fall"):
+            cases = self.cases(cell, arc, output_edge, slew, load)
+            found.add(max(cases, key=lambda case: case[1].delay)[0])
+            found.add(max(cases, key=lambda case: case[1].slew)[0])
         return found
 
 
@@ -274,6 +290,19 @@ def _requests(cell, slews, loads):
                 for slew in slews:
                     for load in loads:
                         yield cell, arc, state, edge, slew, load
+
+
+def _inner_requests(measurements, cell, points):
+    """Runs at points inside grid cells (slew, load, row, column). Only the states and edges that are
+    worst at one of the cell's corners are simulated there, to keep multi-input cells affordable."""
+    for slew, load, row, column in points:
+        for arc in cell.arcs:
+            cases = set()
+            for corner_slew in cell.slews[row:row + 2]:
+                for corner_load in cell.loads[column:column + 2]:
+                    cases |= measurements.worst_cases(cell, arc, corner_slew, corner_load)
+            for state, edge in sorted(cases):
+                yield cell, arc, state, edge, slew, load
 
 
 def _tables(measurements, cell):
@@ -325,15 +354,17 @@ def refine(measurements, cell, budget):
     while True:
         measurements.need(_requests(cell, cell.slews, cell.loads))
         centre_slews, centre_loads = _centres(cell)
-        measurements.need(request for slew in centre_slews for load in centre_loads
-                          for request in _requests(cell, [slew], [load]))
+        measurements.need(_inner_requests(measurements, cell, [
+            (slew, load, row, column) for row, slew in enumerate(centre_slews)
+            for column, load in enumerate(centre_loads)]))
         tables = _tables(measurements, cell)
         errors = _centre_errors(measurements, cell, tables, budget)
         failing = [error for error in errors if error["ratio"] > 1]
         if not failing:
             return tables, errors, added, []
-        measurements.need(request for error in failing for points in _axis_points(cell, error)
-                          for slew, load in points for request in _requests(cell, [slew], [load]))
+        measurements.need(_inner_requests(measurements, cell, [
+            (slew, load, error["row"], error["column"]) for error in failing
+            for points in _axis_points(cell, error) for slew, load in points]))
         split_slews, split_loads = {}, {}
         for error in failing:
             row, column = error["row"], error["column"]

@@ -1,6 +1,10 @@
+import re
 from bisect import bisect_right
+from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
+from liberty.parser import parse_liberty
 
 
 class LibertyError(Exception):
@@ -32,3 +36,130 @@ def lookup(index_1, index_2, values, value_1, value_2):
     result = ((1 - u) * (1 - v) * corners[0, 0] + (1 - u) * v * corners[0, 1]
               + u * (1 - v) * corners[1, 0] + u * v * corners[1, 1])
     return float(result), outside_1 or outside_2
+
+
+# reading
+
+TIME_UNITS = {"1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10, "1ns": 1e-9}
+CAP_UNITS = {"ff": 1e-15, "pf": 1e-12}
+SLEW = "input_net_transition"
+LOAD = "total_output_net_capacitance"
+
+
+@dataclass(frozen=True)
+class Table:
+    name: str
+    slews: tuple
+    loads: tuple
+    values: np.ndarray
+
+    def lookup(self, slew, load):
+        return lookup(self.slews, self.loads, self.values, slew, load)
+
+
+def _text(value):
+    return str(value).strip().strip('"')
+
+
+class Library:
+    """A Liberty file read through liberty-parser, with values in seconds and farads."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        if not self.path.is_file():
+            raise LibertyError(f"missing Liberty file {self.path}")
+        try:
+            self.group = parse_liberty(self.path.read_text())
+        except Exception as problem:
+            raise LibertyError(f"{self.path}: cannot parse ({str(problem).splitlines()[0][:200]})") from None
+        time_unit = _text(self.group.get("time_unit", ""))
+        # an unquoted unit reads back as a number with its unit, such as 1.0ns
+        match = re.fullmatch(r"(\d+(?:\.0*)?)\s*([a-z]+)", time_unit)
+        if match:
+            time_unit = f"{int(float(match[1]))}{match[2]}"
+        if time_unit not in TIME_UNITS:
+            raise LibertyError(f"{self.path}: time_unit {time_unit!r} is not one of {', '.join(TIME_UNITS)}")
+        self.time_unit = TIME_UNITS[time_unit]
+        load_unit = self.group.get("capacitive_load_unit")
+        try:
+            self.cap_unit = float(load_unit[0]) * CAP_UNITS[_text(load_unit[1]).lower()]
+        except (TypeError, IndexError, KeyError, ValueError):
+            raise LibertyError(f"{self.path}: cannot read capacitive_load_unit {load_unit!r}") from None
+        self.templates = {_text(group.args[0]): group for group in self.group.get_groups("lu_table_template")}
+
+    def cell(self, name):
+        found = [group for group in self.group.get_groups("cell") if _text(group.args[0]) == name]
+        if not found:
+            raise LibertyError(f"{self.path}: no cell {name}")
+        return found[0]
+
+    def pin(self, cell, name):
+        found = [group for group in self.cell(cell).get_groups("pin") if _text(group.args[0]) == name]
+        if not found:
+            raise LibertyError(f"{self.path}: cell {cell} has no pin {name}")
+        return found[0]
+
+    def capacitance(self, cell, pin, edge):
+        """Pin capacitance for the edge being timed, falling back to capacitance where the edge has none."""
+        if edge not in ("rise", "fall"):
+            raise LibertyError(f"edge {edge!r} is neither rise nor fall")
+        group = self.pin(cell, pin)
+        value = group.get(f"{edge}_capacitance", group.get("capacitance"))
+        if value is None:
+            raise LibertyError(f"{self.path}: pin {cell}/{pin} has no capacitance")
+        return float(value) * self.cap_unit
+
+    def table(self, cell, output, related, name, when=None):
+        """One NLDM table of the arc from related to output, as (slew, load) in seconds and farads."""
+        timings = [group for group in self.pin(cell, output).get_groups("timing")
+                   if _text(group.get("related_pin", "")) == related]
+        if when is not None:
+            timings = [group for group in timings if _text(group.get("when", "")) == when]
+        else:
+            plain = [group for group in timings if group.get("when") is None]
+            timings = plain or timings
+        arc = f"{cell} {related} -> {output}" + (f" when {when}" if when else "")
+        if not timings:
+            raise LibertyError(f"{self.path}: no timing arc {arc}")
+        if len(timings) > 1:
+            raise LibertyError(f"{self.path}: {len(timings)} timing groups for {arc}; name the when condition")
+        groups = timings[0].get_groups(name)
+        if not groups:
+            raise LibertyError(f"{self.path}: arc {arc} has no {name} table")
+        return self._table(groups[0], f"{arc} {name}")
+
+    def _table(self, group, label):
+        name = _text(group.args[0]) if group.args else ""
+        if name not in self.templates and name != "scalar":
+            raise LibertyError(f"{self.path}: {label} names template {name!r}, which the library does not define")
+        template = self.templates.get(name)
+        variables = []
+        indices = []
+        for number in (1, 2):
+            index = group.get(f"index_{number}")
+            source = group if index is not None else template
+            variable = template.get(f"variable_{number}") if template is not None else None
+            if source is None or source.get(f"index_{number}") is None:
+                raise LibertyError(f"{self.path}: {label} has no index_{number}")
+            try:
+                indices.append([float(value) for value in np.ravel(source.get_array(f"index_{number}"))])
+            except (ValueError, TypeError):
+                raise LibertyError(f"{self.path}: {label} has a garbled index_{number}") from None
+            variables.append(_text(variable) if variable is not None else (SLEW if number == 1 else LOAD))
+        try:
+            values = np.asarray(group.get_array("values"), dtype=float)
+        except (ValueError, TypeError, KeyError):
+            raise LibertyError(f"{self.path}: {label} has garbled values") from None
+        if values.shape != (len(indices[0]), len(indices[1])):
+            raise LibertyError(f"{self.path}: {label} values of shape {values.shape} do not fit its indices "
+                               f"({len(indices[0])} x {len(indices[1])})")
+        for number, index in enumerate(indices, 1):
+            if any(b <= a for a, b in zip(index, index[1:])):
+                raise LibertyError(f"{self.path}: {label} index_{number} does not rise strictly")
+        if variables == [LOAD, SLEW]:
+            indices.reverse()
+            values = values.T
+        elif variables != [SLEW, LOAD]:
+            raise LibertyError(f"{self.path}: {label} varies with {variables}, not input slew and load")
+        return Table(label, tuple(value * self.time_unit for value in indices[0]),
+                     tuple(value * self.cap_unit for value in indices[1]), values * self.time_unit)

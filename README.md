@@ -4,7 +4,7 @@ kozeff produces reference stage delays for a driver cell that drives an RC net. 
 
 The gated numbers stand on a driver library that kozeff characterises itself in ngspice, from the same kit netlists and device models as the reference runs. The library is written in Liberty (NLDM) under `build/lib/KIT/CORNER/`, one file per kit and corner, and its file and library names say kozeff, the kit and the corner. Nothing in it comes from a shipped Liberty file.
 
-What is built so far is the driver library of the single-input drivers at the first corner of each kit. The rest of the specification stands in `signoff/pending`, one row per part, with its reason.
+What is built so far is the driver library of every driver at the first corner of each kit, and the reader of the kits' and kozeff's Liberty files. The rest of the specification stands in `signoff/pending`, one row per part, with its reason.
 
 ## Setting up a fresh machine
 
@@ -29,8 +29,9 @@ The limits files `signoff/sky130.limits.toml` and `signoff/sg13g2.limits.toml` a
 |---|---|
 | `src/kozeff/kits.py` | kit tables: model lines, netlist, LEF, supplies, corners, drivers and index ranges |
 | `src/kozeff/spice.py` | deck rendering, ngspice sessions, the result cache and the run report |
-| `src/kozeff/characterise.py` | driver characterisation, the cell-centre refinement and the Liberty writer |
-| `src/kozeff/liberty.py` | NLDM table lookup |
+| `src/kozeff/characterise.py` | driver characterisation (arcs, side states, cell-centre refinement) and the Liberty writer |
+| `src/kozeff/pending.py` | the open-items list, which CI prints |
+| `src/kozeff/liberty.py` | Liberty reading through liberty-parser and NLDM table lookup |
 | `decks/` | SPICE deck templates |
 | `signoff/` | signoff configurations, locked limits and the open items |
 | `doc/` | reference manual, design review and Liberty samples |
