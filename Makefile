@@ -4,7 +4,7 @@ RUN := $(VENV)/bin/python
 WORKERS ?= 2
 SIGNOFF ?= signoff
 
-.PHONY: venv libraries samples test check signoff pending clean
+.PHONY: venv libraries nets read-nets samples test check signoff pending clean
 
 $(VENV)/done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -17,6 +17,15 @@ venv: $(VENV)/done
 libraries: venv
 	$(RUN) -m kozeff library --kit sky130 --workers $(WORKERS)
 	$(RUN) -m kozeff library --kit sg13g2 --workers $(WORKERS)
+
+# regenerates the committed nets in tests/cases; their R and C do not depend on the libraries, only nets.csv does
+nets: libraries
+	$(RUN) -m kozeff nets --kit sky130
+	$(RUN) -m kozeff nets --kit sg13g2
+
+read-nets: libraries
+	$(RUN) -m kozeff read-nets --kit sky130
+	$(RUN) -m kozeff read-nets --kit sg13g2
 
 samples: libraries
 	$(RUN) -m kozeff sample --kit sky130 --cell sky130_fd_sc_hd__clkinv_4

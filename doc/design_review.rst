@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The pi model naming was reversed against the lecture and OpenSTA. Unit ladder y1 = 4, y2 = -30, y3 = 246 gives far 150/41, near 14/41, R 1681/750.
      - medium
      - C1 is the far capacitance behind R, C2 the near one.
-     - Not built yet (``kozeff:pi-model``). It will be covered by the exact sympy test of the three values and the C1/C2 swap fault.
+     - ``tests/test_moments.py`` holds the exact values C1 = 150/41, C2 = 14/41 and R = 1681/750 and the float path within 1e-12. The C1/C2 swap fault needs a stage check to catch it and is not built yet (``kozeff:fault:pi-swap``).
    * - R4
      - Multiplying Rd by 1000 makes the Thevenin fit impossible, so the step stops with an error, which is no catch. buf_8 at 43.5 fF: Rd 1.07 Mohm gives a least slew of 64 ns against 0.11 ns.
      - high
@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The far-end net range went beyond what a pi model and one Rd can describe. 2 mm li1 is 150 kohm, up to 300 times Rd, and Ceff stays at C1 = 31 fF against an effective 5.8 fF (+24% delay).
      - high
      - Gated families keep wire R over Rd below a limit, and a family beyond it keeps its ngspice values with flagged model values, each listed with its error. S1 bounds that limit from below.
-     - Not built yet (``kozeff:nets:gated-range``).
+     - The nets are built with a beyond family (sky130 li1 lines of 23 to 75 kohm, ratios of 29 to 175 to Rd) kept apart from the gated ladders and trees; see :doc:`nets`. Its flagged model values wait for the stage model (``kozeff:stage-model:held-out``).
    * - R7
      - The deck-hash cache collided under the alterparam loop and missed changed model files. Rise and fall at two input slews of one pair shared one deck text and one key.
      - high
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The sign-flip fault was guarded only on the exact sympy path. A flip in the float recursion leaves 1, -10, 85, -707 intact and negates odd moments on real nets.
      - medium
      - One recursion routine for both number types, and the float path also run on the unit ladder within 1e-12.
-     - Not built yet (``kozeff:moments:recursion``, ``kozeff:fault:moment-sign-flip``).
+     - ``tests/test_moments.py`` runs the unit ladder on both paths. The ``moment_sign_flip`` fault patches the shared routine, and signoff's faults check shows it caught by that test in both configurations.
    * - R9
      - Yosys cannot map onto the sg13g2 library without an inverter, and the library held mux2_1, nor2_1 and buf_4.
      - high
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The ratio limit of wire resistance over Rd was set as the largest ratio at which the model holds, with no floor. Far-end tuning nets at ratios 1, 2 and 4 with errors of 4%, 7% and 12% give a limit of 1, so ordinary met1 nets at 2 to 4 are only flagged and the stage check cannot fail.
      - high
      - The gated range is fixed per driver before any model runs, from the routing layers and wire lengths, and includes a stated low Ceff over Ctotal. A held-out miss inside it fails CI. A model weakness is then a listed miss of a named net, never a lower limit.
-     - Not built yet (``kozeff:nets:gated-range``). The rule stands in that row.
+     - The gated range is fixed in :doc:`nets` from layers and lengths before any model exists: every ladder and tree is gated for every driver, up to a ratio of 3.99 for sky130_fd_sc_hd__buf_8. The lowest Ceff over Ctotal in it is stated once the Ceff iteration exists (``kozeff:nets:ceff-range``).
    * - S2
      - Reference runs and data rows did not name the input pin or side state. a21oi_2 with B1 falling is driven through two parallel PMOS with A1 = A2 = 0 and one with A1 = 1, A2 = 0, and mux2_1 S can raise X by rising or falling, under one key.
      - medium

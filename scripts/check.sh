@@ -20,8 +20,12 @@ for tool in ngspice stdbuf sta yosys signoff; do
     command -v "$tool" >/dev/null || { echo "missing tool: $tool"; status=1; }
 done
 
-step "unit tests" make --no-print-directory test
+# the libraries come first, because some tests read them
 step "driver libraries" make --no-print-directory libraries
+step "unit tests" make --no-print-directory test
+for kit in sky130 sg13g2; do
+    step "OpenSTA reads the $kit nets" build/venv/bin/python -m kozeff read-nets --kit $kit
+done
 for kit in sky130 sg13g2; do
     step "signoff $kit" signoff run signoff/$kit.toml
     build/venv/bin/python -c 'import json, sys; print("figures:", json.load(open(sys.argv[1]))["figures"])' \

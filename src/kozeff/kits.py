@@ -45,7 +45,11 @@ class Kit:
     slew_range: tuple
     load_min: float
     settle_resistance: float
-    receivers: tuple = field(default_factory=tuple)
+    routing_layers: tuple = ()
+    local_layer: str = ""
+    beyond_layer: str = ""
+    lengths: dict = field(default_factory=dict)
+    receivers: tuple = ()
 
     @property
     def root(self):
@@ -91,6 +95,19 @@ class Kit:
     def macro(self, cell):
         return lef_macro(self.path(self.lef), cell)
 
+    def input_pins(self, cell):
+        pins = self.macro(cell).pins
+        return tuple(port for port in self.subckt_ports(cell)
+                     if port in pins and pins[port]["direction"] == "input" and pins[port]["use"] == "signal")
+
+    def output_pin(self, cell):
+        pins = self.macro(cell).pins
+        found = [port for port in self.subckt_ports(cell)
+                 if port in pins and pins[port]["direction"] == "output" and pins[port]["use"] == "signal"]
+        if len(found) != 1:
+            raise KitError(f"{cell} has {len(found)} signal outputs, not one")
+        return found[0]
+
 
 def pdk_root():
     return os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -123,6 +140,12 @@ SKY130 = Kit(
     slew_range=(5e-12, 1.5e-9),
     load_min=0.5e-15,
     settle_resistance=40e3,
+    routing_layers=("met1", "met2"),
+    local_layer="li1",
+    beyond_layer="li1",
+    lengths={"near": (40.0, 300.0), "far": (500.0, 1500.0), "beyond": (300.0, 1000.0)},
+    receivers=(("sky130_fd_sc_hd__clkinv_4", "A"), ("sky130_fd_sc_hd__buf_8", "A"),
+               ("sky130_fd_sc_hd__a21oi_2", "A1"), ("sky130_fd_sc_hd__a21oi_2", "B1")),
 )
 
 SG13G2 = Kit(
@@ -151,6 +174,11 @@ SG13G2 = Kit(
     slew_range=(5e-12, 1.2e-9),
     load_min=0.5e-15,
     settle_resistance=60e3,
+    routing_layers=("Metal2", "Metal3"),
+    local_layer="Metal1",
+    beyond_layer="Metal1",
+    lengths={"near": (40.0, 300.0), "far": (500.0, 2000.0), "beyond": (3000.0, 5000.0)},
+    receivers=(("sg13g2_inv_1", "A"), ("sg13g2_nor2_1", "A"), ("sg13g2_buf_4", "A"), ("sg13g2_mux2_1", "S")),
 )
 
 KITS = {kit.name: kit for kit in (SKY130, SG13G2)}

@@ -52,6 +52,20 @@ def parameter_lines(params):
     return "\n".join(f".param {name.lower()}={number(value)}" for name, value in sorted(params.items()))
 
 
+def net_elements(tree, loads=None):
+    """SPICE lines of an RC tree (and grounded loads by node), with its nodes renamed n0, n1, ... in the tree's
+    order; returns the lines and the map from tree node to SPICE node."""
+    names = {node: f"n{index}" for index, node in enumerate(tree.nodes)}
+    lines = [f"r{index} {names[first]} {names[second]} {number(value)}"
+             for index, (first, second, value) in enumerate(tree.resistors, 1)]
+    capacitance = dict(tree.capacitors)
+    for node, value in (loads or {}).items():
+        capacitance[node] = capacitance.get(node, 0.0) + value
+    lines += [f"c{index} {names[node]} 0 {number(value)}"
+              for index, (node, value) in enumerate(sorted(capacitance.items()), 1) if value > 0]
+    return lines, names
+
+
 @dataclass
 class Run:
     name: str

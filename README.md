@@ -4,7 +4,11 @@ kozeff produces reference stage delays for a driver cell that drives an RC net. 
 
 The gated numbers stand on a driver library that kozeff characterises itself in ngspice, from the same kit netlists and device models as the reference runs. The library is written in Liberty (NLDM) under `build/lib/KIT/CORNER/`, one file per kit and corner, and its file and library names say kozeff, the kit and the corner. Nothing in it comes from a shipped Liberty file.
 
-What is built so far is the driver library of every driver at the first corner of each kit, and the reader of the kits' and kozeff's Liberty files. The rest of the specification stands in `signoff/pending`, one row per part, with its reason.
+What is built so far is the driver library of every driver at the first corner of each kit, the reader of the kits' and kozeff's Liberty files, and the nets. The rest of the specification stands in `signoff/pending`, one row per part, with its reason.
+
+## Nets
+
+The nets in `tests/cases/KIT/` are RC ladders and branched trees, one SPEF file per net with a Verilog wrapper, made by `python -m kozeff nets --kit KIT` with a fixed seed per net (tuning seeds from 1000, held-out seeds from 2000). Their resistance and capacitance come from wire widths and lengths on the kit's routing layers (sky130 met1 and met2, sg13g2 Metal2 and Metal3), with each layer's sheet resistance, area capacitance and edge capacitance read from the kit's technology LEF. The resistive local layer (sky130 li1) appears only in stubs of 0.5 to 2 um, except in the beyond family, which lies past the gated range on purpose. Near-end-dominant members are 40 to 300 um long with light loads, and far-end-dominant members are 0.5 to 1.5 mm (sky130) or 0.5 to 2 mm (sg13g2) with three to six receivers at the far end. `doc/nets.rst` gives the layers, lengths, ratios of wire resistance to driver Rd and the gated range.
 
 ## Setting up a fresh machine
 
@@ -13,7 +17,7 @@ The machine needs ngspice 45, OpenSTA (`sta`), Yosys, the `signoff` command, Pyt
 | command | what it does |
 |---|---|
 | `make libraries` | the main job: installs the Python packages and characterises the driver libraries of both kits |
-| `make check` | the test command: unit tests, both libraries, `signoff run` on both kit configurations, and the open items |
+| `make check` | the test command: unit tests, both libraries, OpenSTA reading every net, `signoff run` on both kit configurations, and the open items |
 
 `.ci/run` installs the Debian packages that these need and then runs `make check`. Set `WORKERS=N` to choose the number of ngspice sessions per kit (default 2).
 
@@ -31,13 +35,17 @@ The limits files `signoff/sky130.limits.toml` and `signoff/sg13g2.limits.toml` a
 | `src/kozeff/spice.py` | deck rendering, ngspice sessions, the result cache and the run report |
 | `src/kozeff/characterise.py` | driver characterisation (arcs, side states, cell-centre refinement) and the Liberty writer |
 | `src/kozeff/pending.py` | the open-items list, which CI prints |
+| `src/kozeff/nets.py` | ladder and tree generator, wire R and C from the technology LEF, Verilog wrappers |
+| `src/kozeff/spef.py` | SPEF writer and reader, RC tree |
+| `src/kozeff/sta.py` | OpenSTA read check of the nets |
+| `tcl/` | OpenSTA scripts |
 | `src/kozeff/liberty.py` | Liberty reading through liberty-parser and NLDM table lookup |
 | `decks/` | SPICE deck templates |
 | `signoff/` | signoff configurations, locked limits and the open items |
 | `doc/` | reference manual, design review and Liberty samples |
 | `tests/` | unit tests; `tests/cases/` for inputs the project writes and `tests/fixtures/` for files from elsewhere |
 
-The manual in `doc/` describes the method (`doc/method.rst`), the measured results (`doc/results.rst`) and the design review (`doc/design_review.rst`).
+The manual in `doc/` describes the method (`doc/method.rst`), the nets (`doc/nets.rst`), the measured results (`doc/results.rst`) and the design review (`doc/design_review.rst`).
 
 ## Packages
 
