@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and got only the specification and the plan. Their findings R1 to R11 are kept here with the test or run that covers each. S1 and S2 come from a second reading of the plan, and B1 and B2 were found by the library builds. A finding whose part is not built yet says so, and its part stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it and got only the specification and the plan. Their findings R1 to R11 are kept here with the test or run that covers each. S1 and S2 come from a second reading of the plan, and B1 to B3 were found by the library builds. A finding whose part is not built yet says so, and its part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - high
      - Each table keeps the largest delay or the largest slew over the states at each point, each on its own.
      - ``tests/test_characterise.py`` (the larger delay and the larger slew from different states, in both orders). The cell-centre budget of the build, which sg13g2_mux2_1 now meets with 11 by 9 points.
+   * - B3
+     - Each run set only its own cell's parameters, so the idle instances of the bench kept the loads and input levels that earlier runs of the same session had left. The simulated circuit then differed from the deck that the cache key describes, and the sky130 library built with four sessions differed from the one built with two by up to 0.17% (2.6 ps on a 1.1 ns a21oi_2 rise_transition).
+     - medium
+     - Every run sets every parameter of the bench, so a run's circuit is the keyed deck whatever ran before it.
+     - ``tests/test_sessions.py`` repeats a run after another that loads a second cell and holds its input high, and requires identical measurements and time-point counts. The libraries of the run in :doc:`results`, built with two sessions per kit, are compared with a build with four.

@@ -64,7 +64,7 @@ Each run first gets its window and largest time step from a calibration run of i
 Sessions and cache
 ------------------
 
-Each worker is one ngspice process in pipe mode (``ngspice -p`` under ``stdbuf -oL``) in its own run folder, with one thread. It loads the models and the bench once and then takes its runs one at a time (``alterparam``, ``reset``, ``tran``, measurements, ``destroy all``). The number of workers is set by a count (``--workers``, ``WORKERS`` in the Makefile). A run whose log section holds an error, a failed measurement or a missing value stops the build with the run's name and the ngspice message.
+Each worker is one ngspice process in pipe mode (``ngspice -p`` under ``stdbuf -oL``) in its own run folder, with one thread. It loads the models and the bench once and then takes its runs one at a time (``alterparam``, ``reset``, ``tran``, measurements, ``destroy all``). Every run sets every parameter of the bench, not only those of its own cell, so its circuit does not depend on the runs before it in the session. The number of workers is set by a count (``--workers``, ``WORKERS`` in the Makefile). A run whose log section holds an error, a failed measurement or a missing value stops the build with the run's name and the ngspice message.
 
 Every result is cached under ``build/cache`` with a key made of the deck text with the run's parameter values in its ``.param`` lines, the run's control lines, the bytes of every file that the deck includes (followed through ``.lib`` and ``.include``), the ``.spiceinit`` text and the files that it loads, ``PDK``, ``PDK_ROOT`` and the ngspice version. A cache entry carries a checksum of its result, and an entry that does not match is refused with its path.
 

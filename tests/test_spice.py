@@ -279,3 +279,12 @@ def test_relative_include_in_a_bench_is_refused(tmp_path):
 
     with pytest.raises(spice.SpiceError, match="relative path"):
         cache.context(bench, "", {"PDK": "sky130A", "PDK_ROOT": str(tmp_path)})
+
+
+def test_run_sets_every_parameter_of_the_bench():
+    run = spice.Run("one", {"slew_c0": 2e-11}, 1e-9, 1e-11, [], ())
+    control = run.control({"slew_c0": 1e-11, "cload_c1": 5e-15})
+
+    assert "alterparam slew_c0=2e-11" in control
+    assert "alterparam cload_c1=5e-15" in control
+    assert "alterparam slew_c0=1e-11" not in control

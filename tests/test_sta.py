@@ -39,7 +39,7 @@ def section(wire="0.068315-0.068315", unannotated=("U1_A2", "U1_B1", "in", "U1/Y
 
 
 def output(*sections):
-    text = "kozeff: library /work/kozeff_sky130_tt_025C_1v80.lib\n"
+    text = "kozeff: library build/lib/kozeff_sky130_tt_025C_1v80.lib\n"
     for body in sections:
         text += "kozeff: net n1_top\n" + body
     return text + "kozeff: end\n"

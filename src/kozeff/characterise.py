@@ -105,9 +105,7 @@ def cells_of(kit, corner, names=None):
         if names and driver.name not in names:
             continue
         ports = kit.subckt_ports(driver.name)
-        macro = kit.macro(driver.name)
-        inputs = tuple(port for port in ports if port in macro.pins and macro.pins[port]["direction"] == "input"
-                       and macro.pins[port]["use"] == "signal")
+        inputs = kit.input_pins(driver.name)
         if driver.output not in ports:
             raise KitError(f"{driver.name}: output {driver.output} is not a port of its netlist")
         unknown = [port for port in ports if port not in inputs and port != driver.output and port not in kit.supplies]

@@ -75,8 +75,11 @@ class Run:
     measures: list
     expect: tuple
 
-    def control(self):
-        lines = [f"alterparam {name.lower()}={number(value)}" for name, value in sorted(self.params.items())]
+    def control(self, defaults=None):
+        """The run's commands. Every parameter of the bench is set, not only the run's own, so a run never
+        inherits values that an earlier run of the same session left behind."""
+        values = {**(defaults or {}), **self.params}
+        lines = [f"alterparam {name.lower()}={number(value)}" for name, value in sorted(values.items())]
         lines += ["reset", f"tran {number(self.max_step / 10)} {number(self.stop)} 0 {number(self.max_step)}"]
         lines += self.measures
         lines += [
@@ -209,7 +212,7 @@ class Cache:
     def key(self, bench, run, context):
         digest = hashlib.sha256()
         digest.update(bench.text(run.params).encode())
-        digest.update(run.control().encode())
+        digest.update(run.control(bench.defaults).encode())
         digest.update(context.encode())
         return digest.hexdigest()
 
@@ -326,6 +329,7 @@ class Session:
         (self.folder / ".spiceinit").write_text(spiceinit)
         deck = self.folder / f"{bench.name}.sp"
         deck.write_text(bench.text())
+        self.defaults = dict(bench.defaults)
         self.log = open(self.folder / f"{bench.name}.log", "w")
         if not shutil.which("ngspice") or not shutil.which("stdbuf"):
             raise SpiceError("ngspice and stdbuf must be on PATH")
@@ -361,7 +365,7 @@ class Session:
 
     def run(self, run):
         try:
-            body = self._exchange(run.control(), f"@@end {run.name}")
+            body = self._exchange(run.control(self.defaults), f"@@end {run.name}")
         except SpiceError as problem:
             raise RunFailed(run.name, str(problem)) from None
         return parse_run(run, body)
