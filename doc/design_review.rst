@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A fault's named net must pass on a clean copy, or signoff refuses the fault entry.
      - medium
      - Fault nets are chosen on the tuning set, where the clean model passes and the patched one fails.
-     - Not built yet. No ``[[fault]]`` entry exists, because none of the parts that the faults patch is built.
+     - The one fault built so far, ``moment_sign_flip``, names a test rather than a net, and signoff's faults check runs it on a clean copy before the patched one. The fault nets of the stage faults wait for the stage check (``kozeff:fault:*`` rows).
    * - S1
      - The ratio limit of wire resistance over Rd was set as the largest ratio at which the model holds, with no floor. Far-end tuning nets at ratios 1, 2 and 4 with errors of 4%, 7% and 12% give a limit of 1, so ordinary met1 nets at 2 to 4 are only flagged and the stage check cannot fail.
      - high
@@ -91,4 +91,4 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Each run set only its own cell's parameters, so the idle instances of the bench kept the loads and input levels that earlier runs of the same session had left. The simulated circuit then differed from the deck that the cache key describes, and the sky130 library built with four sessions differed from the one built with two by up to 0.17% (2.6 ps on a 1.1 ns a21oi_2 rise_transition).
      - medium
      - Every run sets every parameter of the bench, so a run's circuit is the keyed deck whatever ran before it.
-     - ``tests/test_sessions.py`` repeats a run after another that loads a second cell and holds its input high, and requires identical measurements and time-point counts. The libraries of the run in :doc:`results`, built with two sessions per kit, are compared with a build with four.
+     - ``tests/test_sessions.py`` repeats a run after another that loads a second cell and holds its input high, and requires identical measurements and time-point counts. The libraries of the run in :doc:`results`, built with two sessions per kit, are identical byte for byte to a build with four sessions (sky130) and three (sg13g2).

@@ -1,7 +1,7 @@
 Results
 =======
 
-The figures below come from one run of ``.ci/run`` on a clean clone of commit a8a39af with an empty home folder and an empty result cache, on 2026-12-20, on an 8-core machine with two ngspice sessions per kit. It builds both libraries with ``make libraries WORKERS=2`` and then runs ``signoff run`` on both configurations. The build writes them again on every run, in ``build/lib/KIT/CORNER/centres.csv`` and ``runs.csv``.
+The figures below come from one run of ``.ci/run`` on a clean clone of commit 98870cc with an empty home folder and an empty result cache, on 2026-12-20, on an 8-core machine with two ngspice sessions per kit (``WORKERS=2``). The build writes them again on every run, in ``build/lib/KIT/CORNER/centres.csv`` and ``runs.csv``.
 
 Library builds
 --------------
@@ -16,24 +16,24 @@ Library builds
      - rejected time points
      - build wall time
    * - sky130
+     - 3
      - 2
-     - 2
-     - 2116
-     - 68 (at most 3 in one run)
-     - 224 s
+     - 8026
+     - 271 (at most 3 in one run)
+     - 1028 s
    * - sg13g2
+     - 4
      - 2
-     - 2
-     - 1364
-     - 10 (at most 2 in one run)
-     - 69 s
+     - 5523
+     - 36 (at most 2 in one run)
+     - 825 s
 
-Every run converged, since a run that fails stops the build.
+Every run converged, since a run that fails stops the build. Both libraries of this run are identical, byte for byte, to a build of the same commit with four sessions (sky130) and three (sg13g2), and so are the sky130 per-run time-point counts.
 
 Sign-off
 --------
 
-Both configurations end in ``SIGNOFF PASS``. Delay and slew of every table are within 5% or 2 ps of signoff's own ngspice runs at a grid point and between grid points.
+Both configurations end in ``SIGNOFF PASS`` with every cell of the library listed. Delay and slew of every table are within 5% or 2 ps of signoff's own ngspice runs at a grid point and between grid points, and signoff's faults check catches the ``moment_sign_flip`` fault in both.
 
 .. list-table::
    :header-rows: 1
@@ -45,19 +45,19 @@ Both configurations end in ``SIGNOFF PASS``. Delay and slew of every table are w
      - furthest cell
    * - sky130
      - tt_025C_1v80
-     - 11.6% (bound 25%)
-     - 1772
+     - 8.25% (bound 25%)
+     - 4960
      - sky130_fd_sc_hd__buf_8, 16.4%
    * - sg13g2
      - typ_1p20V_25C
-     - 7.7% (bound 25%)
-     - 936
+     - 4.50% (bound 25%)
+     - 2952
      - sg13g2_buf_4, 8.3%
 
 Interpolation budget
 --------------------
 
-Every grid-cell centre of every table is within 1.5% or 0.6 ps of ngspice. The table gives the worst centre of each table as a share of what the budget allows there.
+Every grid-cell centre of every table is within 1.5% or 0.6 ps of ngspice. The table gives the worst centre of each table over the cell's arcs, as an error, the ngspice value there, and the share of the budget that it uses, with the arc's input pin.
 
 .. list-table::
    :header-rows: 1
@@ -72,30 +72,87 @@ Every grid-cell centre of every table is within 1.5% or 0.6 ps of ngspice. The t
    * - sky130_fd_sc_hd__buf_8
      - 13 x 10
      - 5, 2
-     - +6.07 ps of 487.6 ps (0.83)
-     - +2.32 ps of 206.0 ps (0.75)
-     - -2.64 ps of 306.1 ps (0.57)
-     - +1.21 ps of 102.9 ps (0.78)
-   * - sky130_fd_sc_hd__clkinv_4
+     - +6.07 ps of 487.6 ps (0.83, A)
+     - +2.32 ps of 206.0 ps (0.75, A)
+     - -2.64 ps of 306.1 ps (0.57, A)
+     - +1.21 ps of 102.9 ps (0.78, A)
+   * - sky130_fd_sc_hd__a21oi_2
      - 18 x 19
      - 10, 11
-     - -0.33 ps of 16.0 ps (0.54)
-     - +0.48 ps of 11.1 ps (0.80)
-     - -0.38 ps of 34.1 ps (0.63)
-     - +0.42 ps of 8.6 ps (0.71)
+     - -8.35 ps of 1361.4 ps (0.41, A2)
+     - -0.70 ps of 71.8 ps (0.65, B1)
+     - -0.69 ps of 47.7 ps (0.97, B1)
+     - +0.43 ps of 9.0 ps (0.72, B1)
+   * - sky130_fd_sc_hd__clkinv_4
+     - 17 x 19
+     - 9, 11
+     - -0.32 ps of 16.0 ps (0.54, A)
+     - +0.50 ps of 11.0 ps (0.84, A)
+     - -0.58 ps of 35.2 ps (0.96, A)
+     - +0.44 ps of 8.6 ps (0.73, A)
+   * - sg13g2_mux2_1
+     - 11 x 9
+     - 3, 1
+     - -2.55 ps of 270.2 ps (0.63, A0)
+     - -0.75 ps of 62.3 ps (0.81, A0)
+     - -2.34 ps of 282.6 ps (0.55, A0)
+     - -0.81 ps of 65.8 ps (0.82, A1)
+   * - sg13g2_nor2_1
+     - 14 x 13
+     - 6, 5
+     - -6.12 ps of 462.4 ps (0.88, B)
+     - +0.44 ps of 27.2 ps (0.73, B)
+     - -4.90 ps of 338.7 ps (0.96, B)
+     - +3.13 ps of 229.7 ps (0.91, B)
    * - sg13g2_buf_4
      - 12 x 10
      - 4, 2
-     - -1.90 ps of 187.4 ps (0.67)
-     - -0.60 ps of 56.5 ps (0.71)
-     - -2.56 ps of 217.4 ps (0.79)
-     - +2.39 ps of 222.7 ps (0.72)
+     - -1.90 ps of 187.4 ps (0.67, A)
+     - -0.60 ps of 56.5 ps (0.71, A)
+     - -2.56 ps of 217.4 ps (0.79, A)
+     - +2.39 ps of 222.7 ps (0.71, A)
    * - sg13g2_inv_1
      - 14 x 13
      - 6, 5
-     - -2.38 ps of 166.9 ps (0.95)
-     - +0.54 ps of 10.1 ps (0.89)
-     - -2.17 ps of 159.9 ps (0.90)
-     - +1.47 ps of 106.0 ps (0.92)
+     - -2.39 ps of 166.9 ps (0.95, A)
+     - +0.52 ps of 10.1 ps (0.87, A)
+     - -3.03 ps of 222.2 ps (0.91, A)
+     - +3.16 ps of 228.4 ps (0.92, A)
 
-The budget is checked over the whole index range, which is wider than the stage pairs will need. The range that the nets reach is not known yet, so the check is not narrowed to it.
+The budget is checked over the whole index range, which contains the range that the stage pairs will use.
+
+Nets and net models
+-------------------
+
+The nets and their summary tables are in :doc:`nets`. OpenSTA reads all 28 nets of each kit with each of the kit's three drivers (84 pairs per kit) and kozeff's library with no warning, and reports the SPEF's wire capacitance on every net. ``doc/awe_poles.csv`` lists the AWE poles of every sink. Of 95 sinks per kit, five two-pole fits on sky130 and four on sg13g2 are unstable and fall back to one pole (see :doc:`models`).
+
+CI
+--
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - time
+   * - installs (Debian packages)
+     - 4 s
+   * - installs (virtual environment)
+     - 50 s
+   * - driver libraries
+     - 1856 s
+   * - unit tests (304)
+     - 62 s
+   * - OpenSTA reads the sky130 nets
+     - 13 s
+   * - OpenSTA reads the sg13g2 nets
+     - 5 s
+   * - signoff sky130, with its fault
+     - 28 s
+   * - signoff sg13g2, with its fault
+     - 26 s
+   * - open items
+     - 2 s
+   * - total
+     - 2046 s
+
+The library builds take 31 minutes against the 16 minutes that the plan gave them, and stand in ``signoff/pending`` for that reason.

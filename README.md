@@ -4,7 +4,7 @@ kozeff produces reference stage delays for a driver cell that drives an RC net. 
 
 The gated numbers stand on a driver library that kozeff characterises itself in ngspice, from the same kit netlists and device models as the reference runs. The library is written in Liberty (NLDM) under `build/lib/KIT/CORNER/`, one file per kit and corner, and its file and library names say kozeff, the kit and the corner. Nothing in it comes from a shipped Liberty file.
 
-What is built so far is the driver library of every driver at the first corner of each kit, the reader of the kits' and kozeff's Liberty files, and the nets. The rest of the specification stands in `signoff/pending`, one row per part, with its reason.
+What is built so far is the driver library of every driver at the first corner of each kit, the reader of the kits' and kozeff's Liberty files, the nets, and the net models (node moments, the two-pole AWE fit and the pi model). The rest of the specification stands in `signoff/pending`, one row per part, with its reason.
 
 ## Nets
 
@@ -37,6 +37,9 @@ The limits files `signoff/sky130.limits.toml` and `signoff/sg13g2.limits.toml` a
 | `src/kozeff/pending.py` | the open-items list, which CI prints |
 | `src/kozeff/nets.py` | ladder and tree generator, wire R and C from the technology LEF, Verilog wrappers |
 | `src/kozeff/spef.py` | SPEF writer and reader, RC tree |
+| `src/kozeff/moments.py` | G and C of a net and the moment recursion, on floats or exact rationals |
+| `src/kozeff/awe.py` | two-pole fit from four moments, one-pole fallback, step and ramp responses |
+| `src/kozeff/pimodel.py` | admittance moments and the pi model, solved with sympy |
 | `src/kozeff/sta.py` | OpenSTA read check of the nets |
 | `tcl/` | OpenSTA scripts |
 | `src/kozeff/liberty.py` | Liberty reading through liberty-parser and NLDM table lookup |
@@ -45,7 +48,7 @@ The limits files `signoff/sky130.limits.toml` and `signoff/sg13g2.limits.toml` a
 | `doc/` | reference manual, design review and Liberty samples |
 | `tests/` | unit tests; `tests/cases/` for inputs the project writes and `tests/fixtures/` for files from elsewhere |
 
-The manual in `doc/` describes the method (`doc/method.rst`), the nets (`doc/nets.rst`), the measured results (`doc/results.rst`) and the design review (`doc/design_review.rst`).
+The manual in `doc/` describes the method (`doc/method.rst`), the nets (`doc/nets.rst`), the net models (`doc/models.rst`), the measured results (`doc/results.rst`) and the design review (`doc/design_review.rst`).
 
 ## Packages
 
