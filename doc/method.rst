@@ -75,7 +75,7 @@ Index and interpolation budget
 
 Both indices start as eight geometrically spaced points, input slew from 5 ps to 1.5 ns (sky130) or 1.2 ns (sg13g2), and load from 0.5 fF to a per-driver maximum. The specification's stage bound of 5% or 2 ps is shared out as table interpolation 1.5%, stage method 2.5%, simulator time step 0.5% and receiver capacitance 0.5%. Table interpolation is therefore held to 1.5% or 0.6 ps, whichever is larger.
 
-The characteriser simulates the centre of every grid cell and compares it with the bilinear value of the table there. Where a centre is over the budget, the midpoints of the cell's edges are simulated too, and the axis with the larger one-dimensional error gets the cell's midpoint as a new index point. The worst intervals are split first. The loop ends when every centre is within the budget or an index reaches 20 points, and the build prints the worst centre and the points added for every driver.
+The characteriser simulates the centre of every grid cell and compares it with the bilinear value of the table there. Where a centre is over the budget, the midpoints of the cell's edges are simulated too, and the axis with the larger one-dimensional error gets the cell's midpoint as a new index point. The worst intervals are split first. The loop ends when every centre is within the budget or an index reaches 20 points, and the build prints the worst centre and the points added for every driver. A cell that still has a centre over the budget is left out of the written library, and the build fails unless the cell stands in ``signoff/pending`` as ``kozeff:interpolation:CELL`` with its error.
 
 The budget is held over the whole index range of every table. The stage pairs will use input slews and effective capacitances inside that range, but the nets that set their exact range are not generated yet, so the whole range is the smallest range known to contain them.
 

@@ -186,3 +186,29 @@ def test_missing_output_edge_fails_by_name():
 
     with pytest.raises(characterise.CharacteriseError, match="test_cell: arc A has no rise run"):
         measurements.slowest(cell, arc, "rise", 1e-11, 1e-15)
+
+
+# cells that miss the interpolation budget
+
+def library_entry(name, failing):
+    cell = characterise.Cell("c0", type("Driver", (), {"name": name})(), (), ("A",), (1e-11,), (1e-15,))
+    return {"cell": cell, "failing": failing}
+
+
+def test_cell_over_the_budget_is_left_out_and_must_be_listed():
+    error = {"kind": "slew", "pin": "A", "edge": "rise", "error": 1.2e-12, "ratio": 1.3}
+    library = [library_entry("good_cell", []), library_entry("bad_cell", [error])]
+
+    kept, missed, unlisted = characterise.left_out(library, {})
+    assert [entry["cell"].driver.name for entry in kept] == ["good_cell"]
+    assert "bad_cell" in missed[0] and "+1.200 ps" in missed[0]
+    assert unlisted == ["bad_cell"]
+
+    kept, missed, unlisted = characterise.left_out(library, {"kozeff:interpolation:bad_cell": "misses by 1.2 ps"})
+    assert unlisted == []
+
+
+def test_cell_with_no_centre_over_the_budget_is_kept():
+    kept, missed, _ = characterise.left_out([library_entry("edge_cell", [])], {})
+
+    assert len(kept) == 1 and not missed

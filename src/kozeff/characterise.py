@@ -312,8 +312,6 @@ def _tables(measurements, cell):
             for row, input_slew in enumerate(cell.slews):
                 for column, load in enumerate(cell.loads):
                     point = measurements.slowest(cell, arc, output_edge, input_slew, load)
-                    if point is None:
-                        raise CharacteriseError(f"{cell.driver.name}: arc {arc.pin} never gives an output {output_edge}")
                     delay[row, column] = point.delay
                     slew[row, column] = point.slew
             tables[(arc.pin, output_edge)] = {"delay": delay, "slew": slew}
@@ -578,3 +576,21 @@ def sample(text, cell):
     first = re.search(r"^  cell \(", text, re.M)
     end = re.search(r"^  }$", text[start.start():], re.M)
     return text[:first.start()] + text[start.start():start.start() + end.end()] + "\n}\n"
+
+
+def left_out(library, listed):
+    """Split the library into the cells that keep the interpolation budget and those that miss it. A cell
+    that misses is left out of the written library and must stand in the open items as
+    kozeff:interpolation:CELL with its error; one that is not listed fails the build."""
+    kept, missed, unlisted = [], [], []
+    for entry in library:
+        if not entry["failing"]:
+            kept.append(entry)
+            continue
+        worst = max(entry["failing"], key=lambda error: error["ratio"])
+        name = entry["cell"].driver.name
+        missed.append(f"{name}: {len(entry['failing'])} centres over the budget, worst {worst['kind']} {worst['pin']} "
+                      f"{worst['edge']} {worst['error'] * 1e12:+.3f} ps ({worst['ratio']:.2f} of the budget)")
+        if f"kozeff:interpolation:{name}" not in listed:
+            unlisted.append(name)
+    return kept, missed, unlisted

@@ -21,7 +21,13 @@ def command_library(arguments):
         library = characterise.characterise(kit, corner, simulator, arguments.cells or None)
     path = library_path(kit, corner)
     command = f"python -m kozeff library --kit {kit.name} --corner {corner.name}"
-    characterise.write_liberty(kit, corner, library, path, command)
+    listed = pending.rows((ROOT / "signoff" / "pending").read_text())
+    kept, missed, unlisted = characterise.left_out(library, listed)
+    for line in missed:
+        print(f"left out of the library: {line}")
+    if not kept:
+        raise characterise.CharacteriseError(f"no cell of {kit.name} keeps the interpolation budget")
+    characterise.write_liberty(kit, corner, kept, path, command)
     rows = ["cell,pin,edge,table,slew_points,load_points,added_slew,added_load,worst_centre_error_ps,"
             "worst_centre_reference_ps,share_of_budget"]
     for entry in library:
@@ -45,9 +51,11 @@ def command_library(arguments):
     centres.write_text("\n".join(rows) + "\n")
     report = path.with_name("runs.csv")
     report.write_text("\n".join(simulator.report.lines()) + "\n")
-    print(f"{path.relative_to(ROOT)}: {len(library)} cells, {simulator.report.summary()}, "
+    print(f"{path.relative_to(ROOT)}: {len(kept)} cells, {simulator.report.summary()}, "
           f"build {time.monotonic() - started:.1f} s; run report {report.relative_to(ROOT)}, "
           f"cell centres {centres.relative_to(ROOT)}")
+    if unlisted:
+        raise characterise.CharacteriseError(f"left out but not in signoff/pending: {', '.join(unlisted)}")
     return 0
 
 
