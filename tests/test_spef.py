@@ -4,9 +4,11 @@ from pathlib import Path
 
 import pytest
 
+from kozeff import kits
 from kozeff.spef import Pin, RCTree, SpefError, read, write
 
-LIBERTY = Path("/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
+SKY130 = kits.kit("sky130")
+LIBERTY = SKY130.path(SKY130.corner().shipped_liberty)
 BUFFER = "sky130_fd_sc_hd__buf_8"
 INVERTER = "sky130_fd_sc_hd__clkinv_4"
 

@@ -12,12 +12,12 @@ The nets in `tests/cases/KIT/` are RC ladders and branched trees, one SPEF file 
 
 ## Setting up a fresh machine
 
-The machine needs ngspice 45, OpenSTA (`sta`), Yosys, the `signoff` command, Python 3.11 and the process kits under `$PDK_ROOT` (sky130A and ihp-sg13g2). Python packages are installed into a virtual environment under `build/venv` by the Makefile.
+The machine needs ngspice 45, OpenSTA (`sta`), Yosys, the `signoff` command, Python 3.11, `stdbuf` (coreutils) and the process kits under `$PDK_ROOT` (sky130A and ihp-sg13g2; `/opt/pdk` where the variable is not set). Python packages are installed into a virtual environment under `build/venv` by the Makefile.
 
 | command | what it does |
 |---|---|
 | `make libraries` | the main job: installs the Python packages and characterises the driver libraries of both kits |
-| `make check` | the test command: unit tests, both libraries, OpenSTA reading every net, `signoff run` on both kit configurations, and the open items |
+| `make check` | the test command: both libraries, the unit tests, OpenSTA reading every net, `signoff run` on both kit configurations, and the open items |
 
 `.ci/run` installs the Debian packages that these need and then runs `make check`. Set `WORKERS=N` to choose the number of ngspice sessions per kit (default 2).
 
@@ -34,6 +34,7 @@ The limits files `signoff/sky130.limits.toml` and `signoff/sg13g2.limits.toml` a
 | `src/kozeff/kits.py` | kit tables: model lines, netlist, LEF, supplies, corners, drivers and index ranges |
 | `src/kozeff/spice.py` | deck rendering, ngspice sessions, the result cache and the run report |
 | `src/kozeff/characterise.py` | driver characterisation (arcs, side states, cell-centre refinement) and the Liberty writer |
+| `src/kozeff/liberty.py` | Liberty reading through liberty-parser and NLDM table lookup |
 | `src/kozeff/pending.py` | the open-items list, which CI prints |
 | `src/kozeff/nets.py` | ladder and tree generator, wire R and C from the technology LEF, Verilog wrappers |
 | `src/kozeff/spef.py` | SPEF writer and reader, RC tree |
@@ -41,9 +42,8 @@ The limits files `signoff/sky130.limits.toml` and `signoff/sg13g2.limits.toml` a
 | `src/kozeff/awe.py` | two-pole fit from four moments, one-pole fallback, step and ramp responses |
 | `src/kozeff/pimodel.py` | admittance moments and the pi model, solved with sympy |
 | `src/kozeff/sta.py` | OpenSTA read check of the nets |
-| `tcl/` | OpenSTA scripts |
-| `src/kozeff/liberty.py` | Liberty reading through liberty-parser and NLDM table lookup |
 | `decks/` | SPICE deck templates |
+| `tcl/` | OpenSTA scripts |
 | `signoff/` | signoff configurations, locked limits and the open items |
 | `doc/` | reference manual, design review and Liberty samples |
 | `tests/` | unit tests; `tests/cases/` for inputs the project writes and `tests/fixtures/` for files from elsewhere |
