@@ -86,7 +86,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Taking the slew of the side state with the largest delay made the transition tables of sg13g2_mux2_1 jump wherever another state became the slowest. With 20 by 20 points its A0 fall_transition still missed the interpolation budget by 7.6 times (8.5 ps at 74.9 ps) and S rise_transition by 12.6 times.
      - high
      - Each table keeps the largest delay or the largest slew over the states at each point, each on its own.
-     - ``tests/test_characterise.py`` (the larger delay and the larger slew from different states, in both orders). The cell-centre budget of the build, which sg13g2_mux2_1 now meets with 11 by 9 points.
+     - ``tests/test_characterise.py`` (the larger delay and the larger slew from different states, in both orders). The cell-centre budget of the build, which sg13g2_mux2_1 now meets with 11 by 9 points (see :doc:`results`).
    * - B3
      - Each run set only its own cell's parameters, so the idle instances of the bench kept the loads and input levels that earlier runs of the same session had left. The simulated circuit then differed from the deck that the cache key describes, and the sky130 library built with four sessions differed from the one built with two by up to 0.17% (2.6 ps on a 1.1 ns a21oi_2 rise_transition).
      - medium

@@ -77,7 +77,7 @@ Both indices start as eight geometrically spaced points, input slew from 5 ps to
 
 The characteriser simulates the centre of every grid cell and compares it with the bilinear value of the table there. Where a centre is over the budget, the midpoints of the cell's edges are simulated too, and the axis with the larger one-dimensional error gets the cell's midpoint as a new index point. The worst intervals are split first. The loop ends when every centre is within the budget or an index reaches 20 points, and the build prints the worst centre and the points added for every driver. A cell that still has a centre over the budget is left out of the written library, and the build fails unless the cell stands in ``signoff/pending`` as ``kozeff:interpolation:CELL`` with its error.
 
-The budget is held over the whole index range of every table. The stage pairs will use input slews and effective capacitances inside that range, but the nets that set their exact range are not generated yet, so the whole range is the smallest range known to contain them.
+The budget is held over the whole index range of every table. The load index of every driver that is paired with nets reaches past the largest Ctotal of its kit's gated nets (151 fF on sky130, 204 fF on sg13g2, ``tests/test_cases.py``), and Ceff never exceeds Ctotal, so the whole range contains every stage pair. The pairs' Ceff range is narrower, but it is known only once the Ceff iteration exists.
 
 Pin capacitance
 ---------------

@@ -34,3 +34,17 @@ def test_committed_nets_read_back(kit_name):
         tree = spef.read(path)
         assert tree.sinks
         assert tree.total_capacitance > 0
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_load_index_covers_every_gated_net(kit_name):
+    # ceff never exceeds ctotal, so a load index that reaches the largest gated ctotal holds every stage pair
+    kit = kits.kit(kit_name)
+    lines = [line for line in (CASES / kit_name / "nets.csv").read_text().splitlines() if not line.startswith("#")]
+    header = lines[0].split(",")
+    rows = [dict(zip(header, line.split(","))) for line in lines[1:]]
+    largest = max(float(row["total_capacitance_ff"]) for row in rows if row["gated"] == "1") * 1e-15
+
+    for driver in kit.drivers:
+        if not driver.extra:
+            assert driver.load_max >= largest, f"{driver.name} load index ends below {largest * 1e15:.1f} fF"

@@ -166,8 +166,8 @@ SG13G2 = Kit(
                "{root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"),
     ),
     drivers=(
-        Driver("sg13g2_mux2_1", "(!S&A0)|(S&A1)", "X", 150e-15),
-        Driver("sg13g2_nor2_1", "!(A|B)", "Y", 120e-15),
+        Driver("sg13g2_mux2_1", "(!S&A0)|(S&A1)", "X", 250e-15),
+        Driver("sg13g2_nor2_1", "!(A|B)", "Y", 250e-15),
         Driver("sg13g2_buf_4", "A", "X", 400e-15),
         Driver("sg13g2_inv_1", "!A", "Y", 120e-15, extra=True),
     ),
