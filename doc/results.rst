@@ -1,7 +1,7 @@
 Results
 =======
 
-The figures below come from the libraries of the first corner of both kits, built by ``make libraries`` and judged by ``signoff run`` at the commit that added them, on 2026-12-20. The builds are deterministic: a library built with two ngspice sessions per kit is identical, byte for byte, to one built with three or four, and so are the per-run time-point counts. The clean-clone CI run of the same commit rebuilt them with an empty cache and two sessions per kit, and its figures were compared with these. The build writes them again on every run, in ``build/lib/KIT/CORNER/centres.csv`` and ``runs.csv``, and the CI log gives each step's time.
+The figures below come from the libraries of the first corner of both kits, built by ``make libraries`` and judged by ``signoff run`` at the commit that added them, on 2026-12-20. The builds are deterministic: a library built with two ngspice sessions per kit is identical, byte for byte, to one built with three or four, and so are the per-run time-point counts. The clean-clone CI run of commit 5128992, which adds only an open item to that commit, rebuilt them with an empty cache and two sessions per kit, and its libraries, cell-centre reports and signoff figures are identical to these. The build writes them again on every run, in ``build/lib/KIT/CORNER/centres.csv`` and ``runs.csv``, and the CI log gives each step's time.
 
 Library builds
 --------------
