@@ -106,8 +106,8 @@ def cells_of(kit, corner, names=None):
             continue
         ports = kit.subckt_ports(driver.name)
         inputs = kit.input_pins(driver.name)
-        if driver.output not in ports:
-            raise KitError(f"{driver.name}: output {driver.output} is not a port of its netlist")
+        if driver.output != kit.output_pin(driver.name):
+            raise KitError(f"{driver.name}: output {driver.output} is not the signal output of its LEF and netlist")
         unknown = [port for port in ports if port not in inputs and port != driver.output and port not in kit.supplies]
         if unknown:
             raise KitError(f"{driver.name}: ports {unknown} are neither signal nor supply")

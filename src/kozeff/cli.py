@@ -12,6 +12,13 @@ def library_path(kit, corner):
     return ROOT / "build" / "lib" / kit.name / corner.name / f"{characterise.library_name(kit, corner)}.lib"
 
 
+def built_library(kit, corner):
+    path = library_path(kit, corner)
+    if not path.is_file():
+        raise characterise.CharacteriseError(f"{path} is not built; run make libraries first")
+    return path
+
+
 def command_library(arguments):
     kit = kits.kit(arguments.kit)
     corner = kit.corner(arguments.corner)
@@ -66,9 +73,7 @@ def cases_folder(kit):
 def command_nets(arguments):
     kit = kits.kit(arguments.kit)
     corner = kit.corner()
-    source = library_path(kit, corner)
-    if not source.is_file():
-        raise characterise.CharacteriseError(f"{source} is not built; run make libraries first")
+    source = built_library(kit, corner)
     library = liberty.Library(source)
     resistances = {driver.name: nets.driver_resistance(library, kit, driver.name) for driver in kit.drivers
                    if not driver.extra}
@@ -199,9 +204,7 @@ def command_pending(arguments):
 def command_sample(arguments):
     kit = kits.kit(arguments.kit)
     corner = kit.corner(arguments.corner)
-    source = library_path(kit, corner)
-    if not source.is_file():
-        raise characterise.CharacteriseError(f"{source} is not built; run make libraries first")
+    source = built_library(kit, corner)
     text = characterise.sample(source.read_text(), arguments.cell)
     target = ROOT / "doc" / "samples" / f"{characterise.library_name(kit, corner)}__{arguments.cell}.lib"
     command = f"python -m kozeff sample --kit {kit.name} --cell {arguments.cell}"

@@ -237,6 +237,7 @@ def with_driver(tree, driver):
 def wrapper(kit, tree):
     """A module that instantiates the driver and the receivers, so OpenSTA can link the net."""
     ports = ["in"]
+    outputs = set()
     lines = []
     driver_inputs = kit.input_pins(tree.driver.cell)
     connections = []
@@ -259,10 +260,9 @@ def wrapper(kit, tree):
                 connections.append(f".{pin}({port})")
         port = f"{sink.instance}_{output}"
         ports.append(port)
+        outputs.add(port)
         connections.append(f".{output}({port})")
         lines.append(f"  {sink.cell} {sink.instance} ({', '.join(connections)});")
-    outputs = {port for port in ports if port != "in" and not port.startswith("side") and
-               any(port == f"{sink.instance}_{kit.output_pin(sink.cell)}" for sink in tree.sinks)}
     declarations = [f"  {'output' if port in outputs else 'input'} {port};" for port in ports]
     return "\n".join([f"module {tree.name}_top ({', '.join(ports)});", *declarations, f"  wire {tree.name};", *lines,
                       "endmodule", ""])
