@@ -821,9 +821,17 @@ def command_ccs(arguments):
     return 0
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m kozeff")
-    commands = parser.add_subparsers(dest="command", required=True)
+def help_format(prog):
+    # argparse measures subcommand names two columns short of where it prints them, so a long name would
+    # push its help onto a line of its own
+    formatter = argparse.HelpFormatter(prog, max_help_position=24, width=120)
+    formatter._action_max_length = 16
+    return formatter
+
+
+def command_parser():
+    parser = argparse.ArgumentParser(prog="python -m kozeff", formatter_class=help_format)
+    commands = parser.add_subparsers(dest="command", required=True, metavar="command")
     library = commands.add_parser("library", help="characterise the kit's drivers and write the Liberty library")
     library.add_argument("--kit", required=True)
     library.add_argument("--corner")
@@ -889,7 +897,7 @@ def main(argv=None):
                       help="every interconnect calculator, not the default dmp_ceff_elmore alone")
     peer.add_argument("--doc", action="store_true", help="write the summary to doc/opensta_KIT.rst")
     peer.set_defaults(handler=command_opensta)
-    chain = commands.add_parser("path", help="a three-stage path timed by OpenSTA against ngspice (10%)")
+    chain = commands.add_parser("path", help="a three-stage path timed by OpenSTA against ngspice (10%%)")
     chain.add_argument("--kit", required=True)
     chain.add_argument("--corner")
     chain.set_defaults(handler=command_path)
@@ -915,7 +923,11 @@ def main(argv=None):
     checker.add_argument("--corner")
     checker.add_argument("--workers", type=int, help="ngspice sessions (default: WORKERS, else the cores)")
     checker.set_defaults(handler=command_ccs)
-    arguments = parser.parse_args(argv)
+    return parser
+
+
+def main(argv=None):
+    arguments = command_parser().parse_args(argv)
     try:
         return arguments.handler(arguments)
     except (kits.KitError, spice.SpiceError, characterise.CharacteriseError, pending.PendingError, liberty.LibertyError,

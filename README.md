@@ -159,6 +159,29 @@ The steps of `make data` can also be run alone:
 | `make metrics` | Elmore, D2M, one-pole, S2M and scaled S2M of every sink against ngspice on the bare nets, into `build/metrics/KIT/CORNER/metrics.csv`, with histograms |
 | `make opensta` | OpenSTA's values of every reference row under four delay calculators, into `build/sta/KIT/CORNER/opensta.csv`, and the three-stage path of each kit |
 
+The make targets call the command line, `python -m kozeff COMMAND` (in `build/venv`), whose commands are:
+
+| command | what it does |
+|---|---|
+| `library` | characterises the kit's drivers at one corner and writes the Liberty library |
+| `nets` | generates the kit's nets as SPEF with Verilog wrappers in `tests/cases` |
+| `read-nets` | has OpenSTA read every net with every driver, its wrapper and the library |
+| `poles` | writes the AWE poles of every sink of every committed net to `doc/awe_poles.csv` |
+| `reference` | runs every driver with the committed nets in ngspice |
+| `stage` | models every reference row and gates the held-out nets |
+| `stage-row` | the stage check of one driver, arc, edge and slew on one net (the faults' command) |
+| `histograms` | draws the error histograms of the stage table per kit and per driver |
+| `metrics` | the moment metrics of every sink against ngspice on the bare nets |
+| `opensta` | OpenSTA's timed values of every reference row beside kozeff's |
+| `path` | the three-stage path timed by OpenSTA against ngspice |
+| `data` | writes the data set of a kit and corner from the steps' tables, with its SDF |
+| `map` | has Yosys map a small design onto the kit's written library |
+| `pending` | prints the open items and refuses an accuracy gate among them |
+| `sample` | writes one cell of a built library under `doc/samples` |
+| `ccs` | checks the CCS vectors and receiver tables of a library against the NLDM tables and ngspice |
+
+`python -m kozeff --help` lists them, and `python -m kozeff COMMAND --help` gives each command's options.
+
 `.ci/run` installs the Debian packages that these need and then runs `make check`. Set `WORKERS=N` to choose the number of ngspice sessions per kit; the default is the number of cores that the build may use. Every build prints its ngspice CPU seconds, from which the time on two cores is judged.
 
 ## Sign-off
