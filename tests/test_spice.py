@@ -1,4 +1,5 @@
 import json
+import os
 
 import pytest
 
@@ -67,6 +68,59 @@ def test_changed_include_misses_in_same_cache(tmp_path, bench, model):
 
     assert changed != key
     assert cache.get(changed, run.name) is None
+
+
+def keep_stamp(path, text):
+    """Write the text into the file and set its time stamps back, so only its bytes differ."""
+    status = path.stat()
+    path.write_text(text)
+    os.utime(path, ns=(status.st_atime_ns, status.st_mtime_ns))
+    assert (path.stat().st_size, path.stat().st_mtime_ns) == (status.st_size, status.st_mtime_ns)
+
+
+def test_same_size_edit_misses_in_same_cache(tmp_path, bench, model):
+    cache = spice.Cache(tmp_path / "cache")
+    run = probe_run()
+    key = cache.key(bench, run, cache.context(bench, "", ENVIRONMENT))
+    cache.put(key, probe_result())
+
+    keep_stamp(model, ".model nfast nmos level=1 vto=0.5\n")
+    changed = cache.key(bench, run, cache.context(bench, "", ENVIRONMENT))
+
+    assert changed != key
+    assert cache.get(changed, run.name) is None
+
+
+def test_same_size_replacement_changes_key(tmp_path, bench, model):
+    cache = spice.Cache(tmp_path / "cache")
+    run = probe_run()
+    key = cache.key(bench, run, cache.context(bench, "", ENVIRONMENT))
+    status = model.stat()
+
+    replacement = tmp_path / "model.new"
+    replacement.write_text(".model nfast nmos level=1 vto=0.6\n")
+    os.utime(replacement, ns=(status.st_atime_ns, status.st_mtime_ns))
+    replacement.replace(model)
+
+    assert (model.stat().st_size, model.stat().st_mtime_ns) == (status.st_size, status.st_mtime_ns)
+    assert cache.key(bench, run, cache.context(bench, "", ENVIRONMENT)) != key
+
+
+def test_include_switched_in_place_is_followed(tmp_path, bench, model):
+    first = tmp_path / "one.sp"
+    second = tmp_path / "two.sp"
+    first.write_text(".model pslow pmos level=1 vto=-0.4\n")
+    second.write_text(".model pslow pmos level=1 vto=-0.5\n")
+    model.write_text(f".include {first}\n")
+    cache = spice.Cache(tmp_path / "cache")
+    cache.context(bench, "", ENVIRONMENT)
+
+    keep_stamp(model, f".include {second}\n")
+    switched = cache.context(bench, "", ENVIRONMENT)
+    second.write_text(".model pslow pmos level=1 vto=-0.6\n")
+
+    assert spice.included_files(bench.text(), None) == [model, second]
+    assert cache.context(bench, "", ENVIRONMENT) != switched
 
 
 @pytest.mark.parametrize("name, value", [("PDK", "ihp-sg13g2"), ("PDK_ROOT", "/opt/other")])

@@ -171,9 +171,6 @@ _INCLUDE = re.compile(r"^\s*(?:\.(?:include|inc)\s+['\"]?([^\s'\"]+)['\"]?|\.lib
                       re.I | re.M)
 
 
-_DIRECT = {}
-
-
 def _direct_includes(text, folder):
     found = []
     for match in _INCLUDE.finditer(text):
@@ -186,18 +183,10 @@ def _direct_includes(text, folder):
     return found
 
 
-def _file_includes(path):
-    # a model file is read once per size and time stamp, since the kits' model trees are large
-    status = path.stat()
-    stamp = (str(path), status.st_mtime_ns, status.st_size)
-    if stamp not in _DIRECT:
-        _DIRECT[stamp] = _direct_includes(path.read_text(errors="replace"), path.parent)
-    return _DIRECT[stamp]
-
-
-def included_files(text, base):
-    """Every file that a deck pulls in through .include and .lib, followed into the files themselves."""
-    found = []
+def included_contents(text, base):
+    """The bytes of every file that a deck pulls in through .include and .lib, by path, followed into the
+    files themselves. Each file is read once, and its includes are taken from the bytes returned."""
+    found = {}
     pending = [_direct_includes(text, Path(base) if base is not None else None)]
     while pending:
         for path in pending.pop():
@@ -205,9 +194,14 @@ def included_files(text, base):
                 continue
             if not path.is_file():
                 raise SpiceError(f"included file {path} is missing")
-            found.append(path)
-            pending.append(_file_includes(path))
+            found[path] = path.read_bytes()
+            pending.append(_direct_includes(found[path].decode(errors="replace"), path.parent))
     return found
+
+
+def included_files(text, base):
+    """Every file that a deck pulls in through .include and .lib, followed into the files themselves."""
+    return list(included_contents(text, base))
 
 
 _LOADING = {"osdi", "codemodel", "source"}
@@ -305,29 +299,24 @@ class Cache:
 
     def __init__(self, folder):
         self.folder = Path(folder)
-        self._file_digests = {}
-
-    def _digest(self, path):
-        # a file edited in place changes its size or time stamp, so it is hashed again
-        status = Path(path).stat()
-        stamp = (str(path), status.st_mtime_ns, status.st_size)
-        if stamp not in self._file_digests:
-            self._file_digests[stamp] = hashlib.sha256(Path(path).read_bytes()).hexdigest()
-        return self._file_digests[stamp]
 
     def context(self, bench, spiceinit, environment):
         """The part of every key that one session shares: model and netlist bytes, ngspice's spinit, the
-        .spiceinit text, the bytes of every file that either loads, the kit variables and the ngspice version."""
+        .spiceinit text, the bytes of every file that either loads, the kit variables and the ngspice version.
+        Every file is read and hashed on every call. A memo on size and time stamps would go stale, because an
+        edit within one clock tick to the same size keeps both."""
         digest = hashlib.sha256()
-        for path in included_files(bench.text(), None):
-            digest.update(f"{path}\0{self._digest(path)}\0".encode())
+        for path, data in included_contents(bench.text(), None).items():
+            digest.update(f"{path}\0{hashlib.sha256(data).hexdigest()}\0".encode())
         spinit = spinit_path(environment)
-        digest.update(f"{spinit}\0{self._digest(spinit)}\0".encode())
+        data = spinit.read_bytes()
+        digest.update(f"{spinit}\0{hashlib.sha256(data).hexdigest()}\0".encode())
         digest.update(spiceinit.encode())
-        loaded = startup_files(spinit.read_text(errors="replace"), environment, str(spinit))
+        loaded = startup_files(data.decode(errors="replace"), environment, str(spinit))
         loaded += startup_files(spiceinit, environment, ".spiceinit")
         for path, present in loaded:
-            digest.update(f"{path}\0{self._digest(path) if present else 'absent'}\0".encode())
+            content = hashlib.sha256(path.read_bytes()).hexdigest() if present else "absent"
+            digest.update(f"{path}\0{content}\0".encode())
         for name in ("PDK", "PDK_ROOT"):
             digest.update(f"{name}={environment.get(name, '')}\0".encode())
         digest.update(f"ngspice {ngspice_version()}\0".encode())
