@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from kozeff import characterise, spice
+from kozeff import benches, characterise, spice
 from kozeff.characterise import Arc, Budget, CharacteriseError, arcs, evaluate, measure
 from kozeff.kits import Corner
 
@@ -289,7 +289,7 @@ def wave(output_edge, points):
 def current_values(output_edge, points, charge_scale=1.0):
     """The measurements that the vector lines of one run would print for the PWL output."""
     volts, last_crossing = wave(output_edge, points)
-    start = characterise.TIME_DELAY
+    start = benches.TIME_DELAY
     values = {"t_in": start + SLEW / 1.2, "c_start": volts(start), "c_ramp": volts(start + SLEW / 0.6)}
     for index, share in enumerate(characterise.VECTOR_LEVELS):
         values[f"c_level{index:02d}"] = last_crossing(share)
@@ -423,7 +423,7 @@ def test_vector_whose_output_moves_a_microvolt_keeps_the_input_start(output_edge
 
     vector = characterise.current_vector(spice.Result("run", values, 1, 0, 1e-15), CORNER, output_edge, SLEW, LOAD)
 
-    assert vector.times[0] == characterise.TIME_DELAY
+    assert vector.times[0] == benches.TIME_DELAY
     # 10 fF through 1 uV in 30.25 ps
     assert abs(vector.currents[0]) == pytest.approx(LOAD * 1e-6 / 30.25e-12, rel=1e-6, abs=0)
     volts = opensta_volts(vector, output_edge)
@@ -497,7 +497,7 @@ def test_vector_of_a_run_gives_its_delay_and_slew(tmp_path, edge):
     slew, load = cell.vector_slews[3], cell.vector_loads[4]
     run = characterise.arc_run(kit, corner, cell, arc, (), edge, slew, load, resistance=5e3, vectors=True)
     with spice.Simulator(kit, tmp_path, workers=1) as simulator:
-        result, = simulator.run(characterise.bench(kit, corner, cell), [run])
+        result, = simulator.run(benches.bench(kit, corner, cell), [run])
     output_edge = arc.output_edge(edge, ())
     point = measure(result, corner, output_edge)
     vector = characterise.current_vector(result, corner, output_edge, slew, load)
@@ -530,13 +530,13 @@ def test_vector_of_a_slow_select_starts_where_the_output_moves(tmp_path):
     slew, load = cell.vector_slews[-1], cell.vector_loads[0]
     run = characterise.arc_run(kit, corner, cell, arc, state, "rise", slew, load, resistance=5e3, vectors=True)
     with spice.Simulator(kit, tmp_path, workers=1) as simulator:
-        result, = simulator.run(characterise.bench(kit, corner, cell), [run])
+        result, = simulator.run(benches.bench(kit, corner, cell), [run])
     assert result.values["c_before1"] == result.values["c_start"] == corner.vdd
 
     vector = characterise.current_vector(result, corner, "fall", slew, load)
     point = measure(result, corner, "fall")
 
-    assert vector.times[0] > characterise.TIME_DELAY
+    assert vector.times[0] > benches.TIME_DELAY
     assert vector.currents[0] == vector.currents[1] != 0
     volts = opensta_volts(vector, "fall")
     assert volts[1] != volts[0]

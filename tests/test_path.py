@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from kozeff import characterise, kits, path, spef, spice
+from kozeff import benches, characterise, kits, path, spef, spice
 from kozeff.path import PathError, agrees
 
 from built import library_of
@@ -249,7 +249,7 @@ def test_missing_netlist_fails(tmp_path):
 def cell_delay(kit, corner, cell_name, netlist, folder):
     """The delay of the cell's first arc into the larger stage load, with the kit's cells read from netlist."""
     cell = characterise.cells_of(kit, corner, [cell_name])[0]
-    bench = characterise.bench(kit, corner, cell)
+    bench = benches.bench(kit, corner, cell)
     body = bench.body.replace(str(kit.path(kit.netlist)), str(netlist))
     assert body.count(f".include {netlist}") == 1
     bench = spice.Bench(f"{bench.name}_{Path(netlist).stem}", kit, corner, body, {}, bench.devices)

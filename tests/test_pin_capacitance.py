@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from kozeff import characterise, kits, spice
+from kozeff import benches, characterise, kits, spice
 
 RESISTANCE = 100e3
 LOAD = 10e-15
@@ -83,7 +83,7 @@ def test_pin_capacitance_matches_rc_charging(tmp_path, kit_name, cell, pin):
     edges = ("rise", "fall")
 
     # starting grid only, so no index points are added
-    budget = characterise.Budget(max_points=characterise.GRID_POINTS)
+    budget = characterise.Budget(max_points=benches.GRID_POINTS)
     workers = min(4, os.cpu_count() or 1)
     with spice.Simulator(kit, tmp_path / "runs", workers=workers) as simulator:
         library = characterise.characterise(kit, corner, simulator, [cell], budget=budget)

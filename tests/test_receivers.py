@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from built import library_of
-from kozeff import characterise, kits, liberty, receivers, spice
+from kozeff import benches, characterise, kits, liberty, receivers, spice
 
 TOLERANCE = 0.02
 CELL, PIN = "sg13g2_inv_1", "A"
@@ -146,7 +146,7 @@ def test_measure_takes_the_largest_state_at_every_slew():
     assert slews == index
     assert values == near((3e-15,) * len(index))
     assert found["A0"]["receiver_capacitance2_fall"][1] == near((4.5e-15,) * len(index))
-    assert stand_in.released == [characterise.bench(kit, corner, cell).name]
+    assert stand_in.released == [benches.bench(kit, corner, cell).name]
 
 
 def test_measure_fails_by_run_name():

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from kozeff import characterise, kits, liberty, reference, spef, spice
+from kozeff import benches, characterise, kits, liberty, reference, spef, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -69,7 +69,7 @@ def own_settings(batch, tables, pair, condition, wires):
         wires[key] = reference.wire_delay(pair.tree, loads)
     elmore = tables.resistance(condition.slew, total) * total + wires[key]
     delay = tables.delay.lookup(condition.slew, total)[0]
-    stop = (characterise.TIME_DELAY + condition.slew / (characterise.SLEW_HIGH - characterise.SLEW_LOW)
+    stop = (benches.TIME_DELAY + condition.slew / (benches.SLEW_HIGH - benches.SLEW_LOW)
             + max(delay, 0.0) + reference.SETTLE_ELMORES * elmore + reference.SETTLE_MARGIN)
     edge = tables.slew.lookup(condition.slew, total / 2)[0]
     return stop, (characterise.MIN_EDGE + max(edge, 0.0)) / reference.STEPS_PER_EDGE

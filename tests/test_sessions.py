@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from kozeff import characterise, kits, spice
+from kozeff import benches, characterise, kits, spice
 
 
 def nor2_runs(kit, corner):
@@ -24,7 +24,7 @@ def test_result_does_not_depend_on_the_runs_before_it(tmp_path):
     kit = kits.kit("sg13g2")
     corner = kit.corner()
     cell, first, other = nor2_runs(kit, corner)
-    deck = characterise.bench(kit, corner, cell)
+    deck = benches.bench(kit, corner, cell)
     again = dataclasses.replace(first, name=first.name + ".again")
 
     # the other run switches the other input into a heavy load; the repeat must not see that
@@ -40,8 +40,8 @@ def test_altered_run_equals_the_deck_written_with_its_values(tmp_path):
     kit = kits.kit("sg13g2")
     corner = kit.corner()
     cell, first, other = nor2_runs(kit, corner)
-    deck = characterise.bench(kit, corner, cell)
-    literal = characterise.bench(kit, corner, cell)
+    deck = benches.bench(kit, corner, cell)
+    literal = benches.bench(kit, corner, cell)
     for device, value in first.alters.items():
         if device.startswith("@"):
             name = device[1:].split("[")[0].lower()

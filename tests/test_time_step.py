@@ -1,6 +1,6 @@
 import pytest
 
-from kozeff import characterise, kits, spice
+from kozeff import benches, characterise, kits, spice
 
 
 # a slow input into a light load, where the output edge is far faster than the ramp, and a heavy load
@@ -12,7 +12,7 @@ def test_ten_times_smaller_step_agrees(tmp_path, slew, load):
     cell = characterise.cells_of(kit, corner, ["sg13g2_buf_4"])[0]
     arc = cell.arcs[0]
     state = arc.states[0]
-    deck = characterise.bench(kit, corner, cell)
+    deck = benches.bench(kit, corner, cell)
     with spice.Simulator(kit, tmp_path, workers=1) as simulator:
         measurements = characterise.Measurements(kit, corner, simulator, deck)
         measurements.calibrate(cell)

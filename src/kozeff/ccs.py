@@ -4,7 +4,7 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from . import characterise, receivers, spice
+from . import benches, characterise, receivers, spice
 from .kits import KitError
 from .liberty import LibertyError, lookup
 
@@ -504,7 +504,7 @@ def _tail_runs(kit, corner, library, cell, arc, state, slew, loads):
             run = characterise.arc_run(kit, corner, cell, arc, state, arc.input_edge(edge, state), slew, load,
                                        resistance=resistance, step_scale=TAIL_STEP_SCALE, intrinsic=intrinsic,
                                        suffix=".tail")
-            measure = f"meas tran t_tail when v({characterise.node(cell, output)})={level} cross=1"
+            measure = f"meas tran t_tail when v({benches.node(cell, output)})={level} cross=1"
             plan.append((("tail", edge, load), replace(run, measures=run.measures + [measure],
                                                        expect=run.expect + ("t_tail",))))
     return plan
@@ -518,13 +518,13 @@ def _replay_run(kit, corner, library, cell, arc, state, edge):
     run = characterise.arc_run(kit, corner, cell, arc, state, arc.input_edge(edge, state), vector.slew, vector.load,
                                resistance=resistance, intrinsic=intrinsic, suffix=".replay")
     # the bench's input crosses its 50% point half-way along its ramp
-    shift = (characterise.TIME_DELAY + vector.slew / (characterise.SLEW_HIGH - characterise.SLEW_LOW) / 2
+    shift = (benches.TIME_DELAY + vector.slew / (benches.SLEW_HIGH - benches.SLEW_LOW) / 2
              - vector.reference_time)
     points = [time + shift for time in vector.times]
     if points[0] < 0:
         raise CcsError(f"{arc_label(cell.driver.name, output, arc.pin, when)}, output {edge}: the vector starts "
                        f"{picoseconds(-points[0])} before the bench's time zero")
-    measures = [f"meas tran kz_v{k} find v({characterise.node(cell, output)}) at={spice.number(point)}"
+    measures = [f"meas tran kz_v{k} find v({benches.node(cell, output)}) at={spice.number(point)}"
                 for k, point in enumerate(points)]
     run = replace(run, stop=max(run.stop, points[-1] * 1.05), measures=run.measures + measures,
                   expect=run.expect + tuple(f"kz_v{k}" for k in range(len(points))))
@@ -587,7 +587,7 @@ def second_runs(kit, corner, simulator, library, name, workers=None):
     if not cell.driver.extra:
         plan += _tail_runs(kit, corner, library, cell, arc, state, slew, TAIL_LOADS)
     plan += [_replay_run(kit, corner, library, cell, arc, state, edge) for edge in EDGES]
-    bench = characterise.bench(kit, corner, cell)
+    bench = benches.bench(kit, corner, cell)
     try:
         results = simulator.run(bench, [run for _, run in plan], workers=workers)
     finally:

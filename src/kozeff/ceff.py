@@ -5,7 +5,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from . import awe, moments, pimodel
-from .characterise import DELAY_POINT, SLEW_HIGH, SLEW_LOW
+from .benches import DELAY_POINT, SLEW_HIGH, SLEW_LOW
 
 # the slew thresholds' share of an exponential edge: ln((1 - vl) / (1 - vh)), ln 4 for 20% to 80%
 SLEW_LOG = math.log((1 - SLEW_LOW) / (1 - SLEW_HIGH))

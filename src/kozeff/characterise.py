@@ -7,15 +7,12 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import liberty, spice
+from . import liberty, receivers, spice
+from .benches import (DELAY_POINT, SLEW_HIGH, SLEW_LOW, TIME_DELAY, bench, load_device, node, ramp, sense_device,
+                      source_device, starting_loads, starting_slews, state_label)
 from .kits import KitError
 from .liberty import lookup
 
-SLEW_LOW = 0.2
-SLEW_HIGH = 0.8
-DELAY_POINT = 0.5
-GRID_POINTS = 8
-TIME_DELAY = 50e-12
 SETTLE_TIME_CONSTANTS = 6
 SETTLE_MARGIN = 0.1e-9
 INTRINSIC_DELAYS = 3
@@ -106,11 +103,7 @@ def when(state):
     return condition, sdf
 
 
-def state_label(state):
-    return "".join(f"{pin}{value}" for pin, value in state) or "none"
-
-
-# benches
+# cells and runs
 
 @dataclass
 class Cell:
@@ -130,10 +123,6 @@ class Cell:
         return [(arc, state, output_edge) for arc in self.arcs for state in arc.states for output_edge in ("rise", "fall")]
 
 
-def grid(low, high, count):
-    return tuple(float(value) for value in np.geomspace(low, high, count))
-
-
 def cells_of(kit, corner, names=None):
     found = []
     for index, driver in enumerate(kit.drivers):
@@ -149,8 +138,8 @@ def cells_of(kit, corner, names=None):
         region = None
         if not driver.extra:
             region = (min(kit.reference_slews), max(kit.reference_slews)) + tuple(kit.stage_loads)
-        slews = grid(*kit.slew_range, GRID_POINTS)
-        loads = grid(kit.load_min, driver.load_max, GRID_POINTS)
+        slews = starting_slews(kit)
+        loads = starting_loads(kit, driver)
         cell = Cell(f"c{index}", driver, ports, inputs, slews, loads, region=region, vector_slews=slews,
                     vector_loads=loads)
         cell.arcs = arcs(driver.function, inputs, driver.output, driver.name)
@@ -162,50 +151,6 @@ def cells_of(kit, corner, names=None):
         if missing:
             raise KitError(f"kit {kit.name} has no driver {', '.join(sorted(missing))}")
     return found
-
-
-def node(cell, pin):
-    return f"{cell.tag}_{pin}"
-
-
-def load_device(cell):
-    return f"c{cell.tag}_load"
-
-
-def sense_device(cell):
-    return f"v{cell.tag}_sense"
-
-
-def source_device(cell, pin):
-    return f"@v{cell.tag}_{pin}[pwl]"
-
-
-def ramp(start, end, slew):
-    """PWL points of a straight ramp whose 20% to 80% time is slew, starting at TIME_DELAY."""
-    return (0.0, start, TIME_DELAY, start, TIME_DELAY + slew / (SLEW_HIGH - SLEW_LOW), end)
-
-
-def bench(kit, corner, cell):
-    """A deck with one instance of the cell. Its runs set the load and every input source with alter, so
-    the circuit is built once per session."""
-    nets = []
-    for port in cell.ports:
-        supply = kit.supplies.get(port)
-        nets.append("vdd" if supply == "vdd" else "0" if supply == "gnd" else node(cell, port))
-    devices = {load_device(cell): cell.loads[0]}
-    sources = []
-    for pin in cell.inputs:
-        points = ramp(0.0, 0.0, cell.slews[0])
-        devices[source_device(cell, pin)] = points
-        sources.append(spice.render("input_ramp.sp", tag=cell.tag, pin=pin,
-                                    points=" ".join(spice.number(value) for value in points)).strip())
-    instance = spice.render("cell_instance.sp", tag=cell.tag, cell=cell.driver.name, ports=" ".join(nets),
-                            sources="\n".join(sources), output=node(cell, cell.driver.output),
-                            load=spice.number(cell.loads[0])).rstrip()
-    body = spice.render("cells.sp", kit=kit.name, corner=corner.name, models="\n".join(kit.models(corner)),
-                        netlist=kit.path(kit.netlist), temp=spice.number(corner.temp), vdd=spice.number(corner.vdd),
-                        instances=instance)
-    return spice.Bench(f"cell_{kit.name}_{corner.name}_{cell.driver.name}", kit, corner, body, {}, devices)
 
 
 def run_name(cell, arc, state, edge, slew, load):
@@ -612,8 +557,6 @@ def refine(measurements, cell, budget):
 
 def receiver_tables(kit, corner, simulator, cell):
     """The receiver capacitance tables of every input pin of the cell; a failed measurement stops the build."""
-    from . import receivers
-
     try:
         return receivers.measure(kit, corner, simulator, cell)
     except (receivers.ReceiverError, spice.SpiceError) as problem:

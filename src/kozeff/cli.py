@@ -3,8 +3,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import (awe, ccs, characterise, dataset, histograms, kits, liberty, mapping, metrics, moments, nets, path,
-               pending, receivers, reference, spef, spice, sta, stage)
+from . import (awe, benches, ccs, characterise, dataset, histograms, kits, liberty, mapping, metrics, moments, nets,
+               path, pending, receivers, reference, spef, spice, sta, stage)
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -44,7 +44,7 @@ def command_library(arguments):
         worst = max(entry["centre_errors"], key=lambda error: error["ratio"])
         print(f"{cell.driver.name}: grid {len(cell.slews)} x {len(cell.loads)}, added {entry['added']['slew']} slew "
               f"and {entry['added']['load']} load points, {entry['runs']} runs; worst centre {worst['kind']} "
-              f"{worst['pin']} ({characterise.state_label(worst['state'])}) {worst['edge']} "
+              f"{worst['pin']} ({benches.state_label(worst['state'])}) {worst['edge']} "
               f"{worst['error'] * 1e12:+.3f} ps ({worst['ratio']:.2f} of the budget); "
               f"{len(entry['failing'])} centres over the budget")
         vectors = sum(len(table["vectors"]) for table in entry["tables"].values())
@@ -59,7 +59,7 @@ def command_library(arguments):
                 tables[key] = error
         for (pin, state, edge, kind, stage), error in sorted(tables.items(), key=lambda item: str(item[0])):
             table = f"cell_{edge}" if kind == "delay" else f"{edge}_transition"
-            rows.append(f"{cell.driver.name},{pin},{characterise.state_label(state)},{edge},{table},"
+            rows.append(f"{cell.driver.name},{pin},{benches.state_label(state)},{edge},{table},"
                         f"{'stage' if stage else 'outside'},{len(cell.slews)},{len(cell.loads)},"
                         f"{entry['added']['slew']},{entry['added']['load']},{counts[(pin, state, edge, kind, stage)]},"
                         f"{error['error'] * 1e12:.4f},{error['reference'] * 1e12:.4f},{error['ratio']:.3f}")
@@ -529,7 +529,7 @@ def command_metrics(arguments):
     nets_ = reference.committed(kit, cases_folder(kit), arguments.splits)
     slews = sorted(kit.reference_slews)
     chosen = slews if arguments.slews == "all" else [slews[1]]
-    durations = [0.0] + [slew / (characterise.SLEW_HIGH - characterise.SLEW_LOW) for slew in chosen]
+    durations = [0.0] + [slew / (benches.SLEW_HIGH - benches.SLEW_LOW) for slew in chosen]
     batches = metrics.batches(kit, library, nets_)
     folder = ROOT / "build" / "metrics" / kit.name / corner.name
     started = time.monotonic()

@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from . import characterise, nets, spef, spice, sta
-from .characterise import DELAY_POINT, MIN_EDGE, SLEW_HIGH, SLEW_LOW, TIME_DELAY
+from .benches import DELAY_POINT, SLEW_HIGH, SLEW_LOW, TIME_DELAY, ramp
+from .characterise import MIN_EDGE
 from .kits import KitError
 
 TCL = Path(__file__).resolve().parents[2] / "tcl"
@@ -425,7 +426,7 @@ def own_deck(chain, corner, slew, input_edge):
                                elements="").rstrip())
 
     start, end = (0.0, corner.vdd) if input_edge == "rise" else (corner.vdd, 0.0)
-    points = " ".join(spice.number(value) for value in characterise.ramp(start, end, slew))
+    points = " ".join(spice.number(value) for value in ramp(start, end, slew))
     body = spice.render("path_deck.sp", path=chain.name, kit=kit.name, corner=corner.name, edge=input_edge,
                         models="\n".join(kit.models(corner)), netlist=kit.path(kit.netlist),
                         temp=spice.number(corner.temp), vdd=spice.number(corner.vdd), points=points,

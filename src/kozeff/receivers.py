@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from . import characterise, spice
+from . import benches, spice
 
 TABLES = ("receiver_capacitance1_rise", "receiver_capacitance1_fall",
           "receiver_capacitance2_rise", "receiver_capacitance2_fall")
@@ -23,21 +23,21 @@ class ReceiverError(Exception):
 
 def slews(kit):
     """The receiver tables' index: the starting slew grid of the NLDM tables, which refinement only adds to."""
-    return characterise.grid(*kit.slew_range, characterise.GRID_POINTS)
+    return benches.starting_slews(kit)
 
 
 def load(kit, cell):
     """The output load of every receiver run: the middle of the cell's starting load grid, as for pin capacitance."""
-    loads = characterise.grid(kit.load_min, cell.driver.load_max, characterise.GRID_POINTS)
+    loads = benches.starting_loads(kit, cell.driver)
     return loads[len(loads) // 2]
 
 
 def levels(edge):
     """Fractions of the supply that a pin crosses in time order: first slew threshold, delay threshold, second."""
     if edge == "rise":
-        return characterise.SLEW_LOW, characterise.DELAY_POINT, characterise.SLEW_HIGH
+        return benches.SLEW_LOW, benches.DELAY_POINT, benches.SLEW_HIGH
     if edge == "fall":
-        return characterise.SLEW_HIGH, characterise.DELAY_POINT, characterise.SLEW_LOW
+        return benches.SLEW_HIGH, benches.DELAY_POINT, benches.SLEW_LOW
     raise ReceiverError(f"edge {edge!r} is neither rise nor fall")
 
 
@@ -54,7 +54,7 @@ def window_times(corner, edge, slew):
     """Times at which the input ramp of one edge crosses its three thresholds. The source is ideal, so they
     follow from the ramp's own points and need no measurement."""
     start, end = (0.0, corner.vdd) if edge == "rise" else (corner.vdd, 0.0)
-    points = characterise.ramp(start, end, slew)
+    points = benches.ramp(start, end, slew)
     return tuple(crossing(points, fraction * corner.vdd) for fraction in levels(edge))
 
 
@@ -81,22 +81,22 @@ def _states(cell, pin):
 
 
 def run_name(cell, pin, state, edge, slew):
-    return f"{cell.driver.name}.{pin}.{characterise.state_label(state)}.{edge}.s{slew * 1e12:.6g}p.receiver"
+    return f"{cell.driver.name}.{pin}.{benches.state_label(state)}.{edge}.s{slew * 1e12:.6g}p.receiver"
 
 
 def receiver_run(kit, corner, cell, pin, state, edge, slew):
     side = dict(state)
-    alters = {characterise.load_device(cell): load(kit, cell)}
+    alters = {benches.load_device(cell): load(kit, cell)}
     for other in cell.inputs:
         if other == pin:
             start, end = (0.0, corner.vdd) if edge == "rise" else (corner.vdd, 0.0)
         else:
             start = end = corner.vdd * side[other]
-        alters[characterise.source_device(cell, other)] = characterise.ramp(start, end, slew)
+        alters[benches.source_device(cell, other)] = benches.ramp(start, end, slew)
     first, middle, second = window_times(corner, edge, slew)
-    full = slew / (characterise.SLEW_HIGH - characterise.SLEW_LOW)
-    stop = characterise.TIME_DELAY + full + MARGIN
-    measures = spice.render("receiver.meas", source=characterise.node(cell, pin), first=spice.number(first),
+    full = slew / (benches.SLEW_HIGH - benches.SLEW_LOW)
+    stop = benches.TIME_DELAY + full + MARGIN
+    measures = spice.render("receiver.meas", source=benches.node(cell, pin), first=spice.number(first),
                             middle=spice.number(middle), second=spice.number(second))
     return spice.Run(run_name(cell, pin, state, edge, slew), {}, stop, min(full / STEPS_PER_RAMP, LARGEST_STEP),
                      measures.strip().splitlines(), ("q_first", "q_second"), alters)
@@ -123,7 +123,7 @@ def measure(kit, corner, simulator, cell):
     index = slews(kit)
     plan = [(pin, state, edge, slew) for pin in cell.inputs for state in _states(cell, pin)
             for edge in ("rise", "fall") for slew in index]
-    deck = characterise.bench(kit, corner, cell)
+    deck = benches.bench(kit, corner, cell)
     try:
         results = simulator.run(deck, [receiver_run(kit, corner, cell, *entry) for entry in plan])
     finally:
@@ -171,7 +171,7 @@ def sense_points(corner, edge, slew):
     """The pin holds, switches in a straight ramp and holds until the cell has settled. Each edge starts
     from the operating point, as in the NLDM runs, because an edge after an earlier one finds the
     internal nodes of a series stack charged differently (sg13g2_nor2_1 A differed by 6%)."""
-    full = slew / (characterise.SLEW_HIGH - characterise.SLEW_LOW)
+    full = slew / (benches.SLEW_HIGH - benches.SLEW_LOW)
     start, end = (0.0, corner.vdd) if edge == "rise" else (corner.vdd, 0.0)
     return (0.0, start, SENSE_START, start, SENSE_START + full, end, SENSE_START + full + SENSE_HOLD, end)
 
@@ -227,7 +227,7 @@ def sense_capacitances(data, corner, name):
     and sorted by time, so the windows follow the waveform whichever way it moves. The sense source's
     current runs from the driving source into the pin."""
     times, volts, currents = data[:, 0], data[:, 1], data[:, 2]
-    fractions = (characterise.SLEW_LOW, characterise.DELAY_POINT, characterise.SLEW_HIGH)
+    fractions = (benches.SLEW_LOW, benches.DELAY_POINT, benches.SLEW_HIGH)
     crossings = sorted(level_crossing(times, volts, fraction * corner.vdd, times[0], name) for fraction in fractions)
     found = []
     for start, end in zip(crossings, crossings[1:]):
@@ -255,12 +255,12 @@ def sense_waveforms(kit, corner, simulator, cell, pin, slew):
     if arc is None:
         raise ReceiverError(f"{cell.driver.name}: input {pin} switches no output, so it has no side state to hold")
     deck = sense_bench(kit, corner, cell, pin)
-    full = slew / (characterise.SLEW_HIGH - characterise.SLEW_LOW)
+    full = slew / (benches.SLEW_HIGH - benches.SLEW_LOW)
     step = min(full / SENSE_STEPS_PER_RAMP, SENSE_LARGEST_STEP)
     plan = []
     for state in arc.states:
         for edge in ("rise", "fall"):
-            name = f"{cell.driver.name}.{pin}.{characterise.state_label(state)}.{edge}.s{slew * 1e12:.6g}p.sense"
+            name = f"{cell.driver.name}.{pin}.{benches.state_label(state)}.{edge}.s{slew * 1e12:.6g}p.sense"
             points = sense_points(corner, edge, slew)
             alters = {f"vside_{port}": corner.vdd * value for port, value in state}
             alters["@vdrive[pwl]"] = points
@@ -297,7 +297,7 @@ def second_run(kit, corner, simulator, cell, pin, slew):
     voltage."""
     found = {name: [] for name in TABLES}
     for state, edge, data in sense_waveforms(kit, corner, simulator, cell, pin, slew):
-        name = f"{cell.driver.name}.{pin}.{characterise.state_label(state)}.{edge}"
+        name = f"{cell.driver.name}.{pin}.{benches.state_label(state)}.{edge}"
         first, second = sense_capacitances(data, corner, name)
         found[f"receiver_capacitance1_{edge}"].append(first)
         found[f"receiver_capacitance2_{edge}"].append(second)

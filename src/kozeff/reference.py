@@ -8,8 +8,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import characterise, moments, nets, spef, spice
-from .characterise import DELAY_POINT, MIN_EDGE, SLEW_HIGH, SLEW_LOW, TIME_DELAY
+from . import benches, characterise, moments, nets, spef, spice
+from .benches import DELAY_POINT, SLEW_HIGH, SLEW_LOW, TIME_DELAY
+from .characterise import MIN_EDGE
 from .liberty import LibertyError
 
 GATE = "gate"
@@ -79,7 +80,7 @@ class Condition:
         return self.arc.output_edge(self.edge, self.state)
 
     def label(self):
-        return f"{self.arc.pin}.{characterise.state_label(self.state)}.{self.edge}.s{self.slew * 1e12:.6g}p"
+        return f"{self.arc.pin}.{benches.state_label(self.state)}.{self.edge}.s{self.slew * 1e12:.6g}p"
 
 
 def conditions(arcs, slews):
@@ -244,7 +245,7 @@ class Batch:
         devices = {}
         sources = []
         for pin in inputs:
-            points = characterise.ramp(0.0, 0.0, 1e-12)
+            points = benches.ramp(0.0, 0.0, 1e-12)
             devices[f"@vin_{pin}[pwl]"] = points
             sources.append(f"vin_{pin} in_{pin} 0 pwl({' '.join(spice.number(value) for value in points)})")
         blocks = []
@@ -322,7 +323,7 @@ class Batch:
                 start, end = (0.0, corner.vdd) if condition.edge == "rise" else (corner.vdd, 0.0)
             else:
                 start = end = corner.vdd * side[pin]
-            alters[f"@vin_{pin}[pwl]"] = characterise.ramp(start, end, condition.slew)
+            alters[f"@vin_{pin}[pwl]"] = benches.ramp(start, end, condition.slew)
         if self.kind == GATE:
             for index, pair in enumerate(self.pairs):
                 loads = self.pin_loads(pair.tree, condition.output_edge)

@@ -6,7 +6,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import ccs, ceff, characterise, kits, nets, spice
-from .characterise import DELAY_POINT, SLEW_HIGH, SLEW_LOW
+from .benches import DELAY_POINT, SLEW_HIGH, SLEW_LOW
 from .liberty import LibertyError
 
 BOUND_FRACTION = 0.05

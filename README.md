@@ -196,7 +196,9 @@ The limits files `signoff/sky130.limits.toml` and `signoff/sg13g2.limits.toml` a
 |---|---|
 | `src/kozeff/kits.py` | kit tables: model lines, netlist, LEF, supplies, corners, drivers and index ranges |
 | `src/kozeff/spice.py` | deck rendering, ngspice sessions, the result cache and the run report |
-| `src/kozeff/characterise.py` | driver characterisation (arcs, side states, benches, cell-centre refinement) |
+| `src/kozeff/benches.py` | measurement thresholds, starting grids, the input ramp and the cell bench, shared by the characterisation and the receiver runs |
+| `src/kozeff/characterise.py` | driver characterisation (arcs, side states, NLDM and current runs, cell-centre refinement) |
+| `src/kozeff/receivers.py` | receiver capacitance runs on the cell bench, and their second calculation through a sense source |
 | `src/kozeff/liberty.py` | Liberty reading and writing through liberty-parser, and NLDM table lookup |
 | `src/kozeff/ccs.py` | the check of the CCS data: vectors against the NLDM tables, tail resistance, and second ngspice runs of vectors and receiver tables |
 | `src/kozeff/mapping.py` | the Yosys mapping check |
