@@ -38,12 +38,13 @@ venv: $(VENV)/done
 libraries: $(LIBRARIES)
 
 $(LIBRARIES): library-%: venv
-	$(RUN) -m kozeff library --kit $(kit) --corner $(corner) $(WORKER_FLAG)
+	$(RUN) -m kozeff library --kit $(kit) --corner $(corner) $(doc) $(WORKER_FLAG)
 
-# regenerates the committed nets in tests/cases; their R and C do not depend on the libraries, only nets.csv does
+# regenerates the committed nets in tests/cases and their summary in doc; their R and C do not depend on the
+# libraries, only the Rd of nets.csv and of the summary does, which comes from the first corner's
 nets: $(addprefix library-,$(FIRST_CORNERS))
-	$(RUN) -m kozeff nets --kit sky130
-	$(RUN) -m kozeff nets --kit sg13g2
+	$(RUN) -m kozeff nets --kit sky130 --doc
+	$(RUN) -m kozeff nets --kit sg13g2 --doc
 
 read-nets: $(addprefix library-,$(FIRST_CORNERS))
 	$(RUN) -m kozeff read-nets --kit sky130

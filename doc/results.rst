@@ -146,15 +146,15 @@ Sign-off
 Interpolation budget
 --------------------
 
-Every grid-cell centre of every table of every side state is within its budget: 1.5% or 0.6 ps where the cell overlaps the stage range, 2.5% or 1 ps elsewhere (see :doc:`method`). Every build of the CI run, at all three corners of both kits, printed no centre over the budget for any cell. The tables give, for every arc and state of the first corner, the worst centre of each table as a share of its budget, the range it lies in, and its error.
+Every grid-cell centre of every table of every side state is within its budget: 1.5% or 0.6 ps where the cell overlaps the stage range, 2.5% or 1 ps elsewhere (see :doc:`method`). Every build of the CI run, at all three corners of both kits, printed no centre over the budget for any cell. The tables give, for every arc and state of the first corner, the worst centre of each table as a share of its budget, the range it lies in, and its error. They are written by ``python -m kozeff library --kit KIT --corner CORNER --doc`` into ``doc/centres_KIT_CORNER.rst``, and ``make libraries`` passes ``--doc`` at the first corner only. The tables below were written again from the result cache (no run simulated) and hold the same figures as the CI run's builds.
 
 sky130, tt_025C_1v80:
 
-.. include:: centres_sky130.rst
+.. include:: centres_sky130_tt_025C_1v80.rst
 
 sg13g2, typ_1p20V_25C:
 
-.. include:: centres_sg13g2.rst
+.. include:: centres_sg13g2_typ_1p20V_25C.rst
 
 Reference runs
 --------------

@@ -47,6 +47,11 @@ collect_ended() {
     done
 }
 
+tracked_files() {
+    git status --porcelain --untracked-files=no && git diff --binary HEAD | sha256sum
+}
+tracked_at_start=$(tracked_files 2>/dev/null)
+
 for tool in ngspice stdbuf sta yosys signoff; do
     command -v "$tool" >/dev/null || { echo "missing tool: $tool"; status=1; }
 done
@@ -151,5 +156,18 @@ for kit in sky130 sg13g2; do
 done
 collect "${!jobs[@]}"
 step "open items" make --no-print-directory pending
+
+# no step may write a tracked file, since the data set's provenance reads the work tree and the manual's tables
+# are written only by the --doc runs of make. In a clean clone the status must stay empty; a work tree with edits
+# must keep them as they were
+tracked_files_unchanged() {
+    local now
+    now=$(tracked_files) || { echo "not a git checkout, so the tracked files cannot be compared"; return 1; }
+    [ "$now" = "$tracked_at_start" ] && return 0
+    echo "tracked files changed by the steps above (status and digest of the changes, before and after):"
+    diff <(echo "$tracked_at_start") <(echo "$now")
+    return 1
+}
+step "tracked files unchanged" tracked_files_unchanged
 
 exit $status

@@ -1,4 +1,5 @@
 import re
+import subprocess
 from pathlib import Path
 
 import pandas
@@ -60,14 +61,80 @@ def test_reading_a_table_without_a_column_fails(tmp_path):
 def test_provenance_names_commit_kit_files_and_ngspice():
     kit = kits.kit("sky130")
     line = dataset.provenance(kit, kit.corner(), ROOT)
-    assert re.fullmatch(r"kozeff [0-9a-f]{12}( with uncommitted changes)?, kit sky130A tt_025C_1v80 files [0-9a-f]{12}, "
-                        r"ngspice \S+", line), line
+    assert re.fullmatch(r"kozeff [0-9a-f]{12}( with uncommitted changes in \S+( and \d+ other source files?)?)?, "
+                        r"kit sky130A tt_025C_1v80 files [0-9a-f]{12}, ngspice \S+", line), line
 
 
 def test_provenance_outside_a_repository_fails(tmp_path):
     kit = kits.kit("sky130")
     with pytest.raises(DataError, match="commit"):
         dataset.provenance(kit, kit.corner(), tmp_path)
+
+
+def git(folder, *command):
+    return subprocess.run(["git", "-c", "user.name=kozeff tests", "-c", "user.email=tests@kozeff.invalid", *command],
+                          cwd=folder, check=True, capture_output=True, text=True).stdout.strip()
+
+
+@pytest.fixture
+def repository(tmp_path):
+    for name in ("src/kozeff/cli.py", "decks/stage.sp", "tests/cases/sky130/nets.csv", "signoff/sky130.toml",
+                 "doc/centres_sky130_tt_025C_1v80.rst", "README.md", "Makefile"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text(f"{name}\n")
+    git(tmp_path, "init", "-q")
+    git(tmp_path, "add", "-A")
+    git(tmp_path, "commit", "-q", "-m", "first")
+    return tmp_path
+
+
+def test_provenance_names_the_commit_alone_when_the_sources_are_the_commit(repository):
+    kit = kits.kit("sky130")
+    (repository / "doc" / "centres_sky130_tt_025C_1v80.rst").write_text("rewritten by a later corner\n")
+    (repository / "README.md").write_text("edited\n")
+    (repository / "src" / "kozeff" / "untracked.py").write_text("")
+
+    line = dataset.provenance(kit, kit.corner(), repository)
+
+    assert line.startswith(f"kozeff {git(repository, 'rev-parse', '--short=12', 'HEAD')}, kit sky130A tt_025C_1v80 ")
+
+
+def test_provenance_names_the_first_changed_source_file(repository):
+    kit = kits.kit("sky130")
+    (repository / "signoff" / "sky130.toml").write_text("edited\n")
+    (repository / "doc" / "centres_sky130_tt_025C_1v80.rst").write_text("rewritten\n")
+
+    alone = dataset.provenance(kit, kit.corner(), repository)
+    (repository / "decks" / "stage.sp").write_text("edited\n")
+    both = dataset.provenance(kit, kit.corner(), repository)
+
+    commit = git(repository, "rev-parse", "--short=12", "HEAD")
+    assert alone.startswith(f"kozeff {commit} with uncommitted changes in signoff/sky130.toml, kit sky130A ")
+    assert both.startswith(f"kozeff {commit} with uncommitted changes in decks/stage.sp and 1 other source file, kit ")
+
+
+def test_staged_and_deleted_sources_count_as_changed(repository):
+    (repository / "Makefile").write_text("edited\n")
+    git(repository, "add", "Makefile")
+    git(repository, "rm", "-q", "tests/cases/sky130/nets.csv")
+    (repository / "src" / "kozeff" / "cli.py").unlink()
+
+    assert dataset.changed_sources(repository) == ["Makefile", "src/kozeff/cli.py", "tests/cases/sky130/nets.csv"]
+
+
+@pytest.mark.parametrize("name, source", [
+    ("src/kozeff/cli.py", True), ("decks/stage.sp", True), ("tcl/dcalc.tcl", True),
+    ("tests/cases/sg13g2/heldout/n.spef", True), ("signoff/sky130.toml", True), ("signoff/pending", True),
+    ("Makefile", True), ("pyproject.toml", True), ("doc/results.rst", False), ("README.md", False),
+    ("tests/test_cli.py", False), ("scripts/check.sh", False), ("signoff/notes/sky130.toml", False),
+    ("srcs/x.py", False)])
+def test_source_files(name, source):
+    assert dataset.is_source(name) is source
+
+
+def test_changed_sources_outside_a_repository_fail(tmp_path):
+    with pytest.raises(DataError, match="compare"):
+        dataset.changed_sources(tmp_path)
 
 
 def test_a_failed_pair_fails_the_data_step(tmp_path):

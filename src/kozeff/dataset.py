@@ -36,21 +36,45 @@ COLUMNS = {
 }
 
 
+# the tracked files that decide the data, unlike the manual and the README
+SOURCE_FOLDERS = ("src/", "decks/", "tcl/", "tests/cases/")
+SOURCE_FILES = ("Makefile", "pyproject.toml", "signoff/pending")
+
+
+def is_source(name):
+    return (name.startswith(SOURCE_FOLDERS) or name in SOURCE_FILES
+            or re.fullmatch(r"signoff/[^/]+\.toml", name) is not None)
+
+
+def changed_sources(root):
+    """The tracked source files of the work tree at root that differ from its commit, staged or not, in git's
+    order."""
+    try:
+        listed = subprocess.run(["git", "diff", "--name-only", "--no-renames", "-z", "HEAD", "--"], cwd=root,
+                                capture_output=True, text=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError) as problem:
+        raise DataError(f"cannot compare the work tree in {root} with its commit: {problem}") from None
+    return [name for name in listed.split("\0") if name and is_source(name)]
+
+
 def provenance(kit, corner, root):
     """Which kozeff commit, kit files and ngspice made the data."""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=root, capture_output=True,
                                 text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
-                               capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as problem:
         raise DataError(f"cannot read the kozeff commit in {root}: {problem}") from None
+    changed = changed_sources(root)
     digest = hashlib.sha256()
     files = [kit.path(kit.netlist)] + spice.included_files("\n".join(kit.models(corner)), None)
     for path in files:
         digest.update(f"{path}\0".encode())
         digest.update(Path(path).read_bytes())
-    edited = " with uncommitted changes" if dirty else ""
+    edited = ""
+    if changed:
+        others = len(changed) - 1
+        edited = f" with uncommitted changes in {changed[0]}" + (
+            f" and {others} other source {'file' if others == 1 else 'files'}" if others else "")
     return (f"kozeff {commit}{edited}, kit {kit.pdk} {corner.name} files {digest.hexdigest()[:12]}, "
             f"ngspice {spice.ngspice_version()}")
 

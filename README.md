@@ -12,7 +12,7 @@ The nets in `tests/cases/KIT/` are RC ladders and branched trees, one SPEF file 
 
 ## Data set
 
-`make data` writes, per kit and corner, small CSV files and reference SDF files under `build/data/KIT/CORNER/`. They are rebuilt by make and never committed. Each CSV file starts with one line beginning `#` that names the kozeff commit (with "with uncommitted changes" where the work tree differed from it), the kit, the corner, a digest of the kit files that the runs read (the cell netlist and the model files) and the ngspice version; `pandas.read_csv(path, comment="#")` reads every file. A second `make data` with nothing changed takes every ngspice run from the cache and writes the same bytes.
+`make data` writes, per kit and corner, small CSV files and reference SDF files under `build/data/KIT/CORNER/`. They are rebuilt by make and never committed. Each CSV file starts with one line beginning `#` that names the kozeff commit (followed by "with uncommitted changes in" and the first such file where a tracked source file differed from it: the code, decks, Tcl, committed nets, signoff configurations and open items, the Makefile or `pyproject.toml`, but not the manual or this file), the kit, the corner, a digest of the kit files that the runs read (the cell netlist and the model files) and the ngspice version; `pandas.read_csv(path, comment="#")` reads every file. A second `make data` with nothing changed takes every ngspice run from the cache and writes the same bytes.
 
 | file | one row per |
 |---|---|
@@ -147,7 +147,7 @@ On a fresh machine two commands do the work:
 | command | what it does |
 |---|---|
 | `make data` | the main job: installs the Python packages, characterises the driver libraries of both kits at every corner, runs every step below at every corner from the cache where it can, and writes the data set under `build/data/KIT/CORNER/` |
-| `make check` | the test command: the libraries of both kits at every corner with the check of their CCS data, the unit tests, Yosys mapping onto each library, OpenSTA reading every net, the reference runs of the held-out nets and the stage check at every corner, and at the first corner the stage histograms and the shipped-table comparison, OpenSTA beside the held-out reference, the three-stage paths, the moment metrics of the held-out nets and the data set of that gate sample with its SDF read by OpenSTA, then `signoff run` on both kit configurations (every corner), and the open items |
+| `make check` | the test command: the libraries of both kits at every corner with the check of their CCS data, the unit tests, Yosys mapping onto each library, OpenSTA reading every net, the reference runs of the held-out nets and the stage check at every corner, and at the first corner the stage histograms and the shipped-table comparison, OpenSTA beside the held-out reference, the three-stage paths, the moment metrics of the held-out nets and the data set of that gate sample with its SDF read by OpenSTA, then `signoff run` on both kit configurations (every corner), the open items, and last a comparison of git's status before and after the run, which fails if any step changed a tracked file |
 
 The steps of `make data` can also be run alone:
 
@@ -163,8 +163,8 @@ The make targets call the command line, `python -m kozeff COMMAND` (in `build/ve
 
 | command | what it does |
 |---|---|
-| `library` | characterises the kit's drivers at one corner and writes the Liberty library |
-| `nets` | generates the kit's nets as SPEF with Verilog wrappers in `tests/cases` |
+| `library` | characterises the kit's drivers at one corner and writes the Liberty library, and with `--doc` the corner's centre table in `doc` |
+| `nets` | generates the kit's nets as SPEF with Verilog wrappers in `tests/cases`, and with `--doc` their summary in `doc` |
 | `read-nets` | has OpenSTA read every net with every driver, its wrapper and the library |
 | `poles` | writes the AWE poles of every sink of every committed net to `doc/awe_poles.csv` |
 | `reference` | runs every driver with the committed nets in ngspice |
@@ -180,7 +180,7 @@ The make targets call the command line, `python -m kozeff COMMAND` (in `build/ve
 | `sample` | writes one cell of a built library under `doc/samples` |
 | `ccs` | checks the CCS vectors and receiver tables of a library against the NLDM tables and ngspice |
 
-`python -m kozeff --help` lists them, and `python -m kozeff COMMAND --help` gives each command's options.
+`python -m kozeff --help` lists them, and `python -m kozeff COMMAND --help` gives each command's options. The tables that the manual includes are written only under `--doc`, which make passes at the first corner of each kit and `make check` never passes. The `poles` and `sample` commands write into `doc` whenever they run, and CI runs neither.
 
 `.ci/run` installs the Debian packages that these need and then runs `make check`. Set `WORKERS=N` to choose the number of ngspice sessions per kit; the default is the number of cores that the build may use. Every build prints its ngspice CPU seconds, from which the time on two cores is judged.
 
