@@ -1,7 +1,7 @@
 PYTHON ?= python3.11
 VENV := build/venv
 RUN := $(VENV)/bin/python
-# ngspice sessions per kit; the default is the cores this machine gives the build
+# ngspice sessions and stage model processes per kit; the default is the cores this machine gives the build
 WORKERS ?=
 WORKER_FLAG = $(if $(WORKERS),--workers $(WORKERS))
 SIGNOFF ?= signoff
@@ -59,7 +59,7 @@ $(REFERENCES): reference-%: library-%
 stage: $(STAGES)
 
 $(STAGES): stage-%: reference-%
-	$(RUN) -m kozeff stage --kit $(kit) --corner $(corner) --shipped $(doc)
+	$(RUN) -m kozeff stage --kit $(kit) --corner $(corner) --shipped $(doc) $(WORKER_FLAG)
 	$(RUN) -m kozeff histograms --kit $(kit) --corner $(corner)
 
 # the moment metrics of every sink against ngspice on the bare nets; writes their summary into doc
@@ -82,7 +82,7 @@ data: $(DATA)
 
 $(DATA): data-%: library-%
 	$(RUN) -m kozeff reference --kit $(kit) --corner $(corner) $(doc) --keep-going $(WORKER_FLAG)
-	$(RUN) -m kozeff stage --kit $(kit) --corner $(corner) --shipped $(doc)
+	$(RUN) -m kozeff stage --kit $(kit) --corner $(corner) --shipped $(doc) $(WORKER_FLAG)
 	$(RUN) -m kozeff metrics --kit $(kit) --corner $(corner) $(doc) $(WORKER_FLAG)
 	$(RUN) -m kozeff opensta --kit $(kit) --corner $(corner) --all-calculators $(doc)
 	$(RUN) -m kozeff data --kit $(kit) --corner $(corner)

@@ -182,7 +182,9 @@ The model was run on the tuning rows (1,152 of them, every driver, arc, state, e
 
 The pull-down of sky130_fd_sc_hd__buf_8 stays close to an ideal current source up to about 75% of the swing, and no single linear Rd serves both its driver-output slew (which needs about 287 ohm) and its far sinks (about 226 ohm). The model's edge at its driver output is too fast there, by up to 20.3% in slew on the tuning nets and 14.3% on the held-out nets, so that arc and edge stands in ``signoff/pending`` with its error until a current-limited first segment is modelled. Every other arc and edge of both kits is claimed.
 
-The check reads the gate's reference rows of the held-out gated nets. Every ladder and tree net is gated for every driver, whatever the ratio of its wire resistance to Rd. For every driver, pin, state, edge and input slew the worst error of delay and of slew over the driver output and every sink must be within 5% of the ngspice value or 2 ps, whichever is larger. Claims are made per driver, input pin and output edge (design review R20). The check prints the worst of each quantity per arc and output edge for the tuning and held-out nets, and the open row of every arc and edge that misses. It fails when a claimed arc and edge misses, that is when it is not listed in ``signoff/pending`` as ``kozeff:stage-model:DRIVER:PIN:EDGE`` (EDGE being the output edge), when a listed arc and edge no longer misses, when a listed stage row names no input pin and output edge of a stage driver, when a gated Ceff falls outside the stage load range of the library (see Index and interpolation budget), or when the rows it needs are missing. The beyond nets are run through the same model and reported. A beyond net on which any driver misses must stand in the list as ``kozeff:stage-model:beyond:NET``, and a row that no longer misses must go. The physical reference is compared with the receiver model (see Receiver model).
+The check reads the gate's reference rows of the held-out gated nets. Every ladder and tree net is gated for every driver, whatever the ratio of its wire resistance to Rd. For every driver, pin, state, edge and input slew the worst error of delay and of slew over the driver output and every sink must be within 5% of the ngspice value or 2 ps, whichever is larger. Claims are made per driver, input pin and output edge (design review R20). The check prints the worst of each quantity per arc and output edge for the tuning and held-out nets, and the open row of every arc and edge that misses. It fails when a claimed arc and edge misses, that is when it is not listed in ``signoff/pending`` as ``kozeff:stage-model:DRIVER:PIN:EDGE`` (EDGE being the output edge), when a listed arc and edge no longer misses, when a listed stage row names no input pin and output edge of a stage driver, when a gated Ceff falls outside the stage load range of the library (see Index and interpolation budget), or when the rows it needs are missing. The column ``outside_range`` of ``stage.csv`` marks every row whose Ceff lies outside that range, gated or not. The beyond nets are run through the same model and reported. A beyond net on which any driver misses must stand in the list as ``kozeff:stage-model:beyond:NET``, and a row that no longer misses must go. The physical reference is compared with the receiver model (see Receiver model).
+
+The rows are modelled in worker processes forked from the step (``--workers``, else ``WORKERS``, else the cores that the process may use). Each worker takes a chunk of rows in their sorted order, and the chunks' results are joined in that order, so the written tables have the same bytes for any count of workers and a failure names the first failing row. The step prints the wall time, the CPU seconds of the step and its workers, and the rows per CPU second of each model run.
 
 ``python -m kozeff stage-row`` checks one driver, arc, state, edge and slew on one net the same way. It takes the rows from the reference table where the table holds them and otherwise simulates that one pair, and it fails with the words ``out of tolerance on NET`` when a node misses. The planted faults of the stage model run through it (see :doc:`results`).
 
@@ -193,7 +195,7 @@ Ceff is compared with a second calculation in ngspice (``tests/test_stage_ngspic
 Receiver model
 ~~~~~~~~~~~~~~
 
-In the physical reference the sinks are the receivers' transistors, which draw less charge before their input reaches 50% than their pin capacitance. The stage check therefore models every group of physical rows again with each sink loaded by its receiver capacitance from kozeff's library (see Receiver capacitance), for the edge that reaches the sink, which is the driver's output edge. Two runs are made, each the whole model (pi model, Ceff, Thevenin driver and second step). The delays come from the run with ``receiver_capacitance1`` at every sink and the slews from the run with ``receiver_capacitance2``. A table is read at the sink's input slew, linearly between its points and from its first or last interval beyond them, and a row read beyond them is marked extrapolated. The sink's slew is not known before the run, so it is taken from the pin-capacitance model of the same group, and the runs are not iterated. The delays and slews are compared with the physical reference at the driver output and at every sink, and written to ``build/stage/KIT/CORNER/stage_receivers.csv`` in the columns of ``stage.csv``. Each delay row there carries the Ceff, Rd and ramp of the first run and each slew row those of the second.
+In the physical reference the sinks are the receivers' transistors, which draw less charge before their input reaches 50% than their pin capacitance. The stage check therefore models every group of physical rows again with each sink loaded by its receiver capacitance from kozeff's library (see Receiver capacitance), for the edge that reaches the sink, which is the driver's output edge. Two runs are made, each the whole model (pi model, Ceff, Thevenin driver and second step). The delays come from the run with ``receiver_capacitance1`` at every sink and the slews from the run with ``receiver_capacitance2``. A table is read at the sink's input slew, linearly between its points and from its first or last interval beyond them. A row is marked in the column ``outside_range`` where a sink's table was read beyond its points or the run's Ceff lies outside the kit's stage load range, and in ``extrapolated`` where the driver's tables were read beyond their index, as in the gate's rows. The gate's range check reads only the pin-capacitance rows, so the step prints how many groups of the receiver model are marked, and they are reported and never gated. The sink's slew is not known before the run, so it is taken from the pin-capacitance model of the same group, and the runs are not iterated. The delays and slews are compared with the physical reference at the driver output and at every sink, and written to ``build/stage/KIT/CORNER/stage_receivers.csv`` in the columns of ``stage.csv``. Each delay row there carries the Ceff, Rd and ramp of the first run and each slew row those of the second.
 
 The step prints the worst delay and slew on the held-out physical rows per driver, input pin, output edge and node role, with receiver loads beside pin capacitances, and each driver's worst with receiver loads and whether it is within 5% or 2 ps. ``python -m kozeff histograms`` draws the receiver model's errors against the physical reference per kit and per driver (``histogram_receivers_KIT.png`` and ``histogram_receivers_DRIVER.png``).
 

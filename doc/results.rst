@@ -355,6 +355,8 @@ In each of the 25 groups of sky130_fd_sc_hd__buf_8 that miss, the modelled drive
 
 Ceff over Ctotal reaches 0.296 on sky130 (sky130_fd_sc_hd__buf_8 A falling at 20 ps into sky130_tuning_ladder_far_1010) and 0.495 on sg13g2 (sg13g2_buf_4 A falling at 25 ps into sg13g2_tuning_ladder_far_1010). Every gated Ceff lies inside the library's stage load range, and the smallest is 7.85 fF on sky130 and 9.14 fF on sg13g2.
 
+That range check reads only the rows with pin capacitances at the sinks. The receiver model's rows are marked in the column ``outside_range`` of ``stage_receivers.csv`` where their Ceff lies outside the stage load range or a sink's input slew outside its receiver table, the data set gives the mark in ``receiver_extrapolated``, and the step prints how many groups carry it. These rows are reported and never gated. The full physical table above was not modelled again with the mark. On the CI sample at the first corner, run with the sources that added the mark (``python -m kozeff reference --kit KIT --ci-sample --physical sample --workers 2``, then ``python -m kozeff stage --kit KIT --shipped --workers 4``), 12 of the 84 physical groups of sky130 and 6 of the 108 of sg13g2 are marked, each for a sink slew beyond its receiver table, and no receiver Ceff lies outside the range (the smallest are 49.64 fF and 52.21 fF).
+
 The two-pole part of the error is small against the rest. On ``linear_net`` of each kit (sky130_tuning_ladder_far_1010 and sg13g2_tuning_ladder_far_1010, at the middle slew), ngspice on the model's own linear circuit differs from the two-pole responses by at most 0.17 ps in delay and 0.70 ps in slew, both at the driver pin of sky130_fd_sc_hd__buf_8. On sg13g2 the largest differences are 0.12 ps and 0.66 ps, at the driver pin of sg13g2_buf_4.
 
 On the beyond nets every sky130 driver misses on every net, by up to +90.43% in delay (sky130_fd_sc_hd__a21oi_2 from B1 falling at 20 ps on sky130_beyond_1901). On sg13g2 only sg13g2_buf_4 misses, with driver-output slews from -18.44% to -19.58%, while sg13g2_mux2_1 and sg13g2_nor2_1 stay within the bound (worst +4.77%, sg13g2_nor2_1 on sg13g2_beyond_1901). Each beyond net stands in ``signoff/pending`` with the errors of the drivers that miss on it.
@@ -499,6 +501,8 @@ Against the physical reference, with the receivers' transistors, OpenSTA and koz
 ccs_ceff and prima read the library's output current vectors, and ``--all-calculators`` runs ccs_ceff as a fifth calculator under the same case analysis and port transitions. Two things in the libraries stopped both of them until the writer was changed (see the method). The sky130 library had no ``voltage_map`` named VDD, under which OpenSTA 3.1 looks up the supply of every CCS calculation (errors 1700 and 1720). Thirteen vectors of sg13g2_mux2_1 began with an interval in which the output did not move, and OpenSTA's time at 0 V became zero divided by zero there (a region Ceff of NaN under ccs_ceff and a failed assertion under prima, first on the row of sg13g2_mux2_1 from S falling at 400 ps with A0=0 A1=1 on sg13g2_heldout_ladder_far_2002). Neither calculator reads the ``receiver_capacitance`` tables. With every receiver table of the sg13g2 library tripled, both time a row to the same arrivals and slews (``test_opensta_does_not_read_the_receiver_tables`` in ``tests/test_sta.py``), so against the physical reference they load the sinks exactly as the other calculators do.
 
 ccs_ceff takes its CCS path only where the input slew, the pi model's C2 and the total load lie inside the vectors' grid, and returns the dmp_ceff_elmore result elsewhere. By the ``ccs_path`` column of ``opensta.csv`` it fell back on 168 of the 1008 sky130 rows (42 of the 504 held-out rows) and on none of the 1296 sg13g2 rows. The sky130 rows that fell back are all those of the four near-end nets whose C2 (0.09 fF to 0.38 fF) lies below the smallest vector load of 0.5 fF. On the held-out rows ccs_ceff's delay has a median of -0.4% at the driver output and -0.3% at the sinks on sky130, and -0.6% and -0.3% on sg13g2. Its worst delay errors are +15.6% on sky130 (sky130_fd_sc_hd__buf_8 with A falling at 20 ps on sky130_heldout_tree_far_2003) and +9.4% on sg13g2 (sg13g2_buf_4 with A falling at 25 ps on sg13g2_heldout_tree_far_2003), against +7.7% and -4.0% for dmp_ceff_elmore. Its driver slews on the CCS path are lower than ngspice's on the buffers and the inverter, with medians of -15.3% on sky130_fd_sc_hd__buf_8, -7.4% on sky130_fd_sc_hd__clkinv_4 and -5.1% on sg13g2_buf_4, and worst errors of -27.6% and -22.2% on the two buffers. On the arcs with a timing group per side state its timed slews are raised as under dmp_ceff_elmore, up to +41.2% on sky130_fd_sc_hd__a21oi_2 from B1 and +20.0% on sg13g2_mux2_1. Against the physical reference its worst delay error is +16.6% on sky130 and +10.8% on sg13g2. Under ccs_ceff ``report_dcalc`` stops OpenSTA 3.1 with a segmentation fault, so its rows print no ``report_dcalc`` block and their pi model, Ceff and printed columns are empty.
+
+The data set's ``opensta.csv`` carries the ``ccs_path`` column of the step's table, so that the ccs_ceff rows that fell back can be told from those on the CCS path. On the held-out rows of the CI sample at the first corner, run with the sources that added the column (``python -m kozeff reference --kit KIT --ci-sample --physical sample --workers 2``, then ``python -m kozeff opensta --kit KIT --splits heldout --all-calculators`` and ``python -m kozeff data --kit KIT``), ccs_ceff fell back on 42 of the 504 sky130 rows and on none of the 648 sg13g2 rows. The 42 are every row of sky130_heldout_ladder_near_2000, whose C2 is 0.092 fF. In the data set they make 84 of the 2310 ccs_ceff rows of sky130, counting the driver output and the sinks.
 
 prima's delays with the CCS data are far from ngspice. On the held-out rows their median at the driver output is -46.1% on sky130 and -58.0% on sg13g2, and the worst are -323.7% (sky130_fd_sc_hd__a21oi_2 from B1 rising at 320 ps with A1=0 A2=0 on sky130_heldout_ladder_near_2000) and -270.1% (sg13g2_buf_4 with A falling at 400 ps on sg13g2_heldout_ladder_near_2000), which are delays below zero. It is a convention that prima reads differently. The vectors keep the output's swing the other way before the edge (see the method), so the integrated output first passes beyond the rail that it leaves, in every sky130 vector and in 1278 of the 1280 of sg13g2. Until the output has moved a quarter of the swing, OpenSTA's prima looks up the driver current through the output voltage at each time, found by a search from 0 V to the supply that assumes an output moving away from its first value without turning back. Near 0 V that search and the current lookup both land where the output comes back through the rail, so prima drives the net with the current of the edge from the vector's first time point on, which is the start of the input ramp, and the output crosses 50% too early. ccs_ceff reads the same vectors only at the voltages that bound its regions and is not affected. ``test_prima_misreads_vectors_that_swing_the_other_way_first`` in ``tests/test_sta.py`` shows it on sg13g2_buf_4 at a grid point, on a load of two halves joined by 1 ohm. prima's delay is below zero on both edges with the vectors as written, and within 3% of the table once every vector of a copy of the library starts where its integrated output comes back through the rail. The libraries keep the swing, and prima's figures stand as a finding.
 
@@ -725,6 +729,32 @@ CI time
 The background steps took: unit tests 10.1 min, the CCS check 1.8 to 4.0 min per kit and corner, the stage check 2.4 to 3.9 min per later corner and 4.8 and 5.3 min at the first corner (followed there by the histograms, the OpenSTA table and the path, about 1 min), and signoff 8.8 and 8.9 min per kit with all three corners and the faults. An earlier run of the same steps, with the libraries built one after another and the CCS checks in the foreground, took 34.5 minutes under a lighter load, of which the libraries took 18.3 minutes.
 
 On two cores the run would take about 80 minutes. This is an estimate, not a measurement: the steps printed 6529 s of ngspice CPU (4114 s libraries, 1804 s reference runs, the rest CCS checks and metrics), and the single-core steps (stage checks, signoff and unit tests) add about 3000 s.
+
+The stage step of that run modelled its rows in one process. It now models them in worker processes, and the table below gives, with the sources that added them, ``python -m kozeff stage --kit sg13g2 --shipped --workers N`` on the CI sample of sg13g2 at typ_1p20V_25C, run on this machine one count after the other while other work kept the load average between 3 and 6. Its rows are 864 gate groups, 108 physical groups modelled again with receiver loads, and the 864 gate groups once more with the shipped tables. The step wall time is that of the whole command, and the CPU seconds of each model run are those of the step's process and its workers during that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - workers
+     - step wall time
+     - kozeff's library, 972 rows
+     - rows per CPU second
+     - shipped tables, 864 rows
+     - rows per CPU second
+   * - 1
+     - 94.8 s
+     - 51.0 s (51.0 CPU seconds)
+     - 19.07
+     - 37.0 s (37.0 CPU seconds)
+     - 23.37
+   * - 4
+     - 36.6 s
+     - 19.0 s (69.8 CPU seconds)
+     - 13.94
+     - 10.9 s (41.6 CPU seconds)
+     - 20.75
+
+``stage.csv``, ``stage_receivers.csv`` and ``stage_shipped.csv`` had the same SHA-256 digests after both runs. Four workers took 37% more CPU time than one for the rows of kozeff's library and 12% more for the shipped tables. The machine was shared with other work, and how much of the increase comes from the workers themselves was not measured.
 
 Nets and net models
 -------------------

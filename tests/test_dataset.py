@@ -100,7 +100,7 @@ def test_readme_documents_every_column_once_in_order():
 def test_column_names_carry_units():
     plain = {"net", "split", "family", "dominance", "layers", "sinks", "node", "m0", "fit_order", "fallback", "driver",
              "pin", "state", "input_edge", "role", "output_edge", "iterations", "extrapolated", "input", "calculator",
-             "batch", "reason", "pending_row"}
+             "batch", "reason", "pending_row", "receiver_extrapolated", "ccs_path"}
     for name, columns in dataset.COLUMNS.items():
         for column in columns:
             assert column in plain or re.search(r"_(ps|ps2|ps3|ff|ff_ps|ff_ps2|ohm|pct|per_ns)$", column), (name, column)
@@ -112,7 +112,8 @@ def stage_table(driver="buf", net="n1", quantities=("delay", "slew")):
     base = {"library": "kozeff", "reference": "gate", "driver": driver, "pin": "A", "input_edge": "rise", "state": "",
             "input_slew_ps": "20", "net": net, "split": "heldout", "family": "ladder", "node": "U0:X", "role": "driver",
             "output_edge": "rise", "ctotal_ff": "50", "c2_ff": "10", "r_pi_ohm": "300", "c1_ff": "40", "ceff_ff": "30",
-            "rd_ohm": "900", "t0_ps": "5", "dt_ps": "60", "iterations": "4", "fit_order": "2", "extrapolated": "0"}
+            "rd_ohm": "900", "t0_ps": "5", "dt_ps": "60", "iterations": "4", "fit_order": "2", "extrapolated": "0",
+            "outside_range": "0"}
     values = {"delay": ("41.5", "40.0", "3.75"), "slew": ("77.0", "70.0", "10.0")}
     return [dict(base, quantity=quantity, model_ps=values[quantity][0], ngspice_ps=values[quantity][1],
                  error_pct=values[quantity][2]) for quantity in quantities]
@@ -145,13 +146,29 @@ def test_stage_row_puts_delay_and_slew_in_their_own_columns():
     assert found["pending_row"] == ""
 
 
+@pytest.mark.parametrize("quantity, column, flagged", [
+    (None, None, "0"), ("delay", "outside_range", "1"), ("slew", "outside_range", "1"), ("slew", "extrapolated", "1"),
+])
+def test_receiver_rows_outside_their_range_are_marked(quantity, column, flagged):
+    receivers = [dict(row, **{column: "1"}) if row["quantity"] == quantity else row for row in receiver_table()]
+    [row] = dataset.stage_rows(stage_table(), [physical_row()], set(), receiver_table=receivers)
+    assert as_dict(row)["receiver_extrapolated"] == flagged
+    assert as_dict(row)["extrapolated"] == "0"
+
+
+def test_a_garbled_receiver_range_flag_fails():
+    receivers = [dict(row, outside_range="yes") for row in receiver_table()]
+    with pytest.raises(DataError, match="gives outside_range 'yes' at buf A rise  20 n1 U0:X, not 0 or 1"):
+        dataset.stage_rows(stage_table(), [physical_row()], set(), receiver_table=receivers)
+
+
 def test_receiver_columns_are_empty_where_the_physical_reference_was_not_run():
     rows = dataset.stage_rows(stage_table() + stage_table(net="n2"), [physical_row()], set(),
                               receiver_table=receiver_table())
     found = {as_dict(row)["net"]: as_dict(row) for row in rows}
     assert found["n1"]["receiver_delay_ps"] == "43.1"
     for column in ("physical_delay_ps", "receiver_delay_ps", "receiver_slew_ps", "receiver_delay_error_pct",
-                   "receiver_slew_error_pct"):
+                   "receiver_slew_error_pct", "receiver_extrapolated"):
         assert found["n2"][column] == ""
 
 
@@ -207,6 +224,33 @@ def test_withheld_names_the_arc_row_before_the_beyond_row():
     assert withheld("inv", "A", "rise", "n9") == "kozeff:stage-model:beyond:n9"
     assert withheld("inv", "A", "rise", "n1") == ""
     assert withheld("buf", "A", "fall", "n1") == ""
+
+
+# OpenSTA's rows
+
+def opensta_table(calculator="ccs_ceff", ccs_path="0"):
+    return [dict({name: f"{name}-value" for name in dataset.OPENSTA_SOURCE}, calculator=calculator, driver="buf",
+                 net="n1", ccs_path=ccs_path)]
+
+
+@pytest.mark.parametrize("calculator, ccs_path", [("ccs_ceff", "0"), ("ccs_ceff", "1"), ("dmp_ceff_elmore", "")])
+def test_opensta_rows_carry_the_ccs_path_as_written(calculator, ccs_path):
+    [row] = dataset.opensta_rows(opensta_table(calculator, ccs_path), set())
+    found = dict(zip(dataset.COLUMNS["opensta.csv"], row))
+    assert (found["calculator"], found["ccs_path"], found["ceff_ff"]) == (calculator, ccs_path, "ceff_ff-value")
+
+
+@pytest.mark.parametrize("calculator, ccs_path", [("ccs_ceff", ""), ("ccs_ceff", "2"), ("dmp_ceff_elmore", "0")])
+def test_a_garbled_ccs_path_fails(calculator, ccs_path):
+    with pytest.raises(DataError, match=f"ccs_path '{ccs_path}' under {calculator}"):
+        dataset.opensta_rows(opensta_table(calculator, ccs_path), set())
+
+
+def test_an_opensta_table_without_the_ccs_path_fails_by_name(tmp_path):
+    columns = [name for name in dataset.OPENSTA_SOURCE if name != "ccs_path"]
+    (tmp_path / "opensta.csv").write_text(",".join(columns) + "\n" + ",".join("1" for _ in columns) + "\n")
+    with pytest.raises(DataError, match="no column ccs_path"):
+        dataset.read_table(tmp_path / "opensta.csv", dataset.OPENSTA_SOURCE)
 
 
 def test_metrics_without_one_metric_fail():

@@ -1,4 +1,5 @@
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -154,27 +155,30 @@ def test_garbled_state_is_refused(text):
 
 # the written table and the summary
 
-def modelled(split, delays):
+STAGE_KIT = type("Kit", (), {"name": "kit", "stage_loads": (4.5e-15, 225e-15)})()
+CORNER = type("Corner", (), {"name": "typ"})()
+
+
+def modelled(split, delays, ceff=20e-15, slew_outside=False):
     key = ("buf", "A", "rise", "", "80", f"net_{split}")
     errors = [error(model, 100.0, node) for node, model in delays]
     responses = {node: type("Response", (), {"order": 2, "fallback": ""})() for node, _ in delays}
     thevenin = type("Thevenin", (), {"resistance": 500.0, "start": 1e-11, "duration": 4e-11})()
-    result = type("Result", (), {"ceff": 2e-14, "thevenin": thevenin, "iterations": 4})()
+    result = type("Result", (), {"ceff": ceff, "thevenin": thevenin, "iterations": 4})()
     pi = type("Pi", (), {"near": 5e-15, "resistance": 300.0, "far": 2e-14})()
     for item in errors:
         item.role = "driver" if item.node == "U0:X" else "sink"
     return stage.Evaluated(key, split, "tree", "far", "rise", pi, 3e-14, result, False, (1.1e-10, 5e-11), errors,
-                           responses)
+                           responses, slew_outside)
 
 
 def test_written_rows_carry_the_model_and_ngspice_values():
-    kit = type("Kit", (), {"name": "kit"})()
-    corner = type("Corner", (), {"name": "typ"})()
-    lines = stage.csv_lines(kit, corner, [modelled("heldout", [("U0:X", 103.0), ("U1:A", 96.0)])])
+    lines = stage.csv_lines(STAGE_KIT, CORNER, [modelled("heldout", [("U0:X", 103.0), ("U1:A", 96.0)])])
     rows = [dict(zip(lines[0].split(","), line.split(","))) for line in lines[1:]]
 
     assert lines[0].split(",") == list(stage.COLUMNS)
     assert [row["node"] for row in rows] == ["U0:X", "U1:A"]
+    assert [row["outside_range"] for row in rows] == ["0", "0"]
     assert float(rows[0]["model_ps"]) == pytest.approx(103.0) and float(rows[0]["error_pct"]) == pytest.approx(3.0)
     assert float(rows[0]["table_at_ceff_ps"]) == pytest.approx(110.0) and rows[1]["table_at_ceff_ps"] == ""
     assert float(rows[1]["share_of_bound"]) == pytest.approx(0.8)
@@ -505,6 +509,22 @@ def test_receiver_model_loads_window_1_for_delays_and_window_2_for_slews_of_the_
     assert slew.errors[1].ngspice == 95e-12
 
 
+@pytest.mark.parametrize("sink_slew, beyond", [(200e-12, False), (201e-12, True)])
+def test_receiver_rows_read_beyond_the_receiver_table_are_marked_outside_the_range(monkeypatch, sink_slew, beyond):
+    kit = kits.kit("sg13g2")
+    monkeypatch.setattr(stage, "tail_resistance", lambda *args: 450.0)
+    gate = gate_row(sink_slew)
+    nets_ = [reference.Net(far_tree(), "heldout", "ladder", "far", Path("far.spef"))]
+
+    entries = stage.evaluate_receivers(kit, ReceiverLibrary(), {gate.key: gate}, {gate.key: PHYSICAL_ROWS}, nets_)
+    lines = stage.csv_lines(kit, kit.corner(), entries, "physical")
+    rows = [dict(zip(lines[0].split(","), line.split(","))) for line in lines[1:]]
+
+    assert [entry.slew_outside for entry in entries] == [beyond, beyond]
+    assert {row["outside_range"] for row in rows} == {str(int(beyond))}
+    assert {row["extrapolated"] for row in rows} == {"0"}
+
+
 def test_receiver_model_without_its_tables_stops_the_row_by_name(monkeypatch):
     kit = kits.kit("sg13g2")
     monkeypatch.setattr(stage, "tail_resistance", lambda *args: 450.0)
@@ -651,3 +671,123 @@ def test_physical_lines_say_where_the_full_figure_comes_from():
     assert f"open row {RECEIVER_ROW}, sg13g2 drivers: sg13g2_buf_4 delay +6.00% slew +0.00%" in sample
     assert "the full figure comes from make reference and make stage" in sample[-1]
     assert full[-1] == "the physical rows cover all 0 held-out groups; drivers within the bound: sg13g2_nor2_1"
+
+
+# the receiver model's range
+
+@pytest.mark.parametrize("ceff, slew_outside, outside", [
+    (4.5e-15, False, False), (4.49e-15, False, True), (225e-15, False, False), (225.01e-15, False, True),
+    (20e-15, True, True),
+])
+def test_rows_outside_the_stage_load_range_are_marked(ceff, slew_outside, outside):
+    entry = modelled("heldout", [("U0:X", 103.0)], ceff, slew_outside)
+    lines = stage.csv_lines(STAGE_KIT, CORNER, [entry], "physical")
+    [row] = [dict(zip(lines[0].split(","), line.split(","))) for line in lines[1:]]
+
+    assert stage.outside_range(STAGE_KIT, entry) is outside
+    assert (row["outside_range"], row["extrapolated"]) == (str(int(outside)), "0")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_receiver_range_line_counts_each_group_once_by_cause(order):
+    # each group has a delay run and a slew run; only the slew run of the tuning group lies below the range
+    entries = [modelled("heldout", [("U0:X", 103.0)], 4.5e-15), modelled("heldout", [("U0:X", 103.0)], 6e-15),
+               modelled("tuning", [("U0:X", 103.0)], 5e-15), modelled("tuning", [("U0:X", 103.0)], 4.49e-15),
+               modelled("beyond", [("U0:X", 103.0)], 30e-15, True),
+               modelled("beyond", [("U0:X", 103.0)], 30e-15, True)][::order]
+
+    assert stage.receiver_range_line(STAGE_KIT, entries) == (
+        "receiver model: 2 of 3 physical groups extrapolated, reported and not gated (Ceff outside the stage load "
+        "range 4.5 to 225.0 fF in 1, a sink's input slew outside its receiver table in 1, the driver tables read "
+        "beyond their index in 0); smallest Ceff 4.49 fF (buf A rise  80 net_tuning, delay run)")
+
+
+# rows over processes
+
+WORKER_NETS = ("sg13g2_heldout_ladder_near_2000", "sg13g2_heldout_tree_near_2001", "sg13g2_heldout_tree_far_2003")
+
+
+def worker_groups(kit, nets_):
+    """Gate reference rows of sg13g2_buf_4 on each net at every reference slew and edge, every node's delay
+    and slew a value of its own."""
+    driver = kit.driver("sg13g2_buf_4")
+    groups = {}
+    for net in nets_:
+        tree = stage.nets.with_driver(net.tree, driver)
+        nodes = [(tree.driver.node, "driver")] + [(sink.node, "sink") for sink in tree.sinks]
+        for edge in ("rise", "fall"):
+            for slew in kit.reference_slews:
+                key = (driver.name, "A", edge, "", f"{slew * 1e12:.6g}", net.tree.name)
+                groups[key] = [{"node": node, "role": role, "output_edge": edge,
+                                "delay_ps": str(60 + 7 * index + len(groups)), "slew_ps": str(90 + 3 * index)}
+                               for index, (node, role) in enumerate(nodes)]
+    return groups
+
+
+def run_rows(workers):
+    kit = kits.kit("sg13g2")
+    nets_ = [net for net in committed_nets(kit) if net.tree.name in WORKER_NETS]
+    groups = worker_groups(kit, nets_)
+    library = ReceiverLibrary()
+    evaluated = stage.evaluate(kit, library, groups, nets_, workers=workers)
+    models = {entry.key: entry for entry in evaluated}
+    receivers = stage.evaluate_receivers(kit, library, models, groups, nets_, workers=workers)
+    return "\n".join(stage.csv_lines(kit, kit.corner(), evaluated) + stage.csv_lines(kit, kit.corner(), receivers,
+                                                                                     "physical")[1:]) + "\n"
+
+
+def test_rows_are_the_same_bytes_on_one_and_three_workers(monkeypatch, tmp_path):
+    monkeypatch.setattr(stage, "tail_resistance", lambda *args: 450.0)
+    for workers in (1, 3):
+        (tmp_path / f"stage_{workers}.csv").write_text(run_rows(workers))
+    one, three = ((tmp_path / f"stage_{workers}.csv").read_bytes() for workers in (1, 3))
+
+    # 18 groups, each with its nodes under the gate and twice under the receiver loads
+    assert one.count(b"\n") > 1 + 2 * 18 * 2
+    assert one == three
+
+
+def failing_row(item):
+    if item in (5, 9):
+        raise StageError(f"row {item} fails")
+    return item * 10
+
+
+@pytest.mark.parametrize("workers", [1, 3])
+def test_fan_out_keeps_the_order_and_names_the_first_failing_row(workers):
+    assert stage.fan_out(failing_row, (), list(range(5)), workers) == [0, 10, 20, 30, 40]
+    with pytest.raises(StageError, match="row 5 fails"):
+        stage.fan_out(failing_row, (), list(range(12)), workers)
+
+
+def process_of(item):
+    return os.getpid()
+
+
+def test_rows_on_several_workers_run_in_other_processes():
+    assert os.getpid() not in stage.fan_out(process_of, (), list(range(12)), 3)
+    assert set(stage.fan_out(process_of, (), list(range(12)), 1)) == {os.getpid()}
+
+
+def test_fan_out_refuses_no_workers():
+    with pytest.raises(StageError, match="worker count must be at least 1, not 0"):
+        stage.fan_out(failing_row, (), [1, 2], 0)
+
+
+def busy_row(seconds, item):
+    # burns CPU in the worker until its own process time has advanced by seconds
+    start = sum(os.times()[:2])
+    while sum(os.times()[:2]) - start < seconds:
+        pass
+    return item
+
+
+def test_clock_counts_the_cpu_of_the_workers():
+    from kozeff.cli import ModelClock
+    clock = ModelClock()
+    with clock:
+        stage.fan_out(busy_row, (0.05,), list(range(8)), 2)
+
+    # eight rows of 0.05 CPU seconds each, run in the children while this process waits
+    assert clock.cpu >= 0.4
+    assert "8 rows in" in clock.line(8, 2, "of the test") and "rows per CPU second" in clock.line(8, 2, "of the test")

@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 import time
 from pathlib import Path
@@ -342,6 +343,28 @@ def write_receiver_summary(kit, rows, command):
          for driver, role, quantity, count, median, worst, where in rows]))
 
 
+class ModelClock:
+    """Wall and CPU seconds of the stage model's steps, the worker processes' CPU included: os.times counts a
+    child once it has been waited for, and every pool is shut down before its step ends."""
+
+    def __init__(self):
+        self.wall = self.cpu = 0.0
+
+    def __enter__(self):
+        self.started = time.monotonic(), sum(os.times()[:4])
+        return self
+
+    def __exit__(self, *exception):
+        self.wall += time.monotonic() - self.started[0]
+        self.cpu += sum(os.times()[:4]) - self.started[1]
+
+    def line(self, rows, workers, what):
+        rate = f"{rows / self.cpu:.2f}" if self.cpu > 0 else "no CPU time measured, so no"
+        plural = "" if workers == 1 else "s"
+        return (f"stage model {what}: {rows} rows in {self.wall:.1f} s on {workers} worker{plural}, {self.cpu:.1f} "
+                f"CPU seconds, {rate} rows per CPU second")
+
+
 def command_stage(arguments):
     kit = kits.kit(arguments.kit)
     corner = kit.corner(arguments.corner)
@@ -350,10 +373,13 @@ def command_stage(arguments):
     nets_ = reference.committed(kit, cases_folder(kit))
     folder = ROOT / "build" / "stage" / kit.name / corner.name
     folder.mkdir(parents=True, exist_ok=True)
+    workers = spice.default_workers() if arguments.workers is None else arguments.workers
     started = time.monotonic()
     report = lambda line: print(line, flush=True)
+    clock = ModelClock()
     groups = stage.read_reference(source, "gate")
-    evaluated = stage.evaluate(kit, library, groups, nets_, progress=report)
+    with clock:
+        evaluated = stage.evaluate(kit, library, groups, nets_, progress=report, workers=workers)
     lines = stage.csv_lines(kit, corner, evaluated)
     physical = stage.read_reference(source, "physical", allow_empty=True)
     if not physical:
@@ -363,7 +389,9 @@ def command_stage(arguments):
         models = {entry.key: entry for entry in evaluated}
         compared = stage.compare(models, physical)
         lines += stage.csv_lines(kit, corner, compared, "physical")[1:]
-        receivers = stage.evaluate_receivers(kit, library, models, physical, nets_, progress=report)
+        with clock:
+            receivers = stage.evaluate_receivers(kit, library, models, physical, nets_, progress=report,
+                                                 workers=workers)
     for name, written in (("stage.csv", lines), ("stage_receivers.csv", stage.csv_lines(kit, corner, receivers,
                                                                                        "physical"))):
         target = folder / name
@@ -373,6 +401,10 @@ def command_stage(arguments):
     report(f"{(folder / 'stage.csv').relative_to(ROOT)}: {len(evaluated)} gate rows modelled, {len(compared)} compared "
            f"with the physical reference, and as many modelled again with receiver loads into stage_receivers.csv, "
            f"{time.monotonic() - started:.1f} s")
+    report(clock.line(len(evaluated) + len(physical), workers, f"with kozeff's library, {len(evaluated)} gate groups "
+                      f"and {len(physical)} physical groups with receiver loads"))
+    if physical:
+        report(stage.receiver_range_line(kit, receivers))
 
     listed = pending.rows((ROOT / "signoff" / "pending").read_text())
     prefix = stage.row_prefix(kit, corner)
@@ -418,7 +450,10 @@ def command_stage(arguments):
     if arguments.shipped:
         shipped = liberty.Library(kit.path(corner.shipped_liberty))
         report(f"stage model with the kit's shipped tables ({shipped.path.name}), reported and never gated")
-        entries = stage.evaluate(kit, library, groups, nets_, driver_library=shipped)
+        shipped_clock = ModelClock()
+        with shipped_clock:
+            entries = stage.evaluate(kit, library, groups, nets_, driver_library=shipped, workers=workers)
+        report(shipped_clock.line(len(entries), workers, "with the shipped tables"))
         target = folder / "stage_shipped.csv"
         temporary = target.with_suffix(".tmp")
         temporary.write_text("\n".join(stage.csv_lines(kit, corner, entries, "gate", "shipped")) + "\n")
@@ -865,6 +900,7 @@ def command_parser():
     stager.add_argument("--corner")
     stager.add_argument("--doc", action="store_true", help="write the error summary to doc/stage_KIT.rst")
     stager.add_argument("--shipped", action="store_true", help="also model every row with the kit's shipped tables")
+    stager.add_argument("--workers", type=int, help="model processes (default: WORKERS, else the cores)")
     stager.set_defaults(handler=command_stage)
     row = commands.add_parser("stage-row", help="the stage check of one driver, arc, edge and slew on one net")
     row.add_argument("--kit", required=True)

@@ -24,14 +24,14 @@ COLUMNS = {
                   "iterations", "fit_order", "extrapolated", "kozeff_delay_ps", "kozeff_slew_ps", "ngspice_delay_ps",
                   "ngspice_slew_ps", "delay_error_pct", "slew_error_pct", "physical_delay_ps", "physical_slew_ps",
                   "receiver_delay_ps", "receiver_slew_ps", "receiver_delay_error_pct", "receiver_slew_error_pct",
-                  "pending_row"),
+                  "receiver_extrapolated", "pending_row"),
     "metrics.csv": ("net", "split", "family", "dominance", "node", "input", "input_slew_ps", "ngspice_delay_ps",
                     "ngspice_slew_1090_ps", "ngspice_slew_2080_ps", "elmore_ps", "d2m_ps", "one_pole_ps",
                     "awe_delay_ps", "s2m_1090_ps", "scaled_s2m_1090_ps", "awe_slew_1090_ps", "s2m_2080_ps",
                     "scaled_s2m_2080_ps", "awe_slew_2080_ps"),
     "opensta.csv": ("calculator", "driver", "pin", "state", "input_edge", "input_slew_ps", "net", "node", "role",
                     "c2_ff", "r_pi_ohm", "c1_ff", "ceff_ff", "opensta_delay_ps", "opensta_wire_ps",
-                    "opensta_slew_ps", "printed_delay_ps", "printed_slew_ps", "waveform_slew_ps"),
+                    "opensta_slew_ps", "printed_delay_ps", "printed_slew_ps", "waveform_slew_ps", "ccs_path"),
     "failed.csv": ("driver", "net", "batch", "reason"),
 }
 
@@ -145,10 +145,15 @@ def _node_key(row):
     return (row["driver"], row["pin"], row["input_edge"], row["state"], row["input_slew_ps"], row["net"], row["node"])
 
 
+FLAGS = ("0", "1")
+
+
 def receiver_values(receiver_table, physical, failed):
     """The receiver model's delay and slew with their errors against the physical reference, per node of a
-    physical reference row, from stage_receivers.csv. A physical row without both values, and a value
-    without its physical row, fail: the two tables are then of different runs."""
+    physical reference row, from stage_receivers.csv, and whether either run was extrapolated (its driver
+    tables read beyond their index, its Ceff outside the stage load range or a sink's slew outside its
+    receiver table). A physical row without both values, and a value without its physical row, fail: the two
+    tables are then of different runs."""
     found = {}
     for row in receiver_table:
         if row["library"] != "kozeff" or row["reference"] != "physical" or (row["driver"], row["net"]) in failed:
@@ -156,7 +161,12 @@ def receiver_values(receiver_table, physical, failed):
         if _node_key(row) not in physical:
             raise DataError(f"stage_receivers.csv holds {' '.join(_node_key(row))}, which has no physical reference "
                             f"row")
-        found.setdefault(_node_key(row), {})[row["quantity"]] = (row["model_ps"], row["error_pct"])
+        for name in ("extrapolated", "outside_range"):
+            if row[name] not in FLAGS:
+                raise DataError(f"stage_receivers.csv gives {name} {row[name]!r} at {' '.join(_node_key(row))}, "
+                                f"not 0 or 1")
+        found.setdefault(_node_key(row), {})[row["quantity"]] = (row["model_ps"], row["error_pct"],
+                                                                 "1" in (row["extrapolated"], row["outside_range"]))
     for key in physical:
         if set(found.get(key, {})) != {"delay", "slew"}:
             raise DataError(f"stage_receivers.csv holds {sorted(found.get(key, {}))} of {' '.join(key)}, not the "
@@ -184,7 +194,8 @@ def stage_rows(stage_table, reference_table, failed, withheld=lambda driver, pin
             raise DataError(f"stage.csv holds {sorted(quantities)} of {' '.join(key)}, not delay and slew")
         delay, slew = quantities["delay"], quantities["slew"]
         real = physical.get(key)
-        loaded = receivers[key] if real else {"delay": ("", ""), "slew": ("", "")}
+        loaded = receivers[key] if real else {"delay": ("", "", None), "slew": ("", "", None)}
+        flagged = "" if not real else str(int(loaded["delay"][2] or loaded["slew"][2]))
         row = withheld(delay["driver"], delay["pin"], delay["output_edge"], delay["net"])
         model = ("", "") if row else (delay["model_ps"], slew["model_ps"])
         errors = ("", "") if row else (delay["error_pct"], slew["error_pct"])
@@ -194,7 +205,7 @@ def stage_rows(stage_table, reference_table, failed, withheld=lambda driver, pin
                      delay["rd_ohm"], delay["t0_ps"], delay["dt_ps"], delay["iterations"], delay["fit_order"],
                      delay["extrapolated"], *model, delay["ngspice_ps"], slew["ngspice_ps"], *errors,
                      real["delay_ps"] if real else "", real["slew_ps"] if real else "", loaded["delay"][0],
-                     loaded["slew"][0], loaded["delay"][1], loaded["slew"][1], row))
+                     loaded["slew"][0], loaded["delay"][1], loaded["slew"][1], flagged, row))
     return rows
 
 
@@ -225,10 +236,16 @@ OPENSTA_SOURCE = COLUMNS["opensta.csv"]
 
 
 def opensta_rows(opensta_table, failed):
+    """OpenSTA's rows as the step wrote them. ccs_path must be 0 or 1 under ccs_ceff and empty under the other
+    calculators, which have no CCS path to take."""
     rows = []
     for row in opensta_table:
         if (row["driver"], row["net"]) in failed:
             continue
+        allowed = FLAGS if row["calculator"] == "ccs_ceff" else ("",)
+        if row["ccs_path"] not in allowed:
+            raise DataError(f"opensta.csv gives ccs_path {row['ccs_path']!r} under {row['calculator']} at "
+                            f"{' '.join(_node_key(row))}")
         rows.append(tuple(row[name] for name in OPENSTA_SOURCE))
     return sorted(rows)
 

@@ -1,7 +1,9 @@
 import csv
 import math
+import multiprocessing
 import re
 from bisect import bisect_right
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -193,47 +195,101 @@ class Evaluated:
     table: tuple
     errors: list
     responses: dict
+    slew_outside: bool = False
 
 
-def evaluate(kit, library, groups, nets_, progress=None, driver_library=None):
-    """The stage model of every group of reference rows, with its error at every node and quantity."""
-    found = []
+def evaluate_row(kit, library, by_name, drivers, driver_library, item):
+    """The stage model of one group of reference rows, with its error at every node and quantity."""
+    key, rows = item
+    driver_name, pin, input_edge, state_text, slew_text, net_name = key
+    net = by_name[net_name]
+    driver = drivers[driver_name]
+    tree = nets.with_driver(net.tree, driver)
+    name = f"{driver_name} {pin} {input_edge} ({state_text or 'no side pins'}) {slew_text} ps {net_name}"
+    output_edge, pi, ctotal, result, extrapolated, responses, table = model(
+        kit, library, tree, driver, pin, parse_state(state_text), input_edge, float(slew_text) * 1e-12, name,
+        driver_library)
+    by_node = {response.node: response for response in responses}
+    errors = []
+    for row in rows:
+        if row["output_edge"] != output_edge:
+            raise StageError(f"{name}: the reference says {row['output_edge']} at {row['node']}, the arc "
+                             f"{output_edge}")
+        node = row["node"]
+        if node not in by_node:
+            raise StageError(f"{name}: the reference has node {row['node']}, which the net does not")
+        for quantity in QUANTITIES:
+            value = float(row[f"{quantity}_ps"]) * 1e-12
+            if value == 0:
+                raise StageError(f"{name}: the reference {quantity} at {row['node']} is zero and cannot be judged")
+            errors.append(NodeError(row["node"], row["role"], quantity, getattr(by_node[node], quantity), value))
+    nodes_seen = {row["node"] for row in rows}
+    if nodes_seen != set(by_node):
+        raise StageError(f"{name}: the reference lacks nodes {sorted(set(by_node) - nodes_seen)}")
+    return Evaluated(key, net.split, net.family, net.dominance, output_edge, pi, ctotal, result, extrapolated, table,
+                     errors, by_node)
+
+
+def evaluate(kit, library, groups, nets_, progress=None, driver_library=None, workers=1):
+    """The stage model of every group of reference rows, with its error at every node and quantity, in the
+    groups' sorted order over workers processes."""
     by_name = {net.tree.name: net for net in nets_}
     drivers = {driver.name: driver for driver in kit.drivers}
-    for count, (key, rows) in enumerate(sorted(groups.items()), 1):
-        driver_name, pin, input_edge, state_text, slew_text, net_name = key
-        if net_name not in by_name:
-            raise StageError(f"reference row of net {net_name}, which is not committed")
-        if driver_name not in drivers:
-            raise StageError(f"reference row of driver {driver_name}, which kit {kit.name} does not have")
-        net = by_name[net_name]
-        driver = drivers[driver_name]
-        tree = nets.with_driver(net.tree, driver)
-        name = f"{driver_name} {pin} {input_edge} ({state_text or 'no side pins'}) {slew_text} ps {net_name}"
-        output_edge, pi, ctotal, result, extrapolated, responses, table = model(
-            kit, library, tree, driver, pin, parse_state(state_text), input_edge, float(slew_text) * 1e-12, name,
-            driver_library)
-        by_node = {response.node: response for response in responses}
-        errors = []
-        for row in rows:
-            if row["output_edge"] != output_edge:
-                raise StageError(f"{name}: the reference says {row['output_edge']} at {row['node']}, the arc "
-                                 f"{output_edge}")
-            node = row["node"]
-            if node not in by_node:
-                raise StageError(f"{name}: the reference has node {row['node']}, which the net does not")
-            for quantity in QUANTITIES:
-                value = float(row[f"{quantity}_ps"]) * 1e-12
-                if value == 0:
-                    raise StageError(f"{name}: the reference {quantity} at {row['node']} is zero and cannot be judged")
-                errors.append(NodeError(row["node"], row["role"], quantity, getattr(by_node[node], quantity), value))
-        nodes_seen = {row["node"] for row in rows}
-        if nodes_seen != set(by_node):
-            raise StageError(f"{name}: the reference lacks nodes {sorted(set(by_node) - nodes_seen)}")
-        found.append(Evaluated(key, net.split, net.family, net.dominance, output_edge, pi, ctotal, result,
-                               extrapolated, table, errors, by_node))
-        if progress and count % 200 == 0:
-            progress(f"  {count} of {len(groups)} rows modelled")
+    items = sorted(groups.items())
+    for key, _ in items:
+        if key[5] not in by_name:
+            raise StageError(f"reference row of net {key[5]}, which is not committed")
+        if key[0] not in drivers:
+            raise StageError(f"reference row of driver {key[0]}, which kit {kit.name} does not have")
+    return fan_out(evaluate_row, (kit, library, by_name, drivers, driver_library), items, workers, progress,
+                   "rows modelled")
+
+
+# rows over processes
+
+CHUNKS_PER_WORKER = 4
+PROGRESS_STEP = 200
+# the job of the pool being forked: the row function and its arguments, which the children inherit
+_job = None
+
+
+def _run_chunk(chunk):
+    row, arguments = _job
+    return [row(*arguments, item) for item in chunk]
+
+
+def fan_out(row, arguments, items, workers, progress=None, label="rows"):
+    """row(*arguments, item) of every item, in the items' order. Above one worker the items go in chunks to
+    processes forked from this one, which inherit the arguments unpickled, and each chunk's results come
+    back in the order of the chunks, so a failure names the first failing item as it would on one worker."""
+    global _job
+    if workers < 1:
+        raise StageError(f"worker count must be at least 1, not {workers}")
+    size = max(1, math.ceil(len(items) / (workers * CHUNKS_PER_WORKER)))
+    chunks = [items[start:start + size] for start in range(0, len(items), size)]
+    found = []
+
+    def collect(results):
+        done = len(found)
+        found.extend(results)
+        if progress and len(found) // PROGRESS_STEP > done // PROGRESS_STEP:
+            progress(f"  {len(found)} of {len(items)} {label}")
+
+    if workers == 1 or len(chunks) < 2:
+        for chunk in chunks:
+            collect([row(*arguments, item) for item in chunk])
+        return found
+    _job = (row, arguments)
+    try:
+        with ProcessPoolExecutor(min(workers, len(chunks)), mp_context=multiprocessing.get_context("fork")) as pool:
+            try:
+                for results in pool.map(_run_chunk, chunks):
+                    collect(results)
+            except BaseException:
+                pool.shutdown(cancel_futures=True)
+                raise
+    finally:
+        _job = None
     return found
 
 
@@ -341,7 +397,7 @@ def miss_lines(verdicts, prefix=STAGE_ROW):
 
 COLUMNS = ("kit", "corner", "library", "reference", "driver", "pin", "input_edge", "state", "input_slew_ps", "net", "split",
            "family", "dominance", "node", "role", "output_edge", "ctotal_ff", "c2_ff", "r_pi_ohm", "c1_ff", "ceff_ff",
-           "rd_ohm", "t0_ps", "dt_ps", "iterations", "fit_order", "fallback", "extrapolated", "quantity",
+           "rd_ohm", "t0_ps", "dt_ps", "iterations", "fit_order", "fallback", "extrapolated", "outside_range", "quantity",
            "model_ps", "ngspice_ps", "error_ps", "error_pct", "share_of_bound", "table_at_ceff_ps")
 
 
@@ -358,7 +414,8 @@ def csv_lines(kit, corner, evaluated, kind="gate", source="kozeff"):
                 f"{float(entry.pi.near) * 1e15:.4f}", f"{float(entry.pi.resistance):.3f}",
                 f"{float(entry.pi.far) * 1e15:.4f}", f"{entry.result.ceff * 1e15:.4f}", f"{thevenin.resistance:.2f}",
                 f"{thevenin.start * 1e12:.4f}", f"{thevenin.duration * 1e12:.4f}", str(entry.result.iterations),
-                str(node.order), f'"{node.fallback}"', str(int(entry.extrapolated)), error.quantity,
+                str(node.order), f'"{node.fallback}"', str(int(entry.extrapolated)),
+                str(int(outside_range(kit, entry))), error.quantity,
                 f"{error.model * 1e12:.4f}", f"{error.ngspice * 1e12:.4f}", f"{error.error * 1e12:.4f}",
                 f"{error.percent:.3f}", f"{error.share:.4f}",
                 f"{entry.table[QUANTITIES.index(error.quantity)] * 1e12:.4f}" if error.role == "driver" else ""]))
@@ -395,7 +452,8 @@ def compare(models, groups):
         entry = models[key]
         errors = physical_errors(f"physical reference of {' '.join(key)}", rows, entry.responses, entry.output_edge)
         found.append(Evaluated(entry.key, entry.split, entry.family, entry.dominance, entry.output_edge, entry.pi,
-                               entry.ctotal, entry.result, entry.extrapolated, entry.table, errors, entry.responses))
+                               entry.ctotal, entry.result, entry.extrapolated, entry.table, errors, entry.responses,
+                               entry.slew_outside))
     return found
 
 
@@ -450,33 +508,72 @@ def receiver_model(kit, library, tree, driver, pin, state, input_edge, input_sle
     return found
 
 
-def evaluate_receivers(kit, library, models, groups, nets_, progress=None):
-    """The receiver model of every group of physical reference rows, against those rows. The sink slews at
-    which the receiver tables are read are those of the pin-capacitance model of the same group. Each group
-    gives two entries: the delay run's with its delay errors and the slew run's with its slew errors."""
+def receiver_row(kit, library, models, by_name, drivers, item):
+    """The two entries of one group of physical reference rows under the receiver model: the delay run's with
+    its delay errors and the slew run's with its slew errors."""
+    key, rows = item
+    gate = models[key]
+    driver_name, pin, input_edge, state_text, slew_text, net_name = key
+    tree = nets.with_driver(by_name[net_name].tree, drivers[driver_name])
+    name = (f"{driver_name} {pin} {input_edge} ({state_text or 'no side pins'}) {slew_text} ps {net_name}, "
+            f"receiver model")
+    sink_slews = {sink.node: gate.responses[sink.node].slew for sink in tree.sinks}
+    runs = receiver_model(kit, library, tree, drivers[driver_name], pin, parse_state(state_text), input_edge,
+                          float(slew_text) * 1e-12, gate.output_edge, sink_slews, name)
+    found = []
+    for quantity, _ in RECEIVER_WINDOWS:
+        (output_edge, pi, ctotal, result, extrapolated, responses, table), slew_outside = runs[quantity]
+        by_node = {response.node: response for response in responses}
+        errors = physical_errors(name, rows, by_node, output_edge, (quantity,))
+        found.append(Evaluated(key, gate.split, gate.family, gate.dominance, output_edge, pi, ctotal, result,
+                               extrapolated, table, errors, by_node, slew_outside))
+    return found
+
+
+def evaluate_receivers(kit, library, models, groups, nets_, progress=None, workers=1):
+    """The receiver model of every group of physical reference rows, against those rows, over workers
+    processes. The sink slews at which the receiver tables are read are those of the pin-capacitance model of
+    the same group. Each group gives two entries: the delay run's with its delay errors and the slew run's
+    with its slew errors."""
     by_name = {net.tree.name: net for net in nets_}
     drivers = {driver.name: driver for driver in kit.drivers}
-    found = []
-    for count, (key, rows) in enumerate(sorted(groups.items()), 1):
+    items = sorted(groups.items())
+    for key, _ in items:
         if key not in models:
             raise StageError(f"physical reference row {' '.join(key)} has no gate row to compare with")
-        gate = models[key]
-        driver_name, pin, input_edge, state_text, slew_text, net_name = key
-        tree = nets.with_driver(by_name[net_name].tree, drivers[driver_name])
-        name = (f"{driver_name} {pin} {input_edge} ({state_text or 'no side pins'}) {slew_text} ps {net_name}, "
-                f"receiver model")
-        sink_slews = {sink.node: gate.responses[sink.node].slew for sink in tree.sinks}
-        runs = receiver_model(kit, library, tree, drivers[driver_name], pin, parse_state(state_text), input_edge,
-                              float(slew_text) * 1e-12, gate.output_edge, sink_slews, name)
-        for quantity, _ in RECEIVER_WINDOWS:
-            (output_edge, pi, ctotal, result, extrapolated, responses, table), beyond = runs[quantity]
-            by_node = {response.node: response for response in responses}
-            errors = physical_errors(name, rows, by_node, output_edge, (quantity,))
-            found.append(Evaluated(key, gate.split, gate.family, gate.dominance, output_edge, pi, ctotal, result,
-                                   extrapolated or beyond, table, errors, by_node))
-        if progress and count % 200 == 0:
-            progress(f"  {count} of {len(groups)} physical rows modelled with receiver loads")
-    return found
+    found = fan_out(receiver_row, (kit, library, models, by_name, drivers), items, workers, progress,
+                    "physical rows modelled with receiver loads")
+    return [entry for pair in found for entry in pair]
+
+
+def outside_range(kit, entry):
+    """Whether the row's Ceff lies outside the kit's stage load range, or a sink's input slew outside its
+    receiver table."""
+    low, high = kit.stage_loads
+    return entry.slew_outside or not low <= entry.result.ceff <= high
+
+
+def receiver_range_line(kit, receivers):
+    """How many groups of the receiver model lie outside the stage range, or read a table beyond its index."""
+    groups, ranged, slews, tables = set(), set(), set(), set()
+    low, high = kit.stage_loads
+    for entry in receivers:
+        groups.add(entry.key)
+        if not low <= entry.result.ceff <= high:
+            ranged.add(entry.key)
+        if entry.slew_outside:
+            slews.add(entry.key)
+        if entry.extrapolated:
+            tables.add(entry.key)
+    flagged = ranged | slews | tables
+    if not groups:
+        return "no physical rows, so the receiver model's range was not checked"
+    smallest = min(receivers, key=lambda entry: entry.result.ceff)
+    return (f"receiver model: {len(flagged)} of {len(groups)} physical groups extrapolated, reported and not gated "
+            f"(Ceff outside the stage load range {low * 1e15:.1f} to {high * 1e15:.1f} fF in {len(ranged)}, a sink's "
+            f"input slew outside its receiver table in {len(slews)}, the driver tables read beyond their index in "
+            f"{len(tables)}); smallest Ceff {smallest.result.ceff * 1e15:.2f} fF ({' '.join(smallest.key)}, "
+            f"{smallest.errors[0].quantity} run)")
 
 
 def worst_by(entries, group, split="heldout", families=("ladder", "tree")):

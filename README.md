@@ -23,7 +23,7 @@ The nets in `tests/cases/KIT/` are RC ladders and branched trees, one SPEF file 
 | `opensta.csv` | delay calculator and stage row |
 | `failed.csv` | pair (driver and net) whose reference run failed; written only when one did, and then `make data` fails |
 
-A pair whose reference run failed has no value in any file. `stage.csv` carries kozeff's stage delay, slew and errors for every claimed arc and edge. Where an arc and edge is listed in `signoff/pending`, or the net is a beyond net, they are left out and the column `pending_row` names the row that says why. The measured errors stand in that row and in `build/stage/KIT/CORNER/stage.csv`, and the row's Ceff, Rd and ramp are still written. The receiver model's values and errors stand wherever the physical reference was run. Files are written beside their target and renamed into place, so an interrupted run leaves no half-written file.
+A pair whose reference run failed has no value in any file. `stage.csv` carries kozeff's stage delay, slew and errors for every claimed arc and edge. Where an arc and edge is listed in `signoff/pending`, or the net is a beyond net, they are left out and the column `pending_row` names the row that says why. The measured errors stand in that row and in `build/stage/KIT/CORNER/stage.csv`, and the row's Ceff, Rd and ramp are still written. The receiver model's values and errors stand wherever the physical reference was run, and `receiver_extrapolated` marks the rows where that model read a table beyond its index or reached a Ceff outside the stage load range, which are reported and not gated. Under ccs_ceff, `ccs_path` in `opensta.csv` separates the rows that OpenSTA timed on its CCS path from those where it fell back to dmp_ceff_elmore. Files are written beside their target and renamed into place, so an interrupted run leaves no half-written file.
 
 `sdf/` holds one SDF file (IEEE 1497, version 3.0, which OpenSTA reads) per net, driver, input pin, side state and input slew, with the ngspice delays of the gate reference: the driver's IOPATH delay, under the COND of the side state where the arc has several, and an INTERCONNECT delay from the driver pin to every sink. A delay calculator's own SDF can be compared with them by any tool that reads SDF. `python -m kozeff data` has OpenSTA read every one of them with `read_sdf`, fails on any message that OpenSTA prints, and checks one annotated arrival per pair against the CSV value within 0.1 ps.
 
@@ -93,6 +93,7 @@ Every column, once:
 | `stage.csv` | `receiver_slew_ps` | kozeff's 20-80% slew with every sink loaded by its receiver_capacitance2; empty where the physical reference was not run |
 | `stage.csv` | `receiver_delay_error_pct` | receiver_delay_ps against physical_delay_ps, in percent of the latter |
 | `stage.csv` | `receiver_slew_error_pct` | receiver_slew_ps against physical_slew_ps, in percent of the latter |
+| `stage.csv` | `receiver_extrapolated` | 1 where either run of the receiver model read its driver tables beyond their index, reached a Ceff outside the kit's stage load range or read a sink's receiver table at an input slew beyond its index, 0 where neither did; empty where the physical reference was not run |
 | `stage.csv` | `pending_row` | the row of signoff/pending that withholds kozeff's delay, slew and errors, because the stage model misses for this arc and edge or the net is a beyond net; empty where they are given |
 | `metrics.csv` | `net` | the net's name |
 | `metrics.csv` | `split` | tuning, heldout or beyond |
@@ -133,6 +134,7 @@ Every column, once:
 | `opensta.csv` | `printed_delay_ps` | the delay that report_dcalc prints for the arc edge; empty under ccs_ceff, which prints none |
 | `opensta.csv` | `printed_slew_ps` | the slew that report_dcalc prints for the arc edge; empty under ccs_ceff |
 | `opensta.csv` | `waveform_slew_ps` | the driver waveform slew that report_dcalc prints; empty where the calculator prints none |
+| `opensta.csv` | `ccs_path` | under ccs_ceff, 1 where OpenSTA timed the driver arc on its CCS path and 0 where it fell back to the dmp_ceff_elmore result; empty under the other calculators |
 | `failed.csv` | `driver` | the driver cell of a pair whose reference run failed |
 | `failed.csv` | `net` | the net of that pair |
 | `failed.csv` | `batch` | the ngspice batch that failed |
@@ -182,7 +184,7 @@ The make targets call the command line, `python -m kozeff COMMAND` (in `build/ve
 
 `python -m kozeff --help` lists them, and `python -m kozeff COMMAND --help` gives each command's options.
 
-`.ci/run` installs the Debian packages that these need and then runs `make check`. Set `WORKERS=N` to choose the number of ngspice sessions per kit; the default is the number of cores that the build may use. Every build prints its ngspice CPU seconds, from which the time on two cores is judged.
+`.ci/run` installs the Debian packages that these need and then runs `make check`. Set `WORKERS=N` to choose the number of ngspice sessions per kit, and of the processes in which the stage step models its rows; the default is the number of cores that the build may use. Every build prints its ngspice CPU seconds, from which the time on two cores is judged.
 
 ## Sign-off
 
