@@ -83,7 +83,9 @@ Moment metrics
 
 A slew between 10% and 90% is also given between 20% and 80% by multiplying it with ln 4 / ln 9, the ratio that holds exactly for one pole. For a saturated ramp of duration T (0% to 100%) the PERI rule of the lecture (Extension for ramp inputs) gives the output slew as the root of the sum of squares of the step slew and the input's slew between the same thresholds (0.6 T for 20% to 80%, 0.8 T for 10% to 90%). The 50% delay, from the input's 50% point, is eta times the step delay plus (1 - eta) times Elmore (Using PERI for delay estimation), with eta = sqrt(v / (v + T^2 / 12)) for the variance v, so a slow ramp tends to Elmore. On a lumped RC driven by a ramp of 0.3 RC, PERI gives the lecture's 1.397 RC for the 20% to 80% slew. The exact slew there is ln 4 RC = 1.386 RC, because both crossings fall after the ramp has ended, and the lecture rounds it to 1.38 RC.
 
-``python -m kozeff metrics --kit KIT`` simulates the bare nets in ngspice with an ideal step and with ramps of the kit's reference slews (``decks/bare_nets.sp``). The nets of one split share a deck, each copied from one source by a controlled source at its root, in batches that span at most a factor of four in Elmore delay. It writes the signed error of every metric at every sink, and of the two-pole AWE delay and slews beside them, to ``build/metrics/KIT/CORNER/metrics.csv`` and draws a histogram per metric beside it. The metrics are reported and never gated.
+``python -m kozeff metrics --kit KIT`` simulates the bare nets in ngspice with an ideal step and with ramps of the kit's reference slews (``decks/bare_nets.sp``). The nets of one split and one time-scale class share a deck, each copied from one source by a controlled source at its root. A net's class is the bin from 2^k to 2^(k+1) ps that holds the largest Elmore delay of its sinks, with the receivers' pin capacitances. A run's window is 10 ps, the input edge and twelve times the top of the class, and its largest time step is a hundredth of the bottom of the class, so a net runs with the same settings whichever nets share its batch. It writes the signed error of every metric at every sink, and of the two-pole AWE delay and slews beside them, to ``build/metrics/KIT/CORNER/metrics.csv`` and draws a histogram per metric beside it. The metrics are reported and never gated.
+
+``tests/test_metrics_ngspice.py`` runs two classes of sg13g2 (near-end tuning nets of 0.5 ps to 1 ps and far-end held-out nets of 16 ps to 32 ps) with a step and the middle reference slew, and holds the delay and both slews of every sink within 0.1% alone and in its batch. A single RC in the same run must give ln 2 RC, ln 9 RC and ln 4 RC under the step and the closed-form ramp response within 0.5%. With a fiftieth of the bottom of the class as the step, the first check failed by 0.28% at U4:S of sg13g2_tuning_tree_near_1001.
 
 The tables come from ``python -m kozeff metrics --kit KIT --doc`` on every committed gated net, a step and the three reference slews, at the commit that added the metrics. Near-end and far-end are the net families of :doc:`nets`.
 

@@ -49,6 +49,11 @@ def test_tail_resistance_that_is_not_positive_is_refused(tail):
         tables(tail=tail)
 
 
+def test_zero_slew_is_refused_by_name():
+    with pytest.raises(ceff.CeffError, match=r"no ramp fits delay 5e-11 s, slew 0 s, Rd 1000 ohm, C 1e-14 F"):
+        ceff.fit_ramp(50e-12, 0.0, 1000.0, 10e-15)
+
+
 def test_ramp_slower_than_the_table_allows_is_refused():
     with pytest.raises(ceff.CeffError, match="below Rd C ln 4"):
         ceff.fit_ramp(50e-12, 10e-12, 1000.0, 10e-15)
@@ -148,25 +153,13 @@ def test_second_step_on_a_lumped_capacitor_equals_the_closed_form():
 
 
 def test_pi_load_with_a_tiny_resistance_is_one_capacitor():
-    thevenin = ceff.Thevenin(1000.0, 0.0, 50e-12)
-    near, far = ceff.pi_response(pimodel.Pi(10e-15, 1e-3, 20e-15), thevenin)(np.array([20e-12, 60e-12, 150e-12]))
-    single = ceff.rc_response(np.array([20e-12, 60e-12, 150e-12]), 0.0, 50e-12, 30e-12)
+    # behind 1 kohm a unit-slope ramp charges 30 fF as t - tau (1 - exp(-t / tau)) with tau = 30 ps
+    times = np.array([20e-12, 60e-12, 150e-12])
+    near, far = ceff.pi_ramp(pimodel.Pi(10e-15, 1e-3, 20e-15), 1000.0)(times).T
+    single = times - 30e-12 * (1 - np.exp(-times / 30e-12))
 
     assert near == pytest.approx(single, rel=1e-4)
     assert far == pytest.approx(single, rel=1e-4)
-
-
-def test_pi_charge_equals_the_source_charge():
-    # the charge the source drives through Rd equals what the two capacitances hold
-    pi = pimodel.Pi(5e-15, 2000.0, 40e-15)
-    thevenin = ceff.Thevenin(700.0, 0.0, 30e-12)
-    response = ceff.pi_response(pi, thevenin)
-    times = np.linspace(0.0, 200e-12, 20001)
-    near = response(times)[0]
-    source = np.clip(times / 30e-12, 0.0, 1.0)
-    drawn = np.sum((source - near)[1:] + (source - near)[:-1]) / 2 * (times[1] - times[0]) / 700.0
-
-    assert ceff.pi_charge(pi, thevenin, 200e-12) == pytest.approx(drawn, rel=1e-4, abs=0)
 
 
 # the charge window and the Ceff search
@@ -217,6 +210,17 @@ def test_ceff_of_a_net_without_resistance_is_ctotal():
     result = ceff.find_ceff(pimodel.Pi(40e-15, 0.0, 0.0), tables(tail=700.0), "lumped")
 
     assert result.ceff == 40e-15
+
+
+def test_ceff_of_a_pi_load_without_resistance_is_ctotal_without_a_search(monkeypatch):
+    def searched(pi, driver, capacitance):
+        raise AssertionError(f"the charge balance was evaluated at {capacitance * 1e15:.4g} fF")
+
+    monkeypatch.setattr(ceff, "charge_mismatch", searched)
+    result = ceff.find_ceff(pimodel.Pi(10e-15, 0.0, 30e-15), tables(tail=700.0), "short")
+
+    assert result.ceff == 40e-15
+    assert (result.iterations, result.history) == (0, [])
 
 
 def test_ceff_balances_the_charge_of_a_resistive_far_end_load():
@@ -272,4 +276,4 @@ def test_negative_table_delay_gives_a_ramp_that_starts_earlier():
 
 def test_pi_load_without_a_near_capacitance_is_refused():
     with pytest.raises(ceff.CeffError, match="no near capacitance"):
-        ceff.pi_response(pimodel.Pi(0.0, 2000.0, 40e-15), ceff.Thevenin(1000.0, 0.0, 50e-12))
+        ceff.pi_ramp(pimodel.Pi(0.0, 2000.0, 40e-15), 1000.0)

@@ -1,3 +1,5 @@
+import csv
+import io
 import math
 
 import pytest
@@ -90,21 +92,56 @@ def test_negative_ramp_duration_is_refused():
         metrics.ramp_delay(1.0, LADDER, -1.0)
 
 
+# two-pole AWE at the far node of the two-segment unit ladder
+
+def test_two_pole_awe_slews_match_the_hand_calculation():
+    # H(s) = 1 / (1 + 3 s + s^2), so m = 1, -3, 8, -21 and the poles are (-3 +- sqrt 5) / 2 = -0.38197 and
+    # -2.61803. The step response is 1 + k1 exp(p1 t) + k2 exp(p2 t) with k1 = p2 / (p1 - p2) = -1.17082 and
+    # k2 = p1 / (p2 - p1) = 0.17082. Bisection gives t10 = 0.58284, t20 = 0.95114, t50 = 2.22492,
+    # t80 = 4.62643 and t90 = 6.44112, so the 10% to 90% slew is 5.85828 and the 20% to 80% slew 3.67529.
+    first, second = (-3 + math.sqrt(5)) / 2, (-3 - math.sqrt(5)) / 2
+    weights = second / (first - second), first / (second - first)
+
+    def crossing(level):
+        low, high = 0.0, 100.0
+        for _ in range(200):
+            middle = (low + high) / 2
+            value = 1 + weights[0] * math.exp(first * middle) + weights[1] * math.exp(second * middle)
+            low, high = (middle, high) if value < level else (low, middle)
+        return low
+
+    times = {level: crossing(level) for level in (0.1, 0.2, 0.5, 0.8, 0.9)}
+    values, order = metrics.awe_at_node((1.0, -3.0, 8.0, -21.0))
+
+    assert order == 2
+    assert times[0.9] - times[0.1] == pytest.approx(5.85828, abs=1e-5)
+    assert values["awe_slew_1090"] == pytest.approx(times[0.9] - times[0.1], rel=1e-6)
+    assert values["awe_slew_2080"] == pytest.approx(times[0.8] - times[0.2], rel=1e-6)
+    assert values["awe_delay"] == pytest.approx(times[0.5], rel=1e-6)
+
+
 # the bare-net runs
 
-def bare_batch(tmp_path):
+def bare_net(name="small", wire=5e-15):
     from pathlib import Path
-    from kozeff import kits, reference, spef
+    from kozeff import reference, spef
+    driver = spef.Pin("U0", "X", "sg13g2_buf_4")
+    sink = spef.Pin("U1", "A", "sg13g2_inv_1")
+    tree = spef.RCTree(name, driver, [sink], [(driver.node, sink.node, 1000.0)], {driver.node: 1e-15, sink.node: wire})
+    return reference.Net(tree, "heldout", "ladder", "near", Path(f"{name}.spef"))
+
+
+def small_library(tmp_path):
+    from pathlib import Path
     import sys
     sys.path.insert(0, str(Path(__file__).parent))
     from test_reference import write_library
+    return write_library(tmp_path / "small.lib")
 
-    library = write_library(tmp_path / "small.lib")
-    driver = spef.Pin("U0", "X", "sg13g2_buf_4")
-    sink = spef.Pin("U1", "A", "sg13g2_inv_1")
-    tree = spef.RCTree("small", driver, [sink], [(driver.node, sink.node, 1000.0)], {driver.node: 1e-15, sink.node: 5e-15})
-    net = reference.Net(tree, "heldout", "ladder", "near", Path("small.spef"))
-    return metrics.BareBatch("bare_small", kits.kit("sg13g2"), [net], library)
+
+def bare_batch(tmp_path, *nets):
+    from kozeff import kits
+    return metrics.BareBatch("bare_small", kits.kit("sg13g2"), list(nets) or [bare_net()], small_library(tmp_path))
 
 
 def bare_result(**changes):
@@ -130,9 +167,88 @@ def test_bare_rows_hold_ngspice_and_every_metric(tmp_path):
     assert set(values) == set(metrics.QUANTITY)
 
 
-def test_bare_sink_that_did_not_settle_fails_by_name(tmp_path):
-    with pytest.raises(MetricError, match="small U1:A: ends at 0.97"):
-        bare_batch(tmp_path).rows(0.0, bare_result(p0_s0_end=0.97))
+@pytest.mark.parametrize("end", [0.9899, 1.0101])
+def test_bare_sink_just_past_one_percent_of_the_step_fails_by_name(tmp_path, end):
+    with pytest.raises(MetricError, match=f"small U1:A: ends at {end:.4g} of the step"):
+        bare_batch(tmp_path).rows(0.0, bare_result(p0_s0_end=end))
+
+
+@pytest.mark.parametrize("end", [0.9901, 1.0099])
+def test_bare_sink_just_inside_one_percent_of_the_step_settles(tmp_path, end):
+    (_, _, simulated, _, _), = bare_batch(tmp_path).rows(0.0, bare_result(p0_s0_end=end))
+
+    assert simulated["delay"] == pytest.approx(math.log(2) * 7e-12, rel=1e-6, abs=0)
+
+
+def test_bare_csv_row_holds_the_computed_values(tmp_path):
+    # a ramp of 50 ps (30 ps from 20% to 80%) into the 7 ps RC: Elmore stays 7 ps under PERI, and the
+    # given ngspice crossing 9 ps after the input's 50% point makes the error -2 ps, -22.222%
+    from kozeff import kits, spice
+    batch = bare_batch(tmp_path)
+    middle = metrics.START + 25e-12
+    values = {"p0_s0_t10": middle - 10e-12, "p0_s0_t20": middle - 5e-12, "p0_s0_t50": middle + 9e-12,
+              "p0_s0_t80": middle + 30e-12, "p0_s0_t90": middle + 40e-12, "p0_s0_end": 1.0}
+    result = spice.Result("bare_small.ramp50p", values, 100, 0, 1e-15)
+    found = [(50e-12, row, result) for row in batch.rows(50e-12, result)]
+
+    lines = metrics.csv_lines(kits.kit("sg13g2"), found)
+    rows = [row for row in csv.DictReader(io.StringIO("\n".join(lines) + "\n")) if row["metric"] == "elmore"]
+
+    assert lines[0] == ",".join(metrics.COLUMNS)
+    assert len(lines) == 1 + len(metrics.QUANTITY)
+    assert rows == [{"kit": "sg13g2", "net": "small", "split": "heldout", "family": "ladder", "dominance": "near",
+                     "node": "U1:A", "input": "ramp", "input_slew_ps": "30", "metric": "elmore", "quantity": "delay",
+                     "metric_ps": "7.0000", "ngspice_ps": "9.0000", "error_ps": "-2.0000", "error_pct": "-22.222",
+                     "awe_order": "1"}]
+
+
+# run window and time step from the net's class
+
+def test_bare_run_window_and_step_follow_the_class(tmp_path):
+    # the 7 ps net lies in the class from 4 ps to 8 ps: a step runs to 10 ps + 1 fs + 12 * 8 ps = 106.001 ps
+    # and a 50 ps ramp to 156 ps, both with a largest step of 4 ps / 100 = 40 fs
+    batch = bare_batch(tmp_path)
+    step, ramp = batch.run(0.0), batch.run(50e-12)
+
+    assert batch.time_class() == 2
+    assert step.stop == pytest.approx(106.001e-12, rel=1e-12, abs=0)
+    assert ramp.stop == pytest.approx(156e-12, rel=1e-12, abs=0)
+    assert step.max_step == ramp.max_step == pytest.approx(40e-15, rel=1e-12, abs=0)
+    assert math.exp(-(0.999 * step.stop - metrics.START) / 8e-12) < 1e-4
+
+
+def test_bare_net_runs_alike_alone_and_in_its_batch(tmp_path):
+    # 5 ps and 7 ps share the class from 4 ps to 8 ps
+    small, other = bare_net(), bare_net("other", wire=3e-15)
+    together = bare_batch(tmp_path, small, other)
+    alone = bare_batch(tmp_path, small)
+
+    assert together.elmores == pytest.approx([7e-12, 5e-12], rel=1e-9, abs=0)
+    for duration in (0.0, 50e-12):
+        assert together.settings(duration) == alone.settings(duration)
+
+
+def test_batches_hold_one_class_each(tmp_path):
+    # 7 ps, 5 ps and 9 ps: the last lies in the class from 8 ps to 16 ps
+    from kozeff import kits
+    nets_ = [bare_net(), bare_net("other", wire=3e-15), bare_net("slow", wire=7e-15)]
+    found = metrics.batches(kits.kit("sg13g2"), small_library(tmp_path), nets_)
+
+    assert [(batch.name, [net.tree.name for net in batch.nets]) for batch in found] == [
+        ("bare_sg13g2_heldout_e2", ["small", "other"]), ("bare_sg13g2_heldout_e3", ["slow"])]
+
+
+def test_batch_of_two_classes_is_refused(tmp_path):
+    batch = bare_batch(tmp_path, bare_net(), bare_net("slow", wire=7e-15))
+
+    with pytest.raises(MetricError, match=r"bare_small holds nets of classes \[2, 3\], not of one class"):
+        batch.run(0.0)
+
+
+@pytest.mark.parametrize("elmore", [0.0, -1e-12, float("nan")])
+def test_net_without_a_positive_elmore_delay_has_no_class(elmore):
+    with pytest.raises(MetricError, match="small: largest Elmore delay .* gives no time-scale class"):
+        metrics.elmore_class(bare_net(), elmore)
 
 
 def test_bare_run_sets_the_source_for_its_input(tmp_path):

@@ -17,23 +17,6 @@ KIT = kits.kit("sg13g2")
 CORNER = KIT.corner()
 
 
-# batches by time scale
-
-@pytest.mark.parametrize("items", [[(1.0, "a", "a"), (3.9, "b", "b"), (4.1, "c", "c")],
-                                   [(4.1, "c", "c"), (3.9, "b", "b"), (1.0, "a", "a")]])
-def test_batch_spans_at_most_the_spread(items):
-    assert reference.by_time_scale(items, spread=4.0) == [["a", "b"], ["c"]]
-
-
-def test_batch_just_inside_the_spread():
-    assert reference.by_time_scale([(1.0, "a", "a"), (4.0, "b", "b")], spread=4.0) == [["a", "b"]]
-
-
-def test_batch_of_a_zero_time_scale_is_refused():
-    with pytest.raises(reference.ReferenceError, match="positive"):
-        reference.by_time_scale([(0.0, "a", "a"), (1.0, "b", "b")])
-
-
 # a small library and net
 
 def write_library(path, cells=("sg13g2_buf_4", "sg13g2_inv_1"), pin=(2e-15, 3e-15)):

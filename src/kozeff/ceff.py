@@ -54,18 +54,13 @@ def _ramp_integral(time, constant):
 
 
 def rc_value(time, start, duration, constant):
-    """rc_response at one time, in plain floats, for root finding."""
+    """A capacitor behind a resistance (time constant) driven by a saturated ramp from 0 to 1, at one time in
+    plain floats, for root finding."""
     def integral(x):
         if x <= 0:
             return 0.0
         return x if constant == 0 else x + constant * math.expm1(-x / constant)
     return (integral(time - start) - integral(time - start - duration)) / duration
-
-
-def rc_response(time, start, duration, constant):
-    """A capacitor behind a resistance (time constant) driven by a saturated ramp from 0 to 1."""
-    time = np.asarray(time, dtype=float)
-    return (_ramp_integral(time - start, constant) - _ramp_integral(time - start - duration, constant)) / duration
 
 
 def measure(response, start, horizon, monotonic=False, scalar=None):
@@ -183,25 +178,6 @@ def pi_ramp(pi, rd):
         return time[:, None] - terms @ vectors.T
 
     return ramp
-
-
-def pi_response(pi, thevenin):
-    """Voltages at the near and far capacitances of the pi load behind the Thevenin driver, as a function of
-    time."""
-    ramp = pi_ramp(pi, thevenin.resistance)
-
-    def response(t):
-        t = np.atleast_1d(np.asarray(t, dtype=float))
-        value = (ramp(t - thevenin.start) - ramp(t - thevenin.start - thevenin.duration)) / thevenin.duration
-        return value[:, 0], value[:, 1]
-
-    return response
-
-
-def pi_charge(pi, thevenin, time):
-    """Charge (in units of capacitance times the swing) that the pi load draws up to time."""
-    near, far = pi_response(pi, thevenin)(np.array([time]))
-    return float(pi.near) * float(near[0]) + float(pi.far) * float(far[0])
 
 
 def ramp_charges(pi, rd, capacitance, window):

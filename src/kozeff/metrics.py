@@ -115,10 +115,47 @@ def at_node(moments, duration=0.0, name=""):
 # against ngspice on the bare nets
 
 RUN_SETTLE_ELMORES = 12
-STEPS_PER_ELMORE = 50
+STEPS_PER_ELMORE = 100
 START = 10e-12
 STEP_EDGE = 1e-15
 LEVELS = (("t10", 0.1), ("t20", 0.2), ("t50", 0.5), ("t80", 0.8), ("t90", 0.9))
+# time-scale classes: a bare net's largest Elmore delay falls in a fixed bin from 2^k to 2^(k+1) ps
+ELMORE_BASE = 1e-12
+
+
+def sink_moments(net, library):
+    """The receivers' pin capacitances of a bare net and the first four moments at each sink."""
+    from . import moments as moments_
+    tree = net.tree
+    try:
+        loads = {sink.node: library.capacitance(sink.cell, sink.pin, "rise") for sink in tree.sinks}
+    except Exception as problem:
+        raise MetricError(f"net {tree.name}: {problem}") from None
+    system = moments_.system(tree, loads=loads)
+    found = moments_.node_moments(system, 4)
+    return loads, {sink.node: [float(vector[system.index(sink.node)]) for vector in found] for sink in tree.sinks}
+
+
+def elmore_class(net, elmore):
+    """The class of a bare net, from its own largest Elmore delay alone."""
+    if not (elmore > 0 and math.isfinite(elmore)):
+        raise MetricError(f"net {net.tree.name}: largest Elmore delay {elmore:.4g} s gives no time-scale class")
+    from .reference import bin_of
+    return bin_of(elmore, ELMORE_BASE)
+
+
+def awe_at_node(moments, duration=0.0):
+    """Delay and slews of the two-pole AWE model of one node (one pole where two are unstable) for a step
+    (duration 0) or a saturated ramp, and the model's order."""
+    from . import awe
+    model = awe.fit(moments)
+    response = (lambda t: model.step(t)) if duration == 0 else (lambda t: model.ramp(t, 0.0, duration))
+    horizon = duration + 40 * max(model.time_constant(), 1e-15)
+    times = {level: model.crossing(level * model.gain, response, horizon) for level in (0.1, 0.2, 0.5, 0.8, 0.9)}
+    found = {"awe_delay": times[0.5] - duration / 2,
+             "awe_slew_1090": times[0.9] - times[0.1],
+             "awe_slew_2080": times[0.8] - times[0.2]}
+    return found, model.order
 
 
 class BareBatch:
@@ -126,24 +163,35 @@ class BareBatch:
     of one source, so that every run drives them all with the same step or ramp."""
 
     def __init__(self, name, kit, nets_, library):
-        from . import moments as moments_
         self.name = name
         self.kit = kit
         self.nets = nets_
         self.loads = []
         self.moments = []
         for net in nets_:
-            tree = net.tree
-            try:
-                loads = {sink.node: library.capacitance(sink.cell, sink.pin, "rise") for sink in tree.sinks}
-            except Exception as problem:
-                raise MetricError(f"net {tree.name}: {problem}") from None
-            system = moments_.system(tree, loads=loads)
-            found = moments_.node_moments(system, 4)
+            loads, found = sink_moments(net, library)
             self.loads.append(loads)
-            self.moments.append({sink.node: [float(vector[system.index(sink.node)]) for vector in found]
-                                 for sink in tree.sinks})
+            self.moments.append(found)
         self.elmores = [max(-values[1] for values in node_moments.values()) for node_moments in self.moments]
+        self._scale = None
+
+    def time_class(self):
+        if self._scale is None:
+            found = {elmore_class(net, elmore) for net, elmore in zip(self.nets, self.elmores)}
+            if len(found) != 1:
+                raise MetricError(f"batch {self.name} holds nets of classes {sorted(found)}, not of one class")
+            self._scale = found.pop()
+        return self._scale
+
+    def settings(self, duration):
+        """Window and largest time step of a run, from the batch's class and the input alone: the window
+        settles the top of the class, and the step is a hundredth of its bottom, so a net runs alike in every
+        batch of its class."""
+        from .reference import CLASS_RATIO
+        low = ELMORE_BASE * CLASS_RATIO ** self.time_class()
+        edge = duration if duration > 0 else STEP_EDGE
+        stop = START + edge + RUN_SETTLE_ELMORES * CLASS_RATIO * low
+        return stop, low / STEPS_PER_ELMORE
 
     def bench(self):
         from . import spice
@@ -160,7 +208,7 @@ class BareBatch:
         """A run with a step (duration 0) or a saturated ramp of the given 0% to 100% duration."""
         from . import spice
         edge = duration if duration > 0 else STEP_EDGE
-        stop = START + edge + RUN_SETTLE_ELMORES * max(self.elmores)
+        stop, step = self.settings(duration)
         measures, expect = [], []
         for index, net in enumerate(self.nets):
             _, names = spice.net_elements(net.tree, self.loads[index], prefix=f"p{index}_")
@@ -172,12 +220,11 @@ class BareBatch:
                 measures.append(f"meas tran {label}_end find v({names[sink.node]}) at={spice.number(0.999 * stop)}")
                 expect.append(f"{label}_end")
         name = f"{self.name}.{'step' if duration == 0 else f'ramp{duration * 1e12:.6g}p'}"
-        return spice.Run(name, {}, stop, min(self.elmores) / STEPS_PER_ELMORE, measures, tuple(expect),
+        return spice.Run(name, {}, stop, step, measures, tuple(expect),
                          {"@vsource[pwl]": (0.0, 0.0, START, 0.0, START + edge, 1.0)})
 
     def rows(self, duration, result):
         """For every sink: ngspice's delay, 10% to 90% and 20% to 80% slew, and every metric's."""
-        from . import awe
         edge = duration if duration > 0 else STEP_EDGE
         middle = START + edge / 2
         found = []
@@ -194,15 +241,9 @@ class BareBatch:
                 node_moments = self.moments[index][sink.node]
                 name = f"{net.tree.name} {sink.node}"
                 metric_values = at_node(node_moments, duration, name)
-                model = awe.fit(node_moments)
-                response = (lambda t, model=model: model.step(t)) if duration == 0 else \
-                    (lambda t, model=model: model.ramp(t, 0.0, duration))
-                horizon = duration + 40 * max(model.time_constant(), 1e-15)
-                times = {level: model.crossing(level * model.gain, response, horizon) for level in (0.1, 0.2, 0.5, 0.8, 0.9)}
-                metric_values["awe_delay"] = times[0.5] - duration / 2
-                metric_values["awe_slew_1090"] = times[0.9] - times[0.1]
-                metric_values["awe_slew_2080"] = times[0.8] - times[0.2]
-                found.append((net, sink, simulated, metric_values, model.order))
+                awe_values, order = awe_at_node(node_moments, duration)
+                metric_values.update(awe_values)
+                found.append((net, sink, simulated, metric_values, order))
         return found
 
 
@@ -212,19 +253,18 @@ QUANTITY = {"elmore": "delay", "d2m": "delay", "one_pole": "delay", "awe_delay":
             "s2m_2080": "slew_2080", "scaled_s2m_2080": "slew_2080", "awe_slew_2080": "slew_2080"}
 
 
-def batches(kit, library, nets_, spread=4.0):
-    """Bare nets in batches of one split, cut by their largest Elmore delay so that no batch spans more than
-    spread."""
-    from .reference import by_time_scale
+def batches(kit, library, nets_):
+    """Bare nets in batches of one split and one time-scale class."""
     found = []
     for split in ("tuning", "heldout", "beyond"):
-        members = [net for net in nets_ if net.split == split]
-        if not members:
-            continue
-        probe = BareBatch("probe", kit, members, library)
-        groups = by_time_scale([(elmore_, net.tree.name, net) for elmore_, net in zip(probe.elmores, members)], spread)
-        for number, group in enumerate(groups):
-            found.append(BareBatch(f"bare_{kit.name}_{split}_{number}", kit, group, library))
+        groups = {}
+        for net in nets_:
+            if net.split == split:
+                elmore = max(-values[1] for values in sink_moments(net, library)[1].values())
+                groups.setdefault(elmore_class(net, elmore), []).append(net)
+        for scale in sorted(groups):
+            label = f"e{scale}".replace("-", "m")
+            found.append(BareBatch(f"bare_{kit.name}_{split}_{label}", kit, groups[scale], library))
     return found
 
 

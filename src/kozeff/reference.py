@@ -19,8 +19,6 @@ SPLITS = ("tuning", "heldout", "beyond")
 
 # every receiver output in the physical reference carries this load, whatever the cell
 RECEIVER_LOAD = 5e-15
-# the moment-metric batches of bare nets span at most this ratio of Elmore delay
-BATCH_SPREAD = 4.0
 # time-scale classes: a pair's load and wire Elmore delay each fall in a fixed bin of this ratio
 CLASS_RATIO = 2.0
 LOAD_BASE = 1e-15
@@ -367,21 +365,6 @@ class Batch:
         """The pairs that a failure message names through its measurement prefixes."""
         indices = sorted({int(match) for match in re.findall(r"\bp(\d+)_", text)})
         return [self.pairs[index].name for index in indices if index < len(self.pairs)]
-
-
-def by_time_scale(items, spread=BATCH_SPREAD):
-    """Groups of (scale, name, member) items, in rising scale, each spanning at most spread from its first."""
-    if not items:
-        return []
-    ordered = sorted(items, key=lambda item: item[:2])
-    if not all(item[0] > 0 and math.isfinite(item[0]) for item in ordered):
-        raise ReferenceError(f"time scales must be positive: {[(item[1], item[0]) for item in ordered]}")
-    groups = [[ordered[0]]]
-    for item in ordered[1:]:
-        if item[0] > spread * groups[-1][0][0]:
-            groups.append([])
-        groups[-1].append(item)
-    return [[item[2] for item in group] for group in groups]
 
 
 def batches(kit, corner, library, nets_, kinds=KINDS, physical=None):
