@@ -18,14 +18,15 @@ corner = $(word 2,$(subst -, ,$*))
 doc = $(if $(filter $*,$(FIRST_CORNERS)),--doc)
 
 LIBRARIES := $(addprefix library-,$(KIT_CORNERS))
+PLANS := $(addprefix plan-,$(KIT_CORNERS))
 REFERENCES := $(addprefix reference-,$(KIT_CORNERS))
 STAGES := $(addprefix stage-,$(KIT_CORNERS))
 METRICS := $(addprefix metrics-,$(KIT_CORNERS))
 OPENSTAS := $(addprefix opensta-,$(KIT_CORNERS))
 DATA := $(addprefix data-,$(KIT_CORNERS))
 
-.PHONY: venv libraries nets read-nets samples reference stage metrics opensta data test check signoff pending clean \
-	$(LIBRARIES) $(REFERENCES) $(STAGES) $(METRICS) $(OPENSTAS) $(DATA)
+.PHONY: venv plan libraries nets read-nets samples reference stage metrics opensta data test check signoff pending clean \
+	$(LIBRARIES) $(PLANS) $(REFERENCES) $(STAGES) $(METRICS) $(OPENSTAS) $(DATA)
 
 $(VENV)/done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -35,7 +36,15 @@ $(VENV)/done: pyproject.toml
 
 venv: $(VENV)/done
 
+# every cell refined from its committed characterisation plan; a build fails where the plan no longer meets the
+# interpolation budget, and make plan then refines from the starting grid and writes the plans under plans/
 libraries: $(LIBRARIES)
+
+plan: $(PLANS)
+
+$(PLANS): plan-%: venv
+	$(RUN) -m kozeff library --kit $(kit) --corner $(corner) --write-plan $(WORKER_FLAG)
+
 
 $(LIBRARIES): library-%: venv
 	$(RUN) -m kozeff library --kit $(kit) --corner $(corner) $(doc) $(WORKER_FLAG)
@@ -92,8 +101,9 @@ samples: $(addprefix library-,$(FIRST_CORNERS))
 	$(RUN) -m kozeff sample --kit sky130 --cell sky130_fd_sc_hd__clkinv_4
 	$(RUN) -m kozeff sample --kit sg13g2 --cell sg13g2_inv_1
 
+# one pytest process per worker
 test: venv
-	$(RUN) -m pytest -q
+	WORKERS=$(WORKERS) scripts/unit_tests.sh
 
 signoff: libraries
 	$(SIGNOFF) run signoff/sky130.toml

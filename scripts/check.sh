@@ -71,9 +71,10 @@ corner_at() {
     echo "${list[$2]:-}"
 }
 
-# the two kits' builds and reference runs of a corner go side by side, each with the full count of ngspice
+# CI builds every cell at every corner from the committed characterisation plan with a fixed sample of cell
+# centres; make libraries refines every cell. The two kits' builds and reference runs of a corner go side by side, each with the full count of ngspice
 # sessions (WORKERS, else the cores). A session waits on its build's Python process between runs, so one build
-# alone keeps only about half of the cores busy, and halving the sessions of each made sky130 the slower by half
+# alone keeps only about half of the cores busy
 checks_without_simulation() {
     for kit in sky130 sg13g2; do
         step "Yosys maps onto the $kit library" $python -m kozeff map --kit $kit
@@ -87,8 +88,8 @@ for ((index = 0; index < count; index++)); do
     for kit in sky130 sg13g2; do
         corner=$(corner_at $kit $index)
         [ -n "$corner" ] || continue
-        background "library-$kit-$corner" step "driver library of $kit $corner" \
-            $python -m kozeff library --kit $kit --corner $corner
+        background "library-$kit-$corner" step "driver library of $kit $corner from the plan" \
+            $python -m kozeff library --kit $kit --corner $corner --from-plan
         built+=("library-$kit-$corner")
     done
     collect "${built[@]}"
@@ -99,14 +100,14 @@ for ((index = 0; index < count; index++)); do
             $python -m kozeff ccs --kit $kit --corner $corner
     done
     if [ $index -eq 0 ]; then
-        background unit-tests step "unit tests" make --no-print-directory test
+        background unit-tests step "unit tests over the workers" scripts/unit_tests.sh
         background reads checks_without_simulation
     fi
 done
 
-# the gate's reference on every held-out net and the named tuning nets, the physical one on a fixed sample;
-# make reference runs all. The stage check of a corner follows its reference run, and signoff follows the
-# first corner's, which its faults read
+# the gate's reference on every held-out net and the named tuning nets at the first corner, and on CI's sample of
+# cells and held-out nets at the later ones; the physical one on a fixed sample. make reference runs all. The
+# stage check of a corner follows its reference run, and signoff follows the first corner's, which its faults read
 first_corner_steps() {
     local kit=$1 corner=$2
     step "stage model of $kit $corner" $python -m kozeff stage --kit $kit --corner $corner --shipped
@@ -137,8 +138,8 @@ for ((index = 0; index < count; index++)); do
             background "first-corner-$kit" first_corner_steps $kit $corner
             background "signoff-$kit" signoff_steps $kit
         else
-            background "stage-$kit-$corner" step "stage model of $kit $corner" \
-                $python -m kozeff stage --kit $kit --corner $corner --shipped
+            background "stage-$kit-$corner" step "stage model of $kit $corner, CI sample" \
+                $python -m kozeff stage --kit $kit --corner $corner --shipped --ci-sample
         fi
     done
     collect_ended

@@ -1,3 +1,4 @@
+import dataclasses
 import re
 import subprocess
 import sys
@@ -122,3 +123,31 @@ def test_missing_views(tmp_path):
         kits.subckt_ports(tmp_path / "cells.spice", "inv")
     with pytest.raises(kits.KitError, match="missing LEF"):
         kits.lef_macro(tmp_path / "cells.lef", "inv")
+
+
+def test_ci_builds_every_driver_at_the_first_corner():
+    kit = kits.kit("sky130")
+
+    assert kit.ci_sample(kit.corner()) == tuple(driver.name for driver in kit.drivers)
+
+
+def test_ci_sample_of_a_later_corner_is_named_with_reasons():
+    for kit in kits.KITS.values():
+        for corner in kit.corners[1:]:
+            chosen = kit.ci_sample(corner)
+            assert chosen and len(chosen) < len(kit.drivers)
+            assert all(len(kit.ci_cells[corner.name][name].split()) >= 2 for name in chosen)
+
+
+def test_ci_sample_of_a_corner_without_one_fails():
+    kit = dataclasses.replace(kits.kit("sky130"), ci_cells={})
+
+    with pytest.raises(kits.KitError, match="names no CI sample of cells at corner ss_100C_1v60"):
+        kit.ci_sample(kit.corner("ss_100C_1v60"))
+
+
+def test_ci_sample_naming_an_unknown_cell_fails():
+    kit = dataclasses.replace(kits.kit("sky130"), ci_cells={"ss_100C_1v60": {"nokit_buf_1": "a made-up cell"}})
+
+    with pytest.raises(kits.KitError, match="unknown ones"):
+        kit.ci_sample(kit.corner("ss_100C_1v60"))

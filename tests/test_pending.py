@@ -90,3 +90,4 @@ def test_missing_test_folder_fails(tmp_path):
 
 def test_committed_list_has_a_row_for_every_expected_failure():
     pending.check_tests(pending.check(LIST.read_text()), LIST.parents[1] / "tests")
+

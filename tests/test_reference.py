@@ -428,3 +428,28 @@ def test_deck_that_cannot_be_written_is_not_retried():
         reference.simulate([UnwritableBatch("trio", TRIO)], simulator, [20e-12], progress=lambda line: None,
                            failures=failures)
     assert simulator.decks == [] and simulator.report.retries == [] and failures == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ci_sample_keeps_the_held_out_net_of_lowest_seed_of_each_family_and_dominance(order):
+    kit = kits.kit("sky130")
+    nets_ = reference.committed(kit, ROOT / "tests" / "cases" / kit.name, ["heldout", "tuning"])
+
+    chosen = reference.ci_heldout_sample(kit, nets_[::order])
+
+    assert [net.tree.name for net in chosen] == ["sky130_heldout_ladder_far_2002", "sky130_heldout_ladder_near_2000",
+                                                 "sky130_heldout_tree_far_2003", "sky130_heldout_tree_near_2001"]
+
+
+def test_ci_sample_without_held_out_nets_fails():
+    kit = kits.kit("sky130")
+    nets_ = reference.committed(kit, ROOT / "tests" / "cases" / kit.name, ["tuning"])
+
+    with pytest.raises(reference.ReferenceError, match="no held-out nets to sample"):
+        reference.ci_heldout_sample(kit, nets_)
+
+
+def test_batches_of_an_unknown_driver_fail():
+    kit = kits.kit("sky130")
+    with pytest.raises(reference.ReferenceError, match="no stage driver nokit_buf_1"):
+        reference.batches(kit, kit.corner(), None, [], drivers=["nokit_buf_1"])

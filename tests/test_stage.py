@@ -791,3 +791,21 @@ def test_clock_counts_the_cpu_of_the_workers():
     # eight rows of 0.05 CPU seconds each, run in the children while this process waits
     assert clock.cpu >= 0.4
     assert "8 rows in" in clock.line(8, 2, "of the test") and "rows per CPU second" in clock.line(8, 2, "of the test")
+
+
+def test_gate_on_the_ci_sample_needs_the_sample_and_calls_no_row_out_of_date():
+    kit = kits.kit("sg13g2")
+    net = reference.Net(type("Tree", (), {"name": "sg13g2_heldout_ladder_near_2000"})(), "heldout", "ladder", "near",
+                        Path("x.spef"))
+    entries = [evaluated("sg13g2_buf_4", "heldout", "ladder", 1.0, "net_a", "A", "fall")]
+    entries[0].result = type("Result", (), {"ceff": 5e-14})()
+    listed = {"kozeff:stage-model:sg13g2_buf_4:A:fall": "misses on held-out nets"}
+
+    full = stage.gate_problems(kit, entries, listed, [net])
+    sample = stage.gate_problems(kit, entries, listed, [net], sample=(["sg13g2_buf_4"], [net]))
+
+    assert any("remove kozeff:stage-model:sg13g2_buf_4:A:fall" in problem for problem in full)
+    assert not any("remove" in problem for problem in sample)
+    # the sample needs buf_4's one state, two edges and three slews on the one net
+    assert any("lacks 6 held-out groups" in problem for problem in sample)
+    assert any("lacks 54 held-out groups" in problem for problem in full)

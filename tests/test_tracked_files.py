@@ -134,15 +134,16 @@ class Simulator:
         return False
 
 
-def made_up_library(kit, corner, simulator, names=None):
+def made_up_library(kit, corner, simulator, names=None, plan=None, refined=True):
     library = []
     for cell in characterise.cells_of(kit, corner, names):
+        planned = (cell.slews, cell.loads)
         errors = [{"kind": kind, "pin": arc.pin, "state": state, "edge": edge, "stage": True, "ratio": 0.5,
                    "error": 1e-13, "reference": 1e-11}
                   for arc in cell.arcs for state in arc.states
                   for edge in ("rise", "fall") for kind in ("delay", "slew")]
         library.append({"cell": cell, "added": {"slew": 0, "load": 0}, "runs": 0, "centre_errors": errors,
-                        "failing": [], "tables": {}, "receivers": {}})
+                        "failing": [], "tables": {}, "receivers": {}, "planned": planned})
     return library
 
 
@@ -155,6 +156,7 @@ def written_liberty(kit, corner, kept, path, command):
 def moved_root(tmp_path, monkeypatch):
     (tmp_path / "signoff").mkdir()
     shutil.copy(ROOT / "signoff" / "pending", tmp_path / "signoff" / "pending")
+    shutil.copytree(ROOT / "plans", tmp_path / "plans")
     (tmp_path / "doc").mkdir()
     monkeypatch.setattr(cli, "ROOT", tmp_path)
     return tmp_path
@@ -180,7 +182,8 @@ def test_library_writes_its_centre_table_only_under_doc(moved_root, no_simulatio
 
     assert cli.main(["library", "--kit", kit.name, "--corner", last]) == 0
     assert files_under(moved_root / "doc") == []
-    assert all(name.startswith("build/") for name in files_under(moved_root) if name != "signoff/pending")
+    assert all(name.startswith("build/") for name in files_under(moved_root)
+               if name != "signoff/pending" and not name.startswith("plans/"))
 
     assert cli.main(["library", "--kit", kit.name, "--corner", first, "--doc"]) == 0
     table = moved_root / "doc" / f"centres_sky130_{first}.rst"
@@ -208,7 +211,7 @@ def test_nets_write_their_summary_only_under_doc(moved_root, monkeypatch):
 
     assert cli.main(["nets", "--kit", kit.name]) == 0
     assert files_under(moved_root / "doc") == []
-    written = [name for name in files_under(moved_root) if not name.startswith(("build/", "signoff/"))]
+    written = [name for name in files_under(moved_root) if not name.startswith(("build/", "signoff/", "plans/"))]
     assert written and all(name.startswith("tests/cases/sky130/") for name in written)
 
     monkeypatch.setattr(nets, "plan", plan)
@@ -220,4 +223,4 @@ def test_nets_write_their_summary_only_under_doc(moved_root, monkeypatch):
 def test_a_centre_table_of_some_cells_is_refused(moved_root, no_simulation, capsys):
     assert cli.main(["library", "--kit", "sky130", "--cells", "sky130_fd_sc_hd__a21oi_2", "--doc"]) == 1
     assert "cannot go with --cells" in capsys.readouterr().err
-    assert files_under(moved_root) == ["signoff/pending"]
+    assert [name for name in files_under(moved_root) if not name.startswith("plans/")] == ["signoff/pending"]

@@ -19,6 +19,9 @@ INTRINSIC_DELAYS = 3
 STEPS_PER_WINDOW = 2000
 STEPS_PER_EDGE = 10
 MIN_EDGE = 10e-12
+# a build from the committed plan simulates one grid-cell centre in this many along each diagonal
+CENTRE_SAMPLE = 3
+CENTRE_SAMPLE_NOTE = f"the centres whose row and column sum to a multiple of {CENTRE_SAMPLE}"
 
 # output current vectors
 VECTOR_LEVELS = (0.01, 0.02, 0.04, 0.07, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.75, 0.8, 0.85, 0.9, 0.93,
@@ -449,15 +452,26 @@ def _centres(cell):
     return slews, loads
 
 
-def _centre_errors(measurements, cell, tables, budget):
-    """Interpolation error at the centre of every grid cell of every table, as a share of what the budget
-    allows there."""
+def sampled_centres(cell):
+    """The grid cells whose centres a build from a committed plan simulates: those whose row and column
+    indices sum to a multiple of CENTRE_SAMPLE, so every row and every column of the index keeps some."""
+    centre_slews, centre_loads = _centres(cell)
+    return [(row, column) for row in range(len(centre_slews)) for column in range(len(centre_loads))
+            if (row + column) % CENTRE_SAMPLE == 0]
+
+
+def _centre_errors(measurements, cell, tables, budget, picked=None):
+    """Interpolation error at the centre of every grid cell of every table (or of the picked ones), as a
+    share of what the budget allows there."""
     found = []
     centre_slews, centre_loads = _centres(cell)
+    picked = set(picked) if picked is not None else None
     for arc, state, output_edge in cell.tables():
         table = tables[(arc.pin, state, output_edge)]
         for row, slew in enumerate(centre_slews):
             for column, load in enumerate(centre_loads):
+                if picked is not None and (row, column) not in picked:
+                    continue
                 point = measurements.point(cell, arc, state, output_edge, slew, load)
                 stage = inside(cell, row, column)
                 for kind in ("delay", "slew"):
@@ -468,6 +482,12 @@ def _centre_errors(measurements, cell, tables, budget):
                                   "reference": reference,
                                   "ratio": abs(value - reference) / budget.allowed(reference, stage)})
     return found
+
+
+def table_name(error):
+    """The table and state of a centre error, as pin, state and Liberty table name."""
+    table = f"cell_{error['edge']}" if error["kind"] == "delay" else f"{error['edge']}_transition"
+    return f"{error['pin']} ({state_label(error['state'])}) {table}"
 
 
 def _axis_points(cell, error):
@@ -549,10 +569,29 @@ def refine(measurements, cell, budget):
         split_loads = sorted(split_loads, key=split_loads.get, reverse=True)[:budget.max_points - len(cell.loads)]
         if not split_slews and not split_loads:
             return tables, errors, added, failing
+        added["tables"] = added.get("tables", set()) | {table_name(error) for error in failing}
         cell.slews = tuple(sorted(set(cell.slews) | {centre_slews[row] for row in split_slews}))
         cell.loads = tuple(sorted(set(cell.loads) | {centre_loads[column] for column in split_loads}))
         added["slew"] += len(split_slews)
         added["load"] += len(split_loads)
+
+
+def check_plan(measurements, cell, budget):
+    """The tables of a committed plan's index, with the sampled centres checked against the budget and no
+    point added."""
+    started = time.monotonic()
+    measurements.calibrate(cell)
+    measurements.need(_requests(cell, cell.slews, cell.loads))
+    _progress(cell, "plan grid", measurements, started)
+    centre_slews, centre_loads = _centres(cell)
+    picked = sampled_centres(cell)
+    measurements.need((cell, arc, state, edge, centre_slews[row], centre_loads[column])
+                      for arc in cell.arcs for state in arc.states for edge in ("rise", "fall")
+                      for row, column in picked)
+    _progress(cell, f"{len(picked)} sampled centres", measurements, started)
+    tables = _tables(measurements, cell)
+    errors = _centre_errors(measurements, cell, tables, budget, picked)
+    return tables, errors, {"slew": 0, "load": 0}, [error for error in errors if error["ratio"] > 1]
 
 
 def receiver_tables(kit, corner, simulator, cell):
@@ -563,20 +602,29 @@ def receiver_tables(kit, corner, simulator, cell):
         raise CharacteriseError(f"{cell.driver.name}: receiver capacitance failed: {problem}") from None
 
 
-def characterise(kit, corner, simulator, names=None, budget=None, receivers=True):
+def characterise(kit, corner, simulator, names=None, budget=None, receivers=True, plan=None, refined=True):
     """Delay and slew tables and output current vectors of every arc and side state, pin capacitance and
-    receiver capacitance, for the named drivers. Each cell has a bench of its own and runs in every session
-    in turn, so no core waits on the largest cell."""
+    receiver capacitance, for the named drivers. With a plan every cell starts from its committed index; a
+    refined build then adds points where a centre misses the budget, and a build from the plan alone
+    checks the sampled centres and adds none. Each cell has a bench of its own and runs in every session in
+    turn, so no core waits on the largest cell."""
     budget = budget or Budget()
     library = []
     for cell in cells_of(kit, corner, names):
-        deck = bench(kit, corner, cell)
-        measurements = Measurements(kit, corner, simulator, deck)
+        # pin capacitance is read at the middle of the starting grid, whatever index the cell ends with
         charge_slew = cell.slews[len(cell.slews) // 2]
         charge_load = cell.loads[len(cell.loads) // 2]
+        if plan is not None:
+            apply_plan(cell, plan)
+        deck = bench(kit, corner, cell)
+        measurements = Measurements(kit, corner, simulator, deck)
+        planned = (tuple(cell.slews), tuple(cell.loads))
         pins = None
         try:
-            tables, errors, added, failing = refine(measurements, cell, budget)
+            if refined:
+                tables, errors, added, failing = refine(measurements, cell, budget)
+            else:
+                tables, errors, added, failing = check_plan(measurements, cell, budget)
             # the receiver runs share the cell's bench, so its sessions are kept for them
             if receivers:
                 pins = receiver_tables(kit, corner, simulator, cell)
@@ -590,8 +638,91 @@ def characterise(kit, corner, simulator, names=None, budget=None, receivers=True
                            for state in arc.states]
                 capacitance[(pin, edge)] = max(charges) / corner.vdd
         library.append({"cell": cell, "capacitance": capacitance, "tables": tables, "centre_errors": errors,
-                        "added": added, "failing": failing, "runs": measurements.planned, "receivers": pins})
+                        "added": added, "failing": failing, "runs": measurements.planned, "receivers": pins,
+                        "planned": planned})
     return library
+
+
+# characterisation plans
+
+PLAN_AXES = ("input_net_transition", "total_output_net_capacitance")
+
+
+def plan_lines(kit, corner, library, command):
+    """The committed plan of a build: every cell's index points, in seconds and farads, exactly as written."""
+    lines = [f"# generated by {command}; the index points of every cell's tables at corner {corner.name}, "
+             "in seconds and farads", "cell,axis,points"]
+    for entry in library:
+        cell = entry["cell"]
+        for axis, points in zip(PLAN_AXES, (cell.slews, cell.loads)):
+            lines.append(f"{cell.driver.name},{axis},{' '.join(repr(float(value)) for value in points)}")
+    return lines
+
+
+def read_plan(path, kit):
+    """A committed plan as {cell: (slews, loads)}. A missing file, an unknown cell, a missing axis or a
+    point that is not a positive, rising number fails by file and line."""
+    if not path.is_file():
+        raise CharacteriseError(f"missing characterisation plan {path}; run make plan")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("# generated by ") or lines[1:2] != ["cell,axis,points"]:
+        raise CharacteriseError(f"{path}: not a characterisation plan (no generator line and header)")
+    known = {driver.name for driver in kit.drivers}
+    found = {}
+    for number, line in enumerate(lines[2:], 3):
+        parts = line.split(",")
+        if len(parts) != 3 or parts[1] not in PLAN_AXES:
+            raise CharacteriseError(f"{path}:{number}: cannot read {line!r}")
+        name, axis, text = parts
+        if name not in known:
+            raise CharacteriseError(f"{path}:{number}: kit {kit.name} has no driver {name}")
+        try:
+            points = tuple(float(item) for item in text.split())
+        except ValueError:
+            raise CharacteriseError(f"{path}:{number}: {text!r} holds a point that is not a number") from None
+        if len(points) < 2 or not all(math.isfinite(value) and value > 0 for value in points) \
+                or any(b <= a for a, b in zip(points, points[1:])):
+            raise CharacteriseError(f"{path}:{number}: the {axis} points of {name} are not two or more positive "
+                                    "rising numbers")
+        axes = found.setdefault(name, {})
+        if axis in axes:
+            raise CharacteriseError(f"{path}:{number}: {name} {axis} is listed twice")
+        axes[axis] = points
+    plan = {}
+    for name, axes in found.items():
+        missing = [axis for axis in PLAN_AXES if axis not in axes]
+        if missing:
+            raise CharacteriseError(f"{path}: {name} has no {' or '.join(missing)} points")
+        plan[name] = tuple(axes[axis] for axis in PLAN_AXES)
+    return plan
+
+
+def apply_plan(cell, plan):
+    """Give the cell its committed index. The starting grid carries the current vectors, so the plan must
+    hold every one of its points."""
+    name = cell.driver.name
+    if name not in plan:
+        raise CharacteriseError(f"the characterisation plan has no cell {name}; run make plan")
+    slews, loads = plan[name]
+    missing = [value for value in cell.vector_slews if value not in slews]
+    missing += [value for value in cell.vector_loads if value not in loads]
+    if missing:
+        raise CharacteriseError(f"the plan of {name} lacks {len(missing)} points of the starting grid "
+                                f"(first {missing[0]:.6g}); run make plan")
+    cell.slews, cell.loads = slews, loads
+
+
+def stale_tables(library):
+    """The cells and tables whose committed plan a refined build had to add points to."""
+    found = []
+    for entry in library:
+        cell = entry["cell"]
+        if (tuple(cell.slews), tuple(cell.loads)) == entry["planned"]:
+            continue
+        tables = sorted(entry["added"].get("tables", ())) or ["its tables"]
+        found.append(f"{cell.driver.name} (grid {len(entry['planned'][0])} x {len(entry['planned'][1])} planned, "
+                     f"{len(cell.slews)} x {len(cell.loads)} refined; {', '.join(tables)})")
+    return found
 
 
 # Liberty

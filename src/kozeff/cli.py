@@ -21,18 +21,30 @@ def built_library(kit, corner):
     return path
 
 
+
 def command_library(arguments):
     kit = kits.kit(arguments.kit)
     corner = kit.corner(arguments.corner)
     if arguments.doc and arguments.cells:
         raise characterise.CharacteriseError("--doc writes the centre table of every driver, so it cannot go with "
                                              "--cells")
+    if arguments.write_plan and (arguments.cells or arguments.from_plan):
+        raise characterise.CharacteriseError("--write-plan refines every driver from the starting grid, so it goes "
+                                             "with neither --cells nor --from-plan")
+    plan_file = plan_path(kit, corner)
+    plan = None if arguments.write_plan else characterise.read_plan(plan_file, kit)
     folder = ROOT / "build" / "run" / kit.name / corner.name / "library"
     started = time.monotonic()
+    how = ("refined from the starting grid" if arguments.write_plan else
+           f"from the committed plan with {characterise.CENTRE_SAMPLE_NOTE}" if arguments.from_plan else
+           "refined from the committed plan")
     with spice.Simulator(kit, folder, workers=arguments.workers, cache=spice.Cache(ROOT / "build" / "cache")) as simulator:
-        print(f"{kit.name} {corner.name}: characterising with {simulator.workers} ngspice sessions", flush=True)
-        library = characterise.characterise(kit, corner, simulator, arguments.cells or None)
+        print(f"{kit.name} {corner.name}: characterising {how}, with {simulator.workers} ngspice sessions", flush=True)
+        library = characterise.characterise(kit, corner, simulator, arguments.cells or None, plan=plan,
+                                            refined=not arguments.from_plan)
     path = library_path(kit, corner)
+    # the header names the library, not the way it was built, since a build from the plan and a refined
+    # build from the same plan write the same bytes
     command = f"python -m kozeff library --kit {kit.name} --corner {corner.name}"
     listed = pending.rows((ROOT / "signoff" / "pending").read_text())
     kept, missed, unlisted = characterise.left_out(library, listed)
@@ -77,9 +89,21 @@ def command_library(arguments):
     print(f"{path.relative_to(ROOT)}: {len(kept)} cells, {simulator.report.summary()}, "
           f"build {time.monotonic() - started:.1f} s; run report {report.relative_to(ROOT)}, "
           f"cell centres {centres.relative_to(ROOT)}")
+    if arguments.write_plan:
+        plan_file.parent.mkdir(parents=True, exist_ok=True)
+        plan_file.write_text("\n".join(characterise.plan_lines(kit, corner, library, f"{command} --write-plan")) + "\n")
+        print(f"characterisation plan {plan_file.relative_to(ROOT)} written")
     if unlisted:
         raise characterise.CharacteriseError(f"left out but not in signoff/pending: {', '.join(unlisted)}")
+    stale = characterise.stale_tables(library) if plan is not None and not arguments.from_plan else []
+    if stale:
+        raise characterise.CharacteriseError(f"the committed plan {plan_file.relative_to(ROOT)} no longer meets the "
+                                             f"interpolation budget: {'; '.join(stale)}; run make plan")
     return 0
+
+
+def plan_path(kit, corner):
+    return ROOT / "plans" / kit.name / f"{corner.name}.csv"
 
 
 def list_table(headers, rows):
@@ -270,15 +294,20 @@ def command_reference(arguments):
     kit = kits.kit(arguments.kit)
     corner = kit.corner(arguments.corner)
     library = liberty.Library(built_library(kit, corner))
-    if arguments.ci_sample:
+    drivers = arguments.drivers or None
+    if arguments.ci_sample and corner.name == kit.corners[0].name:
         # the held-out nets of the gate, and the tuning nets that the stage check and the faults name
         nets_ = (reference.committed(kit, cases_folder(kit), ["heldout"])
                  + reference.committed(kit, cases_folder(kit), ["tuning"], sorted(kit.ci_tuning_nets)))
+    elif arguments.ci_sample:
+        # a later corner: CI's sample of cells on a held-out net of each family and dominance
+        nets_ = reference.ci_heldout_sample(kit, reference.committed(kit, cases_folder(kit), ["heldout"]))
+        drivers = [name for name in kit.ci_sample(corner) if not kit.driver(name).extra]
     else:
         nets_ = reference.committed(kit, cases_folder(kit), arguments.splits, arguments.nets)
     kinds = [reference.GATE] + ([reference.PHYSICAL] if arguments.physical != "none" else [])
     physical = set(kit.physical_sample) if arguments.physical == "sample" else None
-    batches = reference.batches(kit, corner, library, nets_, kinds, physical)
+    batches = reference.batches(kit, corner, library, nets_, kinds, physical, drivers)
     folder = ROOT / "build" / "reference" / kit.name / corner.name
     started = time.monotonic()
     print(f"{kit.name} {corner.name}: {len(nets_)} nets, {sum(len(batch.pairs) for batch in batches)} pairs in "
@@ -475,7 +504,15 @@ def command_stage(arguments):
     if arguments.doc:
         write_stage_summary(kit, stage.summary(evaluated), stage.summary(compared), stage.summary(receivers),
                             f"python -m kozeff stage --kit {kit.name} --doc")
-    problems = (stage.gate_problems(kit, evaluated, listed, nets_, prefix)
+    sample = None
+    if arguments.ci_sample and corner.name != kit.corners[0].name:
+        sample = ([name for name in kit.ci_sample(corner) if not kit.driver(name).extra],
+                  reference.ci_heldout_sample(kit, nets_))
+        unlisted, stale = stage.claims(stage.judge(evaluated, "heldout"), listed, prefix)
+        for arc in stale:
+            report(f"{prefix}{arc} is within the bound on CI's sample of held-out nets; make stage judges it on "
+                   f"every held-out net")
+    problems = (stage.gate_problems(kit, evaluated, listed, nets_, prefix, sample)
                 + stage.receiver_problems(kit, receivers, listed, nets_, f"{prefix}real-receivers"))
     if problems:
         raise stage.StageError("; ".join(problems))
@@ -878,6 +915,10 @@ def command_parser():
     library.add_argument("--corner")
     library.add_argument("--workers", type=int, help="ngspice sessions (default: WORKERS, else the cores)")
     library.add_argument("--cells", nargs="*")
+    library.add_argument("--from-plan", action="store_true",
+                         help="simulate the committed plan's grid and a fixed sample of its centres, and add no point")
+    library.add_argument("--write-plan", action="store_true",
+                         help="refine every driver from the starting grid and write its plan under plans/")
     library.add_argument("--doc", action="store_true", help="write the centre table to doc/centres_KIT_CORNER.rst")
     library.set_defaults(handler=command_library)
     generator = commands.add_parser("nets", help="generate the kit's nets as SPEF with Verilog wrappers in tests/cases")
@@ -896,7 +937,10 @@ def command_parser():
     runner.add_argument("--splits", nargs="*", choices=reference.SPLITS)
     runner.add_argument("--nets", nargs="*")
     runner.add_argument("--ci-sample", action="store_true",
-                        help="the held-out nets and the tuning nets that the kit table names for CI")
+                        help="CI's sample: at the first corner every held-out net and the tuning nets that the kit "
+                             "table names, at a later corner the CI cells on a held-out net of each family and "
+                             "dominance")
+    runner.add_argument("--drivers", nargs="*", help="only these stage drivers")
     runner.add_argument("--physical", choices=("all", "sample", "none"), default="all",
                         help="which nets also get the physical reference with receiver transistors")
     runner.add_argument("--workers", type=int, help="ngspice sessions (default: WORKERS, else the cores)")
@@ -909,6 +953,8 @@ def command_parser():
     stager.add_argument("--corner")
     stager.add_argument("--doc", action="store_true", help="write the error summary to doc/stage_KIT.rst")
     stager.add_argument("--shipped", action="store_true", help="also model every row with the kit's shipped tables")
+    stager.add_argument("--ci-sample", action="store_true",
+                        help="at a later corner, gate only CI's sample of cells and held-out nets")
     stager.add_argument("--workers", type=int, help="model processes (default: WORKERS, else the cores)")
     stager.set_defaults(handler=command_stage)
     row = commands.add_parser("stage-row", help="the stage check of one driver, arc, edge and slew on one net")

@@ -56,10 +56,24 @@ class Kit:
     physical_sample: tuple = ()
     linear_net: str = ""
     fault_nets: tuple = ()
+    ci_cells: dict = field(default_factory=dict)
 
     @property
     def ci_tuning_nets(self):
         return {self.linear_net, *self.fault_nets}
+
+    def ci_sample(self, corner):
+        """The drivers whose reference runs and held-out stage check CI makes at a corner: every driver at the
+        first corner, the named sample with its reasons at a later one."""
+        if corner.name == self.corners[0].name:
+            return tuple(driver.name for driver in self.drivers)
+        if corner.name not in self.ci_cells:
+            raise KitError(f"kit {self.name} names no CI sample of cells at corner {corner.name}")
+        chosen = tuple(self.ci_cells[corner.name])
+        unknown = [name for name in chosen if name not in {driver.name for driver in self.drivers}]
+        if unknown or not chosen:
+            raise KitError(f"the CI sample of {self.name} at {corner.name} names no driver or unknown ones: {unknown}")
+        return tuple(driver.name for driver in self.drivers if driver.name in chosen)
 
     @property
     def root(self):
@@ -166,6 +180,11 @@ SKY130 = Kit(
     physical_sample=("sky130_heldout_tree_near_2001", "sky130_heldout_tree_far_2003"),
     linear_net="sky130_tuning_ladder_far_1010",
     fault_nets=("sky130_tuning_ladder_far_1010", "sky130_tuning_ladder_far_1002", "sky130_tuning_tree_far_1003"),
+    ci_cells={
+        "ss_100C_1v60": {"sky130_fd_sc_hd__buf_8": "the strongest buffer, and its A fall is listed at this corner"},
+        "ff_n40C_1v95": {"sky130_fd_sc_hd__buf_8": "the strongest buffer, and its A fall is listed at this corner",
+                         "sky130_fd_sc_hd__clkinv_4": "its A fall and A rise are listed at this corner"},
+    },
 )
 
 SG13G2 = Kit(
@@ -208,6 +227,10 @@ SG13G2 = Kit(
     physical_sample=("sg13g2_heldout_tree_near_2001", "sg13g2_heldout_tree_far_2003"),
     linear_net="sg13g2_tuning_ladder_far_1010",
     fault_nets=("sg13g2_tuning_ladder_far_1006", "sg13g2_tuning_tree_far_1003", "sg13g2_tuning_ladder_near_1004"),
+    ci_cells={
+        "slow_1p08V_125C": {"sg13g2_buf_4": "the strongest buffer"},
+        "fast_1p32V_m40C": {"sg13g2_buf_4": "the strongest buffer, and its A fall is listed at this corner"},
+    },
 )
 
 KITS = {kit.name: kit for kit in (SKY130, SG13G2)}
@@ -268,8 +291,13 @@ def lef_macro(lef, cell):
 
 
 if __name__ == "__main__":
-    # the Makefile and scripts/check.sh loop over these, first corner first
+    # the Makefile and scripts/check.sh loop over these, first corner first; with a corner, the drivers that CI
+    # checks there
     try:
-        print(" ".join(corner.name for corner in kit(sys.argv[1]).corners))
+        found = kit(sys.argv[1])
+        if len(sys.argv) > 2:
+            print(" ".join(found.ci_sample(found.corner(sys.argv[2]))))
+        else:
+            print(" ".join(corner.name for corner in found.corners))
     except (IndexError, KitError) as problem:
-        sys.exit(f"python -m kozeff.kits KIT: {problem}")
+        sys.exit(f"python -m kozeff.kits KIT [CORNER]: {problem}")

@@ -368,12 +368,31 @@ class Batch:
         return [self.pairs[index].name for index in indices if index < len(self.pairs)]
 
 
-def batches(kit, corner, library, nets_, kinds=KINDS, physical=None):
-    """Pairs of every stage driver with every net, in batches of one driver, one split, one kind of sink and
-    one time-scale class."""
+def ci_heldout_sample(kit, nets_):
+    """The held-out nets that CI runs at a later corner: the one of lowest seed in each family and dominance,
+    so the sample keeps a near and a far ladder and tree."""
+    seeds = {spec.name: spec.seed for spec in nets.plan(kit)}
+    chosen = {}
+    for net in nets_:
+        if net.split != "heldout":
+            continue
+        slot = (net.family, net.dominance)
+        if slot not in chosen or seeds[net.tree.name] < seeds[chosen[slot].tree.name]:
+            chosen[slot] = net
+    if not chosen:
+        raise ReferenceError(f"kit {kit.name} has no held-out nets to sample")
+    return [chosen[slot] for slot in sorted(chosen)]
+
+
+def batches(kit, corner, library, nets_, kinds=KINDS, physical=None, drivers=None):
+    """Pairs of every stage driver (or of the named ones) with every net, in batches of one driver, one split,
+    one kind of sink and one time-scale class."""
     found = []
+    unknown = set(drivers or ()) - {driver.name for driver in kit.drivers if not driver.extra}
+    if unknown:
+        raise ReferenceError(f"kit {kit.name} has no stage driver {', '.join(sorted(unknown))}")
     for driver in kit.drivers:
-        if driver.extra:
+        if driver.extra or (drivers is not None and driver.name not in drivers):
             continue
         arcs = characterise.arcs(driver.function, kit.input_pins(driver.name), driver.output, driver.name)
         for kind in kinds:

@@ -739,12 +739,12 @@ def physical_lines(kit, compared, receivers, nets_, key=STAGE_ROW + "real-receiv
     return lines
 
 
-def needed_groups(kit, nets_, split="heldout", families=("ladder", "tree")):
-    """Every group that the gate needs: each stage driver's arcs, states, edges and reference slews on every
-    gated net of the split."""
+def needed_groups(kit, nets_, split="heldout", families=("ladder", "tree"), drivers=None):
+    """Every group that the gate needs: each stage driver's (or each named one's) arcs, states, edges and
+    reference slews on every gated net of the split."""
     found = set()
     for driver in kit.drivers:
-        if driver.extra:
+        if driver.extra or (drivers is not None and driver.name not in drivers):
             continue
         for arc in characterise.arcs(driver.function, kit.input_pins(driver.name), driver.output, driver.name):
             for state in arc.states:
@@ -813,15 +813,18 @@ def unconfirmed_beyond(kit, evaluated, listed, prefix=STAGE_ROW):
                   if kind == "beyond" and name not in modelled)
 
 
-def gate_problems(kit, evaluated, listed, nets_, prefix=STAGE_ROW):
+def gate_problems(kit, evaluated, listed, nets_, prefix=STAGE_ROW, sample=None):
     """What fails the stage check: a held-out group that the gate needs and the table lacks, a listed stage
     row that names no arc or net of the gate, an arc and edge that misses and is not listed or is listed and
-    passes, a gated Ceff outside the library's stage range, and a beyond listing out of date."""
+    passes, a gated Ceff outside the library's stage range, and a beyond listing out of date. On CI's sample
+    (drivers and held-out nets) the gate needs only the sample's groups, and a listed arc that passes there
+    is not called out of date, because the nets left out may still hold its miss."""
     problems = []
     verdicts = judge(evaluated, "heldout")
     if not verdicts:
         problems.append("no held-out rows in the reference table, so the gate did not run")
-    missing = sorted(needed_groups(kit, nets_) - {entry.key for entry in evaluated})
+    drivers, nets_needed = (None, nets_) if sample is None else sample
+    missing = sorted(needed_groups(kit, nets_needed, drivers=drivers) - {entry.key for entry in evaluated})
     if missing:
         problems.append(f"the reference table lacks {len(missing)} held-out groups that the gate needs, "
                         f"the first {' '.join(missing[0])}")
@@ -829,7 +832,8 @@ def gate_problems(kit, evaluated, listed, nets_, prefix=STAGE_ROW):
     unlisted, stale = claims(verdicts, listed, prefix)
     problems += [f"{arc} misses the stage bound on held-out nets and is not listed as {prefix}{arc}"
                  for arc in unlisted]
-    problems += [f"{arc} is within the stage bound on held-out nets; remove {prefix}{arc}" for arc in stale]
+    if sample is None:
+        problems += [f"{arc} is within the stage bound on held-out nets; remove {prefix}{arc}" for arc in stale]
     low, high = kit.stage_loads
     for entry in evaluated:
         if entry.family in ("ladder", "tree") and not low <= entry.result.ceff <= high:
