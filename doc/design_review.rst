@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and got only the specification and the plan. Their findings R1 to R11 are kept here with the test or run that covers each. R12 to R17 come from a second round, after the first driver library, by a reviewer who read the plan with the specification and the method and nets documents. R18 to R22 come from a third round, after the data-set release, by a reviewer who read the specification and the whole plan for the CCS tables, the tail-resistance driver model and the corners, and ran nothing. S1 and S2 come from a second reading of the plan, and B1 to B4 were found by the library builds and their checks. A finding whose part is not built yet says so, and its part stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it and got only the specification and the plan. Their findings R1 to R11 are kept here with the test or run that covers each. R12 to R17 come from a second round, after the first driver library, by a reviewer who read the plan with the specification and the method and nets documents. R18 to R22 come from a third round, after the data-set release, by a reviewer who read the specification and the whole plan for the CCS tables, the tail-resistance driver model and the corners, and ran nothing. R23 to R27 come from a fourth round on the next release (RLC lines, coupled groups, ASAP7) and CI on two cores, by a reviewer who worked cases by hand and with exact linear solves and ran no simulator; a row whose part is not built yet says so. S1 and S2 come from a second reading of the plan, and B1 to B4 were found by the library builds and their checks. A finding whose part is not built yet says so, and its part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -122,6 +122,11 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - medium
      - A budget row per further corner that includes its reference runs, single-core steps of different kits and corners run side by side, and a total under 45 minutes.
      - ``.ci/run`` on a fresh clone of the three-corner work (``make check``: the libraries, CCS checks, gate-sample reference runs and stage checks of all three corners of both kits, and ``signoff run`` on both configurations) ended green in 30.3 minutes on the eight-core machine while other work loaded it. Library builds and reference runs of the two kits go side by side, and the single-core steps run in the background. :doc:`results` (CI time) gives every step's time.
+   * - R26
+     - The CI budget could not hold the next release, and the machine kind has two cores. The clean-clone run of a6525c4 took 66.2 minutes pinned to two cores (libraries 41 minutes), and an ASAP7 library at 0.6 CPU seconds per transient adds 9,600 to 25,300 CPU seconds over three corners.
+     - high
+     - CI builds every library from a committed characterisation plan without refinement, with a fixed sample of cell centres, runs the unit tests and the stage check over the workers, and runs the later corners' reference and stage check on a named sample of drivers and held-out nets; ``make data`` and ``make signoff`` run everything. The plan's sample of cells at the later corners was not taken, because of B5. ASAP7 is not built yet.
+     - The CI run pinned to two cores in :doc:`results` (CI time), with every step's time and ngspice CPU seconds. ``tests/test_plan.py`` holds a build from the plan to the bytes of a refined build from the same plan.
    * - S1
      - The ratio limit of wire resistance over Rd was set as the largest ratio at which the model holds, with no floor. Far-end tuning nets at ratios 1, 2 and 4 with errors of 4%, 7% and 12% give a limit of 1, so ordinary met1 nets at 2 to 4 are only flagged and the stage check cannot fail.
      - high
@@ -152,3 +157,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - high
      - sky130_fd_sc_hd__nand2_1 is characterised and written too, as sg13g2_inv_1 is for sg13g2. It drives no stage pair.
      - The mapping check ``python -m kozeff map`` on both written libraries in CI, and ``tests/test_mapping.py``.
+   * - B5
+     - A sample of cells at a later corner does not keep signoff's kit median, which is a median over the cells of the library. With sky130_fd_sc_hd__buf_8 alone at ss_100C_1v60 (the strongest buffer, with its A fall listed there) the median error against the kit's tables was 28.25% over 320 entries, against the 25% bound, while the library of all four cells has 18.97%. signoff does not let a missed median stand as pending, so CI would fail.
+     - high
+     - CI builds every cell at every corner, from the committed plan, and signoff judges them whole. Only the reference runs and the stage check of the later corners use the named sample of drivers and held-out nets.
+     - ``signoff run signoff/sky130.toml -D variant=ci`` on the one-cell ss_100C_1v60 library and a two-cell ff_n40C_1v95 library gave the 28.25% above (a trial configuration, not committed). The CI run in :doc:`results` gives the kit medians of every corner from full libraries.

@@ -149,13 +149,16 @@ On a fresh machine two commands do the work:
 | command | what it does |
 |---|---|
 | `make data` | the main job: installs the Python packages, characterises the driver libraries of both kits at every corner, runs every step below at every corner from the cache where it can, and writes the data set under `build/data/KIT/CORNER/` |
-| `make check` | the test command: the libraries of both kits at every corner with the check of their CCS data, the unit tests, Yosys mapping onto each library, OpenSTA reading every net, the reference runs of the held-out nets and the stage check at every corner, and at the first corner the stage histograms and the shipped-table comparison, OpenSTA beside the held-out reference, the three-stage paths, the moment metrics of the held-out nets and the data set of that gate sample with its SDF read by OpenSTA, then `signoff run` on both kit configurations (every corner), the open items, and last a comparison of git's status before and after the run, which fails if any step changed a tracked file |
+| `make check` | the test command, as CI runs it: the libraries of both kits at every corner built from the committed characterisation plans, with the check of their CCS data, the unit tests, Yosys mapping onto each library, OpenSTA reading every net, the reference runs and the stage check at every corner (every driver on every held-out net at the first corner, the fixed sample below at the later ones), and at the first corner the stage histograms and the shipped-table comparison, OpenSTA beside the held-out reference, the three-stage paths, the moment metrics of the held-out nets and the data set of that gate sample with its SDF read by OpenSTA, then `signoff run` on both kit configurations (every corner), the open items, and last a comparison of git's status before and after the run, which fails if any step changed a tracked file |
 
 The steps of `make data` can also be run alone:
 
 | command | what it does |
 |---|---|
-| `make libraries` | installs the Python packages and characterises the driver libraries of both kits into `build/lib/KIT/CORNER/` |
+| `make libraries` | installs the Python packages and characterises the driver libraries of both kits into `build/lib/KIT/CORNER/`, refining every table from its committed plan; a build fails, naming the tables, where the plan no longer meets the interpolation budget |
+| `make plan` | refines every table of both kits at every corner from the starting grid and writes the characterisation plans under `plans/KIT/CORNER.csv` (generated files, committed) |
+| `make signoff` | `make libraries`, then `signoff run` on both kit configurations |
+| `make test` | the unit tests, in one pytest process per worker |
 | `make reference` | every driver with every committed net in ngspice, with pin-capacitance and with transistor receivers, into `build/reference/KIT/CORNER/reference.csv` |
 | `make stage` | the stage model of every reference row with kozeff's and with the kit's shipped tables, into `build/stage/KIT/CORNER/`, with error histograms and the summaries in the manual |
 | `make metrics` | Elmore, D2M, one-pole, S2M and scaled S2M of every sink against ngspice on the bare nets, into `build/metrics/KIT/CORNER/metrics.csv`, with histograms |
@@ -184,13 +187,13 @@ The make targets call the command line, `python -m kozeff COMMAND` (in `build/ve
 
 `python -m kozeff --help` lists them, and `python -m kozeff COMMAND --help` gives each command's options. The tables that the manual includes are written only under `--doc`, which make passes at the first corner of each kit and `make check` never passes. The `poles` and `sample` commands write into `doc` whenever they run, and CI runs neither.
 
-`.ci/run` installs the Debian packages that these need and then runs `make check`. Set `WORKERS=N` to choose the number of ngspice sessions per kit, and of the processes in which the stage step models its rows; the default is the number of cores that the build may use. Every build prints its ngspice CPU seconds, from which the time on two cores is judged.
+`.ci/run` installs the Debian packages that these need and then runs `make check`. CI must end within 60 minutes on a machine of two cores, so it does not refine the libraries. A build from the plan (`python -m kozeff library --from-plan`) simulates every index point of the committed plan and the centres of the grid cells whose row and column indices sum to a multiple of three, checks those centres against the interpolation budget and adds no point. It writes the same library as a refined build from the same plan (`tests/test_plan.py` holds one cell to that). At the later corners CI runs the reference and the held-out stage check only for the drivers named in the kit table (`ci_cells` in `src/kozeff/kits.py`, with the reason for each: the strongest buffer and the drivers with arcs listed at that corner), on the held-out net of lowest seed of each family and dominance. `make data` and `make signoff` add every driver and net at every corner and the refinement of every table. Nothing that CI runs is chosen by the commit. Set `WORKERS=N` to choose the number of ngspice sessions per kit, and of the processes in which the stage step models its rows; the default is the number of cores that the build may use. Every build prints its ngspice CPU seconds, from which the time on two cores is judged.
 
 ## Sign-off
 
 `signoff` is a tool the project needs. It is installed on the machine and tested there, and it re-simulates the written libraries against the kit netlists (logic, delay and slew at and between grid points, pin capacitance) and compares them with the kit's own tables. CI runs `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml` whole on what it has just built, and fails when either fails. Only a last line of `SIGNOFF PASS` is signed off.
 
-The limits files `signoff/sky130.limits.toml` and `signoff/sg13g2.limits.toml` are locked copies and are never edited here. Open items are listed in `signoff/pending`, and CI prints them. No release is cut while the list holds a row.
+The limits files `signoff/sky130.limits.toml`, `signoff/sg13g2.limits.toml` and `signoff/asap7.limits.toml` are locked copies of the shared lock and are never edited here. The ASAP7 file is in the lock before the ASAP7 library exists, so the project holds its copy now and `signoff/asap7.toml`, which includes it, comes with the library. Open items are listed in `signoff/pending`, and CI prints them. No release is cut while the list holds a row.
 
 ## Layout
 
@@ -222,6 +225,8 @@ The limits files `signoff/sky130.limits.toml` and `signoff/sg13g2.limits.toml` a
 | `decks/` | SPICE deck templates |
 | `tcl/` | OpenSTA scripts |
 | `signoff/` | signoff configurations, locked limits and the open items |
+| `plans/` | the characterisation plans: every table's index points per kit, corner and cell, written by `make plan` |
+| `scripts/` | `check.sh`, the CI steps, and `unit_tests.sh`, the unit tests in one process per worker |
 | `doc/` | reference manual, design review and Liberty samples |
 | `tests/` | unit tests; `tests/cases/` for inputs the project writes, `tests/fixtures/` for files from elsewhere, and `tests/faults/` for the deliberate test bugs that signoff's faults check plants |
 
