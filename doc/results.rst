@@ -706,31 +706,42 @@ Counted by group, 5 of the 504 held-out groups of sky130 miss at ss_100C_1v60 an
 CI time
 -------
 
-``.ci/run`` ran in a fresh clone of the three-corner work, with an empty result cache, on this machine's eight cores, and ended green in 30 minutes 19 seconds. Other work shared the machine during the run (a full reference run with eight ngspice sessions and unit tests), with a load average between 14 and 25, so every time below is longer than on an idle machine. The two kits' library builds and reference runs of one corner run side by side, each with eight sessions. A build's sessions wait on its Python process between runs, so one build alone kept only about half the cores busy. The stage checks, signoff, the CCS checks, the unit tests and the OpenSTA reads run in the background beside them, each with its own log, and the log gives every step's time.
+The machine kind has two cores, so CI must end within 60 minutes on two. ``.ci/run`` ran in a fresh clone of commit 7ea5102, with an empty result cache and an empty ``HOME``, pinned to cores 0 and 1 (``taskset -c 0,1``, which also sets the default count of ngspice sessions and of unit-test processes to two), while other work ran on the remaining six cores of this machine. It ended green in 47.4 minutes (2844 s) and took 5433 CPU seconds (5001 user, 432 system, from ``/usr/bin/time``), 1.91 cores on average. Both configurations ended SIGNOFF PASS with the kit medians of the table under Sign-off. The libraries of every cell at every corner were built from the committed plans, the reference runs and stage checks of the later corners ran on the sample of the kit table, and the unit tests (1004 tests, 1 listed miss) ran in two processes.
 
 .. list-table::
    :header-rows: 1
 
-   * - step
-     - time
-   * - installs
-     - 1.4 min
-   * - driver libraries, three pairs of corners, each pair side by side
-     - 17.7 min (4.8, 7.4 and 5.6 min)
-   * - reference runs of the gate sample, three pairs of corners side by side
-     - 7.7 min (2.2, 2.9 and 2.5 min)
-   * - moment metrics and data set, first corner
-     - 1.1 min
-   * - waiting for the last background steps
-     - 2.5 min
-   * - total, three corners per kit (limit 45 min)
-     - 30.3 min
+   * - step, two cores
+     - wall time
+     - ngspice CPU
+   * - installs (Debian packages and the virtual environment)
+     - 1.2 min
+     -
+   * - driver libraries from the plans, the two kits of a corner side by side
+     - 28.6 min (7.7, 11.5 and 9.5 min per corner)
+     - 2312 s
+   * - CCS checks, beside the later steps
+     - 3.2 to 7.4 min per kit and corner
+     - 594 s
+   * - unit tests, beside the libraries
+     - 9.6 min
+     -
+   * - reference runs, the two kits of a corner side by side
+     - 16.4 min (7.2, 3.8 and 5.4 min per corner)
+     - 817 s
+   * - stage checks, beside the reference runs
+     - 0.5 to 7.0 min per kit and corner
+     -
+   * - signoff with the faults, every corner
+     - 8.0 min (sky130) and 9.6 min (sg13g2), beside the others
+     -
+   * - total
+     - 47.4 min
+     - 3729 s in all steps
 
-The background steps took: unit tests 10.1 min, the CCS check 1.8 to 4.0 min per kit and corner, the stage check 2.4 to 3.9 min per later corner and 4.8 and 5.3 min at the first corner (followed there by the histograms, the OpenSTA table and the path, about 1 min), and signoff 8.8 and 8.9 min per kit with all three corners and the faults. An earlier run of the same steps, with the libraries built one after another and the CCS checks in the foreground, took 34.5 minutes under a lighter load, of which the libraries took 18.3 minutes.
+The same commit's steps made 6326 library runs for sky130 and 3262 for sg13g2 at the first corner, against 10533 and 5347 for a refined build (see :doc:`method`). The 2-core total of the previous release, 66.2 minutes, came from refined builds of every library.
 
-On two cores the run would take about 80 minutes. This is an estimate, not a measurement: the steps printed 6529 s of ngspice CPU (4114 s libraries, 1804 s reference runs, the rest CCS checks and metrics), and the single-core steps (stage checks, signoff and unit tests) add about 3000 s.
-
-The stage step of that run modelled its rows in one process. It now models them in worker processes, and the table below gives, with the sources that added them, ``python -m kozeff stage --kit sg13g2 --shipped --workers N`` on the CI sample of sg13g2 at typ_1p20V_25C, run on this machine one count after the other while other work kept the load average between 3 and 6. Its rows are 864 gate groups, 108 physical groups modelled again with receiver loads, and the 864 gate groups once more with the shipped tables. The step wall time is that of the whole command, and the CPU seconds of each model run are those of the step's process and its workers during that run.
+The stage step of the previous release modelled its rows in one process. It now models them in worker processes, and the table below gives, with the sources that added them, ``python -m kozeff stage --kit sg13g2 --shipped --workers N`` on the CI sample of sg13g2 at typ_1p20V_25C, run on this machine one count after the other while other work kept the load average between 3 and 6. Its rows are 864 gate groups, 108 physical groups modelled again with receiver loads, and the 864 gate groups once more with the shipped tables. The step wall time is that of the whole command, and the CPU seconds of each model run are those of the step's process and its workers during that run.
 
 .. list-table::
    :header-rows: 1
@@ -755,6 +766,8 @@ The stage step of that run modelled its rows in one process. It now models them 
      - 20.75
 
 ``stage.csv``, ``stage_receivers.csv`` and ``stage_shipped.csv`` had the same SHA-256 digests after both runs. Four workers took 37% more CPU time than one for the rows of kozeff's library and 12% more for the shipped tables. The machine was shared with other work, and how much of the increase comes from the workers themselves was not measured.
+
+In the two-core CI run above, the stage step of sg13g2 at typ_1p20V_25C modelled the same 972 rows in 237.3 s on two workers with 89.3 CPU seconds (10.88 rows per CPU second), and the 864 rows with the shipped tables in 138.3 s with 52.1 CPU seconds, while the other steps of the run shared the two cores.
 
 Nets and net models
 -------------------
