@@ -182,7 +182,7 @@ The model was run on the tuning rows (1,152 of them, every driver, arc, state, e
      - 25 of 504, all sky130_fd_sc_hd__buf_8 output fall
      - 0 of 648
 
-The pull-down of sky130_fd_sc_hd__buf_8 stays close to an ideal current source up to about 75% of the swing, and no single linear Rd serves both its driver-output slew (which needs about 287 ohm) and its far sinks (about 226 ohm). The model's edge at its driver output is too fast there, by up to 20.3% in slew on the tuning nets and 14.3% on the held-out nets, so that arc and edge stands in ``signoff/pending`` with its error until a current-limited first segment is modelled. Every other arc and edge of both kits is claimed.
+The pull-down of sky130_fd_sc_hd__buf_8 stays close to an ideal current source up to about 75% of the swing, and no single linear Rd serves both its driver-output slew (which needs about 287 ohm) and its far sinks (about 226 ohm). The model's edge at its driver output is too fast there, by up to 20.3% in slew on the tuning nets and 14.3% on the held-out nets, so that arc and edge stands in ``signoff/pending`` with its error (see Current-limited output stages). Every other arc and edge of both kits is claimed.
 
 The check reads the gate's reference rows of the held-out gated nets. Every ladder and tree net is gated for every driver, whatever the ratio of its wire resistance to Rd. For every driver, pin, state, edge and input slew the worst error of delay and of slew over the driver output and every sink must be within 5% of the ngspice value or 2 ps, whichever is larger. Claims are made per driver, input pin and output edge (design review R20). The check prints the worst of each quantity per arc and output edge for the tuning and held-out nets, and the open row of every arc and edge that misses. It fails when a claimed arc and edge misses, that is when it is not listed in ``signoff/pending`` as ``kozeff:stage-model:DRIVER:PIN:EDGE`` (EDGE being the output edge), when a listed arc and edge no longer misses, when a listed stage row names no input pin and output edge of a stage driver, when a gated Ceff falls outside the stage load range of the library (see Index and interpolation budget), or when the rows it needs are missing. The column ``outside_range`` of ``stage.csv`` marks every row whose Ceff lies outside that range, gated or not. The beyond nets are run through the same model and reported. A beyond net on which any driver misses must stand in the list as ``kozeff:stage-model:beyond:NET``, and a row that no longer misses must go. The physical reference is compared with the receiver model (see Receiver model).
 
@@ -193,6 +193,516 @@ The rows are modelled in worker processes forked from the step (``--workers``, e
 On one far-end tuning net per kit (``linear_net`` in the kit table) the check also runs the model's linear circuit (the fitted ramp, Rd and the RC tree with its pin loads) in ngspice and prints how far the two-pole responses are from it, which is the two-pole share of the error. At the driver output that comparison uses the two-pole delay, not the table's.
 
 Ceff is compared with a second calculation in ngspice (``tests/test_stage_ngspice.py``). The unsaturated ramp behind Rd drives the pi load and single capacitances of Ceff, Ceff/2, 2 Ceff and Ctotal, and the charges that ngspice integrates up to the window must agree within 1% for Ceff and differ by more than 10% for each of the others. ``tests/test_ceff.py`` works t0 and dt at one table point by hand, behind the slew slope and behind a tail resistance, and holds the pi load's charge to an explicit step-by-step integration of its two node equations.
+
+Current-limited output stages
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the slow and fast corners the model misses on more arcs: sky130_fd_sc_hd__buf_8 A with the output falling at every sky130 corner, sky130_fd_sc_hd__clkinv_4 A at ff_n40C_1v95 and sg13g2_buf_4 A falling at fast_1p32V_m40C, each with a driver-output or sink slew that is too fast. Three driver models were studied for these arcs on the tuning rows of every corner alone (``python -m kozeff reference --kit KIT --corner CORNER --splits tuning --physical none``), each in place of ``stage.model`` for every driver, with ``stage.evaluate`` on the 504 sky130 and 648 sg13g2 tuning groups. This section was written before the held-out check of the study ran.
+
+1. Current limit. The source is the saturated ramp behind Rd, but the current that it delivers never exceeds Imax, the largest current of the edge's sign in the arc's CCS vectors, read bilinearly in input slew and load at the row's input slew and at the capacitance being fitted. (t0, dt) is fitted to D(C) and S(C) with the limit in place, the charge balance drives both loads with the limited unsaturated ramp, and the second step drives the net with the limited ramp fitted at Ceff. Variant 1b is the same with the charge balance left without the limit.
+2. CCS vector. The vector at the row's input slew and at Ceff drives the pi load as a current source up to its end, and the source is the rail behind Rd after it. The vector is interpolated from its four neighbours on the grid through the times at which each reaches fixed shares of the swing (0% to 98% in steps of 1%) on its own load. Ceff is found as before.
+3. Two resistances. The driver-output slew comes from the whole model run again with Rd the load slope of the vectors' 20% to 80% time between the two tail loads, divided by ln 4. Delays and sink slews are those of the tail-resistance model.
+
+Every phase of the limited driver is linear with an input that is affine in time, so the pi load is solved in closed form phase by phase, through the eigenvectors of its two node equations. The current-source phase has a zero eigenvalue, which is taken by its series. A switch is found on 256 points of its phase and refined by Brent's method. The node models keep Rd in G, and the driver is replaced by the source behind Rd that draws the same current into the pi load, which is v_near + Rd i and equals the ramp wherever the limit does not hold. It is sampled at 64 equal steps of each limited phase and at fractions of the pi load's own time constant, and each node's two-pole model is driven by the sum of the responses to its pieces. This route leaves the node models untouched, so a row whose limit never holds gets exactly the values of the tail-resistance model. On the worst buf_8 tuning row, 16 and 512 steps moved no delay or slew by more than 0.002 ps. Candidate 2 drives the node models the same way, with the pi load under the vector's current.
+
+The table gives, per corner and arc, the tuning groups over 5% or 2 ps, the worst delay and the worst slew (by share of the bound), and the rows that stop because no ramp fits. In all, the tail-resistance model has 24, 5 and 31 sky130 groups over the bound at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, and 0, 0 and 4 sg13g2 groups at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C. Candidate 1 has 166, 152, 166, 100, 26 and 188 (13 rows stopped), variant 1b 13, 15, 26, 3, 0 and 3 (12 rows stopped), candidate 2 278, 255, 290, 255, 105 and 376, and candidate 3 168, 131, 182, 110, 29 and 129.
+
+On sky130:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - arc and output edge
+     - tail resistance
+     - 1, current limit
+     - 1b, limit outside the balance
+     - 2, CCS vector
+     - 3, two resistances
+   * - tt_025C_1v80
+     - sky130_fd_sc_hd__a21oi_2 A1 fall
+     - 0 of 36, +1.63%, -2.95%
+     - 18 of 36, -23.72%, -3.57%
+     - 0 of 36, +2.64%, -2.01%
+     - 25 of 36, +2.56%, +59.13%
+     - 18 of 36, +1.63%, +10.36%
+   * - tt_025C_1v80
+     - sky130_fd_sc_hd__a21oi_2 A1 rise
+     - 0 of 36, +1.31%, -1.06%
+     - 0 of 36, -2.75%, -2.17%
+     - 0 of 36, +1.31%, -1.06%
+     - 7 of 36, +1.69%, +8.83%
+     - 0 of 36, +1.31%, +3.27%
+   * - tt_025C_1v80
+     - sky130_fd_sc_hd__a21oi_2 A2 fall
+     - 0 of 36, +1.76%, -2.96%
+     - 18 of 36, -22.05%, -3.56%
+     - 0 of 36, +2.92%, -2.02%
+     - 25 of 36, +2.32%, +58.62%
+     - 18 of 36, +1.76%, +9.70%
+   * - tt_025C_1v80
+     - sky130_fd_sc_hd__a21oi_2 A2 rise
+     - 0 of 36, +1.29%, -0.99%
+     - 0 of 36, -3.03%, -2.04%
+     - 0 of 36, +1.29%, -0.99%
+     - 7 of 36, +2.92%, +8.37%
+     - 0 of 36, +1.29%, +3.09%
+   * - tt_025C_1v80
+     - sky130_fd_sc_hd__a21oi_2 B1 fall
+     - 0 of 108, +2.51%, -4.05%
+     - 53 of 108, -34.93%, +10.36%
+     - 0 of 108, +3.26%, +4.29%
+     - 72 of 108, -3.76%, +52.56%
+     - 59 of 108, +2.51%, +20.44%
+   * - tt_025C_1v80
+     - sky130_fd_sc_hd__a21oi_2 B1 rise
+     - 0 of 108, +1.27%, -1.57%
+     - 0 of 108, -3.71%, -2.97%
+     - 0 of 108, +1.27%, -1.57%
+     - 24 of 108, +3.07%, +8.56%
+     - 0 of 108, +1.27%, +3.96%
+   * - tt_025C_1v80
+     - sky130_fd_sc_hd__buf_8 A fall
+     - 24 of 36, +1.63%, -20.32%
+     - 25 of 34, +18.97%, +93.87%, 2 stop
+     - 13 of 29, +4.24%, +14.70%, 7 stop
+     - 30 of 36, +23.65%, +48.32%
+     - 18 of 36, +1.63%, +38.78%
+   * - tt_025C_1v80
+     - sky130_fd_sc_hd__buf_8 A rise
+     - 0 of 36, +4.45%, -3.99%
+     - 18 of 36, -15.44%, +4.84%
+     - 0 of 36, +4.45%, -3.66%
+     - 36 of 36, +28.52%, +52.97%
+     - 18 of 36, +4.45%, +20.76%
+   * - tt_025C_1v80
+     - sky130_fd_sc_hd__clkinv_4 A fall
+     - 0 of 36, +2.98%, -4.02%
+     - 18 of 36, -37.97%, +8.16%
+     - 0 of 36, +4.40%, +4.38%
+     - 24 of 36, +8.74%, +52.61%
+     - 21 of 36, +2.98%, +24.94%
+   * - tt_025C_1v80
+     - sky130_fd_sc_hd__clkinv_4 A rise
+     - 0 of 36, -2.63%, -4.65%
+     - 16 of 36, -21.37%, +7.50%
+     - 0 of 36, +3.22%, -4.65%
+     - 28 of 36, +10.14%, +60.00%
+     - 16 of 36, -2.63%, +16.52%
+   * - ss_100C_1v60
+     - sky130_fd_sc_hd__a21oi_2 A1 fall
+     - 0 of 36, +1.54%, -1.69%
+     - 18 of 36, -10.62%, -2.86%
+     - 0 of 36, +1.85%, -1.07%
+     - 20 of 36, +2.67%, +10.43%
+     - 3 of 36, +1.54%, +5.42%
+   * - ss_100C_1v60
+     - sky130_fd_sc_hd__a21oi_2 A1 rise
+     - 0 of 36, +0.93%, -0.67%
+     - 0 of 36, -2.08%, -1.49%
+     - 0 of 36, +0.93%, -0.64%
+     - 5 of 36, +1.64%, +7.73%
+     - 0 of 36, +0.93%, +2.60%
+   * - ss_100C_1v60
+     - sky130_fd_sc_hd__a21oi_2 A2 fall
+     - 0 of 36, +1.47%, -1.68%
+     - 17 of 36, -10.67%, -2.82%
+     - 0 of 36, +1.92%, -1.05%
+     - 21 of 36, +2.48%, +10.91%
+     - 3 of 36, +1.47%, +5.42%
+   * - ss_100C_1v60
+     - sky130_fd_sc_hd__a21oi_2 A2 rise
+     - 0 of 36, +0.88%, -0.66%
+     - 0 of 36, -2.25%, -1.41%
+     - 0 of 36, +0.88%, -0.55%
+     - 6 of 36, +2.69%, +7.97%
+     - 0 of 36, +0.88%, +2.46%
+   * - ss_100C_1v60
+     - sky130_fd_sc_hd__a21oi_2 B1 fall
+     - 0 of 108, +1.47%, -3.75%
+     - 47 of 108, -19.20%, -5.43%
+     - 0 of 108, +1.95%, -3.65%
+     - 72 of 108, +1.83%, +52.86%
+     - 54 of 108, +1.47%, +12.88%
+   * - ss_100C_1v60
+     - sky130_fd_sc_hd__a21oi_2 B1 rise
+     - 0 of 108, +1.17%, -0.97%
+     - 0 of 108, -2.67%, -2.02%
+     - 0 of 108, +1.17%, -0.96%
+     - 15 of 108, +2.85%, +8.73%
+     - 0 of 108, +1.17%, +3.27%
+   * - ss_100C_1v60
+     - sky130_fd_sc_hd__buf_8 A fall
+     - 5 of 36, +1.30%, -6.85%
+     - 25 of 36, -15.55%, +31.98%
+     - 15 of 36, +4.35%, +6.54%
+     - 30 of 36, +26.78%, +57.54%
+     - 18 of 36, +1.30%, +29.69%
+   * - ss_100C_1v60
+     - sky130_fd_sc_hd__buf_8 A rise
+     - 0 of 36, +2.41%, -3.81%
+     - 18 of 36, -17.92%, -5.04%
+     - 0 of 36, +2.41%, -3.43%
+     - 36 of 36, +5.40%, +60.41%
+     - 18 of 36, +2.41%, +14.29%
+   * - ss_100C_1v60
+     - sky130_fd_sc_hd__clkinv_4 A fall
+     - 0 of 36, +1.62%, -3.53%
+     - 14 of 36, -18.69%, -5.46%
+     - 0 of 36, +2.07%, -3.31%
+     - 22 of 36, +1.73%, +52.77%
+     - 18 of 36, +1.62%, +12.90%
+   * - ss_100C_1v60
+     - sky130_fd_sc_hd__clkinv_4 A rise
+     - 0 of 36, +1.38%, -4.03%
+     - 13 of 36, -15.08%, -5.69%
+     - 0 of 36, +1.61%, -4.03%
+     - 28 of 36, -2.02%, +59.17%
+     - 17 of 36, +1.38%, +10.90%
+   * - ff_n40C_1v95
+     - sky130_fd_sc_hd__a21oi_2 A1 fall
+     - 0 of 36, +2.52%, -2.87%
+     - 18 of 36, -38.06%, +5.86%
+     - 0 of 36, +3.38%, +2.47%
+     - 27 of 36, +2.46%, +60.63%
+     - 18 of 36, +2.52%, +14.55%
+   * - ff_n40C_1v95
+     - sky130_fd_sc_hd__a21oi_2 A1 rise
+     - 0 of 36, +0.96%, -1.38%
+     - 0 of 36, -3.45%, -2.71%
+     - 0 of 36, +0.96%, -1.38%
+     - 8 of 36, +1.71%, +8.43%
+     - 0 of 36, +0.96%, +3.59%
+   * - ff_n40C_1v95
+     - sky130_fd_sc_hd__a21oi_2 A2 fall
+     - 0 of 36, +2.44%, -2.89%
+     - 20 of 36, -38.46%, +7.13%
+     - 0 of 36, +4.07%, +3.00%
+     - 27 of 36, +2.29%, +57.33%
+     - 18 of 36, +2.44%, +14.39%
+   * - ff_n40C_1v95
+     - sky130_fd_sc_hd__a21oi_2 A2 rise
+     - 0 of 36, +0.83%, -1.31%
+     - 0 of 36, -3.45%, -2.57%
+     - 0 of 36, +0.83%, -1.28%
+     - 8 of 36, +3.09%, +8.14%
+     - 0 of 36, +0.83%, +3.35%
+   * - ff_n40C_1v95
+     - sky130_fd_sc_hd__a21oi_2 B1 fall
+     - 0 of 108, -3.77%, -3.92%
+     - 49 of 108, -34.60%, +8.69%
+     - 2 of 108, +4.21%, +5.88%
+     - 68 of 108, +20.07%, +44.53%
+     - 68 of 108, -3.77%, +33.93%
+   * - ff_n40C_1v95
+     - sky130_fd_sc_hd__a21oi_2 B1 rise
+     - 0 of 108, +1.10%, -2.03%
+     - 1 of 108, -5.08%, -3.54%
+     - 0 of 108, +1.10%, -2.03%
+     - 37 of 108, +3.03%, +10.13%
+     - 0 of 108, +1.10%, +4.40%
+   * - ff_n40C_1v95
+     - sky130_fd_sc_hd__buf_8 A fall
+     - 24 of 36, +2.24%, -22.12%
+     - 26 of 35, +19.10%, +123.20%, 1 stop
+     - 20 of 36, +5.86%, +18.08%
+     - 29 of 36, +15.25%, +41.30%
+     - 19 of 36, +2.24%, +26.50%
+   * - ff_n40C_1v95
+     - sky130_fd_sc_hd__buf_8 A rise
+     - 0 of 36, +4.98%, -3.80%
+     - 19 of 36, -20.74%, +6.50%
+     - 0 of 36, +4.98%, -3.75%
+     - 34 of 36, +31.90%, +68.36%
+     - 19 of 36, +4.98%, +26.10%
+   * - ff_n40C_1v95
+     - sky130_fd_sc_hd__clkinv_4 A fall
+     - 7 of 36, -4.31%, -7.83%
+     - 16 of 36, -31.15%, +12.31%
+     - 4 of 36, +4.76%, +7.82%
+     - 26 of 36, +25.32%, +43.71%
+     - 23 of 36, -4.31%, +40.07%
+   * - ff_n40C_1v95
+     - sky130_fd_sc_hd__clkinv_4 A rise
+     - 0 of 36, -3.87%, -4.43%
+     - 17 of 36, -21.87%, +7.99%
+     - 0 of 36, -3.87%, -4.43%
+     - 26 of 36, +22.88%, +55.75%
+     - 17 of 36, -3.87%, +20.07%
+
+On sg13g2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - arc and output edge
+     - tail resistance
+     - 1, current limit
+     - 1b, limit outside the balance
+     - 2, CCS vector
+     - 3, two resistances
+   * - typ_1p20V_25C
+     - sg13g2_buf_4 A fall
+     - 0 of 36, +3.65%, +3.82%
+     - 17 of 34, -15.32%, +11.25%, 2 stop
+     - 3 of 35, +3.65%, +5.62%, 1 stop
+     - 27 of 36, +16.27%, +49.73%
+     - 18 of 36, +3.65%, +27.84%
+   * - typ_1p20V_25C
+     - sg13g2_buf_4 A rise
+     - 0 of 36, +2.91%, -2.44%
+     - 15 of 36, -13.87%, -3.11%
+     - 0 of 36, +2.91%, -1.91%
+     - 30 of 36, +9.59%, +64.97%
+     - 18 of 36, +2.91%, +13.97%
+   * - typ_1p20V_25C
+     - sg13g2_mux2_1 A0 fall
+     - 0 of 72, +1.25%, -2.37%
+     - 18 of 72, -9.50%, -3.77%
+     - 0 of 72, +1.42%, -1.91%
+     - 29 of 72, +1.79%, +15.28%
+     - 18 of 72, +1.25%, +7.10%
+   * - typ_1p20V_25C
+     - sg13g2_mux2_1 A0 rise
+     - 0 of 72, +1.03%, -1.98%
+     - 0 of 72, -3.77%, -3.36%
+     - 0 of 72, +1.03%, -1.98%
+     - 23 of 72, -3.90%, +10.79%
+     - 0 of 72, +1.03%, +3.83%
+   * - typ_1p20V_25C
+     - sg13g2_mux2_1 A1 fall
+     - 0 of 72, +1.25%, -2.37%
+     - 18 of 72, -9.49%, -3.77%
+     - 0 of 72, +1.42%, -1.90%
+     - 29 of 72, +1.79%, +15.31%
+     - 18 of 72, +1.25%, +7.10%
+   * - typ_1p20V_25C
+     - sg13g2_mux2_1 A1 rise
+     - 0 of 72, +1.03%, -1.98%
+     - 0 of 72, -3.76%, -3.36%
+     - 0 of 72, +1.03%, -1.98%
+     - 23 of 72, -3.98%, +10.79%
+     - 0 of 72, +1.03%, +3.82%
+   * - typ_1p20V_25C
+     - sg13g2_mux2_1 S fall
+     - 0 of 72, +1.29%, -2.46%
+     - 17 of 72, -8.33%, -3.81%
+     - 0 of 72, +1.38%, -1.92%
+     - 30 of 72, +1.53%, +14.44%
+     - 18 of 72, +1.29%, +7.03%
+   * - typ_1p20V_25C
+     - sg13g2_mux2_1 S rise
+     - 0 of 72, +1.03%, -1.98%
+     - 0 of 72, -3.67%, -3.22%
+     - 0 of 72, +1.03%, -1.98%
+     - 27 of 72, -7.50%, +10.62%
+     - 0 of 72, +1.03%, +3.85%
+   * - typ_1p20V_25C
+     - sg13g2_nor2_1 A fall
+     - 0 of 36, +1.18%, -2.55%
+     - 8 of 36, -9.01%, -4.15%
+     - 0 of 36, +1.25%, -2.37%
+     - 17 of 36, -5.08%, +15.61%
+     - 9 of 36, +1.18%, +7.15%
+   * - typ_1p20V_25C
+     - sg13g2_nor2_1 A rise
+     - 0 of 36, +0.88%, -0.77%
+     - 0 of 36, -2.68%, -1.69%
+     - 0 of 36, +0.88%, -0.77%
+     - 2 of 36, -2.64%, +7.43%
+     - 0 of 36, +0.88%, +2.50%
+   * - typ_1p20V_25C
+     - sg13g2_nor2_1 B fall
+     - 0 of 36, +1.16%, -2.62%
+     - 7 of 36, -8.86%, -4.27%
+     - 0 of 36, +1.17%, -2.56%
+     - 16 of 36, -5.73%, +15.34%
+     - 11 of 36, +1.16%, +7.37%
+   * - typ_1p20V_25C
+     - sg13g2_nor2_1 B rise
+     - 0 of 36, +0.88%, +0.67%
+     - 0 of 36, -2.82%, -1.67%
+     - 0 of 36, +0.88%, +0.67%
+     - 2 of 36, -3.84%, +7.77%
+     - 0 of 36, +0.88%, +2.57%
+   * - slow_1p08V_125C
+     - sg13g2_buf_4 A fall
+     - 0 of 36, +1.49%, -2.82%
+     - 15 of 29, -19.57%, +8.29%, 7 stop
+     - 0 of 33, +1.81%, +3.12%, 3 stop
+     - 27 of 36, -2.29%, +48.09%
+     - 18 of 36, +1.49%, +16.07%
+   * - slow_1p08V_125C
+     - sg13g2_buf_4 A rise
+     - 0 of 36, -0.93%, -2.86%
+     - 11 of 36, -11.21%, -4.24%
+     - 0 of 36, -0.80%, -2.74%
+     - 30 of 36, -2.12%, +57.37%
+     - 9 of 36, -0.93%, +8.61%
+   * - slow_1p08V_125C
+     - sg13g2_mux2_1 A0 fall
+     - 0 of 72, +1.05%, -1.41%
+     - 0 of 72, -4.31%, -2.50%
+     - 0 of 72, +1.05%, -1.20%
+     - 6 of 72, +1.83%, +6.16%
+     - 0 of 72, +1.05%, +4.88%
+   * - slow_1p08V_125C
+     - sg13g2_mux2_1 A0 rise
+     - 0 of 72, +0.74%, -1.18%
+     - 0 of 72, -2.25%, -2.01%
+     - 0 of 72, +0.74%, -1.18%
+     - 6 of 72, +1.66%, +7.89%
+     - 0 of 72, +0.74%, +3.00%
+   * - slow_1p08V_125C
+     - sg13g2_mux2_1 A1 fall
+     - 0 of 72, +1.05%, -1.41%
+     - 0 of 72, -4.31%, -2.50%
+     - 0 of 72, +1.05%, -1.20%
+     - 6 of 72, +1.83%, +6.15%
+     - 0 of 72, +1.05%, +4.88%
+   * - slow_1p08V_125C
+     - sg13g2_mux2_1 A1 rise
+     - 0 of 72, +0.75%, -1.19%
+     - 0 of 72, -2.24%, -2.01%
+     - 0 of 72, +0.75%, -1.19%
+     - 6 of 72, +1.66%, +7.87%
+     - 0 of 72, +0.75%, +3.00%
+   * - slow_1p08V_125C
+     - sg13g2_mux2_1 S fall
+     - 0 of 72, +1.14%, -1.41%
+     - 0 of 72, -3.82%, -2.52%
+     - 0 of 72, +1.14%, -1.17%
+     - 6 of 72, +1.61%, +6.51%
+     - 0 of 72, +1.14%, +4.87%
+   * - slow_1p08V_125C
+     - sg13g2_mux2_1 S rise
+     - 0 of 72, +1.38%, -1.19%
+     - 0 of 72, -1.85%, -1.92%
+     - 0 of 72, +1.38%, -1.19%
+     - 6 of 72, +1.89%, +7.46%
+     - 0 of 72, +1.38%, +2.97%
+   * - slow_1p08V_125C
+     - sg13g2_nor2_1 A fall
+     - 0 of 36, +1.06%, -1.40%
+     - 0 of 35, -4.35%, -2.49%, 1 stop
+     - 0 of 35, +1.06%, -1.33%, 1 stop
+     - 3 of 36, -4.82%, +7.13%
+     - 0 of 36, +1.06%, +4.93%
+   * - slow_1p08V_125C
+     - sg13g2_nor2_1 A rise
+     - 0 of 36, +0.72%, -0.44%
+     - 0 of 36, -1.23%, -1.09%
+     - 0 of 36, +0.72%, -0.42%
+     - 3 of 36, +2.10%, +5.71%
+     - 0 of 36, +0.72%, +1.90%
+   * - slow_1p08V_125C
+     - sg13g2_nor2_1 B fall
+     - 0 of 36, +1.07%, -1.45%
+     - 0 of 36, -4.22%, -2.55%
+     - 0 of 36, +1.07%, -1.43%
+     - 4 of 36, -5.49%, +7.23%
+     - 2 of 36, +1.07%, +5.19%
+   * - slow_1p08V_125C
+     - sg13g2_nor2_1 B rise
+     - 0 of 36, +0.68%, +0.51%
+     - 0 of 36, -1.63%, -1.04%
+     - 0 of 36, +0.68%, +0.51%
+     - 2 of 36, -2.94%, +5.66%
+     - 0 of 36, +0.68%, +1.92%
+   * - fast_1p32V_m40C
+     - sg13g2_buf_4 A fall
+     - 4 of 36, +4.70%, -5.67%
+     - 19 of 36, -15.08%, +18.58%
+     - 3 of 36, +4.70%, +5.38%
+     - 25 of 36, +34.28%, +48.51%
+     - 17 of 36, +4.70%, +38.05%
+   * - fast_1p32V_m40C
+     - sg13g2_buf_4 A rise
+     - 0 of 36, +4.66%, -2.75%
+     - 13 of 36, -10.92%, +4.66%
+     - 0 of 36, +4.66%, +2.40%
+     - 29 of 36, +52.56%, +57.36%
+     - 16 of 36, +4.66%, +21.19%
+   * - fast_1p32V_m40C
+     - sg13g2_mux2_1 A0 fall
+     - 0 of 72, +1.00%, -2.79%
+     - 30 of 72, -14.89%, -4.53%
+     - 0 of 72, +1.14%, -2.43%
+     - 45 of 72, +1.71%, +51.03%
+     - 24 of 72, +1.00%, +8.96%
+   * - fast_1p32V_m40C
+     - sg13g2_mux2_1 A0 rise
+     - 0 of 72, -0.91%, -3.00%
+     - 18 of 72, -8.84%, -5.12%
+     - 0 of 72, -0.91%, -3.00%
+     - 43 of 72, +1.77%, +38.37%
+     - 1 of 72, -0.91%, +5.02%
+   * - fast_1p32V_m40C
+     - sg13g2_mux2_1 A1 fall
+     - 0 of 72, +1.00%, -2.79%
+     - 30 of 72, -14.87%, -4.52%
+     - 0 of 72, +1.14%, -2.43%
+     - 45 of 72, +1.71%, +51.03%
+     - 24 of 72, +1.00%, +8.95%
+   * - fast_1p32V_m40C
+     - sg13g2_mux2_1 A1 rise
+     - 0 of 72, -0.91%, -3.01%
+     - 18 of 72, -8.83%, -5.12%
+     - 0 of 72, -0.91%, -3.01%
+     - 43 of 72, +1.78%, +38.39%
+     - 1 of 72, -0.91%, +5.02%
+   * - fast_1p32V_m40C
+     - sg13g2_mux2_1 S fall
+     - 0 of 72, +1.15%, -2.90%
+     - 24 of 72, -12.89%, -4.69%
+     - 0 of 72, +1.16%, -2.56%
+     - 42 of 72, +1.41%, +50.78%
+     - 24 of 72, +1.15%, +8.75%
+   * - fast_1p32V_m40C
+     - sg13g2_mux2_1 S rise
+     - 0 of 72, -0.86%, -3.06%
+     - 15 of 72, -8.28%, -5.13%
+     - 0 of 72, -0.86%, -3.06%
+     - 41 of 72, +1.62%, +37.35%
+     - 0 of 72, -0.86%, +4.92%
+   * - fast_1p32V_m40C
+     - sg13g2_nor2_1 A fall
+     - 0 of 36, +1.65%, -3.31%
+     - 9 of 36, -11.92%, -5.27%
+     - 0 of 36, +2.11%, -3.23%
+     - 21 of 36, -5.39%, +56.32%
+     - 11 of 36, +1.65%, +8.99%
+   * - fast_1p32V_m40C
+     - sg13g2_nor2_1 A rise
+     - 0 of 36, +1.02%, -1.28%
+     - 2 of 36, -6.43%, -2.73%
+     - 0 of 36, +1.02%, -1.28%
+     - 11 of 36, -3.77%, +8.46%
+     - 0 of 36, +1.02%, +3.37%
+   * - fast_1p32V_m40C
+     - sg13g2_nor2_1 B fall
+     - 0 of 36, +1.65%, -3.45%
+     - 9 of 36, -11.67%, -5.49%
+     - 0 of 36, +2.09%, -3.41%
+     - 21 of 36, -6.05%, +55.92%
+     - 11 of 36, +1.65%, +9.25%
+   * - fast_1p32V_m40C
+     - sg13g2_nor2_1 B rise
+     - 0 of 36, +1.01%, -1.29%
+     - 1 of 36, -5.97%, -2.75%
+     - 0 of 36, +1.01%, -1.29%
+     - 10 of 36, -3.73%, +8.17%
+     - 0 of 36, +1.01%, +3.39%
+
+No candidate is taken, and the stage check keeps the tail-resistance model. A candidate had to remove the listed arcs' tuning misses at every corner without moving a claimed arc past the bound, and none does.
+
+- Candidate 1 moves claimed arcs of every driver past the bound, mostly at the driver output (sky130_fd_sc_hd__a21oi_2 B1 with the output falling, 53 of 108 groups at tt_025C_1v80, delay -34.9%). While both loads of the charge balance are held at the same current they draw the same charge, so the balance no longer tells them apart, and Ceff falls toward C2.
+- Variant 1b keeps every claimed arc within the bound at tt_025C_1v80, ss_100C_1v60 and slow_1p08V_125C, but it turns the buf_8 misses from too fast to too slow (slew +14.7% at tt_025C_1v80, +18.1% at ff_n40C_1v95), moves sky130_fd_sc_hd__a21oi_2 B1 fall past the bound at ff_n40C_1v95 and sg13g2_buf_4 A fall at typ_1p20V_25C, leaves sky130_fd_sc_hd__clkinv_4 A fall at ff_n40C_1v95 and sg13g2_buf_4 A fall at fast_1p32V_m40C over it, and stops 12 rows where the table's slew at a load is below what the limited current allows, so no ramp fits.
+- Candidate 2 makes the slews of every arc too large, by 6% to 68% at the worst row of each arc and corner. The vector at Ceff carries the charge of Ceff, so the pi load has reached only about Ceff/Ctotal of the swing when the vector ends, and the rest charges through Rd.
+- Candidate 3 makes every driver-output slew too large. The slew-slope resistance of the vectors is 23% to 42% above the tail resistance for every driver (362 ohm against 262 ohm for buf_8 falling at tt_025C_1v80), while the tail-resistance model's driver-output slews of the other drivers are within 5%.
+
+A current limit read from the vectors cannot serve because the peak of a buffer's vector is set by its load, not by its output stage. The pull-down of sky130_fd_sc_hd__buf_8 peaks at 0.65 mA into 10.4 fF, 1.16 mA into 28.7 fF and 2.04 mA into 218 fF at every input slew of its grid from 5 ps to 130 ps, since its gate follows the first stage's edge. An ngspice run of the worst tuning row, buf_8 A fall at 80 ps on sky130_tuning_ladder_far_1010 at tt_025C_1v80 (its gate-reference deck with a 0 V source in series with the driver output, run once for this study and not committed) shows the current rising over the whole edge, from 0.81 mA at 20% of the swing to a peak of 1.50 mA at 70%. The vectors give 1.29 mA at the row's Ceff (41.4 fF) and 1.84 mA at its Ctotal (139.7 fF). The tail-resistance driver peaks at 1.75 mA on the pi load and reaches 80% of the swing 8 ps early, and the limit at 1.29 mA reaches it 10 ps late. The listed arcs therefore stay in ``signoff/pending`` with the errors of the tail-resistance model.
 
 Receiver model
 ~~~~~~~~~~~~~~
