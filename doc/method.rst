@@ -698,11 +698,11 @@ On sg13g2:
 No candidate is taken, and the stage check keeps the tail-resistance model. A candidate had to remove the listed arcs' tuning misses at every corner without moving a claimed arc past the bound, and none does.
 
 - Candidate 1 moves claimed arcs of every driver past the bound, mostly at the driver output (sky130_fd_sc_hd__a21oi_2 B1 with the output falling, 53 of 108 groups at tt_025C_1v80, delay -34.9%). While both loads of the charge balance are held at the same current they draw the same charge, so the balance no longer tells them apart, and Ceff falls toward C2.
-- Variant 1b keeps every claimed arc within the bound at tt_025C_1v80, ss_100C_1v60 and slow_1p08V_125C, but it turns the buf_8 misses from too fast to too slow (slew +14.7% at tt_025C_1v80, +18.1% at ff_n40C_1v95), moves sky130_fd_sc_hd__a21oi_2 B1 fall past the bound at ff_n40C_1v95 and sg13g2_buf_4 A fall at typ_1p20V_25C, leaves sky130_fd_sc_hd__clkinv_4 A fall at ff_n40C_1v95 and sg13g2_buf_4 A fall at fast_1p32V_m40C over it, and stops 12 rows where the table's slew at a load is below what the limited current allows, so no ramp fits.
+- Variant 1b keeps every claimed arc within the bound at tt_025C_1v80 and ss_100C_1v60, but it turns the buf_8 misses from too fast to too slow (slew +14.7% at tt_025C_1v80, +18.1% at ff_n40C_1v95), moves sky130_fd_sc_hd__a21oi_2 B1 fall past the bound at ff_n40C_1v95 and sg13g2_buf_4 A fall at typ_1p20V_25C, leaves sky130_fd_sc_hd__clkinv_4 A fall at ff_n40C_1v95 and sg13g2_buf_4 A fall at fast_1p32V_m40C over it, and stops 12 rows where the table's slew at a load is below what the limited current allows, so no ramp fits. Five of them are rows of claimed arcs (sg13g2_buf_4 A fall at typ_1p20V_25C and slow_1p08V_125C, sg13g2_nor2_1 A rise at slow_1p08V_125C).
 - Candidate 2 makes the slews of every arc too large, by 6% to 68% at the worst row of each arc and corner. The vector at Ceff carries the charge of Ceff, so the pi load has reached only about Ceff/Ctotal of the swing when the vector ends, and the rest charges through Rd.
-- Candidate 3 makes every driver-output slew too large. The slew-slope resistance of the vectors is 23% to 42% above the tail resistance for every driver (362 ohm against 262 ohm for buf_8 falling at tt_025C_1v80), while the tail-resistance model's driver-output slews of the other drivers are within 5%.
+- Candidate 3 makes every driver-output slew too large. The slew-slope resistance of the vectors is 23% to 42% above the tail resistance for every driver (362 ohm against 262 ohm for buf_8 falling at tt_025C_1v80), while the tail-resistance model already keeps the driver-output slews of every claimed arc within the bound.
 
-A current limit read from the vectors cannot serve because the peak of a buffer's vector is set by its load, not by its output stage. The pull-down of sky130_fd_sc_hd__buf_8 peaks at 0.65 mA into 10.4 fF, 1.16 mA into 28.7 fF and 2.04 mA into 218 fF at every input slew of its grid from 5 ps to 130 ps, since its gate follows the first stage's edge. An ngspice run of the worst tuning row, buf_8 A fall at 80 ps on sky130_tuning_ladder_far_1010 at tt_025C_1v80 (its gate-reference deck with a 0 V source in series with the driver output, run once for this study and not committed) shows the current rising over the whole edge, from 0.81 mA at 20% of the swing to a peak of 1.50 mA at 70%. The vectors give 1.29 mA at the row's Ceff (41.4 fF) and 1.84 mA at its Ctotal (139.7 fF). The tail-resistance driver peaks at 1.75 mA on the pi load and reaches 80% of the swing 8 ps early, and the limit at 1.29 mA reaches it 10 ps late. The listed arcs therefore stay in ``signoff/pending`` with the errors of the tail-resistance model.
+A current limit read from the vectors cannot serve because the peak of a buffer's vector is set by its load, not by its output stage. The pull-down of sky130_fd_sc_hd__buf_8 peaks at 0.65 mA into 10.4 fF, 1.16 mA into 28.7 fF and 2.04 mA into 218 fF at every input slew of its grid from 5 ps to 130 ps, since its gate follows the first stage's edge. An ngspice run of the worst tuning row, buf_8 A fall at 80 ps on sky130_tuning_ladder_far_1010 at tt_025C_1v80 (its gate-reference deck with a 0 V source in series with the driver output, run once for this study and not committed) shows the current rising over the whole edge, from 0.81 mA at 20% of the swing to a peak of 1.50 mA at 70%. The vectors give 1.29 mA at the row's Ceff (41.4 fF) and 1.84 mA at its Ctotal (139.7 fF). The tail-resistance driver peaks at 1.75 mA on the pi load and reaches 80% of the swing 8 ps early, and the limit at 1.29 mA (variant 1b) reaches it 11 ps late, both on the pi load. The listed arcs therefore stay in ``signoff/pending`` with the errors of the tail-resistance model.
 
 Receiver model
 ~~~~~~~~~~~~~~

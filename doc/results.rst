@@ -701,7 +701,7 @@ The stage check at a corner reads that corner's held-out reference and only that
 
 sg13g2 at slow_1p08V_125C has no listed arc. The figures come from ``python -m kozeff stage --kit KIT --corner CORNER`` on the reference of ``python -m kozeff reference --kit KIT --corner CORNER --ci-sample --physical sample``, the same steps as in CI.
 
-Counted by group, 5 of the 504 held-out groups of sky130 miss at ss_100C_1v60 and 33 at ff_n40C_1v95, and 0 and 1 of the 648 of sg13g2 at slow_1p08V_125C and fast_1p32V_m40C. The receiver model misses for some driver at every later corner, on the physical reference of the two held-out trees per kit that CI runs, and the row ``kozeff:stage-model:CORNER:real-receivers`` names those drivers: sky130_fd_sc_hd__clkinv_4 at ss_100C_1v60 (slew -5.25%), all three sky130 drivers at ff_n40C_1v95 (the worst sky130_fd_sc_hd__buf_8, slew -21.84%), sg13g2_nor2_1 at slow_1p08V_125C (slew +7.82%) and sg13g2_buf_4 at fast_1p32V_m40C (slew +7.92%). On that sample the row must name at least the drivers that miss there. The full figures need ``make reference`` and ``make stage`` at those corners, which were not run for this release.
+Counted by group, 5 of the 504 held-out groups of sky130 miss at ss_100C_1v60 and 33 at ff_n40C_1v95, and 0 and 1 of the 648 of sg13g2 at slow_1p08V_125C and fast_1p32V_m40C. The gate reference of every held-out net at every corner of both kits (``python -m kozeff reference --kit KIT --corner CORNER --splits heldout --physical none``, joined to the tuning rows of the same command with ``--splits tuning``, then ``python -m kozeff stage --kit KIT --corner CORNER``) gave the same open rows, errors and counts at all six corners, after the study of current-limited drivers in :doc:`method` had left the model unchanged. Without physical rows that check stops only because it cannot confirm the receiver rows. The receiver model misses for some driver at every later corner, on the physical reference of the two held-out trees per kit that CI runs, and the row ``kozeff:stage-model:CORNER:real-receivers`` names those drivers: sky130_fd_sc_hd__clkinv_4 at ss_100C_1v60 (slew -5.25%), all three sky130 drivers at ff_n40C_1v95 (the worst sky130_fd_sc_hd__buf_8, slew -21.84%), sg13g2_nor2_1 at slow_1p08V_125C (slew +7.82%) and sg13g2_buf_4 at fast_1p32V_m40C (slew +7.92%). On that sample the row must name at least the drivers that miss there. The full figures need ``make reference`` and ``make stage`` at those corners, which were not run for this release.
 
 CI time
 -------
