@@ -20,14 +20,14 @@ Every kit fact is kept in ``src/kozeff/kits.py``. The port order of a cell is re
      - ``libs.tech/combined/sky130.lib.spice``, section ``tt``, with ``set ngbehavior=hsa``
      - ``sky130_fd_sc_hd.spice`` (plain)
      - tt_025C_1v80 (1.80 V, 25 C)
-     - sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__clkinv_4, sky130_fd_sc_hd__nand2_1
+     - sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__clkinv_4, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__buf_16
    * - sg13g2
      - ``cornerMOSlv.lib``, section ``mos_tt``, PSP through the kit's ``.spiceinit`` with ``PDK=ihp-sg13g2``
      - ``sg13g2_stdcell.spice`` (plain)
      - typ_1p20V_25C (1.20 V, 25 C)
-     - sg13g2_mux2_1, sg13g2_nor2_1, sg13g2_buf_4, sg13g2_inv_1
+     - sg13g2_mux2_1, sg13g2_nor2_1, sg13g2_buf_4, sg13g2_inv_1, sg13g2_buf_16
 
-sg13g2_inv_1 is in the library because Yosys maps onto a library only when it holds an inverter as well as a buffer. sky130_fd_sc_hd__nand2_1 is in the sky130 library because ABC, which Yosys calls for the mapping, stops on an assertion in its matcher (``giaNf.c``, a cut with no match in either polarity) when the library holds only a buffer, an inverter and an and-or-invert, and maps once a two-input gate is added. Neither extra cell drives a stage pair. The kit's ``.spiceinit`` is copied beside each deck with ``set num_threads=1`` added.
+sg13g2_inv_1 is in the library because Yosys maps onto a library only when it holds an inverter as well as a buffer. sky130_fd_sc_hd__nand2_1 is in the sky130 library because ABC, which Yosys calls for the mapping, stops on an assertion in its matcher (``giaNf.c``, a cut with no match in either polarity) when the library holds only a buffer, an inverter and an and-or-invert, and maps once a two-input gate is added. Neither extra cell drives a stage pair. sky130_fd_sc_hd__buf_16 and sg13g2_buf_16, the strongest buffers of the kits, drive the lines of the inductance family as well as the RC nets, so their load index reaches 1.2 pF and their stage range runs up to 600 fF, above the largest top-metal line of that family (see :doc:`nets`). The kit's ``.spiceinit`` is copied beside each deck with ``set num_threads=1`` added.
 
 Arcs and side states
 --------------------

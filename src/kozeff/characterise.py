@@ -140,7 +140,8 @@ def cells_of(kit, corner, names=None):
             raise KitError(f"{driver.name}: ports {unknown} are neither signal nor supply")
         region = None
         if not driver.extra:
-            region = (min(kit.reference_slews), max(kit.reference_slews)) + tuple(kit.stage_loads)
+            region = (min(kit.reference_slews), max(kit.reference_slews), kit.stage_loads[0],
+                      max(kit.stage_loads[1], driver.stage_load_max))
         slews = starting_slews(kit)
         loads = starting_loads(kit, driver)
         cell = Cell(f"c{index}", driver, ports, inputs, slews, loads, region=region, vector_slews=slews,

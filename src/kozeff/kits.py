@@ -25,6 +25,8 @@ class Driver:
     output: str
     load_max: float
     extra: bool = False
+    # the top of the driver's stage load range where it drives heavier nets than the kit's RC families
+    stage_load_max: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -165,6 +167,7 @@ SKY130 = Kit(
         Driver("sky130_fd_sc_hd__a21oi_2", "!((A1&A2)|B1)", "Y", 250e-15),
         Driver("sky130_fd_sc_hd__clkinv_4", "!A", "Y", 300e-15),
         Driver("sky130_fd_sc_hd__nand2_1", "!(A&B)", "Y", 120e-15, extra=True),
+        Driver("sky130_fd_sc_hd__buf_16", "A", "X", 1.2e-12, stage_load_max=600e-15),
     ),
     slew_range=(5e-12, 1.5e-9),
     load_min=0.5e-15,
@@ -181,8 +184,10 @@ SKY130 = Kit(
     linear_net="sky130_tuning_ladder_far_1010",
     fault_nets=("sky130_tuning_ladder_far_1010", "sky130_tuning_ladder_far_1002", "sky130_tuning_tree_far_1003"),
     ci_cells={
-        "ss_100C_1v60": {"sky130_fd_sc_hd__buf_8": "the strongest buffer, and its A fall is listed at this corner"},
-        "ff_n40C_1v95": {"sky130_fd_sc_hd__buf_8": "the strongest buffer, and its A fall is listed at this corner",
+        "ss_100C_1v60": {"sky130_fd_sc_hd__buf_16": "the strongest buffer",
+                         "sky130_fd_sc_hd__buf_8": "its A fall is listed at this corner"},
+        "ff_n40C_1v95": {"sky130_fd_sc_hd__buf_16": "the strongest buffer",
+                         "sky130_fd_sc_hd__buf_8": "its A fall is listed at this corner",
                          "sky130_fd_sc_hd__clkinv_4": "its A fall and A rise are listed at this corner"},
     },
 )
@@ -213,6 +218,7 @@ SG13G2 = Kit(
         Driver("sg13g2_nor2_1", "!(A|B)", "Y", 250e-15),
         Driver("sg13g2_buf_4", "A", "X", 400e-15),
         Driver("sg13g2_inv_1", "!A", "Y", 120e-15, extra=True),
+        Driver("sg13g2_buf_16", "A", "X", 1.2e-12, stage_load_max=600e-15),
     ),
     slew_range=(5e-12, 1.2e-9),
     load_min=0.5e-15,
@@ -228,8 +234,9 @@ SG13G2 = Kit(
     linear_net="sg13g2_tuning_ladder_far_1010",
     fault_nets=("sg13g2_tuning_ladder_far_1006", "sg13g2_tuning_tree_far_1003", "sg13g2_tuning_ladder_near_1004"),
     ci_cells={
-        "slow_1p08V_125C": {"sg13g2_buf_4": "the strongest buffer"},
-        "fast_1p32V_m40C": {"sg13g2_buf_4": "the strongest buffer, and its A fall is listed at this corner"},
+        "slow_1p08V_125C": {"sg13g2_buf_16": "the strongest buffer"},
+        "fast_1p32V_m40C": {"sg13g2_buf_16": "the strongest buffer",
+                            "sg13g2_buf_4": "its A fall is listed at this corner"},
     },
 )
 
