@@ -632,6 +632,8 @@ OpenSTA read every SDF file with no message, and the 84 probes of each kit (one 
 
 At the commit that added the data set, ``make data WORKERS=6`` in a fresh clone with an empty result cache took 20 minutes 7 seconds of wall time and 3610 CPU seconds for the first corner of both kits. A second ``make data`` in the same clone took every run of the library, reference and metrics steps from the cache and wrote all 1354 CSV and SDF files with the same bytes (``sha256sum`` before and after). The linear-part runs of the stage check are cached since the next commit, and a repeat there simulated none of its 16 974 runs and again wrote the same bytes.
 
+``make data WORKERS=8`` ran end to end, every corner of both kits, in a fresh clone of commit 7ea5102 with an empty result cache. It took 1 hour 56 minutes 39 seconds of wall time and 16,577 CPU seconds (15,761 user and 816 system, from ``/usr/bin/time``), of which the steps printed 12,376 s of ngspice CPU. It ended with exit status 0 and wrote the data set of all six kit-corners. The run was not alone on the machine. For its first 75 minutes it was pinned to six of the eight cores, while the two-core CI run under CI time used the other two, and throughout it shared the cores with other reference and library runs, with a load average between 13 and 32, so the wall time is longer than on an idle machine. The stage step of sky130 at tt_025C_1v80 in that run modelled its 2352 rows with kozeff's library (1176 gate groups and 1176 physical groups with receiver loads) in 151.6 s on eight workers with 285.5 CPU seconds (8.24 rows per CPU second), and the 1176 rows with the shipped tables in 48.1 s with 78.2 CPU seconds.
+
 Slow and fast corners
 ---------------------
 
