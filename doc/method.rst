@@ -197,7 +197,157 @@ Ceff is compared with a second calculation in ngspice (``tests/test_stage_ngspic
 Receiver model
 ~~~~~~~~~~~~~~
 
-In the physical reference the sinks are the receivers' transistors, which draw less charge before their input reaches 50% than their pin capacitance. The stage check therefore models every group of physical rows again with each sink loaded by its receiver capacitance from kozeff's library (see Receiver capacitance), for the edge that reaches the sink, which is the driver's output edge. Two runs are made, each the whole model (pi model, Ceff, Thevenin driver and second step). The delays come from the run with ``receiver_capacitance1`` at every sink and the slews from the run with ``receiver_capacitance2``. A table is read at the sink's input slew, linearly between its points and from its first or last interval beyond them. A row is marked in the column ``outside_range`` where a sink's table was read beyond its points or the run's Ceff lies outside the kit's stage load range, and in ``extrapolated`` where the driver's tables were read beyond their index, as in the gate's rows. The gate's range check reads only the pin-capacitance rows, so the step prints how many groups of the receiver model are marked, and they are reported and never gated. The sink's slew is not known before the run, so it is taken from the pin-capacitance model of the same group, and the runs are not iterated. The delays and slews are compared with the physical reference at the driver output and at every sink, and written to ``build/stage/KIT/CORNER/stage_receivers.csv`` in the columns of ``stage.csv``. Each delay row there carries the Ceff, Rd and ramp of the first run and each slew row those of the second.
+In the physical reference the sinks are the receivers' transistors, which draw less charge before their input reaches 50% than their pin capacitance. The stage check therefore models every group of physical rows again with each sink loaded by its receiver capacitances from kozeff's library (see Receiver capacitance), for the edge that reaches the sink, which is the driver's output edge. The two windows are taken in time order, as they were measured. Ceff and the Thevenin ramp come from the whole model (pi model, Ceff and Thevenin driver) with ``receiver_capacitance1`` at every sink, as before the windows were ordered. That ramp then drives the net through Rd with each sink at ``receiver_capacitance1`` until its own 50% crossing and at ``receiver_capacitance2`` from there on. A sink's delay and 20% point therefore fall in its first window and its 80% point in its second, and a sink that crosses 50% late sees the second capacitance of every sink that crossed before it. The driver output's delay is the table's at Ceff, as in the gate's model, and its slew is read from the same switched net.
+
+A table is read at the sink's input slew, linearly between its points and from its first or last interval beyond them. That slew is not known before the run, so the model runs twice. The first pass reads the tables at the sink slews of the pin-capacitance model of the same group, and the second reads them at the sink slews of the first pass. The second pass gives the reported figures, and the passes are not iterated further. A row is marked in the column ``outside_range`` where a sink's table was read beyond its points in the second pass or its Ceff lies outside the kit's stage load range, and in ``extrapolated`` where the driver's tables were read beyond their index, as in the gate's rows. The gate's range check reads only the pin-capacitance rows, so the step prints how many groups of the receiver model are marked, and they are reported and never gated. The delays and slews are compared with the physical reference at the driver output and at every sink, and written to ``build/stage/KIT/CORNER/stage_receivers.csv`` in the columns of ``stage.csv``. Every row of a group carries the second pass's Ceff, Rd and ramp, ``ctotal_ff`` holds the wire and the ``receiver_capacitance1`` loads, and ``fit_order`` holds the number of nodes, which is the order of the exact solution.
+
+A sink that changes its capacitance at its own crossing makes the net time-varying, so the two-pole node models of the second step no longer describe it after the first switch. The switched net is therefore solved exactly (``src/kozeff/switched.py``). Between two events (the start and the end of the ramp and each switch) the net is linear and time-invariant and the source is a straight piece u(t) of slope s, so the node voltages are v(t) = u(t) 1 - s m + C^-1/2 U exp(-L (t - tk)) w, where m = G^-1 C 1 holds the nodes' Elmore delays, L and U are the eigenvalues and eigenvectors of the symmetric matrix C^-1/2 G C^-1/2 with Rd in G, and w comes from the node voltages at the interval's start tk. This is the matrix exponential of the state-space system in closed form. A symmetric eigendecomposition serves because G is symmetric and C is diagonal and positive in an RC tree. The node voltages at the end of one interval start the next. A pin's capacitance is that of a nonlinear capacitor, whose voltage is continuous, so at a switch the capacitance changes and no node voltage does. Under a rising source no node voltage of an RC tree falls, whatever its capacitances, so the ends of an interval bracket the first crossing of every level in it, and a bracketed root search finds each crossing to 1e-18 s. The earliest 50% crossing among the sinks that have not switched ends the interval, and the next interval starts there with that sink's second capacitance. Sinks that cross 50% within one interval therefore switch one after the other in time order, whichever comes first, and sinks that cross together switch at the same time. The last interval runs 60 of its slowest time constants. A node without capacitance carries no state and stops the row by name. No committed ladder or tree net has one.
+
+``tests/test_switched.py`` holds the solution to a step-by-step integration of the same net with each sink's capacitance taken from its own voltage, within 1e-6 at the 20%, 50% and 80% points of every node, for two sinks that cross in either order during the ramp and after it. With equal windows one sink behind one resistor gives the two-pole responses within 1e-8 (two poles are exact there), and through ``stage.receiver_model`` the single-capacitance stage model. A larger second window delays the sink's 80% point and leaves its 20% and 50% points unchanged, and a smaller one advances it. A missing ``receiver_capacitance1`` or ``receiver_capacitance2`` table stops the row by name.
+
+The switched net is compared with a second calculation in ngspice. The deck holds the ramp, Rd and the RC tree, and at each sink a capacitor of ``receiver_capacitance1`` beside a B source that draws the charge (rc2 - rc1) max(v - 0.5, 0). A sink's voltage only rises, so the source adds rc2 - rc1 from the sink's own 50% crossing on, which ngspice finds by itself. ``tests/test_stage_ngspice.py`` runs it on sg13g2_nor2_1 from A (B low, input rising, 100 ps) into the tuning net sg13g2_tuning_tree_far_1003 with its five sinks, under the receiver model's second pass, and holds delay and slew at every node within 1%. The model and ngspice agreed within 0.008% in delay and 0.011% in slew there. The stage check runs the same comparison on the held-out physical group with the most sinks, the first of them in key order, and prints the worst sink delay and slew against ngspice. In the stage runs of the table below that group had six sinks at every corner, and the model was within 0.016% of ngspice in delay and 0.021% in slew at every one of them.
+
+The windows in time order were measured against the physical reference of every tuning and held-out net at every corner of both kits (``python -m kozeff reference --kit KIT --corner CORNER --splits tuning heldout --physical all --workers 3``, then ``python -m kozeff stage --kit KIT --corner CORNER --workers 3``), beside the same stage command with the two-run model that they replace (delays from ``receiver_capacitance1`` at every sink, slews from ``receiver_capacitance2`` at every sink, each run the whole model). The table gives each driver's worst delay and slew by share of the bound over its held-out physical rows, which cover all 504 held-out groups of sky130 and 648 of sg13g2. A figure beyond 5% misses, and every miss is beyond 2 ps as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - corner
+     - driver
+     - delay, two runs
+     - slew, two runs
+     - delay, time order
+     - slew, time order
+   * - sky130
+     - tt_025C_1v80
+     - sky130_fd_sc_hd__a21oi_2
+     - +3.32%
+     - -5.31%
+     - +3.32%
+     - -6.20%
+   * - sky130
+     - tt_025C_1v80
+     - sky130_fd_sc_hd__buf_8
+     - +3.53%
+     - -13.51%
+     - +3.53%
+     - -11.21%
+   * - sky130
+     - tt_025C_1v80
+     - sky130_fd_sc_hd__clkinv_4
+     - +3.93%
+     - -8.06%
+     - +3.93%
+     - -7.53%
+   * - sky130
+     - ss_100C_1v60
+     - sky130_fd_sc_hd__a21oi_2
+     - +2.43%
+     - -4.50%
+     - +2.43%
+     - -6.35%
+   * - sky130
+     - ss_100C_1v60
+     - sky130_fd_sc_hd__buf_8
+     - +1.75%
+     - -7.11%
+     - +1.75%
+     - -6.81%
+   * - sky130
+     - ss_100C_1v60
+     - sky130_fd_sc_hd__clkinv_4
+     - +2.18%
+     - -6.49%
+     - +2.18%
+     - -5.97%
+   * - sky130
+     - ff_n40C_1v95
+     - sky130_fd_sc_hd__a21oi_2
+     - +4.11%
+     - -7.32%
+     - +4.11%
+     - -6.88%
+   * - sky130
+     - ff_n40C_1v95
+     - sky130_fd_sc_hd__buf_8
+     - +4.18%
+     - -22.13%
+     - +4.18%
+     - -17.50%
+   * - sky130
+     - ff_n40C_1v95
+     - sky130_fd_sc_hd__clkinv_4
+     - +5.01%
+     - -8.66%
+     - +5.01%
+     - -7.76%
+   * - sg13g2
+     - typ_1p20V_25C
+     - sg13g2_buf_4
+     - +3.25%
+     - -4.81%
+     - +3.25%
+     - -6.29%
+   * - sg13g2
+     - typ_1p20V_25C
+     - sg13g2_mux2_1
+     - +2.06%
+     - +5.14%
+     - +2.07%
+     - -7.18%
+   * - sg13g2
+     - typ_1p20V_25C
+     - sg13g2_nor2_1
+     - +2.14%
+     - +7.29%
+     - +2.15%
+     - -4.41%
+   * - sg13g2
+     - slow_1p08V_125C
+     - sg13g2_buf_4
+     - +1.51%
+     - -3.95%
+     - +1.51%
+     - -4.74%
+   * - sg13g2
+     - slow_1p08V_125C
+     - sg13g2_mux2_1
+     - +1.68%
+     - +4.42%
+     - +1.69%
+     - -6.87%
+   * - sg13g2
+     - slow_1p08V_125C
+     - sg13g2_nor2_1
+     - +1.68%
+     - +7.82%
+     - +1.69%
+     - -4.47%
+   * - sg13g2
+     - fast_1p32V_m40C
+     - sg13g2_buf_4
+     - +4.64%
+     - +7.92%
+     - +4.64%
+     - -7.04%
+   * - sg13g2
+     - fast_1p32V_m40C
+     - sg13g2_mux2_1
+     - +2.06%
+     - +4.29%
+     - +2.08%
+     - -6.96%
+   * - sg13g2
+     - fast_1p32V_m40C
+     - sg13g2_nor2_1
+     - +2.55%
+     - +7.07%
+     - +2.56%
+     - -5.55%
+
+
+The delays hardly move, because every sink's delay still falls in its first window and the ramp is the same. Every worst slew is now short. The ramp is fitted at the Ceff of the ``receiver_capacitance1`` loads, and the larger second windows slow the net only through Rd once each sink has crossed 50%, so the driver output and the sinks reach 80% sooner than with ``receiver_capacitance2`` in the whole model. sg13g2_nor2_1 comes within the bound at typ_1p20V_25C and slow_1p08V_125C. sg13g2_buf_4 at typ_1p20V_25C, sg13g2_mux2_1 at slow_1p08V_125C and fast_1p32V_m40C and sky130_fd_sc_hd__a21oi_2 at ss_100C_1v60 miss where they did not before. The driver-output slew of sky130_fd_sc_hd__buf_8 with the output falling, a current-limited stage (kozeff architecture, Current-limited output stages), stays the worst figure at every sky130 corner. The ``real-receivers`` row of each corner names the drivers that miss with the figures of the last two columns.
 
 The step prints the worst delay and slew on the held-out physical rows per driver, input pin, output edge and node role, with receiver loads beside pin capacitances, and each driver's worst with receiver loads and whether it is within 5% or 2 ps. ``python -m kozeff histograms`` draws the receiver model's errors against the physical reference per kit and per driver (``histogram_receivers_KIT.png`` and ``histogram_receivers_DRIVER.png``).
 

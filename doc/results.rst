@@ -361,7 +361,7 @@ The two-pole part of the error is small against the rest. On ``linear_net`` of e
 
 On the beyond nets every sky130 driver misses on every net, by up to +90.43% in delay (sky130_fd_sc_hd__a21oi_2 from B1 falling at 20 ps on sky130_beyond_1901). On sg13g2 only sg13g2_buf_4 misses, with driver-output slews from -18.44% to -19.58%, while sg13g2_mux2_1 and sg13g2_nor2_1 stay within the bound (worst +4.77%, sg13g2_nor2_1 on sg13g2_beyond_1901). Each beyond net stands in ``signoff/pending`` with the errors of the drivers that miss on it.
 
-Against the physical reference, with the receivers' transistors, the model's delays with pin capacitances at the sinks are up to 11.75% too long on the held-out nets of sky130 and 8.74% on those of sg13g2. The receiver model (see :doc:`method`) brings the worst delay down to +3.93% and +3.25%, and what still misses is slew. The worst errors by share of the bound over the held-out physical rows of each driver, which cover all 504 and 648 held-out groups:
+Against the physical reference, with the receivers' transistors, the model's delays with pin capacitances at the sinks are up to 11.75% too long on the held-out nets of sky130 and 8.74% on those of sg13g2. The receiver model of that run, which took its delays and slews from two whole runs with ``receiver_capacitance1`` and ``receiver_capacitance2`` at every sink, brings the worst delay down to +3.93% and +3.25%, and what still misses is slew. The windows in time order replace it, and their figures at every corner are in :doc:`method` (Receiver model). The worst errors by share of the bound over the held-out physical rows of each driver, which cover all 504 and 648 held-out groups:
 
 .. list-table::
    :header-rows: 1
@@ -402,7 +402,7 @@ Against the physical reference, with the receivers' transistors, the model's del
      - U4:A, sg13g2_heldout_tree_near_2009, B fall A=0, 25 ps
      - no
 
-The five drivers that miss stand in ``kozeff:stage-model:real-receivers`` with these figures, which the stage check holds to this run's when the physical rows cover every held-out group. The receiver loads bring the slew errors of sg13g2_mux2_1 and sg13g2_nor2_1 down from +7.10% and +10.22% with pin capacitances. The driver-output slews of sky130_fd_sc_hd__buf_8 and sky130_fd_sc_hd__clkinv_4 miss by about as much with pin capacitances (-13.10% and -7.37%) as with receiver loads. sky130_fd_sc_hd__a21oi_2 is within the bound in slew with pin capacitances (worst +4.05%) but misses by up to -5.31% with receiver loads. The rows of the tables below give the medians and worst errors per driver and node, and ``python -m kozeff histograms --kit KIT`` draws the receiver model's errors per kit and per driver (``histogram_receivers_KIT.png``).
+The five drivers that miss stood in ``kozeff:stage-model:real-receivers`` with these figures until the windows were taken in time order. The receiver loads bring the slew errors of sg13g2_mux2_1 and sg13g2_nor2_1 down from +7.10% and +10.22% with pin capacitances. The driver-output slews of sky130_fd_sc_hd__buf_8 and sky130_fd_sc_hd__clkinv_4 miss by about as much with pin capacitances (-13.10% and -7.37%) as with receiver loads. sky130_fd_sc_hd__a21oi_2 is within the bound in slew with pin capacitances (worst +4.05%) but misses by up to -5.31% with receiver loads. The rows of the tables below give the medians and worst errors per driver and node, and ``python -m kozeff histograms --kit KIT`` draws the receiver model's errors per kit and per driver (``histogram_receivers_KIT.png``).
 
 sky130, every split:
 

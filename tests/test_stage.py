@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kozeff import ceff, kits, pending, reference, spef, stage
+from kozeff import ceff, kits, pending, reference, spef, stage, switched
 from kozeff.liberty import Table
 from kozeff.stage import NodeError, StageError
 
@@ -487,57 +487,132 @@ PHYSICAL_ROWS = [{"node": "U0:X", "role": "driver", "output_edge": "fall", "dela
                  {"node": "U1:A", "role": "sink", "output_edge": "fall", "delay_ps": "75", "slew_ps": "95"}]
 
 
-def test_receiver_model_loads_window_1_for_delays_and_window_2_for_slews_of_the_sink_edge(monkeypatch):
+def test_receiver_model_reads_both_windows_at_the_sink_slew_of_its_first_pass(monkeypatch):
     kit = kits.kit("sg13g2")
     monkeypatch.setattr(stage, "tail_resistance", lambda *args: 450.0)
     gate = gate_row(150e-12)
     nets_ = [reference.Net(far_tree(), "heldout", "ladder", "far", Path("far.spef"))]
 
-    delay, slew = stage.evaluate_receivers(kit, ReceiverLibrary(), {gate.key: gate}, {gate.key: PHYSICAL_ROWS}, nets_)
+    entry, = stage.evaluate_receivers(kit, ReceiverLibrary(), {gate.key: gate}, {gate.key: PHYSICAL_ROWS}, nets_)
 
-    # by hand, in the last interval (90 ps to 200 ps) at the gate model's sink slew of 150 ps
+    # the first pass by hand, in the last interval (90 ps to 200 ps) at the gate model's sink slew of 150 ps
     first, second = (5.4 + 1.5 * 60 / 110) * 1e-15, (14.1 + 3.2 * 60 / 110) * 1e-15
-    wire = far_tree().total_capacitance
-    assert delay.ctotal == pytest.approx(wire + first, rel=1e-12, abs=0)
-    assert slew.ctotal == pytest.approx(wire + second, rel=1e-12, abs=0)
-    assert {error.quantity for error in delay.errors} == {"delay"}
-    assert {error.quantity for error in slew.errors} == {"slew"}
     alone = stage.model(kit, ReceiverLibrary(), far_tree(), kit.driver("sg13g2_buf_4"), "A", (), "fall", 100e-12,
-                        "far", sink_loads={"U1:A": first})[5]
-    assert [error.model for error in delay.errors] == [response.delay for response in alone]
-    assert [error.ngspice for error in delay.errors] == [45e-12, 75e-12]
-    assert slew.errors[1].ngspice == 95e-12
+                        "far", sink_loads={"U1:A": first})
+    slew = switched.responses(far_tree(), {"U1:A": first}, {"U1:A": second}, alone[3].thevenin, ["U0:X", "U1:A"])[1].slew
+    loads = [stage.receiver_capacitance(ReceiverLibrary(), "sg13g2_inv_1", "A", window, "fall", slew)[0]
+             for window in (1, 2)]
+    again = stage.model(kit, ReceiverLibrary(), far_tree(), kit.driver("sg13g2_buf_4"), "A", (), "fall", 100e-12,
+                        "far", sink_loads={"U1:A": loads[0]})
+    expected = switched.responses(far_tree(), {"U1:A": loads[0]}, {"U1:A": loads[1]}, again[3].thevenin,
+                                  ["U0:X", "U1:A"])
+
+    assert abs(slew - 150e-12) > 5e-12
+    assert entry.ctotal == pytest.approx(far_tree().total_capacitance + loads[0], rel=1e-12, abs=0)
+    assert entry.result.ceff == again[3].ceff
+    assert [(error.node, error.quantity) for error in entry.errors] == [
+        ("U0:X", "delay"), ("U0:X", "slew"), ("U1:A", "delay"), ("U1:A", "slew")]
+    assert [error.model for error in entry.errors] == [
+        again[6][0], expected[0].slew, expected[1].delay, expected[1].slew]
+    assert [error.ngspice for error in entry.errors] == [45e-12, 55e-12, 75e-12, 95e-12]
 
 
-@pytest.mark.parametrize("sink_slew, beyond", [(200e-12, False), (201e-12, True)])
-def test_receiver_rows_read_beyond_the_receiver_table_are_marked_outside_the_range(monkeypatch, sink_slew, beyond):
-    kit = kits.kit("sg13g2")
-    monkeypatch.setattr(stage, "tail_resistance", lambda *args: 450.0)
-    gate = gate_row(sink_slew)
-    nets_ = [reference.Net(far_tree(), "heldout", "ladder", "far", Path("far.spef"))]
-
-    entries = stage.evaluate_receivers(kit, ReceiverLibrary(), {gate.key: gate}, {gate.key: PHYSICAL_ROWS}, nets_)
-    lines = stage.csv_lines(kit, kit.corner(), entries, "physical")
-    rows = [dict(zip(lines[0].split(","), line.split(","))) for line in lines[1:]]
-
-    assert [entry.slew_outside for entry in entries] == [beyond, beyond]
-    assert {row["outside_range"] for row in rows} == {str(int(beyond))}
-    assert {row["extrapolated"] for row in rows} == {"0"}
+def rc_tree():
+    driver = spef.Pin("U0", "X", "sg13g2_buf_4")
+    sink = spef.Pin("U1", "A", "sg13g2_inv_1")
+    return spef.RCTree("rc", driver, [sink], [(driver.node, sink.node, 900.0)], {driver.node: 6e-15, sink.node: 25e-15})
 
 
-def test_receiver_model_without_its_tables_stops_the_row_by_name(monkeypatch):
+def test_receiver_model_with_equal_windows_is_the_single_capacitance_model(monkeypatch):
+    # one sink behind one resistor has two poles, so the two-pole responses are exact there too
     kit = kits.kit("sg13g2")
     monkeypatch.setattr(stage, "tail_resistance", lambda *args: 450.0)
     library = ReceiverLibrary()
-    library.receiver_values = {name: values for name, values in library.receiver_values.items()
-                               if name != "receiver_capacitance2_fall"}
+    library.receiver_values = dict(library.receiver_values, receiver_capacitance1_fall=(6.0,) * 4,
+                                   receiver_capacitance2_fall=(6.0,) * 4)
 
-    with pytest.raises(StageError, match="far: sg13g2_inv_1/A has no receiver_capacitance2_fall"):
+    run, beyond, loads = stage.receiver_model(kit, library, rc_tree(), kit.driver("sg13g2_buf_4"), "A", (), "fall",
+                                              100e-12, "fall", {"U1:A": 150e-12}, "rc")
+    single = stage.model(kit, library, rc_tree(), kit.driver("sg13g2_buf_4"), "A", (), "fall", 100e-12, "rc",
+                         sink_loads=loads[0])
+
+    assert loads[0] == loads[1] and loads[0]["U1:A"] == pytest.approx(6e-15, rel=1e-12, abs=0) and not beyond
+    assert run[3].ceff == single[3].ceff and run[6] == single[6]
+    for ordered, alone in zip(run[5], single[5]):
+        assert ordered.node == alone.node
+        assert ordered.delay == pytest.approx(alone.delay, rel=1e-8, abs=0)
+        assert ordered.slew == pytest.approx(alone.slew, rel=1e-8, abs=0)
+
+
+@pytest.mark.parametrize("top, beyond", [(1 + 1e-9, False), (1 - 1e-9, True)])
+def test_receiver_rows_read_beyond_the_receiver_table_are_marked_outside_the_range(monkeypatch, top, beyond):
+    # flat tables give the same loads at any slew, so the last pass reads them at this sink slew
+    kit = kits.kit("sg13g2")
+    monkeypatch.setattr(stage, "tail_resistance", lambda *args: 450.0)
+    library = ReceiverLibrary()
+    library.receiver_values = dict(library.receiver_values, receiver_capacitance1_fall=(6.0,) * 4,
+                                   receiver_capacitance2_fall=(6.0,) * 4)
+    alone = stage.model(kit, library, far_tree(), kit.driver("sg13g2_buf_4"), "A", (), "fall", 100e-12, "far",
+                        sink_loads={"U1:A": 6e-15})
+    slew = switched.responses(far_tree(), {"U1:A": 6e-15}, {"U1:A": 6e-15}, alone[3].thevenin, ["U1:A"])[0].slew
+    library.receiver_slews = (10e-12, 40e-12, 90e-12, top * slew)
+    gate = gate_row(150e-12)
+    nets_ = [reference.Net(far_tree(), "heldout", "ladder", "far", Path("far.spef"))]
+
+    entries = stage.evaluate_receivers(kit, library, {gate.key: gate}, {gate.key: PHYSICAL_ROWS}, nets_)
+    lines = stage.csv_lines(kit, kit.corner(), entries, "physical")
+    rows = [dict(zip(lines[0].split(","), line.split(","))) for line in lines[1:]]
+
+    assert 90e-12 < slew
+    assert [entry.slew_outside for entry in entries] == [beyond]
+    assert {row["outside_range"] for row in rows} == {str(int(beyond))}
+    assert {row["extrapolated"] for row in rows} == {"0"}
+    assert len(rows) == 4
+
+
+@pytest.mark.parametrize("missing", ["receiver_capacitance1_fall", "receiver_capacitance2_fall"])
+def test_receiver_model_without_its_tables_stops_the_row_by_name(monkeypatch, missing):
+    kit = kits.kit("sg13g2")
+    monkeypatch.setattr(stage, "tail_resistance", lambda *args: 450.0)
+    library = ReceiverLibrary()
+    library.receiver_values = {name: values for name, values in library.receiver_values.items() if name != missing}
+
+    with pytest.raises(StageError, match=f"far: sg13g2_inv_1/A has no {missing}"):
         stage.receiver_model(kit, library, far_tree(), kit.driver("sg13g2_buf_4"), "A", (), "fall", 100e-12, "fall",
                              {"U1:A": 150e-12}, "far")
     with pytest.raises(StageError, match="no input slew at sink U1:A"):
         stage.receiver_model(kit, ReceiverLibrary(), far_tree(), kit.driver("sg13g2_buf_4"), "A", (), "fall",
                              100e-12, "fall", {}, "far")
+
+
+def nodes_entry(name, count, split="heldout"):
+    key = ("buf", "A", "rise", "", "80", name)
+    responses = {f"U{index}:A": None for index in range(count)}
+    return stage.Evaluated(key, split, "tree", "far", "rise", None, 0.0, None, False, None, [], responses)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_switched_group_has_the_most_nodes_and_the_first_key_of_a_tie(order):
+    entries = [nodes_entry("net_b", 5), nodes_entry("net_c", 6), nodes_entry("net_a", 6), nodes_entry("net_d", 9, "tuning")]
+
+    assert stage.switched_group(entries[::order])[5] == "net_a"
+    assert stage.switched_group([nodes_entry("net_a", 6, "tuning")]) is None
+
+
+def checked(node, delay, slew):
+    return (node, ceff.NodeResponse(node, delay, slew, 2, ""), 100.0, 200.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_switched_worst_is_the_largest_relative_error_in_either_order(order):
+    found = [checked("U0:X", 150.0, 100.0)] + [checked("U1:A", 100.5, 197.0), checked("U2:A", 99.2, 201.0)][::order]
+
+    (delay_node, delay), (slew_node, slew) = stage.switched_worst(found)
+
+    assert (delay_node, slew_node) == ("U2:A", "U1:A")
+    assert delay == pytest.approx(-0.8, rel=1e-9) and slew == pytest.approx(-1.5, rel=1e-9)
+    with pytest.raises(StageError, match="has no sinks"):
+        stage.switched_worst(found[:1])
 
 
 def test_physical_rows_of_the_other_edge_or_lacking_a_node_are_refused():
@@ -689,17 +764,15 @@ def test_rows_outside_the_stage_load_range_are_marked(ceff, slew_outside, outsid
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_receiver_range_line_counts_each_group_once_by_cause(order):
-    # each group has a delay run and a slew run; only the slew run of the tuning group lies below the range
-    entries = [modelled("heldout", [("U0:X", 103.0)], 4.5e-15), modelled("heldout", [("U0:X", 103.0)], 6e-15),
-               modelled("tuning", [("U0:X", 103.0)], 5e-15), modelled("tuning", [("U0:X", 103.0)], 4.49e-15),
-               modelled("beyond", [("U0:X", 103.0)], 30e-15, True),
+def test_receiver_range_line_counts_each_group_by_cause(order):
+    # the held-out group lies on the range's lower end, the tuning group just below it
+    entries = [modelled("heldout", [("U0:X", 103.0)], 4.5e-15), modelled("tuning", [("U0:X", 103.0)], 4.49e-15),
                modelled("beyond", [("U0:X", 103.0)], 30e-15, True)][::order]
 
     assert stage.receiver_range_line(STAGE_KIT, entries) == (
         "receiver model: 2 of 3 physical groups extrapolated, reported and not gated (Ceff outside the stage load "
         "range 4.5 to 225.0 fF in 1, a sink's input slew outside its receiver table in 1, the driver tables read "
-        "beyond their index in 0); smallest Ceff 4.49 fF (buf A rise  80 net_tuning, delay run)")
+        "beyond their index in 0); smallest Ceff 4.49 fF (buf A rise  80 net_tuning)")
 
 
 # rows over processes

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from kozeff import ceff, kits, pimodel, spef, spice, stage
+from built import ROOT, library_of
+from kozeff import ceff, kits, liberty, nets, pimodel, reference, spef, spice, stage, switched
 from kozeff.liberty import Table
 
 
@@ -73,3 +74,36 @@ def test_ceff_draws_the_charge_of_the_pi_load_over_the_window_in_ngspice(tmp_pat
     assert charges["ceff"] == pytest.approx(charges["pi"], rel=1e-2, abs=0)
     for name in ("half", "double", "total"):
         assert abs(charges[name] / charges["pi"] - 1) > 0.1, name
+
+
+@pytest.mark.ngspice
+def test_switched_receivers_match_ngspice_on_a_tuning_pair(tmp_path):
+    # sg13g2_nor2_1 from A with B low into a far-end tree of five sinks, the receiver model as the stage check
+    # runs it; ngspice switches each sink by a charge that turns on at its own 50% crossing
+    kit = kits.kit("sg13g2")
+    library = liberty.Library(library_of(kit))
+    net, = reference.committed(kit, ROOT / "tests" / "cases" / "sg13g2", ["tuning"], ["sg13g2_tuning_tree_far_1003"])
+    driver = kit.driver("sg13g2_nor2_1")
+    tree = nets.with_driver(net.tree, driver)
+    slew = sorted(kit.reference_slews)[1]
+    state = (("B", 0),)
+    output_edge, pi, ctotal, result, extrapolated, responses, table = stage.model(
+        kit, library, tree, driver, "A", state, "rise", slew, "pin capacitances")
+    key = ("sg13g2_nor2_1", "A", "rise", "B=0", f"{slew * 1e12:.6g}", net.tree.name)
+    gate = stage.Evaluated(key, "tuning", "tree", "far", output_edge, pi, ctotal, result, extrapolated, table, [],
+                           {response.node: response for response in responses})
+
+    with spice.Simulator(kit, tmp_path, workers=1) as simulator:
+        found = stage.receiver_check(simulator, kit, library, gate, tree, driver)
+    run, _, (first, second) = stage.receiver_model(kit, library, tree, driver, "A", state, "rise", slew, output_edge,
+                                                   {sink.node: gate.responses[sink.node].slew for sink in tree.sinks})
+    solution = switched.solve(tree, first, second, run[3].thevenin)
+
+    assert [node for node, _, _, _ in found] == [tree.driver.node] + [sink.node for sink in tree.sinks]
+    assert len(found) == 6 and len(set(solution.switches.values())) == 5
+    assert any(second[node] > 1.05 * first[node] or second[node] < 0.95 * first[node] for node in first)
+    for (node, model, delay, slew_), response in zip(found, run[5]):
+        if node != tree.driver.node:
+            assert (model.delay, model.slew) == (response.delay, response.slew)
+        assert model.delay == pytest.approx(delay, rel=1e-2, abs=0), node
+        assert model.slew == pytest.approx(slew_, rel=1e-2, abs=0), node

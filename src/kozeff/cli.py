@@ -482,6 +482,21 @@ def command_stage(arguments):
     if chosen:
         report(f"linear part: {simulator.report.summary()}")
 
+    group = stage.switched_group(receivers)
+    if group is None:
+        report("no held-out physical rows; the receiver model's switched circuit was not compared with ngspice")
+    else:
+        net = next(net for net in nets_ if net.tree.name == group[5])
+        driver = kit.driver(group[0])
+        with spice.Simulator(kit, ROOT / "build" / "run" / kit.name / corner.name / "switched", workers=1,
+                             cache=spice.Cache(ROOT / "build" / "cache")) as simulator:
+            found = stage.receiver_check(simulator, kit, library, models[group], nets.with_driver(net.tree, driver),
+                                         driver)
+        (delay_node, delay), (slew_node, slew) = stage.switched_worst(found)
+        report(f"switched receivers of {' '.join(group)}: the time-ordered model against ngspice on the same "
+               f"circuit, worst sink delay {delay:+.3f}% at {delay_node}, worst sink slew {slew:+.3f}% at {slew_node} "
+               f"({len(found) - 1} sinks); {simulator.report.summary()}")
+
     if arguments.shipped:
         shipped = liberty.Library(kit.path(corner.shipped_liberty))
         report(f"stage model with the kit's shipped tables ({shipped.path.name}), reported and never gated")

@@ -174,7 +174,7 @@ FLAGS = ("0", "1")
 
 def receiver_values(receiver_table, physical, failed):
     """The receiver model's delay and slew with their errors against the physical reference, per node of a
-    physical reference row, from stage_receivers.csv, and whether either run was extrapolated (its driver
+    physical reference row, from stage_receivers.csv, and whether the row was extrapolated (its driver
     tables read beyond their index, its Ceff outside the stage load range or a sink's slew outside its
     receiver table). A physical row without both values, and a value without its physical row, fail: the two
     tables are then of different runs."""

@@ -7,7 +7,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import ccs, ceff, characterise, kits, nets, spice
+from . import ccs, ceff, characterise, kits, nets, spice, switched
 from .benches import DELAY_POINT, SLEW_HIGH, SLEW_LOW
 from .liberty import LibertyError
 
@@ -459,8 +459,8 @@ def compare(models, groups):
 
 # the receiver model
 
-# each quantity's run reads its own receiver table: receiver_capacitance1 for delays, 2 for slews
-RECEIVER_WINDOWS = (("delay", 1), ("slew", 2))
+# the first pass reads the receiver tables at the pin-capacitance model's sink slews, the second at the first's
+RECEIVER_PASSES = 2
 
 
 def receiver_capacitance(library, cell, pin, window, edge, slew):
@@ -492,25 +492,34 @@ def receiver_loads(library, tree, edge, window, sink_slews):
 
 
 def receiver_model(kit, library, tree, driver, pin, state, input_edge, input_slew, output_edge, sink_slews, name=""):
-    """The stage model run once per quantity with the sinks loaded by their receiver capacitance for the
-    output edge, which is the edge at every sink: receiver_capacitance1 for the delays and 2 for the slews.
-    Returns, per quantity, what model returns and whether a sink slew lay beyond its receiver table."""
-    found = {}
-    for quantity, window in RECEIVER_WINDOWS:
+    """The stage model with the receiver windows in time order, for the output edge, which is the edge at
+    every sink. Ceff and the Thevenin ramp come from the model with receiver_capacitance1 at every sink, and
+    the ramp then drives the net with each sink switched to receiver_capacitance2 at its own 50% crossing.
+    The tables are read at sink_slews, then once more at the sink slews that this gives. Returns what model
+    returns, with the switched network's responses, whether a sink slew lay beyond its receiver table, and
+    the two windows' loads of the last pass."""
+    for _ in range(RECEIVER_PASSES):
         try:
-            loads, beyond = receiver_loads(library, tree, output_edge, window, sink_slews)
+            first, early = receiver_loads(library, tree, output_edge, 1, sink_slews)
+            second, late = receiver_loads(library, tree, output_edge, 2, sink_slews)
         except LibertyError as problem:
             raise StageError(f"{name}: {problem}") from None
-        run = model(kit, library, tree, driver, pin, state, input_edge, input_slew, name, sink_loads=loads)
+        run = model(kit, library, tree, driver, pin, state, input_edge, input_slew, name, sink_loads=first)
         if run[0] != output_edge:
             raise StageError(f"{name}: the arc switches the output {run[0]}, not {output_edge}")
-        found[quantity] = run, beyond
-    return found
+        nodes = [response.node for response in run[5]]
+        try:
+            responses = switched.responses(tree, first, second, run[3].thevenin, nodes)
+        except switched.SwitchError as problem:
+            raise StageError(f"{name}: {problem}") from None
+        # the driver output's delay stays the table's at Ceff
+        responses[0] = replace(responses[0], delay=run[6][0])
+        sink_slews = {response.node: response.slew for response in responses[1:]}
+    return run[:5] + (responses, run[6]), early or late, (first, second)
 
 
 def receiver_row(kit, library, models, by_name, drivers, item):
-    """The two entries of one group of physical reference rows under the receiver model: the delay run's with
-    its delay errors and the slew run's with its slew errors."""
+    """One group of physical reference rows under the receiver model, with its delay and slew errors."""
     key, rows = item
     gate = models[key]
     driver_name, pin, input_edge, state_text, slew_text, net_name = key
@@ -518,32 +527,27 @@ def receiver_row(kit, library, models, by_name, drivers, item):
     name = (f"{driver_name} {pin} {input_edge} ({state_text or 'no side pins'}) {slew_text} ps {net_name}, "
             f"receiver model")
     sink_slews = {sink.node: gate.responses[sink.node].slew for sink in tree.sinks}
-    runs = receiver_model(kit, library, tree, drivers[driver_name], pin, parse_state(state_text), input_edge,
-                          float(slew_text) * 1e-12, gate.output_edge, sink_slews, name)
-    found = []
-    for quantity, _ in RECEIVER_WINDOWS:
-        (output_edge, pi, ctotal, result, extrapolated, responses, table), slew_outside = runs[quantity]
-        by_node = {response.node: response for response in responses}
-        errors = physical_errors(name, rows, by_node, output_edge, (quantity,))
-        found.append(Evaluated(key, gate.split, gate.family, gate.dominance, output_edge, pi, ctotal, result,
-                               extrapolated, table, errors, by_node, slew_outside))
-    return found
+    (output_edge, pi, ctotal, result, extrapolated, responses, table), slew_outside, _ = receiver_model(
+        kit, library, tree, drivers[driver_name], pin, parse_state(state_text), input_edge, float(slew_text) * 1e-12,
+        gate.output_edge, sink_slews, name)
+    by_node = {response.node: response for response in responses}
+    errors = physical_errors(name, rows, by_node, output_edge)
+    return Evaluated(key, gate.split, gate.family, gate.dominance, output_edge, pi, ctotal, result, extrapolated, table,
+                     errors, by_node, slew_outside)
 
 
 def evaluate_receivers(kit, library, models, groups, nets_, progress=None, workers=1):
     """The receiver model of every group of physical reference rows, against those rows, over workers
-    processes. The sink slews at which the receiver tables are read are those of the pin-capacitance model of
-    the same group. Each group gives two entries: the delay run's with its delay errors and the slew run's
-    with its slew errors."""
+    processes. The first pass reads the receiver tables at the sink slews of the pin-capacitance model of
+    the same group."""
     by_name = {net.tree.name: net for net in nets_}
     drivers = {driver.name: driver for driver in kit.drivers}
     items = sorted(groups.items())
     for key, _ in items:
         if key not in models:
             raise StageError(f"physical reference row {' '.join(key)} has no gate row to compare with")
-    found = fan_out(receiver_row, (kit, library, models, by_name, drivers), items, workers, progress,
-                    "physical rows modelled with receiver loads")
-    return [entry for pair in found for entry in pair]
+    return fan_out(receiver_row, (kit, library, models, by_name, drivers), items, workers, progress,
+                   "physical rows modelled with receiver loads")
 
 
 def outside_range(kit, entry):
@@ -572,8 +576,7 @@ def receiver_range_line(kit, receivers):
     return (f"receiver model: {len(flagged)} of {len(groups)} physical groups extrapolated, reported and not gated "
             f"(Ceff outside the stage load range {low * 1e15:.1f} to {high * 1e15:.1f} fF in {len(ranged)}, a sink's "
             f"input slew outside its receiver table in {len(slews)}, the driver tables read beyond their index in "
-            f"{len(tables)}); smallest Ceff {smallest.result.ceff * 1e15:.2f} fF ({' '.join(smallest.key)}, "
-            f"{smallest.errors[0].quantity} run)")
+            f"{len(tables)}); smallest Ceff {smallest.result.ceff * 1e15:.2f} fF ({' '.join(smallest.key)})")
 
 
 def worst_by(entries, group, split="heldout", families=("ladder", "tree")):
@@ -930,6 +933,46 @@ def linear_check(simulator, entry, tree, loads):
         slew = result.values[f"n{index}_high"] - result.values[f"n{index}_low"]
         found.append((node, responses[node], delay, slew))
     return found
+
+
+def receiver_check(simulator, kit, library, gate, tree, driver):
+    """The receiver model of one group against ngspice on the same switched linear circuit, at every node,
+    as switched.check gives it."""
+    _, pin, input_edge, state_text, slew_text, _ = gate.key
+    name = "switched_" + "_".join(gate.key).replace(" ", "").replace("=", "")
+    sink_slews = {sink.node: gate.responses[sink.node].slew for sink in tree.sinks}
+    run, _, (first, second) = receiver_model(kit, library, tree, driver, pin, parse_state(state_text), input_edge,
+                                             float(slew_text) * 1e-12, gate.output_edge, sink_slews, name)
+    nodes = [response.node for response in run[5]]
+    try:
+        return switched.check(simulator, name, tree, first, second, run[3].thevenin, nodes)
+    except switched.SwitchError as problem:
+        raise StageError(f"{name}: {problem}") from None
+
+
+def switched_group(receivers, split="heldout"):
+    """The key of the split's receiver group with the most nodes, the first of them in key order, or None."""
+    found = None
+    for entry in sorted((entry for entry in receivers if entry.split == split), key=lambda entry: entry.key):
+        if found is None or len(entry.responses) > len(found.responses):
+            found = entry
+    return found.key if found else None
+
+
+def switched_worst(found):
+    """The sinks of a receiver check with the largest relative delay and slew error against ngspice, as
+    (node, percent) each; ties go to the first sink."""
+    worst = []
+    for index, quantity in ((2, "delay"), (3, "slew")):
+        chosen = None
+        for item in found[1:]:
+            percent = 100 * (getattr(item[1], quantity) / item[index] - 1)
+            if chosen is None or abs(percent) > abs(chosen[1]):
+                chosen = (item[0], percent)
+        if chosen is None:
+            raise StageError("the receiver check has no sinks")
+        worst.append(chosen)
+    return tuple(worst)
 
 
 def median(values):

@@ -89,8 +89,8 @@ Every column, once:
 | `stage.csv` | `slew_error_pct` | kozeff's slew against ngspice's, in percent of ngspice's; empty where pending_row names a row |
 | `stage.csv` | `physical_delay_ps` | ngspice's delay with transistor receivers; empty where that reference was not run |
 | `stage.csv` | `physical_slew_ps` | ngspice's 20-80% slew with transistor receivers; empty where that reference was not run |
-| `stage.csv` | `receiver_delay_ps` | kozeff's stage delay with every sink loaded by its receiver_capacitance1 for the edge that reaches it; empty where the physical reference was not run |
-| `stage.csv` | `receiver_slew_ps` | kozeff's 20-80% slew with every sink loaded by its receiver_capacitance2; empty where the physical reference was not run |
+| `stage.csv` | `receiver_delay_ps` | kozeff's stage delay with every sink loaded by its receiver_capacitance1 for the edge that reaches it up to its own 50% crossing and by its receiver_capacitance2 after it; empty where the physical reference was not run |
+| `stage.csv` | `receiver_slew_ps` | kozeff's 20-80% slew under the same switched loads; empty where the physical reference was not run |
 | `stage.csv` | `receiver_delay_error_pct` | receiver_delay_ps against physical_delay_ps, in percent of the latter |
 | `stage.csv` | `receiver_slew_error_pct` | receiver_slew_ps against physical_slew_ps, in percent of the latter |
 | `stage.csv` | `receiver_extrapolated` | 1 where either run of the receiver model read its driver tables beyond their index, reached a Ceff outside the kit's stage load range or read a sink's receiver table at an input slew beyond its index, 0 where neither did; empty where the physical reference was not run |
