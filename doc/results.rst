@@ -412,6 +412,42 @@ sg13g2, every split:
 
 .. include:: stage_sg13g2.rst
 
+The strongest buffers
+---------------------
+
+sky130_fd_sc_hd__buf_16 and sg13g2_buf_16 joined the libraries of every corner, each refined from the starting grid by ``make plan`` (12 by 10 points at tt_025C_1v80 and typ_1p20V_25C, 518 and 478 runs). ``signoff run`` on the libraries with both buffers passed every item of each at every corner: per kit 6 logic, 9 liberty and 27 arcs items of the buffer, and the kit medians became 9.31%, 19.37% and 10.22% on sky130 (tt, ss, ff) and 3.95%, 3.51% and 4.44% on sg13g2 (typ, slow, fast). Those signoff runs were made in a work tree beside the repository, where the lock check does not apply. Yosys still maps the test design onto both libraries.
+
+Every RC net of the kit is paired with the buffer in the reference (both kinds of sink), and the stage check covers it at every corner. The figures below come from ``python -m kozeff reference --kit KIT --corner CORNER`` (every net, both kinds of sink) and ``python -m kozeff stage --kit KIT --corner CORNER --shipped`` on that table, for each kit and corner. The buffer keeps the tail resistance of the CCS tables, as every driver does. Its delays are within the bound except sky130's output rise at tt_025C_1v80 and ff_n40C_1v95, and every driver-output slew is too fast, the sign and size of sky130_fd_sc_hd__buf_8's output fall. Both output edges of both buffers stand in ``signoff/pending`` at every corner with these worst held-out errors (36 groups each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit and corner
+     - output fall, delay / slew
+     - output rise, delay / slew
+   * - sky130 tt_025C_1v80
+     - +2.67% / -22.88%
+     - +6.08% / -6.54%
+   * - sky130 ss_100C_1v60
+     - +1.61% / -24.39%
+     - +4.81% / -5.33%
+   * - sky130 ff_n40C_1v95
+     - +2.75% / -19.77%
+     - +7.20% / -5.67%
+   * - sg13g2 typ_1p20V_25C
+     - +2.44% / -15.58%
+     - +3.61% / -21.15%
+   * - sg13g2 slow_1p08V_125C
+     - +2.16% / -18.03%
+     - +3.33% / -15.42%
+   * - sg13g2 fast_1p32V_m40C
+     - +3.24% / -10.41%
+     - +4.06% / -12.64%
+
+On the same held-out rows at the first corner (``python -m kozeff opensta --kit KIT --splits heldout --all-calculators``), OpenSTA's dmp_ceff_elmore gives the buffers' driver delay a worst of +6.84% (sky130) and +3.83% (sg13g2) and driver slews of -21.69% and -28.80%, and ccs_ceff a worst delay of +24.71% and +17.78% and slews of -30.32% and -21.74%. ccs_ceff fell back to dmp_ceff_elmore on 6 of the 72 sky130 rows, those whose C2 is 0.092 fF.
+
+The current-limit study of :doc:`method` found no driver model that removes these misses on the tuning nets without moving a claimed arc past the bound, so the listed arcs of sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__clkinv_4 and sg13g2_buf_4 stand as before, and the full held-out gate at every corner gave the same rows and errors as the CI run of a6525c4.
+
 Planted faults
 --------------
 

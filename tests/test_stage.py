@@ -237,11 +237,12 @@ def test_gate_names_the_held_out_groups_that_the_table_lacks():
     entries = [evaluated("buf", "heldout", "ladder", 1.0, "net_a")]
     entries[0].result = type("Result", (), {"ceff": 5e-14})()
 
-    # three sg13g2 drivers: mux2_1 with six states, nor2_1 with two, buf_4 with one; two edges, three slews
-    assert len(needed) == (6 + 2 + 1) * 2 * 3
+    # four sg13g2 stage drivers: mux2_1 with six states, nor2_1 with two, buf_4 and buf_16 with one each; two
+    # edges, three slews
+    assert len(needed) == (6 + 2 + 1 + 1) * 2 * 3
     assert all(key[5] == "sg13g2_heldout_ladder_near_2000" for key in needed)
     problems = stage.gate_problems(kit, entries, {}, [net, beyond])
-    assert any("lacks 54 held-out groups" in problem for problem in problems)
+    assert any("lacks 60 held-out groups" in problem for problem in problems)
 
 
 def test_garbled_row_of_the_other_kind_fails_too(tmp_path):
@@ -881,4 +882,4 @@ def test_gate_on_the_ci_sample_needs_the_sample_and_calls_no_row_out_of_date():
     assert not any("remove" in problem for problem in sample)
     # the sample needs buf_4's one state, two edges and three slews on the one net
     assert any("lacks 6 held-out groups" in problem for problem in sample)
-    assert any("lacks 54 held-out groups" in problem for problem in full)
+    assert any("lacks 60 held-out groups" in problem for problem in full)

@@ -184,9 +184,9 @@ SKY130 = Kit(
     linear_net="sky130_tuning_ladder_far_1010",
     fault_nets=("sky130_tuning_ladder_far_1010", "sky130_tuning_ladder_far_1002", "sky130_tuning_tree_far_1003"),
     ci_cells={
-        "ss_100C_1v60": {"sky130_fd_sc_hd__buf_16": "the strongest buffer",
+        "ss_100C_1v60": {"sky130_fd_sc_hd__buf_16": "the strongest buffer, with both output edges listed",
                          "sky130_fd_sc_hd__buf_8": "its A fall is listed at this corner"},
-        "ff_n40C_1v95": {"sky130_fd_sc_hd__buf_16": "the strongest buffer",
+        "ff_n40C_1v95": {"sky130_fd_sc_hd__buf_16": "the strongest buffer, with both output edges listed",
                          "sky130_fd_sc_hd__buf_8": "its A fall is listed at this corner",
                          "sky130_fd_sc_hd__clkinv_4": "its A fall and A rise are listed at this corner"},
     },
@@ -234,8 +234,8 @@ SG13G2 = Kit(
     linear_net="sg13g2_tuning_ladder_far_1010",
     fault_nets=("sg13g2_tuning_ladder_far_1006", "sg13g2_tuning_tree_far_1003", "sg13g2_tuning_ladder_near_1004"),
     ci_cells={
-        "slow_1p08V_125C": {"sg13g2_buf_16": "the strongest buffer"},
-        "fast_1p32V_m40C": {"sg13g2_buf_16": "the strongest buffer",
+        "slow_1p08V_125C": {"sg13g2_buf_16": "the strongest buffer, with both output edges listed"},
+        "fast_1p32V_m40C": {"sg13g2_buf_16": "the strongest buffer, with both output edges listed",
                             "sg13g2_buf_4": "its A fall is listed at this corner"},
     },
 )
