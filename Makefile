@@ -59,7 +59,8 @@ read-nets: $(addprefix library-,$(FIRST_CORNERS))
 	$(RUN) -m kozeff read-nets --kit sky130
 	$(RUN) -m kozeff read-nets --kit sg13g2
 
-# every driver with every committed net, both kinds of sink; writes the receiver share into doc
+# every driver with every committed net, both kinds of sink, and with every RLC line and its twin; writes the
+# receiver share and the inductance share into doc
 reference: $(REFERENCES)
 
 $(REFERENCES): reference-%: library-%

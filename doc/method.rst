@@ -125,7 +125,9 @@ Batches
 
 A deck holds a batch: pairs of one driver, one split, one kind of sink and one time-scale class, which every run drives together, since the input sources are shared and ideal. The models are loaded once per batch, in one session, and the batches are shared over the workers. A pair's class depends on its own net and sink pins alone. The smaller total capacitance of its two output edges places it in a load bin from 2^k to 2^(k+1) fF, and the larger Elmore delay from the driver pin to a sink through the wires places it in a wire bin, below 1 ps or from 2^(j-1) to 2^j ps. The beyond family is a split of its own and never shares a batch with gated nets.
 
-A run's window and largest time step follow from the class and the run's condition alone, so a pair runs with the same settings in every batch, whichever pairs share it. The window is the input ramp, the table delay at the top of the load bin, eight Elmore delays and 0.1 ns, where the Elmore delay is the driver's Rd from the slew table times the top of the load bin plus the top of the wire bin. The largest time step is a tenth of 10 ps plus the table slew at half the bottom of the load bin. For every committed pair of both kits, the class window is no shorter and the class step no coarser than the pair alone would take by the same rules at its own load and wire delay. ``tests/test_reference_ngspice.py`` checks that, and holds three facts: one row run in the batch of its class and alone agrees within 0.1% in delay and slew at every node (sg13g2_mux2_1 and sg13g2_nor2_1 on sg13g2_tuning_tree_far_1003, both edges, the two lower slews); a pair with a ten-times smaller largest step agrees within 0.5% at every node, on a far-end tuning net of each kit; and a net that is a single capacitor at the driver output gives the library's own delay and slew at that load and slew within 1.5%, for sky130_fd_sc_hd__a21oi_2 B1 with A1 = 1, A2 = 0 and sg13g2_nor2_1 B, both edges, at a point between grid points.
+The RLC lines and their twins are two nets of the reference each, in the splits ``rlc_tuning`` and ``rlc_heldout``, with pin-capacitance sinks only. Their class adds a flight bin, placed by the line's time of flight sqrt(L C) (its total inductance and wire capacitance) in bins from 2^k to 2^(k+1) ps, and a twin takes the bin of its line, so the two share every batch and every setting. The largest time step of an RLC class is at most a quarter of the bottom of its flight bin, so four steps or more fall in every line's time of flight. A row of a line and the same row of its twin give the inductance share, the delay or slew with inductors over that without. They are written to ``build/reference/KIT/CORNER/reference_rlc.csv``, whose columns are those of ``reference.csv`` followed by ``twin_delay_ps``, ``twin_slew_ps``, ``twin_batch``, ``inductance_delay_share`` and ``inductance_slew_share``, so that no RLC row reaches the steps that read ``reference.csv``. All measurements take the first crossing of every threshold (``cross=1``), which matters where a line rings.
+
+A run's window and largest time step follow from the class and the run's condition alone, so a pair runs with the same settings in every batch, whichever pairs share it. The window is the input ramp, the table delay at the top of the load bin, eight Elmore delays and 0.1 ns, where the Elmore delay is the driver's Rd from the slew table times the top of the load bin plus the top of the wire bin. The largest time step is a tenth of 10 ps plus the table slew at half the bottom of the load bin. For every committed pair of both kits, the class window is no shorter and the class step no coarser than the pair alone would take by the same rules at its own load and wire delay. ``tests/test_reference_ngspice.py`` checks that, and holds three facts: one row run in the batch of its class and alone agrees within 0.1% in delay and slew at every node (sg13g2_mux2_1 and sg13g2_nor2_1 on sg13g2_tuning_tree_far_1003, both edges, the two lower slews); a pair with a ten-times smaller largest step agrees within 0.5% at every node, on a far-end tuning net of each kit; and a net that is a single capacitor at the driver output gives the library's own delay and slew at that load and slew within 1.5%, for sky130_fd_sc_hd__a21oi_2 B1 with A1 = 1, A2 = 0 and sg13g2_nor2_1 B, both edges, at a point between grid points. On an RLC line the ten-times smaller step agrees within 0.06% at every node, for sky130_fd_sc_hd__buf_16 into sky130_rlc_tuning_5001 (met5, 1.6 um by 3 mm) at 20 ps, both edges. On the sg13g2 line of the same place (sg13g2_rlc_tuning_5001, TopMetal2, 2 um by 3 mm, 0.50 nH/mm) with sg13g2_buf_16 at 25 ps it does not. The buffer's output rises in steps of the line's round trip of about 40 ps, one step lies near 20%, and the driver-output slew moves from 79.18 ps at the class step of 4 ps to 77.72 ps at 0.4 ps (+1.89%), the falling one by +1.32% and the sink delay by +0.69%. The slew settles only at steps near and below 0.34 ps, the time of flight of one 50 um section (78.16 ps at 0.8 ps, 76.88 ps at 0.16 ps, 76.79 ps at 0.08 ps), and a step that small over the whole window of every RLC run would cost far more than the CI budget holds. That test stands in ``signoff/pending`` as a listed miss, and RLC rows of that kind carry an error of that size in the reference.
 
 A failed run names its batch and the pairs whose measurements failed. A batch whose run fails, in ngspice or at the rail check, is split, and each of its pairs runs alone in a session of its own with the same settings. Only a pair that fails alone is failed, and then the step stops, naming it, and nothing of the step is written. No value of the failed batch run is kept. The retries are printed and listed in ``retries.csv`` beside the table, with the batch, its reason and how each pair ended alone. The run report ``runs.csv`` beside the table gives the accepted and rejected time points and the smallest step of every run. Results are cached as the library's are, under the rendered deck with every altered value, so a second run simulates nothing, and a batch is keyed by its members.
 

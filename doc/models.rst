@@ -10,12 +10,16 @@ Node moments
 
 On the four-segment unit ladder of the lecture (1 ohm and 1 F per segment, Moments calculation example) the far-end moments are exactly 1, -10, 85 and -707 on the sympy path, and within a relative 1e-12 on the float path (``tests/test_moments.py``).
 
+An RLC line is solved in modified nodal form. Each inductor from node a to node b adds its current as an unknown after the node voltages: the current leaves a and enters b in their rows of G, its own row reads v_b - v_a + sL i = 0, and L stands in C on that row. The recursion and the routine are the same for RC and RLC nets. An inductor is a short at DC, so m0 and m1 (the Elmore delay) of an RLC line equal those of its twin, and inductance first shows in m2. ``tests/test_moments.py`` holds three exact cases: a single section of R and L in series with C at its end gives 1, -RC and R^2 C^2 - LC; the four-segment unit RLC ladder (1 ohm and 1 H in series and 1 F to ground per section) gives at its far end the moments of its transfer function, the inverse of the first entry of the product of its section chain matrices, expanded with sympy; and every committed RLC line has the m0 and m1 of its twin at every node of the twin, exactly on the shortest line of each kit and within a relative 1e-9 on the float path of all 32.
+
 Two-pole fit
 ------------
 
 ``src/kozeff/awe.py`` fits H(s) = (b0 + b1 s) / (1 + a1 s + a2 s^2) to the first four moments of a node by the coefficient match of the interconnect modeling lecture, Example: two-pole approximation. For the unit ladder it gives exactly (1 - 7s/15) / (1 + 143s/15 + 31s^2/3). A fit with a pole in the right half plane, complex poles or a double pole is refused as unstable. The node then falls back to the one-pole fit from m0 and m1, and the model carries the reason. Step and saturated-ramp responses are in closed form from the poles and residues, and their 50% and 20% to 80% crossing times are found by bracketing on a grid and refining with Brent's method.
 
-The step response at the far sink of ``sky130_tuning_ladder_far_1002`` is checked against an ngspice step response of the bare net (``decks/net_step.sp``) in ``tests/test_awe_ngspice.py``. The 50% points agree within 1%.
+On an RLC line the fit may keep a complex pair whose real part is negative, and its step and ramp responses then ring and overshoot. A pole with a non-negative real part is refused as on RC nets, and on an RC net a complex pair is still refused, because an RC tree cannot give one. Where a response crosses a threshold more than once, its delay and slew are taken at the first crossing, as the reference measurements take them (``cross=1``). ``tests/test_moments.py`` holds the fit of a single section with a damping ratio of 0.1 to its closed-form step response, 1 - e^(-zeta t)(cos(wd t) + zeta/wd sin(wd t)), within 1e-9, with the overshoot of 73%, its ramp response to the integral of that step, and its 20%, 50% and 80% points to the first crossings of the closed form, although the response falls back below 50% after its peak.
+
+The step response at the far sink of ``sky130_tuning_ladder_far_1002`` is checked against an ngspice step response of the bare net (``decks/net_step.sp``) in ``tests/test_awe_ngspice.py``. The 50% points agree within 1%. The same file drives that underdamped section (6.32 ohm, 1 nH, 1 pF) with a 5 ps ramp in ngspice and measures it with the reference's own measurement lines: the 50% point and the 20% to 80% slew equal the two-pole ramp response's first crossings within 0.5%, and the second crossing of 80% comes more than 20 ps after the first.
 
 ``python -m kozeff poles`` writes the poles of every sink of every committed net, as bare nets driven by an ideal source, to ``doc/awe_poles.csv``. Of 95 sinks per kit, five fits on sky130 and four on sg13g2 are unstable. Each has a pole in the right half plane, and each is a sink of a near-end tree with an Elmore delay of at most 7.2 ps.
 
@@ -44,7 +48,46 @@ Pi model
      - y2^2/y3
      - 150/41
 
-Moments that cannot come from an RC load (y1 or y3 not positive, or y2 not negative) are refused.
+Moments that cannot come from an RC load (y1 or y3 not positive, or y2 not negative) are refused, and so is a solution with an element that is not positive. Both refusals name the net.
+
+RLC pi
+------
+
+On an RLC line the RC pi does not exist. Inductance lowers y3 by about L times the square of the capacitance beyond it, which drives y3 negative or leaves C2 negative. Every RLC line therefore gets the RLC pi: C2 at the driver pin, then R and L in series, then C1. Its admittance Y(s) = sC2 + sC1 / (1 + sRC1 + s^2 LC1) gives
+
+.. list-table::
+   :header-rows: 1
+
+   * - moment
+     - RLC pi
+   * - y1
+     - C1 + C2
+   * - y2
+     - -R C1^2
+   * - y3
+     - R^2 C1^3 - L C1^2
+   * - y4
+     - -R^3 C1^4 + 2 R L C1^3
+
+and the four elements are solved with sympy from the series of Y(s) the first time they are needed. C1 solves a quadratic, so there are two solutions. Their values of y2^2 / C1 average to y3, and L C1^2 = y2^2 / C1 - y3, so at most one of them has a positive L. The solution whose four elements are all positive is taken, and moments that give none are refused with the net's name. ``tests/test_moments.py`` solves an RLC pi back from its own moments exactly and checks the two lines of the inductance trial of design review R23, built as that trial built them (sections of 50 um with R and L in series and the section's capacitance at its far end, 10 fF at the far end):
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - y3 (fF ps^2)
+     - RC pi
+     - RLC pi: C2, R, L, C1
+   * - sky130 met5, 4 um by 2 mm, 1 nH/mm
+     - -33,456 (+318 on the twin)
+     - refused, y3 is negative
+     - 33.87 fF, 7.257 ohm, 1.019 nH, 182.1 fF
+   * - sky130 met4, 1.6 um by 3 mm, 0.2 nH/mm
+     - +7,425
+     - refused, C2 = -432.6 fF
+     - 41.26 fF, 43.50 ohm, 0.292 nH, 229.2 fF
+
+The committed lines, whose sections carry half their capacitance at either end, are in :doc:`nets`. The unit RC ladder has no RLC pi, because its moments give the quadratic for C1 no real root.
 
 Moment metrics
 --------------

@@ -204,6 +204,48 @@ sg13g2:
 
 .. include:: receivers_sg13g2.rst
 
+RLC lines
+---------
+
+``python -m kozeff reference --kit KIT --splits rlc_tuning rlc_heldout --doc --workers 3`` simulated every driver of each kit with every RLC line and its twin at the first corner, with pin-capacitance sinks, both edges of every arc and state and the kit's three input slews, on the sources of the commit that added the RLC family, on this eight-core machine. The sky130 held-out lines had been simulated by an earlier run of the same sources and came from the result cache. The CPU seconds below add both runs. No batch failed and every run converged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - pairs (lines and twins by drivers)
+     - batches
+     - runs
+     - rows with their twin's
+     - rejected time points
+     - ngspice CPU seconds
+   * - sky130
+     - 128
+     - 48
+     - 576
+     - 2304
+     - 0
+     - 2989.9 (1471.1 held-out, 1518.8 tuning)
+   * - sg13g2
+     - 128
+     - 52
+     - 780
+     - 2880
+     - 0
+     - 2144.6
+
+The RLC classes hold the step to a quarter of their shortest time of flight (see :doc:`method`), so their runs take far more time points than those of the RC nets. Most of the time goes to the weak arcs with long windows, sky130_fd_sc_hd__a21oi_2 from A2 (a slew slope of 7.5 kohm, windows of up to 36 ns) and the six states of sg13g2_mux2_1.
+
+The inductance share of a row is its delay or slew with inductors over that of the twin without them. On sky130, whose lines have 0.05 to 0.23 nH/mm, inductance moves no delay by more than 0.16% and no slew by more than 1.82% (the driver-output slew of sky130_fd_sc_hd__buf_16 on sky130_rlc_tuning_5001, met5, 1.6 um by 3 mm, at 320 ps, falling), and the sink slews of the same pair by up to -1.54%. On sg13g2, whose TopMetal2 lines have 0.25 to 0.50 nH/mm, the strongest buffer sg13g2_buf_16 reaches -3.06% to +2.99% in delay and -5.67% to +9.68% in slew, all on the two lines of 3 mm on TopMetal2 (sg13g2_rlc_tuning_5001 and sg13g2_rlc_heldout_6006). Every other sg13g2 driver stays within 0.5%. On those sg13g2_buf_16 rows the output rises in steps of the line's round trip, and the ten-times smaller step moved one driver-output slew by 1.9% (see :doc:`method`), so shares of that size there carry the reference's own step error. The CI sample, every held-out line and its twin under the kit's strongest buffer, took 172.6 ngspice CPU seconds on sky130 and 13.6 on sg13g2 in a run with two workers and no result cache.
+
+sky130:
+
+.. include:: inductance_sky130.rst
+
+sg13g2:
+
+.. include:: inductance_sg13g2.rst
+
 Stage model
 -----------
 

@@ -105,8 +105,9 @@ for ((index = 0; index < count; index++)); do
     fi
 done
 
-# the gate's reference on every held-out net and the named tuning nets at the first corner, and on CI's sample of
-# cells and held-out nets at the later ones; the physical one on a fixed sample. make reference runs all. The
+# the gate's reference on every held-out net and the named tuning nets at the first corner, with the held-out RLC
+# lines and their twins under the kit's strongest buffer, and on CI's sample of cells and held-out nets at the
+# later ones; the physical one on a fixed sample. make reference runs all. The
 # stage check of a corner follows its reference run, and signoff follows the first corner's, which its faults read
 first_corner_steps() {
     local kit=$1 corner=$2

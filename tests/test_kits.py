@@ -151,3 +151,18 @@ def test_ci_sample_naming_an_unknown_cell_fails():
 
     with pytest.raises(kits.KitError, match="unknown ones"):
         kit.ci_sample(kit.corner("ss_100C_1v60"))
+
+
+def test_ci_rlc_sample_is_the_strongest_buffer_with_its_reason():
+    for kit in kits.KITS.values():
+        strongest = max((driver for driver in kit.drivers if not driver.extra), key=lambda driver: driver.load_max)
+        assert kit.ci_rlc_sample() == (strongest.name,)
+        assert len(kit.ci_rlc_cells[strongest.name].split()) >= 2
+
+
+@pytest.mark.parametrize("cells", [{}, {"nokit_buf_1": "a made-up cell"}, {"sky130_fd_sc_hd__nand2_1": "no stage"}])
+def test_ci_rlc_sample_without_a_stage_driver_fails(cells):
+    kit = dataclasses.replace(kits.kit("sky130"), ci_rlc_cells=cells)
+
+    with pytest.raises(kits.KitError, match="RLC sample of sky130 names no stage driver or unknown ones"):
+        kit.ci_rlc_sample()

@@ -1,4 +1,5 @@
 import copy
+import dataclasses
 import math
 import re
 from collections import Counter
@@ -326,3 +327,201 @@ def test_driver_resistance_needs_positive_slope(tmp_path):
 
     with pytest.raises(NetError, match="driver: the slew tables give no positive Rd"):
         nets.driver_resistance(library, StandInKit(), "driver")
+
+
+# RLC lines
+
+def test_loop_inductance_by_hand():
+    # mu0 / (2 pi) ln(8 h / w + w / 4 h) for a narrow strip, mu0 / (w / h + 1.393 + 0.667 ln(w / h + 1.444)) for
+    # a wide one; the two forms meet within 0.5% at w = h
+    assert nets.loop_inductance(1.0, 2.0) == close(2e-7 * math.log(16.125), 1e-6)
+    assert nets.loop_inductance(4.0, 1.0) == close(4e-7 * math.pi / (4 + 1.393 + 0.667 * math.log(5.444)), 1e-6)
+    narrow, wide = nets.loop_inductance(1.0, 1.0), nets.loop_inductance(1.0 + 1e-12, 1.0)
+    assert narrow == close(wide, 5e-3)
+    # a wider strip or a nearer return has less inductance
+    assert nets.loop_inductance(2.0, 1.0) < nets.loop_inductance(1.5, 1.0)
+    assert nets.loop_inductance(2.0, 0.5) < nets.loop_inductance(2.0, 1.0)
+
+
+@pytest.mark.parametrize("width, height", [(0.0, 1.0), (1.0, 0.0), (-1.0, 1.0)])
+def test_loop_inductance_refuses_a_strip_without_size(width, height):
+    with pytest.raises(NetError, match="has no inductance"):
+        nets.loop_inductance(width, height)
+
+
+@pytest.mark.parametrize("kit_name, layer, below, gap", [
+    # sky130 from the magic technology file: met4 at 4.0211 um over met3 at 2.7861 um, 0.845 um thick; met5 at
+    # 5.3711 um over met4, 0.845 um thick
+    ("sky130", "met4", "met3", 4.0211 - 2.7861 - 0.845),
+    ("sky130", "met5", "met4", 5.3711 - 4.0211 - 0.845),
+    # sg13g2 from the technology LEF: TopMetal1 at 6.16 um over Metal5 at 4.88 um, 0.45 um thick; TopMetal2 at
+    # 11.16 um over TopMetal1, 2.0 um thick
+    ("sg13g2", "TopMetal1", "Metal5", 6.16 - 4.88 - 0.45),
+    ("sg13g2", "TopMetal2", "TopMetal1", 11.16 - 6.16 - 2.0),
+])
+def test_return_heights(layer_tables, kit_name, layer, below, gap):
+    found = layer_tables[kit_name][layer]
+
+    assert found.return_layer == below
+    assert found.return_height == close(gap)
+    assert found.inductance(1000.0, 4.0) == close(nets.loop_inductance(4.0, gap) * 1e-3)
+
+
+def test_stack_without_the_layer(tmp_path):
+    kit = kits.kit("sky130")
+    stack = tmp_path / "small.tech"
+    stack.write_text("extract\n height allm4 4.0211 0.845\nend\n")
+    other = dataclasses.replace(kit, stack=str(stack))
+
+    assert nets.read_stack(other, "met4") == (4.0211, 0.845)
+    with pytest.raises(NetError, match="no height line of allm5"):
+        nets.read_stack(other, "met5")
+
+
+def test_layer_below_that_is_not_below(tmp_path):
+    kit = dataclasses.replace(kits.kit("sky130"), rlc_layers=(("met3", "met4"),))
+
+    with pytest.raises(NetError, match="met3 at 2.7861 um does not lie above met4"):
+        nets.layers(kit)
+
+
+def family_values(layer_tables):
+    for name in KITS:
+        kit = kits.kit(name)
+        for layer, _ in kit.rlc_layers:
+            found = layer_tables[name][layer]
+            for width in (max(nets.RLC_WIDTHS[0], found.width), nets.RLC_WIDTHS[1]):
+                yield name, layer, width, found.inductance(1000.0, width) * 1e9
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: over the return layer directly below, the lines of sky130 and "
+                   "the wider lines of sg13g2 TopMetal1 have less than 0.2 nH/mm (0.052 on sky130 met4 at 8 um)")
+def test_inductance_per_length_in_range(layer_tables):
+    outside = [f"{name} {layer} {width:g} um: {value:.3f} nH/mm" for name, layer, width, value in
+               family_values(layer_tables) if not 0.2 <= value <= 1.5]
+
+    assert not outside, "; ".join(outside)
+
+
+def test_inductance_per_length_below_the_range_where_the_return_is_near(layer_tables):
+    # the listed miss above, held to its figures, so that a change of formula or stack shows
+    found = {(name, layer, width): round(value, 3) for name, layer, width, value in family_values(layer_tables)}
+
+    assert found == {("sky130", "met4", 1.6): 0.189, ("sky130", "met4", 8.0): 0.052,
+                     ("sky130", "met5", 1.6): 0.225, ("sky130", "met5", 8.0): 0.066,
+                     ("sg13g2", "TopMetal1", 1.64): 0.300, ("sg13g2", "TopMetal1", 8.0): 0.099,
+                     ("sg13g2", "TopMetal2", 2.0): 0.500, ("sg13g2", "TopMetal2", 8.0): 0.251}
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_rlc_plan(name):
+    kit = kits.kit(name)
+    plan = nets.rlc_plan(kit)
+    others = {spec.seed for spec in nets.plan(kit)}
+
+    for split, low, high in (("rlc_tuning", 5000, 5099), ("rlc_heldout", 6000, 6099)):
+        members = [spec for spec in plan if spec.split == split]
+        assert len(members) >= 8
+        assert all(spec.family == "rlc" and low <= spec.seed <= high for spec in members)
+    assert not others & {spec.seed for spec in plan}
+    assert len({spec.name for spec in plan}) == len(plan)
+
+
+def rlc_lines(name, layer_tables):
+    kit = kits.kit(name)
+    return [(spec, nets.generate(kit, spec, layers_=layer_tables[name]), nets.rlc_geometry(kit, spec, layer_tables[name]))
+            for spec in nets.rlc_plan(kit)]
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_rlc_lines_span_the_family(layer_tables, name):
+    kit = kits.kit(name)
+    lines = rlc_lines(name, layer_tables)
+
+    for split in nets.RLC_SPLITS:
+        for layer, _ in kit.rlc_layers:
+            members = [(width, length) for spec, _, (found, width, length) in lines
+                       if spec.split == split and found.name == layer]
+            low = max(nets.RLC_WIDTHS[0], layer_tables[name][layer].width)
+            assert len(members) >= 4
+            widths, lengths = [width for width, _ in members], [length for _, length in members]
+            if split == "rlc_tuning":
+                assert (min(widths), max(widths)) == (close(low), close(nets.RLC_WIDTHS[1]))
+                assert (min(lengths), max(lengths)) == (close(500.0), close(3000.0))
+            assert low <= min(widths) and max(widths) <= nets.RLC_WIDTHS[1]
+            assert 500.0 <= min(lengths) and max(lengths) <= 3000.0
+            # the lines of one layer and split span more than a factor of two in length
+            assert max(lengths) / min(lengths) > 2
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_rlc_line_sections(layer_tables, name):
+    for spec, tree, (layer, width, length) in rlc_lines(name, layer_tables):
+        tree.check()
+        sections = math.ceil(length / nets.SEGMENT_LENGTH - 1e-9)
+        assert len(tree.inductors) == sections
+        assert length / sections <= nets.SEGMENT_LENGTH
+        # each section: its resistance into a node of its own, then its inductance
+        middles = {first for first, _, _ in tree.inductors}
+        line = [resistor for resistor in tree.resistors if resistor[1] in middles]
+        assert len(line) == sections
+        assert sum(ohms for _, _, ohms in line) == close(layer.resistance(length, width))
+        assert tree.total_inductance == close(layer.inductance(length, width))
+        assert all(middle not in tree.capacitors for middle in middles)
+        far = tree.inductors[-1][1]
+        assert {tree.parents()[sink.node][0] for sink in tree.sinks} == {far}
+        assert 1 <= len(tree.sinks) <= 3
+
+
+def test_twin_merges_each_inductor_into_its_resistor(layer_tables):
+    kit = kits.kit("sky130")
+    spec = nets.rlc_plan(kit)[0]
+    tree = nets.generate(kit, spec, layers_=layer_tables["sky130"])
+    before = copy.deepcopy(tree)
+
+    twin = nets.twin(tree)
+
+    assert tree == before
+    twin.check()
+    assert not twin.inductors
+    assert twin.total_resistance == close(tree.total_resistance)
+    assert twin.total_capacitance == close(tree.total_capacitance)
+    assert twin.sinks == tree.sinks and twin.name == tree.name
+    assert len(twin.nodes) == len(tree.nodes) - len(tree.inductors)
+    with pytest.raises(NetError, match="has no inductors"):
+        nets.twin(twin)
+
+
+def test_twin_keeps_the_pin_of_an_inductor():
+    tree = spef.RCTree("n", spef.Pin("U0", "X", "driver"), [spef.Pin("U1", "A", "receiver")],
+                       resistors=[("U0:X", "n:1", 1.0)], capacitors={"n:1": 1e-15, "U1:A": 2e-15},
+                       inductors=[("n:1", "U1:A", 1e-12)])
+
+    twin = nets.twin(tree)
+
+    assert twin.resistors == [("U0:X", "U1:A", 1.0)]
+    assert twin.capacitors == {"U1:A": close(3e-15)}
+
+
+def test_with_driver_renames_an_inductor_at_the_driver_pin():
+    tree = spef.RCTree("n", spef.Pin("U0", "X", "sky130_fd_sc_hd__buf_8"), [spef.Pin("U1", "A", "receiver")],
+                       resistors=[("n:1", "U1:A", 1.0), ("U0:X", "n:2", 1.0)], capacitors={"U1:A": 2e-15},
+                       inductors=[("U0:X", "n:1", 1e-12)])
+
+    paired = nets.with_driver(tree, kits.kit("sky130").driver("sky130_fd_sc_hd__a21oi_2"))
+
+    assert paired.inductors == [("U0:Y", "n:1", 1e-12)]
+    paired.check()
+
+
+def test_rlc_line_without_an_rlc_pi_is_refused():
+    # an RC ladder's admittance has no RLC pi, so a line whose inductance is negligible has none either
+    tree = spef.RCTree("n", spef.Pin("U0", "X", "driver"), [spef.Pin("U1", "A", "receiver")])
+    ends = ["U0:X", "n:2", "n:4", "n:6", "U1:A"]
+    for index, (start, end) in enumerate(zip(ends, ends[1:])):
+        tree.resistors.append((start, f"n:{2 * index + 1}", 100.0))
+        tree.inductors.append((f"n:{2 * index + 1}", end, 1e-15))
+        tree.capacitors[end] = 10e-15
+
+    with pytest.raises(NetError, match="n has no RLC pi, so it cannot be a gated RLC line"):
+        nets.gated_rlc_pi(tree, {"rise": {"U1:A": 1e-15}, "fall": {"U1:A": 1e-15}})

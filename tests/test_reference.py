@@ -453,3 +453,149 @@ def test_batches_of_an_unknown_driver_fail():
     kit = kits.kit("sky130")
     with pytest.raises(reference.ReferenceError, match="no stage driver nokit_buf_1"):
         reference.batches(kit, kit.corner(), None, [], drivers=["nokit_buf_1"])
+
+
+# RLC lines and their twins
+
+def small_line(name="line", inductance=1e-9):
+    """A line of one section of R and L with 8 fF at its end and a stub to its sink; its time of flight is
+    sqrt(1 nH * 10 fF) = 3.16 ps, in flight bin 1, [2 ps, 4 ps)."""
+    driver = spef.Pin("U0", "X", "sg13g2_buf_4")
+    sink = spef.Pin("U1", "A", "sg13g2_inv_1")
+    tree = spef.RCTree(name, driver, [sink], [(driver.node, f"{name}:1", 100.0), (f"{name}:2", sink.node, 1.0)],
+                       {driver.node: 1e-15, f"{name}:2": 8e-15, sink.node: 1e-15},
+                       inductors=[(f"{name}:1", f"{name}:2", inductance)])
+    return reference.Net(tree, "rlc_tuning", "rlc", "far", Path(f"{name}.spef"), flight=nets.time_of_flight(tree))
+
+
+def test_line_and_twin_share_a_class_with_a_flight_bin(tmp_path):
+    library = write_library(tmp_path / "small.lib")
+    line, twin = reference.with_twins([small_line()])
+
+    assert (twin.twin, twin.name, twin.tree.inductors) == (True, "line_twin", [])
+    assert line.flight == twin.flight == pytest.approx(math.sqrt(1e-9 * 10e-15), rel=1e-12)
+    scale = reference.time_class(library, small_pair(line))
+    assert scale == reference.time_class(library, small_pair(twin))
+    assert scale.flight == 1 and scale.label().endswith("f1")
+    assert reference.time_class(library, small_pair(small_net())).flight is None
+
+
+def test_with_twins_adds_a_twin_after_each_rlc_line_only():
+    found = reference.with_twins([small_net(), small_line("first"), small_line("second")])
+
+    assert [net.name for net in found] == ["small", "first", "first_twin", "second", "second_twin"]
+
+
+def test_flight_caps_the_step_of_an_rlc_class(tmp_path):
+    batch = small_batch(tmp_path)
+    line = small_line()
+    rlc = dataclasses.replace(batch, name="rlc_batch", pairs=[small_pair(line)])
+    condition = reference.Condition(batch.arcs[0], (), "rise", 100e-12)
+
+    stop, step = rlc.settings(condition)
+
+    # the edge alone allows 5.3 ps; the class's shortest flight is 2 ps
+    assert step == pytest.approx(reference.FLIGHT_STEP * 2e-12, rel=1e-12, abs=0)
+    assert step <= reference.FLIGHT_STEP * line.flight
+    assert batch.settings(condition)[1] > step
+
+
+def test_rlc_lines_have_no_physical_batches(tmp_path):
+    library = write_library(tmp_path / "small.lib")
+    found = reference.batches(KIT, CORNER, library, reference.with_twins([small_line()]), drivers=["sg13g2_buf_4"])
+
+    assert [(batch.kind, len(batch.pairs)) for batch in found] == [(reference.GATE, 2)]
+    assert "_rlc_tuning_" in found[0].name
+
+
+def rlc_outcomes(tmp_path, delays, order):
+    """Outcomes of a line and its twin under one condition, the twin's sink delay and slew as given."""
+    library = write_library(tmp_path / "small.lib")
+    driver = KIT.driver("sg13g2_buf_4")
+    arcs = characterise.arcs(driver.function, ("A",), driver.output, driver.name)
+    condition = reference.Condition(arcs[0], (), "rise", 5e-11)
+    outcomes = []
+    for net in reference.with_twins([small_line()]):
+        batch = reference.Batch(f"batch_{net.name}", KIT, CORNER, driver, reference.GATE,
+                                [reference.Pair(net, driver, net.tree)], library, arcs=arcs)
+        changes = {"p0_s0_mid": 1.3e-10 + delays[0], "p0_s0_high": 1.5e-10 + delays[1]} if net.twin else {}
+        outcomes.append(reference.Outcome(batch, condition, None, batch.rows(condition, values(batch, **changes))))
+    return outcomes if order == "line first" else outcomes[::-1]
+
+
+@pytest.mark.parametrize("order", ["line first", "twin first"])
+def test_rlc_rows_carry_the_inductance_share(tmp_path, order):
+    lines = reference.rlc_csv_rows(KIT, CORNER, rlc_outcomes(tmp_path, (10e-12, 30e-12), order))
+    rows = [dict(zip(lines[0].split(","), line.split(","))) for line in lines[1:]]
+
+    assert lines[0].split(",") == list(reference.RLC_COLUMNS)
+    assert [(row["net"], row["node"]) for row in rows] == [("line", "U0:X"), ("line", "U1:A")]
+    driver, sink = rows
+    assert (driver["inductance_delay_share"], driver["inductance_slew_share"]) == ("1.000000", "1.000000")
+    # 30 ps with inductors against 40 ps without, and 30 ps against 60 ps
+    assert (sink["delay_ps"], sink["twin_delay_ps"], sink["inductance_delay_share"]) == ("30.0000", "40.0000",
+                                                                                         "0.750000")
+    assert (sink["slew_ps"], sink["twin_slew_ps"], sink["inductance_slew_share"]) == ("30.0000", "60.0000", "0.500000")
+    assert sink["batch"] == "batch_line" and sink["twin_batch"] == "batch_line_twin"
+
+
+@pytest.mark.parametrize("order", ["line first", "twin first"])
+def test_inductance_share_finds_the_least_and_greatest(tmp_path, order):
+    outcomes = rlc_outcomes(tmp_path, (10e-12, -10e-12), order)
+    share = reference.inductance_share(outcomes)
+
+    count, least, least_where, greatest, greatest_where = share[("sg13g2_buf_4", "sink")]["delay"]
+    assert (count, least, greatest) == (1, pytest.approx(0.75), pytest.approx(0.75))
+    count, least, _, greatest, _ = share[("sg13g2_buf_4", "sink")]["slew"]
+    assert (least, greatest) == (pytest.approx(1.5), pytest.approx(1.5))
+    assert share[("sg13g2_buf_4", "driver")]["delay"][1] == pytest.approx(1.0)
+    assert "line U1:A A.none.rise.s50p" in least_where
+
+
+def test_rlc_row_without_its_twin_fails(tmp_path):
+    outcomes = [outcome for outcome in rlc_outcomes(tmp_path, (0.0, 0.0), "line first")
+                if not outcome.batch.pairs[0].net.twin]
+
+    with pytest.raises(reference.ReferenceError, match="line__sg13g2_buf_4 U0:X, A.none.rise.s50p: its twin "
+                                                        "line_twin__sg13g2_buf_4 has no row"):
+        reference.rlc_csv_rows(KIT, CORNER, outcomes)
+    assert reference.rlc_csv_rows(KIT, CORNER, outcomes, failed={"line_twin__sg13g2_buf_4"}) == [
+        ",".join(reference.RLC_COLUMNS)]
+
+
+def test_twin_without_a_delay_gives_no_share(tmp_path):
+    outcomes = rlc_outcomes(tmp_path, (-35e-12, 0.0), "line first")
+
+    with pytest.raises(reference.ReferenceError, match="line_twin__sg13g2_buf_4 U1:A, .*delay -5 ps gives no "
+                                                        "inductance share"):
+        reference.rlc_csv_rows(KIT, CORNER, outcomes)
+
+
+def test_rc_net_in_the_rlc_folder_is_refused(tmp_path):
+    kit = kits.kit("sg13g2")
+    source = CASES / "sg13g2" / "rlc" / "tuning" / "sg13g2_rlc_tuning_5000.spef"
+    folder = tmp_path / "rlc" / "tuning"
+    folder.mkdir(parents=True)
+    twin = nets.twin(spef.read(source))
+    spef.write(twin, folder / source.name)
+
+    with pytest.raises(reference.ReferenceError, match="sg13g2_rlc_tuning_5000 of family rlc has 0 inductors"):
+        reference.committed(kit, tmp_path, ["rlc_tuning"])
+
+
+def test_rlc_line_in_the_other_split_is_refused(tmp_path):
+    kit = kits.kit("sg13g2")
+    source = CASES / "sg13g2" / "rlc" / "tuning" / "sg13g2_rlc_tuning_5000.spef"
+    folder = tmp_path / "rlc" / "heldout"
+    folder.mkdir(parents=True)
+    (folder / source.name).write_text(source.read_text())
+
+    with pytest.raises(reference.ReferenceError, match="not in the kit's net plan"):
+        reference.committed(kit, tmp_path, ["rlc_heldout"])
+
+
+def test_committed_rlc_lines_carry_their_flight():
+    found = reference.committed(KIT, CASES / "sg13g2", ["rlc_tuning", "rlc_heldout"])
+
+    assert len(found) == 16 and {net.family for net in found} == {"rlc"}
+    assert all(net.flight == pytest.approx(nets.time_of_flight(net.tree)) and net.flight > 1e-12 for net in found)

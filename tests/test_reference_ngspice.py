@@ -143,3 +143,38 @@ def test_ten_times_smaller_step_agrees(tmp_path, kit_name, net_name, driver_name
         for row, fine_row in zip(rows, fine_rows):
             assert row["delay"] == pytest.approx(fine_row["delay"], rel=5e-3, abs=0), row["node"]
             assert row["slew"] == pytest.approx(fine_row["slew"], rel=5e-3, abs=0), row["node"]
+
+
+# a ten-times smaller time step on an RLC line: the strongest buffer into the 3 mm line of the narrowest width,
+# whose inductance per length is the largest of its kit
+
+def rlc_step_rows(tmp_path, kit_name, net_name, driver_name):
+    kit = kits.kit(kit_name)
+    library = built(kit)
+    net = reference.committed(kit, CASES / kit.name, ["rlc_tuning"], [net_name])[0]
+    batch = single_batch(kit, library, driver_name, net, f"step_rlc_{kit_name}")
+    fine = dataclasses.replace(batch, name=batch.name + "_fine", step_scale=0.1)
+    arc = batch.arcs[0]
+    conditions = [reference.Condition(arc, arc.states[0], edge, kit.reference_slews[0]) for edge in ("rise", "fall")]
+
+    assert batch.time_class().flight is not None
+    assert all(batch.settings(condition)[1] <= reference.FLIGHT_STEP * net.flight for condition in conditions)
+    normal = simulate(tmp_path, kit, batch, conditions)
+    finer = simulate(tmp_path, kit, fine, conditions)
+    return [(row, fine_row) for rows, fine_rows in zip(normal, finer) for row, fine_row in zip(rows, fine_rows)]
+
+
+@pytest.mark.ngspice
+def test_ten_times_smaller_step_agrees_on_an_rlc_line(tmp_path):
+    for row, fine_row in rlc_step_rows(tmp_path, "sky130", "sky130_rlc_tuning_5001", "sky130_fd_sc_hd__buf_16"):
+        assert row["delay"] == pytest.approx(fine_row["delay"], rel=5e-3, abs=0), row["node"]
+        assert row["slew"] == pytest.approx(fine_row["slew"], rel=5e-3, abs=0), row["node"]
+
+
+@pytest.mark.ngspice
+@pytest.mark.xfail(strict=True, reason="listed miss: the driver output of sg13g2_buf_16 rises in steps of the line's "
+                   "round trip, with a step near 20%, and its slew moves by 1.9% at a ten-times smaller step")
+def test_ten_times_smaller_step_agrees_on_the_sg13g2_top_metal_line(tmp_path):
+    for row, fine_row in rlc_step_rows(tmp_path, "sg13g2", "sg13g2_rlc_tuning_5001", "sg13g2_buf_16"):
+        assert row["delay"] == pytest.approx(fine_row["delay"], rel=5e-3, abs=0), row["node"]
+        assert row["slew"] == pytest.approx(fine_row["slew"], rel=5e-3, abs=0), row["node"]

@@ -34,6 +34,19 @@ def close(value, expected):
     return value == pytest.approx(expected, rel=1e-6, abs=0)
 
 
+def inductive():
+    """A line of two sections of R and L, with a branch to a second sink from the middle node."""
+    return RCTree(
+        name="n1",
+        driver=Pin("U0", "X", BUFFER),
+        sinks=[Pin("U1", "A", INVERTER), Pin("U2", "A", INVERTER)],
+        resistors=[("U0:X", "n1:1", 2.5), ("n1:2", "n1:3", 2.5), ("n1:4", "U1:A", 0.1), ("n1:2", "U2:A", 0.1)],
+        capacitors={"n1:2": 10e-15, "n1:4": 5e-15, "U1:A": 0.5e-15, "U2:A": 0.5e-15},
+        inductors=[("n1:1", "n1:2", 0.025e-9), ("n1:3", "n1:4", 0.0125e-9)],
+        notes=["two RLC sections"],
+    )
+
+
 # round trip
 
 def test_round_trip(tmp_path):
@@ -58,6 +71,40 @@ def test_round_trip(tmp_path):
     assert write(back) == text
 
 
+def test_round_trip_with_inductors(tmp_path):
+    tree = inductive()
+    path = tmp_path / "n1.spef"
+
+    text = write(tree, path)
+    back = read(path)
+
+    lines = text.splitlines()
+    assert lines[lines.index("*INDUC") + 1:lines.index("*END")] == ["1 n1:1 n1:2 2.5e-05", "2 n1:3 n1:4 1.25e-05"]
+    assert lines.index("*RES") < lines.index("*INDUC")
+    assert [(first, second) for first, second, _ in back.inductors] == [("n1:1", "n1:2"), ("n1:3", "n1:4")]
+    for (_, _, henries), (_, _, expected) in zip(back.inductors, tree.inductors):
+        assert close(henries, expected)
+    assert back.nodes == tree.nodes
+    assert write(back) == text
+
+
+def test_net_without_inductors_has_no_inductance_section():
+    assert "*INDUC" not in write(branched())
+
+
+def test_inductor_in_millihenries(tmp_path):
+    path = tmp_path / "net.spef"
+    lines = edited("2 n1:1 U1:A 20", "2 n1:4 U1:A 20")
+    lines = [("*L_UNIT 1 MH" if line == "*L_UNIT 1 UH" else line) for line in lines]
+    lines = lines[:lines.index("*END")] + ["*INDUC", "1 n1:1 n1:4 2", "*END"]
+    path.write_text("\n".join(lines) + "\n")
+
+    tree = read(path)
+
+    assert tree.inductors == [("n1:1", "n1:4", pytest.approx(2e-3, rel=1e-12))]
+    assert tree.path_resistance("U1:A") == 10 + 20
+
+
 def test_header():
     tree = branched()
 
@@ -65,7 +112,7 @@ def test_header():
 
     assert lines[:3] == ["// reference net for sky130 buf_8", "// branch lengths are unequal", '*SPEF "IEEE 1481-1998"']
     for line in ['*DESIGN "n1"', '*DATE ""', '*VENDOR "kozeff"', '*DESIGN_FLOW "PIN_CAP NONE"', "*T_UNIT 1 PS",
-                 "*C_UNIT 1 FF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY", f"*I U0:X O *D {BUFFER}",
+                 "*C_UNIT 1 FF", "*R_UNIT 1 OHM", "*L_UNIT 1 UH", f"*I U0:X O *D {BUFFER}",
                  f"*I U2:A I *D {INVERTER}", "1 n1:1 1.2345678", "5 n1:3 U2:A 7.7777777", "*END"]:
         assert line in lines
     total = [line for line in lines if line.startswith("*D_NET")]
@@ -153,7 +200,7 @@ BASE = [
     "*T_UNIT 1 PS",
     "*C_UNIT 1 FF",
     "*R_UNIT 1 OHM",
-    "*L_UNIT 1 HENRY",
+    "*L_UNIT 1 UH",
     "",
     "*D_NET n1 4",
     "",
@@ -230,9 +277,22 @@ REFUSALS = {
     "port": (after(f"*I U2:A I *D {INVERTER}", "*P out O"), "*P out O", r"ports \(\*P\) are not supported"),
     "bidirectional pin": (edited(f"*I U1:A I *D {INVERTER}", f"*I U1:A B *D {INVERTER}"), f"*I U1:A B *D {INVERTER}",
                           "direction B is not supported"),
-    "inductance section": (after("3 n1:1 U2:A 30", "*INDUC"), "*INDUC", r"cannot parse \*RES entry"),
+    "zero inductance": (after("3 n1:1 U2:A 30", "*INDUC", "1 n1:1 n1:4 0"), "1 n1:1 n1:4 0",
+                        "inductance 0 is not positive"),
+    "negative inductance": (after("3 n1:1 U2:A 30", "*INDUC", "1 n1:1 n1:4 -0.001"), "1 n1:1 n1:4 -0.001",
+                            "inductance -0.001 is not positive"),
+    "unknown inductance unit": (edited("*L_UNIT 1 UH", "*L_UNIT 1 NH"), "*L_UNIT 1 NH",
+                                "unknown inductance unit NH"),
+    "inductor without its unit": ([line for line in after("3 n1:1 U2:A 30", "*INDUC", "1 n1:1 n1:4 0.001")
+                                   if line != "*L_UNIT 1 UH"], "1 n1:1 n1:4 0.001", r"without an \*L_UNIT"),
+    "inductor that no resistor reaches": (after("3 n1:1 U2:A 30", "*INDUC", "1 n1:7 n1:8 0.001"), "1 n1:7 n1:8 0.001",
+                                          "inductor node n1:7 is reached by no resistor path"),
+    "inductor loop": (after("3 n1:1 U2:A 30", "*INDUC", "1 n1:1 U1:A 0.001"), "1 n1:1 U1:A 0.001",
+                      "inductor n1:1 U1:A closes a loop"),
+    "short inductor entry": (after("3 n1:1 U2:A 30", "*INDUC", "1 n1:1 n1:4"), "1 n1:1 n1:4",
+                             r"cannot parse \*INDUC entry"),
     "line before sections": (edited("*CONN", "junk", "*CONN"), "junk", r"cannot parse line before \*CONN"),
-    "unknown header": (after("*L_UNIT 1 HENRY", "*NAME_MAP"), "*NAME_MAP", "cannot parse header line"),
+    "unknown header": (after("*L_UNIT 1 UH", "*NAME_MAP"), "*NAME_MAP", "cannot parse header line"),
     "other delimiter": (edited("*DELIMITER :", "*DELIMITER ."), "*DELIMITER .", r"\*DELIMITER must be :"),
     "no spef line": (edited('*SPEF "IEEE 1481-1998"'), '*DESIGN "n1"', r"does not start with \*SPEF"),
     "text after end": (edited(None, "1 n1:1 U1:A 5"), "1 n1:1 U1:A 5", r"text after \*END"),
@@ -340,6 +400,15 @@ def test_path_resistance(order):
         tree.path_resistance("n1:9")
 
 
+def test_walk_crosses_inductors():
+    tree = inductive()
+
+    assert tree.path_resistance("U1:A") == 2.5 + 2.5 + 0.1
+    assert tree.path_resistance("U2:A") == 2.5 + 0.1
+    assert tree.parents()["n1:2"] == ("n1:1", 0.0)
+    assert tree.total_inductance == pytest.approx(0.0375e-9, rel=1e-12)
+
+
 def test_walk_refuses_loop():
     tree = unequal("long first")
     tree.resistors.append(("U1:A", "U2:A", 1.0))
@@ -391,3 +460,25 @@ def test_opensta_reads_written_file(tmp_path):
     assert float(wire.group(1)) == pytest.approx(tree.total_capacitance * 1e12, abs=2e-6)
     unannotated = output.split("unannotated drivers.")[1].split("Found")[0].split()
     assert "U0/X" not in unannotated
+
+
+def test_opensta_reads_written_rlc_file_and_drops_its_inductors(tmp_path):
+    write(inductive(), tmp_path / "n1.spef")
+    (tmp_path / "top.v").write_text(VERILOG)
+    (tmp_path / "script.tcl").write_text(
+        f"read_liberty {LIBERTY}\n"
+        "read_verilog top.v\n"
+        "link_design top\n"
+        "read_spef n1.spef\n"
+        "report_net -digits 6 n1\n"
+        "report_parasitic_annotation -report_unannotated\n"
+    )
+
+    run = subprocess.run(["sta", "-no_init", "-exit", "script.tcl"], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=120)
+    output = run.stdout + run.stderr
+
+    assert run.returncode == 0, output
+    assert not [line for line in output.splitlines() if "Warning" in line or "Error" in line], output
+    # OpenSTA parses *INDUC and keeps no inductor, so the net falls apart at each one
+    assert "Found 1 partially unannotated drivers." in output, output

@@ -216,8 +216,9 @@ def test_nets_write_their_summary_only_under_doc(moved_root, monkeypatch):
 
     monkeypatch.setattr(nets, "plan", plan)
     assert cli.main(["nets", "--kit", kit.name, "--doc"]) == 0
-    assert files_under(moved_root / "doc") == ["nets_sky130.rst"]
-    assert (moved_root / "doc" / "nets_sky130.rst").read_text() == (ROOT / "doc" / "nets_sky130.rst").read_text()
+    assert files_under(moved_root / "doc") == ["nets_rlc_sky130.rst", "nets_sky130.rst"]
+    for name in ("nets_sky130.rst", "nets_rlc_sky130.rst"):
+        assert (moved_root / "doc" / name).read_text() == (ROOT / "doc" / name).read_text()
 
 
 def test_a_centre_table_of_some_cells_is_refused(moved_root, no_simulation, capsys):

@@ -34,26 +34,31 @@ def exact_transfer(moments_):
 
 @dataclass
 class Model:
-    """A fitted transfer function as poles and residues; order 2 from four moments, or 1 from two."""
+    """A fitted transfer function as poles and residues; order 2 from four moments, or 1 from two. The poles of
+    an RLC net may be a complex pair, whose terms are conjugate and sum to a real response."""
     order: int
     gain: float
     poles: tuple
     residues: tuple
     fallback: str = ""
 
+    @property
+    def kind(self):
+        return complex if any(isinstance(pole, complex) for pole in self.poles) else float
+
     def step(self, time):
         time = np.asarray(time, dtype=float)
-        value = np.full_like(time, self.gain)
+        value = np.full(time.shape, self.gain, dtype=self.kind)
         for pole, residue in zip(self.poles, self.residues):
             value = value + residue / pole * np.exp(pole * np.maximum(time, 0.0))
-        return np.where(time > 0, value, 0.0)
+        return np.where(time > 0, value.real, 0.0)
 
     def _ramp_integral(self, time):
         time = np.maximum(np.asarray(time, dtype=float), 0.0)
-        value = self.gain * time
+        value = (self.gain * time).astype(self.kind)
         for pole, residue in zip(self.poles, self.residues):
             value = value + residue / pole ** 2 * np.expm1(pole * time)
-        return value
+        return value.real
 
     def ramp(self, time, start, duration):
         """Response to a saturated ramp from 0 to 1 that starts at start and lasts duration."""
@@ -63,7 +68,8 @@ class Model:
         return (self._ramp_integral(time - start) - self._ramp_integral(time - start - duration)) / duration
 
     def crossing(self, level, response, horizon):
-        """First time at which response(t) reaches level, found on a grid to the horizon and refined."""
+        """First time at which response(t) reaches level, found on a grid to the horizon and refined. A response
+        that overshoots and comes back crosses the level again later; only the first crossing counts."""
         grid = np.linspace(0.0, horizon, 4001)
         values = response(grid) - level
         above = np.nonzero(values >= 0)[0]
@@ -75,7 +81,7 @@ class Model:
         return brentq(lambda t: float(response(np.array([t]))[0]) - level, grid[index - 1], grid[index], xtol=1e-18)
 
     def time_constant(self):
-        return max(-1.0 / pole for pole in self.poles)
+        return max(-1.0 / complex(pole).real for pole in self.poles)
 
 
 def one_pole(m0, m1, reason=""):
@@ -85,17 +91,22 @@ def one_pole(m0, m1, reason=""):
     return Model(1, float(m0), (float(pole),), (float(-m0 * pole),), reason)
 
 
-def two_pole(m0, m1, m2, m3):
-    """The two-pole model; a fit with a pole in the right half plane or complex poles is refused."""
+def two_pole(m0, m1, m2, m3, complex_pair=False):
+    """The two-pole model. A pole with a non-negative real part is refused, and so is a complex pair unless
+    complex_pair allows one, as on an RLC net; an RC tree cannot give one."""
     b0, b1, a1, a2 = (float(value) for value in coefficients(m0, m1, m2, m3))
     if a2 == 0:
         raise UnstableFit("a2 is zero, so the fit has one pole")
     discriminant = a1 * a1 - 4 * a2
-    if discriminant < 0:
+    if discriminant < 0 and not complex_pair:
         raise UnstableFit(f"complex poles (a1 {a1:.4g}, a2 {a2:.4g})")
-    root = math.sqrt(discriminant)
-    poles = ((-a1 + root) / (2 * a2), (-a1 - root) / (2 * a2))
-    if any(pole >= 0 for pole in poles):
+    if discriminant < 0:
+        root = 1j * math.sqrt(-discriminant)
+        poles = ((-a1 + root) / (2 * a2), (-a1 - root) / (2 * a2))
+    else:
+        root = math.sqrt(discriminant)
+        poles = ((-a1 + root) / (2 * a2), (-a1 - root) / (2 * a2))
+    if any(complex(pole).real >= 0 for pole in poles):
         raise UnstableFit(f"pole in the right half plane ({poles[0]:.4g}, {poles[1]:.4g} 1/s)")
     if poles[0] == poles[1]:
         raise UnstableFit("double pole")
@@ -103,15 +114,16 @@ def two_pole(m0, m1, m2, m3):
     return Model(2, b0, poles, residues)
 
 
-def fit(moments_):
+def fit(moments_, complex_pair=False):
     """Two poles from four moments, or one pole from two where the two-pole fit is unstable, with the reason."""
     try:
-        return two_pole(*moments_[:4])
+        return two_pole(*moments_[:4], complex_pair=complex_pair)
     except UnstableFit as problem:
         return one_pole(moments_[0], moments_[1], reason=str(problem))
 
 
 def delay_and_slew(model, response, horizon, low=0.2, middle=0.5, high=0.8):
-    """Times of the 50% point and the 20% to 80% slew of a response rising to the model's gain."""
+    """Times of the 50% point and the 20% to 80% slew of a response rising to the model's gain, each level at
+    its first crossing."""
     times = [model.crossing(level * model.gain, response, horizon) for level in (low, middle, high)]
     return times[1], times[2] - times[0]

@@ -52,6 +52,12 @@ class Kit:
     local_layer: str = ""
     beyond_layer: str = ""
     lengths: dict = field(default_factory=dict)
+    # the RLC family's layers, each with the layer below it that carries the return current
+    rlc_layers: tuple = ()
+    # heights and thicknesses of the layers: the technology LEF where it gives them, else this file, whose
+    # layer names stack_names maps
+    stack: str = ""
+    stack_names: dict = field(default_factory=dict)
     receivers: tuple = ()
     reference_slews: tuple = ()
     stage_loads: tuple = ()
@@ -59,10 +65,20 @@ class Kit:
     linear_net: str = ""
     fault_nets: tuple = ()
     ci_cells: dict = field(default_factory=dict)
+    # the drivers of the held-out RLC lines in CI's first-corner sample, with the reason for each
+    ci_rlc_cells: dict = field(default_factory=dict)
 
     @property
     def ci_tuning_nets(self):
         return {self.linear_net, *self.fault_nets}
+
+    def ci_rlc_sample(self):
+        """The drivers that CI runs on the held-out RLC lines at the first corner."""
+        chosen = tuple(self.ci_rlc_cells)
+        unknown = [name for name in chosen if name not in {driver.name for driver in self.drivers if not driver.extra}]
+        if unknown or not chosen:
+            raise KitError(f"the RLC sample of {self.name} names no stage driver or unknown ones: {unknown}")
+        return tuple(driver.name for driver in self.drivers if driver.name in chosen)
 
     def ci_sample(self, corner):
         """The drivers whose reference runs and held-out stage check CI makes at a corner: every driver at the
@@ -176,6 +192,9 @@ SKY130 = Kit(
     local_layer="li1",
     beyond_layer="li1",
     lengths={"near": (40.0, 300.0), "far": (500.0, 1500.0), "beyond": (300.0, 1000.0)},
+    rlc_layers=(("met4", "met3"), ("met5", "met4")),
+    stack="{root}/sky130A/libs.tech/magic/sky130A.tech",
+    stack_names={"met3": "allm3", "met4": "allm4", "met5": "allm5"},
     receivers=(("sky130_fd_sc_hd__clkinv_4", "A"), ("sky130_fd_sc_hd__buf_8", "A"),
                ("sky130_fd_sc_hd__a21oi_2", "A1"), ("sky130_fd_sc_hd__a21oi_2", "B1")),
     reference_slews=(20e-12, 80e-12, 320e-12),
@@ -190,6 +209,7 @@ SKY130 = Kit(
                          "sky130_fd_sc_hd__buf_8": "its A fall is listed at this corner",
                          "sky130_fd_sc_hd__clkinv_4": "its A fall and A rise are listed at this corner"},
     },
+    ci_rlc_cells={"sky130_fd_sc_hd__buf_16": "the strongest buffer, whose fast edges show the inductance most"},
 )
 
 SG13G2 = Kit(
@@ -227,6 +247,7 @@ SG13G2 = Kit(
     local_layer="Metal1",
     beyond_layer="Metal1",
     lengths={"near": (40.0, 300.0), "far": (500.0, 2000.0), "beyond": (3000.0, 5000.0)},
+    rlc_layers=(("TopMetal1", "Metal5"), ("TopMetal2", "TopMetal1")),
     receivers=(("sg13g2_inv_1", "A"), ("sg13g2_nor2_1", "A"), ("sg13g2_buf_4", "A"), ("sg13g2_mux2_1", "S")),
     reference_slews=(25e-12, 100e-12, 400e-12),
     stage_loads=(4.5e-15, 225e-15),
@@ -238,6 +259,7 @@ SG13G2 = Kit(
         "fast_1p32V_m40C": {"sg13g2_buf_16": "the strongest buffer",
                             "sg13g2_buf_4": "its A fall is listed at this corner"},
     },
+    ci_rlc_cells={"sg13g2_buf_16": "the strongest buffer, whose fast edges show the inductance most"},
 )
 
 KITS = {kit.name: kit for kit in (SKY130, SG13G2)}

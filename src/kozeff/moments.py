@@ -20,8 +20,9 @@ def recursion(solve, multiply, excitation, count):
 
 @dataclass
 class System:
-    """G, C and E0 of an RC tree driven by a unit voltage source at its root, through an optional series
-    resistance (the driver's Rd), with the node order of the unknowns."""
+    """G, C and E0 of a net driven by a unit voltage source at its root, through an optional series
+    resistance (the driver's Rd), with the node order of the unknowns. The node voltages come first and the
+    inductor currents after them, in the tree's order of inductors."""
     nodes: list
     conductance: object
     capacitance: object
@@ -33,12 +34,14 @@ class System:
 
 
 def system(tree, source_resistance=0, loads=None, exact=False):
-    """G and C of the tree, with extra grounded loads (receiver pins) by node. With a source resistance the
-    driver pin is an unknown node behind it; without one the driver pin is the source itself."""
+    """G and C of the net in modified nodal form, with extra grounded loads (receiver pins) by node. With a
+    source resistance the driver pin is an unknown node behind it; without one the driver pin is the source
+    itself. An inductor from a to b adds its current i as an unknown: +i leaves a and enters b in their rows,
+    and its own row reads v_b - v_a + sL i = 0, so L stands in C on that row."""
     root = tree.driver.node
     nodes = [node for node in tree.nodes if node != root or source_resistance]
     position = {node: index for index, node in enumerate(nodes)}
-    size = len(nodes)
+    size = len(nodes) + len(tree.inductors)
     convert = sympy.nsimplify if exact else float
     entries = {}
     excitation = [convert(0)] * size
@@ -62,7 +65,22 @@ def system(tree, source_resistance=0, loads=None, exact=False):
                 excitation[position[node]] += conductance
             else:
                 add(position[node], position[other], -conductance)
+
+    # inductor rows
+    for number, (first, second, value) in enumerate(tree.inductors):
+        if not value > 0:
+            raise MomentError(f"{tree.name}: inductance {value} between {first} and {second}")
+        row = len(nodes) + number
+        for node, sign in ((first, 1), (second, -1)):
+            if node == root and not source_resistance:
+                excitation[row] += sign
+            else:
+                add(position[node], row, sign)
+                add(row, position[node], -sign)
+
     capacitance = [convert(0)] * size
+    for number, (_, _, value) in enumerate(tree.inductors):
+        capacitance[len(nodes) + number] = convert(value)
     for node, value in tree.capacitors.items():
         if node in position:
             capacitance[position[node]] += convert(value)
@@ -83,7 +101,7 @@ def system(tree, source_resistance=0, loads=None, exact=False):
 
 
 def node_moments(system_, count=4):
-    """Moments of every unknown node, as a list over orders of vectors (sympy or numpy)."""
+    """Moments of every unknown (nodes, then inductor currents), as a list over orders of vectors (sympy or numpy)."""
     if system_.exact:
         solve = system_.conductance.LUsolve
         multiply = lambda vector: system_.capacitance * vector

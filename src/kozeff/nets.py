@@ -5,11 +5,17 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
+from scipy.constants import mu_0
 
-from . import spef
+from . import pimodel, spef
 from .kits import KitError
 
 SEGMENT_LENGTH = 50.0
+# the RLC family's ranges, in micrometres; a layer whose minimum width is larger starts there
+RLC_WIDTHS = (1.6, 8.0)
+RLC_LENGTHS = (500.0, 3000.0)
+RLC_SEEDS = {"rlc_tuning": 5000, "rlc_heldout": 6000}
+RLC_SPLITS = tuple(RLC_SEEDS)
 
 
 class NetError(Exception):
@@ -25,12 +31,32 @@ class Layer:
     sheet_resistance: float
     area_capacitance: float
     edge_capacitance: float
+    # the gap from the bottom of this layer to the top of the return layer below, for RLC lines
+    return_height: float = 0.0
+    return_layer: str = ""
 
     def resistance(self, length, width=None):
         return self.sheet_resistance * length / (width or self.width)
 
     def capacitance(self, length, width=None):
         return (self.area_capacitance * (width or self.width) + 2 * self.edge_capacitance) * length
+
+    def inductance(self, length, width=None):
+        if not self.return_height > 0:
+            raise NetError(f"layer {self.name} has no return layer, so no inductance")
+        return loop_inductance(width or self.width, self.return_height) * length * 1e-6
+
+
+def loop_inductance(width, height):
+    """Inductance per metre of a strip of the given width over a return plane at the given height (in one
+    unit). It is the characteristic impedance of a microstrip line over its phase velocity, Z0 sqrt(eeff) / c,
+    in which the effective permittivity drops out, with Z0 from Pozar, Microwave Engineering, section 3.8."""
+    if not (width > 0 and height > 0):
+        raise NetError(f"a strip {width} wide at {height} above its return has no inductance")
+    ratio = width / height
+    if ratio <= 1:
+        return mu_0 / (2 * math.pi) * math.log(8 / ratio + ratio / 4)
+    return mu_0 / (ratio + 1.393 + 0.667 * math.log(ratio + 1.444))
 
 
 def _number(block, pattern, name, layer, path):
@@ -63,8 +89,48 @@ def read_layer(path, name):
     )
 
 
+def read_stack(kit, name):
+    """Bottom and thickness of a layer in micrometres: HEIGHT and THICKNESS of the technology LEF where the kit
+    has no stack file, else the layer's height line of the kit's magic technology file."""
+    if not kit.stack:
+        path = kit.path(kit.tech_lef)
+        if not path.is_file():
+            raise NetError(f"missing technology LEF {path}")
+        block = re.search(rf"^LAYER\s+{re.escape(name)}\s*$(.*?)^END\s+{re.escape(name)}\s*$", path.read_text(),
+                          re.M | re.S)
+        if not block:
+            raise NetError(f"{path}: no layer {name}")
+        return (_number(block[1], r"^\s*HEIGHT\s+([\d.]+)\s*;", "HEIGHT", name, path),
+                _number(block[1], r"^\s*THICKNESS\s+([\d.]+)\s*;", "THICKNESS", name, path))
+    path = kit.path(kit.stack)
+    if not path.is_file():
+        raise NetError(f"missing stack file {path}")
+    alias = kit.stack_names.get(name, name)
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "height" and alias in words[1].split(","):
+            try:
+                return float(words[2]), float(words[3])
+            except ValueError:
+                raise NetError(f"{path}: cannot read the height line of {alias}: {line.strip()}") from None
+    raise NetError(f"{path}: no height line of {alias} (layer {name})")
+
+
+def rlc_layer(kit, name, below):
+    """A layer of the RLC family with the gap down to its return layer."""
+    layer = read_layer(kit.path(kit.tech_lef), name)
+    bottom, _ = read_stack(kit, name)
+    lower, thickness = read_stack(kit, below)
+    gap = bottom - (lower + thickness)
+    if not gap > 0:
+        raise NetError(f"layer {name} at {bottom} um does not lie above {below} ({lower} um, {thickness} um thick)")
+    return replace(layer, return_height=gap, return_layer=below)
+
+
 def layers(kit):
-    return {name: read_layer(kit.path(kit.tech_lef), name) for name in kit.routing_layers + (kit.local_layer,)}
+    found = {name: read_layer(kit.path(kit.tech_lef), name) for name in kit.routing_layers + (kit.local_layer,)}
+    found.update({name: rlc_layer(kit, name, below) for name, below in kit.rlc_layers})
+    return found
 
 
 # building a tree
@@ -84,14 +150,20 @@ class Builder:
     def capacitor(self, node, value):
         self.tree.capacitors[node] = self.tree.capacitors.get(node, 0.0) + value
 
-    def wire(self, start, layer, length, width=None, end=None):
-        """A wire of the given length (micrometres), cut into segments of at most SEGMENT_LENGTH."""
+    def wire(self, start, layer, length, width=None, end=None, inductive=False):
+        """A wire of the given length (micrometres), cut into segments of at most SEGMENT_LENGTH. An inductive
+        wire puts each segment's inductance after its resistance, at a node of its own."""
         pieces = max(1, math.ceil(length / SEGMENT_LENGTH - 1e-9))
         node = start
         for index in range(pieces):
+            middle = self.node() if inductive else None
             following = end if (end and index == pieces - 1) else self.node()
             piece = length / pieces
-            self.tree.resistors.append((node, following, layer.resistance(piece, width)))
+            if inductive:
+                self.tree.resistors.append((node, middle, layer.resistance(piece, width)))
+                self.tree.inductors.append((middle, following, layer.inductance(piece, width)))
+            else:
+                self.tree.resistors.append((node, following, layer.resistance(piece, width)))
             self.capacitor(node, layer.capacitance(piece, width) / 2)
             self.capacitor(following, layer.capacitance(piece, width) / 2)
             node = following
@@ -197,7 +269,46 @@ def resistive(kit, spec, driver, layers_):
     return builder.tree
 
 
-FAMILIES = {"ladder": ladder, "tree": branched, "beyond": resistive}
+def rlc_geometry(kit, spec, layers_, rng=None):
+    """Layer, width and length of an RLC line. The seed's place in its split sets the layer and the width and
+    length bins: of each pair of seeds one runs from the narrowest and shortest line to the widest and longest,
+    the other from narrow and long to wide and short, on the other layer. Tuning lines sit on the ends and
+    thirds of the ranges (in ratio), held-out lines at a random place within quarters of them."""
+    rng = rng or np.random.default_rng(spec.seed)
+    index = spec.seed - RLC_SEEDS[spec.split]
+    held_out = spec.split == "rlc_heldout"
+    name, _ = kit.rlc_layers[(index + held_out) % len(kit.rlc_layers)]
+    layer = layers_[name]
+    rank = (index // 2) % 4
+    places = (rank, rank) if index % 2 == 0 else (rank, 3 - rank)
+    low_width = max(RLC_WIDTHS[0], layer.width)
+    if held_out:
+        width_place, length_place = ((place + float(rng.uniform())) / 4 for place in places)
+    else:
+        width_place, length_place = (place / 3 for place in places)
+    width = low_width * (RLC_WIDTHS[1] / low_width) ** width_place
+    length = RLC_LENGTHS[0] * (RLC_LENGTHS[1] / RLC_LENGTHS[0]) ** length_place
+    return layer, width, length
+
+
+def line(kit, spec, driver, layers_):
+    """An RLC line on an upper layer from the driver pin, with its receivers at the far end."""
+    rng = np.random.default_rng(spec.seed)
+    builder = Builder(spec.name, driver)
+    layer, width, length = rlc_geometry(kit, spec, layers_, rng)
+    node = builder.wire(driver.node, layer, length, width, inductive=True)
+    for cell, pin in _receivers(kit, rng, int(rng.integers(1, 4))):
+        builder.sink(node, spef.Pin(f"U{len(builder.tree.sinks) + 1}", pin, cell), layer)
+    per_millimetre = layer.inductance(1000.0, width) * 1e9
+    sections = math.ceil(length / SEGMENT_LENGTH - 1e-9)
+    builder.tree.notes.append(
+        f"family rlc, {layer.name} {width:.3f} um wide, {length:.0f} um in {sections} sections, "
+        f"{per_millimetre:.4f} nH/mm over {layer.return_layer} {layer.return_height:.4f} um below, seed {spec.seed}, "
+        f"{spec.split}")
+    return builder.tree
+
+
+FAMILIES = {"ladder": ladder, "tree": branched, "beyond": resistive, "rlc": line}
 
 
 def plan(kit, count=12, beyond=2):
@@ -218,6 +329,21 @@ def plan(kit, count=12, beyond=2):
     return specs
 
 
+def rlc_plan(kit, count=8):
+    """The RLC lines of a kit, in splits of their own: tuning seeds from 5000, held-out seeds from 6000."""
+    specs = []
+    for split, base in RLC_SEEDS.items():
+        for index in range(count):
+            seed = base + index
+            specs.append(NetSpec(f"{kit.name}_{split}_{seed}", "rlc", "far", seed, split))
+    return specs
+
+
+def folder_of(split):
+    """The folder of a split's files under the kit's cases."""
+    return Path("rlc", split.removeprefix("rlc_")) if split in RLC_SPLITS else Path(split)
+
+
 def generate(kit, spec, driver_cell=None, layers_=None):
     layers_ = layers_ or layers(kit)
     driver = kit.driver(driver_cell) if driver_cell else kit.drivers[0]
@@ -230,9 +356,57 @@ def with_driver(tree, driver):
     pin = spef.Pin(tree.driver.instance, driver.output, driver.name)
     rename = {tree.driver.node: pin.node}
     resistors = [(rename.get(first, first), rename.get(second, second), value) for first, second, value in tree.resistors]
+    inductors = [(rename.get(first, first), rename.get(second, second), value) for first, second, value in tree.inductors]
     capacitors = {rename.get(node, node): value for node, value in tree.capacitors.items()}
     return replace(tree, driver=pin, resistors=resistors, capacitors=capacitors, sinks=list(tree.sinks),
+                   notes=list(tree.notes), inductors=inductors)
+
+
+def twin(tree):
+    """The net without its inductors: the two nodes of each inductor become one, which keeps the name of the pin
+    among them, else of the node that comes first in the tree's order."""
+    if not tree.inductors:
+        raise NetError(f"net {tree.name} has no inductors, so it has no twin")
+    tree.check()
+    order = {node: index for index, node in enumerate(tree.nodes)}
+    pins = {tree.driver.node, *(sink.node for sink in tree.sinks)}
+    group = {}
+
+    def root(node):
+        while node in group:
+            node = group[node]
+        return node
+
+    for first, second, _ in tree.inductors:
+        first, second = root(first), root(second)
+        if first in pins and second in pins:
+            raise NetError(f"net {tree.name}: an inductor joins the pins {first} and {second}")
+        if second in pins or (first not in pins and order[second] < order[first]):
+            first, second = second, first
+        group[second] = first
+    resistors = [(root(first), root(second), value) for first, second, value in tree.resistors]
+    capacitors = {}
+    for node, value in tree.capacitors.items():
+        capacitors[root(node)] = capacitors.get(root(node), 0.0) + value
+    return replace(tree, resistors=resistors, capacitors=capacitors, inductors=[], sinks=list(tree.sinks),
                    notes=list(tree.notes))
+
+
+def gated_rlc_pi(tree, loads):
+    """The RLC pi of a line at the pin loads of each output edge (edge to node to farads). Every RLC line is
+    gated, so a line without an RLC pi of positive elements at either edge is refused."""
+    found = {}
+    for edge, edge_loads in loads.items():
+        try:
+            found[edge] = pimodel.reduce_rlc(tree, edge_loads)
+        except pimodel.PiError as problem:
+            raise NetError(f"{tree.name} has no RLC pi, so it cannot be a gated RLC line: {problem}") from None
+    return found
+
+
+def time_of_flight(tree):
+    """sqrt(L C) of the whole wire: its total inductance and grounded capacitance."""
+    return math.sqrt(tree.total_inductance * tree.total_capacitance)
 
 
 # verilog wrapper

@@ -17,6 +17,7 @@ GATE = "gate"
 PHYSICAL = "physical"
 KINDS = (GATE, PHYSICAL)
 SPLITS = ("tuning", "heldout", "beyond")
+RLC_SPLITS = nets.RLC_SPLITS
 
 # every receiver output in the physical reference carries this load, whatever the cell
 RECEIVER_LOAD = 5e-15
@@ -25,6 +26,9 @@ CLASS_RATIO = 2.0
 LOAD_BASE = 1e-15
 WIRE_BASE = 1e-12
 STEPS_PER_EDGE = 10
+# an RLC pair's step is at most this share of the shortest time of flight of its class
+FLIGHT_STEP = 0.25
+FLIGHT_BASE = 1e-12
 SETTLE_ELMORES = 8
 SETTLE_MARGIN = 0.1e-9
 RAIL_MARGIN = 0.02
@@ -36,32 +40,53 @@ class ReferenceError(Exception):
 
 @dataclass(frozen=True)
 class Net:
+    """A committed net, or the twin of an RLC net without its inductors. Both carry the time of flight of the
+    RLC line, so that they fall in one class."""
     tree: object
     split: str
     family: str
     dominance: str
     path: Path
+    twin: bool = False
+    flight: float = 0.0
+
+    @property
+    def name(self):
+        return f"{self.tree.name}_twin" if self.twin else self.tree.name
 
 
 def committed(kit, folder, splits=None, names=None):
     """The committed nets of a kit, by split, read from their SPEF files."""
-    specs = {spec.name: spec for spec in nets.plan(kit)}
+    specs = {spec.name: spec for spec in nets.plan(kit) + nets.rlc_plan(kit)}
     found = []
     for split in splits or SPLITS:
-        for path in sorted((Path(folder) / split).glob("*.spef")):
+        for path in sorted((Path(folder) / nets.folder_of(split)).glob("*.spef")):
             if names and path.stem not in names:
                 continue
             tree = spef.read(path)
             spec = specs.get(tree.name)
-            if spec is None:
+            if spec is None or spec.split != split:
                 raise ReferenceError(f"{path}: net {tree.name} is not in the kit's net plan")
-            found.append(Net(tree, split, spec.family, spec.dominance, path))
+            if (spec.family == "rlc") != bool(tree.inductors):
+                raise ReferenceError(f"{path}: net {tree.name} of family {spec.family} has "
+                                     f"{len(tree.inductors)} inductors")
+            found.append(Net(tree, split, spec.family, spec.dominance, path, flight=nets.time_of_flight(tree)))
     if names:
         missing = set(names) - {net.tree.name for net in found}
         if missing:
             raise ReferenceError(f"no committed net {', '.join(sorted(missing))} in {folder}")
     if not found:
         raise ReferenceError(f"no committed nets in {folder}")
+    return found
+
+
+def with_twins(nets_):
+    """The nets, each RLC net followed by its twin."""
+    found = []
+    for net in nets_:
+        found.append(net)
+        if net.family == "rlc" and not net.twin:
+            found.append(dataclasses.replace(net, tree=nets.twin(net.tree), twin=True))
     return found
 
 
@@ -94,7 +119,7 @@ class Pair:
 
     @property
     def name(self):
-        return f"{self.net.tree.name}__{self.driver.name}"
+        return f"{self.net.name}__{self.driver.name}"
 
 
 def receiver_state(kit, cell, pin):
@@ -144,10 +169,12 @@ def bin_of(value, base):
 
 @dataclass(frozen=True)
 class TimeClass:
-    """A bin of total capacitance and a bin of wire Elmore delay. Wire bin 0 holds every delay below
-    WIRE_BASE, and bin k above it ends at WIRE_BASE * CLASS_RATIO**k."""
+    """A bin of total capacitance and a bin of wire Elmore delay, and for an RLC pair a bin of the line's time
+    of flight. Wire bin 0 holds every delay below WIRE_BASE, and bin k above it ends at
+    WIRE_BASE * CLASS_RATIO**k."""
     load: int
     wire: int
+    flight: int = None
 
     @property
     def load_low(self):
@@ -161,8 +188,13 @@ class TimeClass:
     def wire_high(self):
         return WIRE_BASE * CLASS_RATIO ** self.wire
 
+    @property
+    def flight_low(self):
+        return FLIGHT_BASE * CLASS_RATIO ** self.flight
+
     def label(self):
-        return f"c{self.load}w{self.wire}".replace("-", "m")
+        flight = "" if self.flight is None else f"f{self.flight}"
+        return f"c{self.load}w{self.wire}{flight}".replace("-", "m")
 
 
 def wire_delay(tree, loads):
@@ -177,7 +209,7 @@ def wire_delay(tree, loads):
 def time_class(library, pair):
     """The class of a pair, from its own net and sink pins alone. The smaller total capacitance of the two
     output edges places the load bin, so that the class step is never coarser than the pair's own, and the
-    larger wire delay places the wire bin."""
+    larger wire delay places the wire bin. An RLC line and its twin take the flight bin of the line."""
     totals, wires = [], []
     for edge in ("rise", "fall"):
         loads = pin_loads(library, pair.tree, edge)
@@ -187,7 +219,11 @@ def time_class(library, pair):
     if not (total > 0 and math.isfinite(total)) or not (wire >= 0 and math.isfinite(wire)):
         raise ReferenceError(f"pair {pair.name}: total capacitance {total:.4g} F and wire delay {wire:.4g} s "
                              "give no time-scale class")
-    return TimeClass(bin_of(total, LOAD_BASE), 0 if wire < WIRE_BASE else bin_of(wire, WIRE_BASE) + 1)
+    flight = pair.net.flight
+    if not (flight >= 0 and math.isfinite(flight)):
+        raise ReferenceError(f"pair {pair.name}: time of flight {flight:.4g} s gives no time-scale class")
+    return TimeClass(bin_of(total, LOAD_BASE), 0 if wire < WIRE_BASE else bin_of(wire, WIRE_BASE) + 1,
+                     bin_of(flight, FLIGHT_BASE) if flight > 0 else None)
 
 
 @dataclass
@@ -218,7 +254,8 @@ class Batch:
     def settings(self, condition):
         """Window and largest time step of one run, from the batch's class and the condition alone: the window
         settles the heaviest load and longest wire of the class, and the step follows the driver's edge into
-        half the lightest load, so a pair runs alike in every batch of its class."""
+        half the lightest load, so a pair runs alike in every batch of its class. An RLC class also keeps the
+        step to a share of its shortest time of flight."""
         scale = self.time_class()
         tables = Tables(self.library, self.driver, condition)
         full = condition.slew / (SLEW_HIGH - SLEW_LOW)
@@ -228,6 +265,8 @@ class Batch:
         stop = TIME_DELAY + full + max(delay, 0.0) + SETTLE_ELMORES * elmore + SETTLE_MARGIN
         edge = tables.slew.lookup(condition.slew, scale.load_low / 2)[0]
         step = (MIN_EDGE + max(edge, 0.0)) / STEPS_PER_EDGE
+        if scale.flight is not None:
+            step = min(step, FLIGHT_STEP * scale.flight_low)
         return stop, step * self.step_scale
 
     def split(self):
@@ -270,7 +309,7 @@ class Batch:
                     sinks.append(f"{device} {node} 0 0")
                 else:
                     sinks += self.receiver(tag, number, sink, node)
-            blocks.append(spice.render("reference_pair.sp", net=pair.tree.name, driver=self.driver.name, tag=tag,
+            blocks.append(spice.render("reference_pair.sp", net=pair.net.name, driver=self.driver.name, tag=tag,
                                        ports=" ".join(ports), elements="\n".join(elements),
                                        sinks="\n".join(sinks)).rstrip())
         body = spice.render("reference.sp", batch=self.name, kit=kit.name, corner=corner.name, kind=self.kind,
@@ -386,7 +425,7 @@ def ci_heldout_sample(kit, nets_):
 
 def batches(kit, corner, library, nets_, kinds=KINDS, physical=None, drivers=None):
     """Pairs of every stage driver (or of the named ones) with every net, in batches of one driver, one split,
-    one kind of sink and one time-scale class."""
+    one kind of sink and one time-scale class. RLC nets have pin-capacitance sinks only."""
     found = []
     unknown = set(drivers or ()) - {driver.name for driver in kit.drivers if not driver.extra}
     if unknown:
@@ -396,9 +435,11 @@ def batches(kit, corner, library, nets_, kinds=KINDS, physical=None, drivers=Non
             continue
         arcs = characterise.arcs(driver.function, kit.input_pins(driver.name), driver.output, driver.name)
         for kind in kinds:
-            for split in SPLITS:
+            for split in SPLITS + RLC_SPLITS:
+                if kind == PHYSICAL and split in RLC_SPLITS:
+                    continue
                 members = [net for net in nets_ if net.split == split
-                           and (kind == GATE or physical is None or net.tree.name in physical)]
+                           and (kind == GATE or physical is None or net.name in physical)]
                 if not members:
                     continue
                 groups = {}
@@ -528,7 +569,7 @@ def csv_rows(kit, corner, outcomes):
             pair = row["pair"]
             receiver = "" if row["role"] == "driver" else f"{row['cell']}/{row['pin']}"
             entries.append((kit.name, corner.name, outcome.batch.kind, pair.driver.name, condition.arc.pin,
-                            condition.edge, state, when, f"{condition.slew * 1e12:.6g}", pair.net.tree.name,
+                            condition.edge, state, when, f"{condition.slew * 1e12:.6g}", pair.net.name,
                             pair.net.split, pair.net.family, pair.net.dominance, row["node"], row["role"], receiver,
                             condition.output_edge, f"{row['delay'] * 1e12:.4f}", f"{row['slew'] * 1e12:.4f}",
                             outcome.batch.name))
@@ -564,4 +605,78 @@ def receiver_share(outcomes):
             median = ordered[middle] if len(ordered) % 2 else (ordered[middle - 1] + ordered[middle]) / 2
             worst = max(values, key=lambda item: (abs(item[0]), item[1]))
             summary[key][quantity] = (len(values), median, worst[0], worst[1])
+    return summary
+
+
+# RLC nets against their twins
+
+RLC_COLUMNS = COLUMNS + ("twin_delay_ps", "twin_slew_ps", "twin_batch", "inductance_delay_share",
+                         "inductance_slew_share")
+
+
+def rlc_pairs(outcomes, failed=()):
+    """Every row of an RLC net beside the same row of its twin, as (row, twin row, condition, outcome, twin
+    outcome). A row whose twin is missing fails, unless the twin's pair is among the failed ones."""
+    lines, twins = [], {}
+    for outcome in outcomes:
+        for row in outcome.rows:
+            net = row["pair"].net
+            if net.family != "rlc":
+                continue
+            key = (row["pair"].driver.name, outcome.condition.label(), net.tree.name, row["node"])
+            if net.twin:
+                twins[key] = (row, outcome)
+            else:
+                lines.append((key, row, outcome))
+    found = []
+    for key, row, outcome in lines:
+        if key not in twins:
+            pair = f"{key[2]}_twin__{key[0]}"
+            if pair in failed:
+                continue
+            raise ReferenceError(f"{row['pair'].name} {row['node']}, {key[1]}: its twin {pair} has no row")
+        twin, twin_outcome = twins[key]
+        for quantity in ("delay", "slew"):
+            if not twin[quantity] > 0:
+                raise ReferenceError(f"{twin['pair'].name} {row['node']}, {key[1]}: {quantity} "
+                                     f"{twin[quantity] * 1e12:.4g} ps gives no inductance share")
+        found.append((row, twin, outcome.condition, outcome, twin_outcome))
+    return found
+
+
+def rlc_csv_rows(kit, corner, outcomes, failed=()):
+    """The RLC table: the reference columns of each row with inductors, then its twin's delay and slew and the
+    inductance share, the value with inductors over the value without."""
+    entries = []
+    for row, twin, condition, outcome, twin_outcome in rlc_pairs(outcomes, failed):
+        pair = row["pair"]
+        state = " ".join(f"{pin}={value}" for pin, value in condition.state)
+        when = characterise.when(condition.state)[0] if len(condition.arc.states) > 1 else ""
+        receiver = "" if row["role"] == "driver" else f"{row['cell']}/{row['pin']}"
+        entries.append((kit.name, corner.name, outcome.batch.kind, pair.driver.name, condition.arc.pin, condition.edge,
+                        state, when, f"{condition.slew * 1e12:.6g}", pair.net.name, pair.net.split, pair.net.family,
+                        pair.net.dominance, row["node"], row["role"], receiver, condition.output_edge,
+                        f"{row['delay'] * 1e12:.4f}", f"{row['slew'] * 1e12:.4f}", outcome.batch.name,
+                        f"{twin['delay'] * 1e12:.4f}", f"{twin['slew'] * 1e12:.4f}", twin_outcome.batch.name,
+                        f"{row['delay'] / twin['delay']:.6f}", f"{row['slew'] / twin['slew']:.6f}"))
+    entries.sort(key=lambda entry: entry[:15])
+    return [",".join(RLC_COLUMNS)] + [",".join(entry) for entry in entries]
+
+
+def inductance_share(outcomes, failed=()):
+    """The inductance share per driver and node role: (count, least, where, greatest, where) of the delay and
+    of the slew, as ratios of the value with inductors to the value without."""
+    found = {}
+    for row, twin, condition, _, _ in rlc_pairs(outcomes, failed):
+        entry = found.setdefault((row["pair"].driver.name, row["role"]), {"delay": [], "slew": []})
+        where = f"{row['pair'].net.name} {row['node']} {condition.label()}"
+        for quantity in ("delay", "slew"):
+            entry[quantity].append((row[quantity] / twin[quantity], where))
+    summary = {}
+    for key, entry in sorted(found.items()):
+        summary[key] = {}
+        for quantity, values in entry.items():
+            least = min(values)
+            greatest = max(values)
+            summary[key][quantity] = (len(values), least[0], least[1], greatest[0], greatest[1])
     return summary

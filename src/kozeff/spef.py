@@ -22,23 +22,24 @@ class Pin:
 
 @dataclass
 class RCTree:
-    """A net rooted at its driver pin. Nodes are pin nodes (U1:A) or internal nodes (NET:3); resistors join
-    two nodes, and every node carries its grounded wire capacitance. Values are in ohms and farads."""
+    """A net rooted at its driver pin. Nodes are pin nodes (U1:A) or internal nodes (NET:3); resistors and
+    inductors join two nodes, and every node carries its grounded wire capacitance. Values are in ohms, henries
+    and farads."""
     name: str
     driver: Pin
     sinks: list
     resistors: list = field(default_factory=list)
     capacitors: dict = field(default_factory=dict)
     notes: list = field(default_factory=list)
+    inductors: list = field(default_factory=list)
 
     @property
     def nodes(self):
-        found = [self.driver.node]
-        for first, second, _ in self.resistors:
-            for node in (first, second):
-                if node not in found:
-                    found.append(node)
-        return found
+        found = {self.driver.node: None}
+        for first, second, _ in [*self.resistors, *self.inductors]:
+            found.setdefault(first)
+            found.setdefault(second)
+        return list(found)
 
     @property
     def total_capacitance(self):
@@ -48,9 +49,13 @@ class RCTree:
     def total_resistance(self):
         return sum(value for _, _, value in self.resistors)
 
+    @property
+    def total_inductance(self):
+        return sum(value for _, _, value in self.inductors)
+
     def fault(self):
-        """The first reason the net is not a tree rooted at its driver, with the resistor index, node or pin
-        it concerns, or None."""
+        """The first reason the net is not a tree rooted at its driver, with the resistor or inductor index, node
+        or pin it concerns, or None."""
         pins = [self.driver.node, *(sink.node for sink in self.sinks)]
 
         # values
@@ -60,6 +65,9 @@ class RCTree:
         for node, farads in self.capacitors.items():
             if not (math.isfinite(farads) and farads >= 0):
                 return f"capacitance {farads:g} F at {node} is negative", ("node", node)
+        for index, (first, second, henries) in enumerate(self.inductors):
+            if not (math.isfinite(henries) and henries > 0):
+                return f"inductance {henries:g} H between {first} and {second} is not positive", ("inductor", index)
 
         # names
         for position, node in enumerate(pins):
@@ -83,15 +91,23 @@ class RCTree:
                 node = group[node]
             return node
 
-        for index, (first, second, _) in enumerate(self.resistors):
+        branches = [("resistor", index, first, second) for index, (first, second, _) in enumerate(self.resistors)]
+        branches += [("inductor", index, first, second) for index, (first, second, _) in enumerate(self.inductors)]
+        for kind, index, first, second in branches:
             top_first, top_second = root(first), root(second)
             if top_first == top_second:
-                return f"resistor {first} {second} closes a loop", ("resistor", index)
+                return f"{kind} {first} {second} closes a loop", (kind, index)
             group[top_first] = top_second
 
         # reach
         driver = root(self.driver.node)
+        touched |= {node for first, second, _ in self.inductors for node in (first, second)}
         reached = {node for node in touched if root(node) == driver}
+        for index, (first, second, _) in enumerate(self.inductors):
+            for node in (first, second):
+                if node not in reached:
+                    reason = f"inductor node {node} is reached by no resistor path from driver {self.driver.node}"
+                    return reason, ("inductor", index)
         for sink in self.sinks:
             if sink.node not in reached:
                 reason = f"sink {sink.node} is not reached from driver {self.driver.node} through resistors"
@@ -107,9 +123,10 @@ class RCTree:
             raise SpefError(f"net {self.name}: {found[0]}")
 
     def adjacency(self):
-        """Each node's neighbours with the resistance to them."""
+        """Each node's neighbours with the resistance to them; an inductor counts as no resistance."""
         neighbours = {node: [] for node in self.nodes}
-        for first, second, ohms in self.resistors:
+        branches = [*self.resistors, *((first, second, 0.0) for first, second, _ in self.inductors)]
+        for first, second, ohms in branches:
             neighbours[first].append((second, ohms))
             neighbours[second].append((first, ohms))
         return neighbours
@@ -164,7 +181,7 @@ HEADER = (
     ("*T_UNIT", "1 PS"),
     ("*C_UNIT", "1 FF"),
     ("*R_UNIT", "1 OHM"),
-    ("*L_UNIT", "1 HENRY"),
+    ("*L_UNIT", "1 UH"),
 )
 
 
@@ -173,7 +190,7 @@ def _number(value):
 
 
 def write(tree, path=None):
-    """The net as a one-net SPEF file in fF and ohms, written to path when given."""
+    """The net as a one-net SPEF file in fF, ohms and microhenries, written to path when given."""
     tree.check()
     lines = [f"// {line}".rstrip() for note in tree.notes for line in (note.splitlines() or [""])]
 
@@ -193,6 +210,10 @@ def write(tree, path=None):
     lines += ["", "*RES"]
     lines += [f"{number} {first} {second} {_number(ohms)}"
               for number, (first, second, ohms) in enumerate(tree.resistors, 1)]
+    if tree.inductors:
+        lines += ["", "*INDUC"]
+        lines += [f"{number} {first} {second} {_number(henries * 1e6)}"
+                  for number, (first, second, henries) in enumerate(tree.inductors, 1)]
     lines.append("*END")
 
     text = "\n".join(lines) + "\n"
@@ -210,7 +231,7 @@ UNITS = {
     "*L_UNIT": ("inductance", {"HENRY": 1.0, "MH": 1e-3, "UH": 1e-6}),
 }
 SEPARATORS = {"*DIVIDER": "/", "*DELIMITER": ":"}
-SECTIONS = ("*CONN", "*CAP", "*RES")
+SECTIONS = ("*CONN", "*CAP", "*RES", "*INDUC")
 
 
 def _uncomment(line):
@@ -234,10 +255,12 @@ class _Reader:
         self.ended = False
         self.pins = []
         self.pin_lines = {}
-        self.numbers = {"*CAP": set(), "*RES": set()}
+        self.numbers = {"*CAP": set(), "*RES": set(), "*INDUC": set()}
         self.capacitors = {}
         self.resistors = []
         self.resistor_lines = []
+        self.inductors = []
+        self.inductor_lines = []
         self.node_lines = {}
 
     def fail(self, reason, line=None):
@@ -372,6 +395,15 @@ class _Reader:
             self.see(node, number)
             farads = self.number(tokens[2], "capacitance", number) * self.scales["*C_UNIT"]
             self.capacitors[node] = self.capacitors.get(node, 0.0) + farads
+        elif self.section == "*INDUC":
+            if "*L_UNIT" not in self.scales:
+                raise self.fail("inductor without an *L_UNIT in the header", number)
+            first, second = tokens[1], tokens[2]
+            self.see(first, number)
+            self.see(second, number)
+            henries = self.number(tokens[3], "inductance", number) * self.scales["*L_UNIT"]
+            self.inductors.append((first, second, henries))
+            self.inductor_lines.append(number)
         else:
             first, second = tokens[1], tokens[2]
             self.see(first, number)
@@ -403,17 +435,19 @@ class _Reader:
             resistors=self.resistors,
             capacitors=self.capacitors,
             notes=self.notes,
+            inductors=self.inductors,
         )
         found = tree.fault()
         if found:
             reason, (kind, key) = found
-            line = {"resistor": self.resistor_lines, "node": self.node_lines, "pin": self.pin_lines}[kind][key]
+            line = {"resistor": self.resistor_lines, "inductor": self.inductor_lines, "node": self.node_lines,
+                    "pin": self.pin_lines}[kind][key]
             raise self.fail(reason, line)
         return tree
 
 
 def read(path):
-    """One net from a SPEF file, in ohms and farads."""
+    """One net from a SPEF file, in ohms, henries and farads."""
     path = Path(path)
     reader = _Reader(path)
     for number, line in enumerate(path.read_text().splitlines(), 1):

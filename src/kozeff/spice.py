@@ -63,11 +63,13 @@ def device_value(value):
 
 
 def net_elements(tree, loads=None, prefix=""):
-    """SPICE lines of an RC tree (and grounded loads by node), with its nodes renamed n0, n1, ... in the tree's
+    """SPICE lines of a net (and grounded loads by node), with its nodes renamed n0, n1, ... in the tree's
     order after an optional prefix; returns the lines and the map from tree node to SPICE node."""
     names = {node: f"{prefix}n{index}" for index, node in enumerate(tree.nodes)}
     lines = [f"r{prefix}{index} {names[first]} {names[second]} {number(value)}"
              for index, (first, second, value) in enumerate(tree.resistors, 1)]
+    lines += [f"l{prefix}{index} {names[first]} {names[second]} {number(value)}"
+              for index, (first, second, value) in enumerate(tree.inductors, 1)]
     capacitance = dict(tree.capacitors)
     for node, value in (loads or {}).items():
         capacitance[node] = capacitance.get(node, 0.0) + value

@@ -67,9 +67,8 @@ def _quote(path):
     return "{" + str(path) + "}"
 
 
-def read_check(library, nets, folder):
-    """OpenSTA reads the library and every net (verilog, spef, top module, net name, driver pin, wire capacitance
-    in farads) with nothing but the expected lines, and reports the SPEF's wire capacitance on the net."""
+def _read(library, nets, folder, patterns):
+    """OpenSTA's report of every net, after refusing a failed run and any line outside the patterns."""
     if not shutil.which("sta"):
         raise StaError("sta is not on PATH")
     if not Path(library).is_file():
@@ -89,17 +88,46 @@ def read_check(library, nets, folder):
                              capture_output=True, text=True, stdin=subprocess.DEVNULL, cwd=folder)
     text = process.stdout + process.stderr
     (folder / "read_nets.log").write_text(text)
-    unexpected = classify(text)
+    unexpected = _unmatched(text, patterns)
     if process.returncode != 0 or unexpected:
         raise StaError(f"OpenSTA exited with {process.returncode}: {'; '.join(unexpected[:5])}")
     sections = _sections(text)
     if [top for top, _ in sections] != [net[2] for net in nets]:
         raise StaError(f"OpenSTA finished {len(sections)} of {len(nets)} nets")
+    return sections
+
+
+def read_check(library, nets, folder):
+    """OpenSTA reads the library and every net (verilog, spef, top module, net name, driver pin, wire capacitance
+    in farads) with nothing but the expected lines, and reports the SPEF's wire capacitance on the net."""
+    sections = _read(library, nets, folder, _EXPECTED)
     for (verilog, spef, top, _, driver, capacitance), (_, section) in zip(nets, sections):
         problems = net_problems(section, driver, capacitance)
         if problems:
             raise StaError(f"{top} ({Path(spef).name}): {'; '.join(problems)}")
     return len(nets)
+
+
+# OpenSTA parses the *INDUC section and drops its inductors, so an RLC net falls apart at every inductor and
+# its driver is reported as partially annotated
+_INDUCTIVE = [re.compile(r"^Found \d+ partially unannotated drivers\.$"), re.compile(r"^  \S+$")]
+
+
+def read_inductive(library, nets, folder):
+    """OpenSTA reads every RLC net with no error or warning and annotates its driver. Returns, per net, the
+    wire capacitance it reports and whether it calls the driver partially annotated."""
+    sections = _read(library, nets, folder, _EXPECTED + _INDUCTIVE)
+    found = []
+    for (verilog, spef, top, _, driver, _), (_, section) in zip(nets, sections):
+        wire = re.search(r"^ Wire capacitance: ([\d.e+-]+)(?:-[\d.e+-]+)?$", section, re.M)
+        unannotated = re.search(r"^Found \d+ unannotated drivers\.$((?:\n \S+)*)", section, re.M)
+        partial = re.search(r"^Found (\d+) partially unannotated drivers\.$", section, re.M)
+        if not (wire and unannotated and partial):
+            raise StaError(f"{top} ({Path(spef).name}): no wire capacitance or annotation report")
+        if driver in unannotated[1].split():
+            raise StaError(f"{top} ({Path(spef).name}): driver {driver} has no parasitics")
+        found.append((top, float(wire[1]) * 1e-12, int(partial[1]) > 0))
+    return found
 
 
 # report_dcalc and the timed values of reference rows

@@ -10,6 +10,17 @@ What is built is the driver library of every driver at three corners of each kit
 
 The nets in `tests/cases/KIT/` are RC ladders and branched trees, one SPEF file per net with a Verilog wrapper, made by `python -m kozeff nets --kit KIT` with a fixed seed per net (tuning seeds from 1000, held-out seeds from 2000). Their resistance and capacitance come from wire widths and lengths on the kit's routing layers (sky130 met1 and met2, sg13g2 Metal2 and Metal3), with each layer's sheet resistance, area capacitance and edge capacitance read from the kit's technology LEF. The resistive local layer (sky130 li1) appears only in stubs of 0.5 to 2 um, except in the beyond family, which lies past the gated range on purpose. The beyond family is a split of its own in `tests/cases/KIT/beyond`. Near-end-dominant members are 40 to 300 um long with light loads, and far-end-dominant members are 0.5 to 1.5 mm (sky130) or 0.5 to 2 mm (sg13g2) with three to six receivers at the far end. `doc/nets.rst` gives the layers, lengths, ratios of wire resistance to driver Rd and the gated range.
 
+The RLC family in `tests/cases/KIT/rlc/` holds single lines on the upper layers (sky130 met4 and met5, sg13g2 TopMetal1 and TopMetal2), 1.6 um (or the layer's minimum width) to 8 um wide and 0.5 to 3 mm long, in sections of at most 50 um, with one to three receivers at the far end (tuning seeds from 5000, held-out seeds from 6000, eight lines per split and kit). Each section is its resistance and inductance in series, and the SPEF files carry the inductors in `*INDUC` under `*L_UNIT 1 UH`, which every SPEF file of the project now states. Inductance per unit length is the loop inductance of a strip of width w over its return at the gap h down to the top of the layer below, Z0 sqrt(eeff) / c with Z0 of a microstrip line from Pozar, *Microwave Engineering*, section 3.8: (mu0 / 2 pi) ln(8h/w + w/4h) for w/h <= 1, and mu0 / (w/h + 1.393 + 0.667 ln(w/h + 1.444)) above. The gaps come from the sky130 magic technology file and the sg13g2 technology LEF:
+
+| kit | layer | gap to the layer below | L at the narrowest width | L at 8 um |
+|---|---|---|---|---|
+| sky130 | met4 | 0.39 um (met3) | 0.189 nH/mm (1.6 um) | 0.052 nH/mm |
+| sky130 | met5 | 0.505 um (met4) | 0.225 nH/mm (1.6 um) | 0.066 nH/mm |
+| sg13g2 | TopMetal1 | 0.83 um (Metal5) | 0.300 nH/mm (1.64 um) | 0.099 nH/mm |
+| sg13g2 | TopMetal2 | 3.0 um (TopMetal1) | 0.500 nH/mm (2 um) | 0.251 nH/mm |
+
+Most of these lie below the 0.2 to 1.5 nH/mm that the specification expects, which stands as a listed miss in `signoff/pending`. Every RLC line has a twin without its inductors, made from the same file when it is read, and an RLC pi (C2, R and L in series, C1) in place of the RC pi, which inductance makes impossible. `doc/nets.rst` gives every line's values.
+
 ## Data set
 
 `make data` writes, per kit and corner, small CSV files and reference SDF files under `build/data/KIT/CORNER/`. They are rebuilt by make and never committed. Each CSV file starts with one line beginning `#` that names the kozeff commit (followed by "with uncommitted changes in" and the first such file where a tracked source file differed from it: the code, decks, Tcl, committed nets, signoff configurations and open items, the Makefile or `pyproject.toml`, but not the manual or this file), the kit, the corner, a digest of the kit files that the runs read (the cell netlist and the model files) and the ngspice version; `pandas.read_csv(path, comment="#")` reads every file. A second `make data` with nothing changed takes every ngspice run from the cache and writes the same bytes.
@@ -159,7 +170,7 @@ The steps of `make data` can also be run alone:
 | `make plan` | refines every table of both kits at every corner from the starting grid and writes the characterisation plans under `plans/KIT/CORNER.csv` (generated files, committed) |
 | `make signoff` | `make libraries`, then `signoff run` on both kit configurations |
 | `make test` | the unit tests, in one pytest process per worker |
-| `make reference` | every driver with every committed net in ngspice, with pin-capacitance and with transistor receivers, into `build/reference/KIT/CORNER/reference.csv` |
+| `make reference` | every driver with every committed net in ngspice, with pin-capacitance and with transistor receivers, into `build/reference/KIT/CORNER/reference.csv`, and with every RLC line and its twin (pin-capacitance sinks) into `reference_rlc.csv`, whose rows carry the inductance share |
 | `make stage` | the stage model of every reference row with kozeff's and with the kit's shipped tables, into `build/stage/KIT/CORNER/`, with error histograms and the summaries in the manual |
 | `make metrics` | Elmore, D2M, one-pole, S2M and scaled S2M of every sink against ngspice on the bare nets, into `build/metrics/KIT/CORNER/metrics.csv`, with histograms |
 | `make opensta` | OpenSTA's values of every reference row under four delay calculators, into `build/sta/KIT/CORNER/opensta.csv`, and the three-stage path of each kit |
@@ -170,7 +181,7 @@ The make targets call the command line, `python -m kozeff COMMAND` (in `build/ve
 |---|---|
 | `library` | characterises the kit's drivers at one corner and writes the Liberty library, and with `--doc` the corner's centre table in `doc` |
 | `nets` | generates the kit's nets as SPEF with Verilog wrappers in `tests/cases`, and with `--doc` their summary in `doc` |
-| `read-nets` | has OpenSTA read every net with every driver, its wrapper and the library |
+| `read-nets` | has OpenSTA read every net, every RLC line and its twin with every driver, its wrapper and the library |
 | `poles` | writes the AWE poles of every sink of every committed net to `doc/awe_poles.csv` |
 | `reference` | runs every driver with the committed nets in ngspice |
 | `stage` | models every reference row and gates the held-out nets |
