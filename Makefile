@@ -48,6 +48,7 @@ $(PLANS): plan-%: venv
 
 $(LIBRARIES): library-%: venv
 	$(RUN) -m kozeff library --kit $(kit) --corner $(corner) $(doc) $(WORKER_FLAG)
+	$(RUN) -m kozeff ccs --kit $(kit) --corner $(corner) $(WORKER_FLAG)
 
 # regenerates the committed nets in tests/cases and their summary in doc; their R and C do not depend on the
 # libraries, only the Rd of nets.csv and of the summary does, which comes from the first corner's

@@ -96,8 +96,16 @@ for ((index = 0; index < count; index++)); do
     # the CCS check runs its few long second runs nearly one at a time, so it goes beside the later steps
     for kit in sky130 sg13g2; do
         corner=$(corner_at $kit $index)
-        [ -z "$corner" ] || background "ccs-$kit-$corner" step "CCS data of $kit $corner" \
-            $python -m kozeff ccs --kit $kit --corner $corner
+        [ -n "$corner" ] || continue
+        if [ $index -eq 0 ]; then
+            background "ccs-$kit-$corner" step "CCS data of $kit $corner" \
+                $python -m kozeff ccs --kit $kit --corner $corner
+        else
+            # every vector against the tables, and the second ngspice runs for CI's sample of drivers
+            sample=$($python -m kozeff.kits $kit $corner) || { echo "no CI sample of $kit $corner"; status=1; continue; }
+            background "ccs-$kit-$corner" step "CCS data of $kit $corner, second runs of $sample" \
+                $python -m kozeff ccs --kit $kit --corner $corner --cells $sample
+        fi
     done
     if [ $index -eq 0 ]; then
         background unit-tests step "unit tests over the workers" scripts/unit_tests.sh

@@ -1008,6 +1008,13 @@ def command_ccs(arguments):
 
     tails, replays, pins = [], [], []
     workers = arguments.workers or spice.default_workers()
+    if arguments.cells:
+        unknown = sorted(set(arguments.cells) - set(names))
+        if unknown:
+            raise ccs.CcsError(f"{source.relative_to(ROOT)} has no cell {', '.join(unknown)}")
+        left = [name for name in names if name not in arguments.cells]
+        print(f"second ngspice runs of {', '.join(arguments.cells)} only; not run for {', '.join(left) or 'none'}")
+        names = [name for name in names if name in arguments.cells]
     outcomes, report = ccs.all_second_runs(kit, corner, library, names, ROOT / "build" / "run" / kit.name / corner.name
                                            / "ccs", workers, cache=spice.Cache(ROOT / "build" / "cache"))
     for outcome in outcomes:
@@ -1162,6 +1169,7 @@ def command_parser():
     checker.add_argument("--kit", required=True)
     checker.add_argument("--corner")
     checker.add_argument("--workers", type=int, help="ngspice sessions (default: WORKERS, else the cores)")
+    checker.add_argument("--cells", nargs="*", help="make the second ngspice runs for these cells only")
     checker.set_defaults(handler=command_ccs)
     return parser
 
