@@ -301,14 +301,13 @@ class FakeArc:
 
 
 class FakeBatch:
-    def __init__(self, name, pairs=None, session=None):
+    def __init__(self, name, pairs=None):
         self.name = name
-        self.session = session or name
         self.arcs = [FakeArc()]
         self.pairs = [SimpleNamespace(name=pair) for pair in (pairs or [f"{name}_pair"])]
 
     def deck(self):
-        return self.session
+        return self.name
 
     def run(self, condition):
         return condition
@@ -600,29 +599,3 @@ def test_committed_rlc_lines_carry_their_flight():
 
     assert len(found) == 16 and {net.family for net in found} == {"rlc"}
     assert all(net.flight == pytest.approx(nets.time_of_flight(net.tree)) and net.flight > 1e-12 for net in found)
-
-
-def test_batches_of_one_deck_run_in_one_session_and_are_retried_pair_by_pair():
-    simulator = FakeSimulator(failing=("shared",))
-    first, second = FakeBatch("first", ["a", "b"], session="shared"), FakeBatch("second", ["c"], session="shared")
-
-    outcomes = reference.simulate([first, second, FakeBatch("other")], simulator, [1e-11], progress=lambda line: None)
-
-    assert simulator.decks.count("shared") == 1
-    assert sorted(simulator.decks) == sorted(["shared", "first_alone0", "first_alone1", "second_alone0", "other"])
-    assert sorted({row for outcome in outcomes for row in outcome.rows}) == ["a", "b", "c", "other_pair"]
-    assert [pair for pair, _, reason in simulator.report.retries[0].pairs if reason is None] == ["a", "b", "c"]
-
-
-def test_shared_deck_holds_every_class_of_a_driver_and_split():
-    kit = kits.kit("sky130")
-    library = liberty.Library(ROOT / "build" / "lib" / kit.name / kit.corner().name /
-                              f"kozeff_{kit.name}_{kit.corner().name}.lib")
-    nets_ = reference.committed(kit, ROOT / "tests" / "cases" / kit.name, ["tuning"])
-    found = [batch for batch in reference.batches(kit, kit.corner(), library, nets_, [reference.GATE])
-             if batch.driver.name == "sky130_fd_sc_hd__buf_8"]
-
-    assert len({batch.session for batch in found}) == 1 and len(found) > 1
-    assert sum(len(batch.pairs) for batch in found) == len(found[0].members) == len(nets_)
-    places = [index for batch in found for index, _ in batch.indexed()]
-    assert sorted(places) == list(range(len(nets_)))

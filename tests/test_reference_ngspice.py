@@ -92,25 +92,20 @@ def test_class_settings_cover_every_committed_pair(kit_name):
 
 # one row in two batches: the pair with the others of its class, and the pair alone
 
-# sg13g2 keeps one class to a deck; sky130 shares a deck between the classes of a driver and split
-ROW_CASES = [("sg13g2", "sg13g2_mux2_1", "sg13g2_tuning_tree_far_1003"),
-             ("sg13g2", "sg13g2_nor2_1", "sg13g2_tuning_tree_far_1003"),
-             ("sky130", "sky130_fd_sc_hd__clkinv_4", "sky130_tuning_tree_far_1003")]
+ROW_CASES = [("sg13g2_mux2_1", "sg13g2_tuning_tree_far_1003"), ("sg13g2_nor2_1", "sg13g2_tuning_tree_far_1003")]
 
 
 @pytest.mark.ngspice
-@pytest.mark.parametrize("kit_name, driver_name, net_name", ROW_CASES)
-def test_row_does_not_depend_on_its_batch(tmp_path, kit_name, driver_name, net_name):
-    kit = kits.kit(kit_name)
+@pytest.mark.parametrize("driver_name, net_name", ROW_CASES)
+def test_row_does_not_depend_on_its_batch(tmp_path, driver_name, net_name):
+    kit = kits.kit("sg13g2")
     library = built(kit)
     nets_ = reference.committed(kit, CASES / kit.name, ["tuning"])
     batch = next(batch for batch in reference.batches(kit, kit.corner(), library, nets_, [reference.GATE])
                  if batch.driver.name == driver_name and net_name in [pair.net.tree.name for pair in batch.pairs])
-    assert len(batch.members) >= 2
-    if kit.shared_decks:
-        assert len(batch.members) > len(batch.pairs)
+    assert len(batch.pairs) >= 2
     pair = next(pair for pair in batch.pairs if pair.net.tree.name == net_name)
-    alone = batch.split()[batch.pairs.index(pair)]
+    alone = dataclasses.replace(batch, name=batch.name + "_alone", pairs=[pair])
     arc = batch.arcs[-1]
     conditions = [reference.Condition(arc, arc.states[0], edge, slew) for edge in ("rise", "fall")
                   for slew in kit.reference_slews[:2]]

@@ -65,9 +65,6 @@ class Kit:
     linear_net: str = ""
     fault_nets: tuple = ()
     ci_cells: dict = field(default_factory=dict)
-    # one reference deck per driver, split and kind of sink holding every time-scale class, for a kit whose
-    # models take long to load; each run still measures one class at that class's own settings
-    shared_decks: bool = False
     # the drivers of the held-out RLC lines in CI's first-corner sample, with the reason for each
     ci_rlc_cells: dict = field(default_factory=dict)
 
@@ -205,8 +202,6 @@ SKY130 = Kit(
     physical_sample=("sky130_heldout_tree_near_2001", "sky130_heldout_tree_far_2003"),
     linear_net="sky130_tuning_ladder_far_1010",
     fault_nets=("sky130_tuning_ladder_far_1010", "sky130_tuning_ladder_far_1002", "sky130_tuning_tree_far_1003"),
-    # the combined models take about 12 CPU seconds to load, several times a deck's runs
-    shared_decks=True,
     ci_cells={
         "ss_100C_1v60": {"sky130_fd_sc_hd__buf_16": "the strongest buffer, with both output edges listed",
                          "sky130_fd_sc_hd__buf_8": "its A fall is listed at this corner"},

@@ -237,24 +237,7 @@ class Batch:
     library: object
     arcs: list = field(default_factory=list)
     step_scale: float = 1.0
-    # where the kit shares decks, every pair of the deck that this batch's runs simulate, and the deck's name;
-    # a run measures only the batch's own pairs
-    deck_pairs: list = None
-    deck_name: str = None
     scale: TimeClass = field(default=None, init=False, repr=False, compare=False)
-
-    @property
-    def members(self):
-        return self.deck_pairs if self.deck_pairs is not None else self.pairs
-
-    @property
-    def session(self):
-        return self.deck_name or self.name
-
-    def indexed(self):
-        """The batch's own pairs with their places in the deck."""
-        places = {id(pair): index for index, pair in enumerate(self.members)}
-        return [(places[id(pair)], pair) for pair in self.pairs]
 
     def pin_loads(self, tree, output_edge):
         return pin_loads(self.library, tree, output_edge)
@@ -288,8 +271,7 @@ class Batch:
 
     def split(self):
         """A batch of each pair alone, in the same class and so with the same settings."""
-        return [dataclasses.replace(self, name=f"{self.name}_alone{index}", pairs=[pair], deck_pairs=None,
-                                    deck_name=None)
+        return [dataclasses.replace(self, name=f"{self.name}_alone{index}", pairs=[pair])
                 for index, pair in enumerate(self.pairs)]
 
     # deck
@@ -304,7 +286,7 @@ class Batch:
             devices[f"@vin_{pin}[pwl]"] = points
             sources.append(f"vin_{pin} in_{pin} 0 pwl({' '.join(spice.number(value) for value in points)})")
         blocks = []
-        for index, pair in enumerate(self.members):
+        for index, pair in enumerate(self.pairs):
             tag = f"p{index}"
             elements, names = spice.net_elements(pair.tree, prefix=f"{tag}_")
             ports = []
@@ -330,11 +312,11 @@ class Batch:
             blocks.append(spice.render("reference_pair.sp", net=pair.net.name, driver=self.driver.name, tag=tag,
                                        ports=" ".join(ports), elements="\n".join(elements),
                                        sinks="\n".join(sinks)).rstrip())
-        body = spice.render("reference.sp", batch=self.session, kit=kit.name, corner=corner.name, kind=self.kind,
+        body = spice.render("reference.sp", batch=self.name, kit=kit.name, corner=corner.name, kind=self.kind,
                             models="\n".join(kit.models(corner)), netlist=kit.path(kit.netlist),
                             temp=spice.number(corner.temp), vdd=spice.number(corner.vdd),
                             sources="\n".join(sources), pairs="\n\n".join(blocks))
-        return spice.Bench(self.session, kit, corner, body, {}, devices)
+        return spice.Bench(self.name, kit, corner, body, {}, devices)
 
     def receiver(self, tag, number, sink, node):
         kit = self.kit
@@ -380,14 +362,14 @@ class Batch:
                 start = end = corner.vdd * side[pin]
             alters[f"@vin_{pin}[pwl]"] = benches.ramp(start, end, condition.slew)
         if self.kind == GATE:
-            for index, pair in enumerate(self.members):
+            for index, pair in enumerate(self.pairs):
                 loads = self.pin_loads(pair.tree, condition.output_edge)
                 for number, sink in enumerate(pair.tree.sinks):
                     alters[f"cp{index}_s{number}"] = loads[sink.node]
         levels = {"middle": DELAY_POINT * corner.vdd, "low": SLEW_LOW * corner.vdd, "high": SLEW_HIGH * corner.vdd}
         measures = [f"meas tran in_mid when v(in_{condition.arc.pin})={spice.number(levels['middle'])} cross=1"]
         expect = ["in_mid"]
-        for index, pair in self.indexed():
+        for index, pair in enumerate(self.pairs):
             for name, node, _, _ in self.nodes(index, pair):
                 measures += spice.render("node.meas", label=name, node=node,
                                          **{key: spice.number(value) for key, value in levels.items()},
@@ -404,7 +386,7 @@ class Batch:
         start_rail, end_rail = (0.0, corner.vdd) if output_edge == "rise" else (corner.vdd, 0.0)
         values = result.values
         found = []
-        for index, pair in self.indexed():
+        for index, pair in enumerate(self.pairs):
             for name, _, pin, role in self.nodes(index, pair):
                 where = f"{pair.name} {pin.node}, {condition.label()}"
                 if abs(values[f"{name}_start"] - start_rail) > RAIL_MARGIN * corner.vdd:
@@ -422,7 +404,7 @@ class Batch:
     def pair_of(self, text):
         """The pairs that a failure message names through its measurement prefixes."""
         indices = sorted({int(match) for match in re.findall(r"\bp(\d+)_", text)})
-        return [self.members[index].name for index in indices if index < len(self.members)]
+        return [self.pairs[index].name for index in indices if index < len(self.pairs)]
 
 
 def ci_heldout_sample(kit, nets_):
@@ -464,15 +446,9 @@ def batches(kit, corner, library, nets_, kinds=KINDS, physical=None, drivers=Non
                 for net in members:
                     pair = Pair(net, driver, nets.with_driver(net.tree, driver))
                     groups.setdefault(time_class(library, pair), []).append(pair)
-                scales = sorted(groups, key=lambda item: (item.load, item.wire))
-                # an RLC line's runs take far longer than a model load, so its classes keep decks of their own
-                sharing = kit.shared_decks and split not in RLC_SPLITS
-                shared = [pair for scale in scales for pair in groups[scale]] if sharing else None
-                deck = f"ref_{kit.name}_{corner.name}_{kind}_{driver.name}_{split}" if sharing else None
-                for scale in scales:
+                for scale in sorted(groups, key=lambda item: (item.load, item.wire)):
                     name = f"ref_{kit.name}_{corner.name}_{kind}_{driver.name}_{split}_{scale.label()}"
-                    found.append(Batch(name, kit, corner, driver, kind, groups[scale], library, arcs=arcs,
-                                       deck_pairs=shared, deck_name=deck))
+                    found.append(Batch(name, kit, corner, driver, kind, groups[scale], library, arcs=arcs))
     return found
 
 
@@ -511,48 +487,43 @@ def retry_csv(retries):
 
 
 def simulate(batches_, simulator, slews, progress=print, failures=None):
-    """Every run of every batch, a deck to a session, the decks shared over the simulator's workers. Batches
-    that share a deck run in its one session, each run measuring its own batch. A deck whose run fails is
-    split, and each of its pairs runs alone in a session of its own. The simulator's report records the
-    retry. A pair that fails alone stops the step, unless a failures list is given: then its batch of one and
-    the reason are added to it, and the other pairs go on. No row of a failed run is returned."""
+    """Every run of every batch, a batch to a session, the batches shared over the simulator's workers. A
+    batch whose run fails is split, and each of its pairs runs alone in a session of its own. The simulator's
+    report records the retry. A pair that fails alone stops the step, unless a failures list is given: then
+    its batch of one and the reason are added to it, and the other pairs go on. No row of a failed run is
+    returned."""
     started = time.monotonic()
     done = []
-    decks = {}
-    for batch in batches_:
-        decks.setdefault(batch.session, []).append(batch)
 
-    def prepare(group):
-        plan = [(batch, condition) for batch in group for condition in conditions(batch.arcs, slews)]
-        return group[0].deck(), plan, [batch.run(condition) for batch, condition in plan]
+    def prepare(batch):
+        plan = conditions(batch.arcs, slews)
+        return batch.deck(), plan, [batch.run(condition) for condition in plan]
 
-    def attempt(group, deck, plan, runs):
+    def attempt(batch, deck, plan, runs):
         try:
             results = simulator.run(deck, runs, workers=1)
         except spice.RunFailed as problem:
-            named = group[0].pair_of(str(problem)) or [pair.name for batch in group for pair in batch.pairs]
-            raise ReferenceError(f"batch {group[0].session}, pairs {', '.join(named)}: {problem}") from None
+            named = batch.pair_of(str(problem)) or [pair.name for pair in batch.pairs]
+            raise ReferenceError(f"batch {batch.name}, pairs {', '.join(named)}: {problem}") from None
         finally:
             simulator.release(deck)
         return [Outcome(batch, condition, result, batch.rows(condition, result))
-                for (batch, condition), result in zip(plan, results)]
+                for condition, result in zip(plan, results)]
 
-    def one(name):
-        group = decks[name]
-        prepared = prepare(group)
-        pairs = [pair for batch in group for pair in batch.pairs]
+    def one(batch):
+        prepared = prepare(batch)
         failed = []
         try:
-            outcomes = attempt(group, *prepared)
+            outcomes = attempt(batch, *prepared)
         except ReferenceError as problem:
-            if len(pairs) == 1:
-                outcomes, failed = [], [(group[0], str(problem))]
+            if len(batch.pairs) == 1:
+                outcomes, failed = [], [(batch, str(problem))]
             else:
-                outcomes, retry = [], Retry(name, str(problem))
-                for alone in (alone for batch in group for alone in batch.split()):
-                    alone_prepared = prepare([alone])
+                outcomes, retry = [], Retry(batch.name, str(problem))
+                for alone in batch.split():
+                    alone_prepared = prepare(alone)
                     try:
-                        outcomes += attempt([alone], *alone_prepared)
+                        outcomes += attempt(alone, *alone_prepared)
                         retry.pairs.append((alone.pairs[0].name, alone.name, None))
                     except ReferenceError as reason:
                         failed.append((alone, str(reason)))
@@ -564,14 +535,14 @@ def simulate(batches_, simulator, slews, progress=print, failures=None):
             raise ReferenceError("; ".join(reason for _, reason in failed))
         if failures is not None:
             failures.extend(failed)
-        done.append(name)
-        progress(f"  {len(done)} of {len(decks)} decks done ({name}, {len(pairs)} pairs, "
+        done.append(batch.name)
+        progress(f"  {len(done)} of {len(batches_)} batches done ({batch.name}, {len(batch.pairs)} pairs, "
                  f"{len(prepared[1])} runs{f', {len(failed)} pairs FAILED' if failed else ''}), "
                  f"{time.monotonic() - started:.0f} s")
         return outcomes
 
     with ThreadPoolExecutor(max_workers=simulator.workers) as pool:
-        futures = [pool.submit(one, name) for name in decks]
+        futures = [pool.submit(one, batch) for batch in batches_]
         outcomes = []
         try:
             for future in futures:
