@@ -99,7 +99,7 @@ The reference runs drive each pair at the kit's three reference input slews, and
 
 The characteriser simulates the centre of every grid cell of every table, for every state, and compares it with the bilinear value of that state's table there. Where a centre is over its budget, the midpoints of the cell's edges are simulated too, and the axis with the larger one-dimensional error gets the cell's midpoint as a new index point. The worst intervals are split first. The loop ends when every centre is within its budget or an index reaches 20 points, and the build prints the worst centre and the points added for every driver and a progress line per cell and pass. ``build/lib/KIT/CORNER/centres.csv`` gives the worst centre of every table, state and range. A cell that still has a centre over the budget is left out of the written library, and the build fails unless the cell stands in ``signoff/pending`` as ``kozeff:interpolation:CELL`` with its error.
 
-The index points that refinement chooses are the characterisation plan, written per kit and corner under ``plans/KIT/CORNER.csv`` by ``make plan`` (``python -m kozeff library --write-plan``), which refines every table from the starting grid. The files are generated and committed, and their first line names the command. ``make libraries`` starts every cell from its committed plan and refines as above. Where a centre of the plan's index is over its budget the build still adds points and writes the library, but it fails and names the cells and tables, since the committed plan no longer meets the budget and ``make plan`` must be run. CI builds from the plan alone (``--from-plan``). It simulates every index point and the centres of the grid cells whose row and column indices sum to a multiple of three, which leaves some in every row and every column, checks those centres against the budget and adds no point. The Liberty file does not depend on the centres, and the pin capacitance is read at the middle of the starting grid in both builds, so a build from the plan and a refined build from the same plan write the same bytes (``tests/test_plan.py``, on sg13g2_inv_1 refined from its starting grid and built from its committed plan). A build from the plan makes about 60% of the runs of a refined one: 6326 against 10533 for sky130 at tt_025C_1v80 and 3262 against 5347 for sg13g2 at typ_1p20V_25C (the run counts that the two builds print).
+The index points that refinement chooses are the characterisation plan, written per kit and corner under ``plans/KIT/CORNER.csv`` by ``make plan`` (``python -m kozeff library --write-plan``), which refines every table from the starting grid. The files are generated and committed, and their first line names the command. ``make libraries`` starts every cell from its committed plan and refines as above. Where a centre of the plan's index is over its budget the build still adds points and writes the library, but it fails and names the cells and tables, since the committed plan no longer meets the budget and ``make plan`` must be run. CI builds from the plan alone (``--from-plan``). It simulates every index point and the centres of the grid cells whose row and column indices sum to a multiple of six, which leaves some in every row and every column, checks those centres against the budget and adds no point. The sample was one in three until the two-core CI run of commit 97b5984 took 59.0 minutes, and one in six halves those centre runs. The Liberty file does not depend on the centres, and the pin capacitance is read at the middle of the starting grid in both builds, so a build from the plan and a refined build from the same plan write the same bytes (``tests/test_plan.py``, on sg13g2_inv_1 refined from its starting grid and built from its committed plan). A build from the plan makes about 60% of the runs of a refined one: 6326 against 10533 for sky130 at tt_025C_1v80 and 3262 against 5347 for sg13g2 at typ_1p20V_25C (the run counts that the two builds print).
 
 Reference runs
 --------------

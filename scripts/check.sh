@@ -115,7 +115,7 @@ done
 
 # the gate's reference on every held-out net and the named tuning nets at the first corner, with the held-out RLC
 # lines and their twins under the kit's strongest buffer, and on CI's sample of cells and held-out nets at the
-# later ones; the physical one on a fixed sample. make reference runs all. The
+# later ones; the physical one on a fixed sample of the first corner. make reference runs all. The
 # stage check of a corner follows its reference run, and signoff follows the first corner's, which its faults read
 first_corner_steps() {
     local kit=$1 corner=$2
@@ -135,8 +135,11 @@ for ((index = 0; index < count; index++)); do
     for kit in sky130 sg13g2; do
         corner=$(corner_at $kit $index)
         [ -n "$corner" ] || continue
+        # the physical reference runs at the first corner only; make reference runs it at every corner
+        physical=sample
+        [ $index -eq 0 ] || physical=none
         background "reference-$kit-$corner" step "reference runs of $kit $corner" \
-            $python -m kozeff reference --kit $kit --corner $corner --ci-sample --physical sample
+            $python -m kozeff reference --kit $kit --corner $corner --ci-sample --physical $physical
         ran+=("reference-$kit-$corner")
     done
     collect "${ran[@]}"

@@ -115,7 +115,7 @@ def test_sampled_centres_keep_every_row_and_column():
     assert {row for row, _ in picked} == set(range(rows))
     assert {column for _, column in picked} == set(range(columns))
     assert all((row + column) % characterise.CENTRE_SAMPLE == 0 for row, column in picked)
-    assert len(picked) == sum(1 for row in range(rows) for column in range(columns) if (row + column) % 3 == 0)
+    assert len(picked) == sum(1 for row in range(rows) for column in range(columns) if (row + column) % characterise.CENTRE_SAMPLE == 0)
 
 
 def test_sampled_centre_errors_cover_only_the_picked_cells():

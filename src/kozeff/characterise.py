@@ -20,7 +20,7 @@ STEPS_PER_WINDOW = 2000
 STEPS_PER_EDGE = 10
 MIN_EDGE = 10e-12
 # a build from the committed plan simulates one grid-cell centre in this many along each diagonal
-CENTRE_SAMPLE = 3
+CENTRE_SAMPLE = 6
 CENTRE_SAMPLE_NOTE = f"the centres whose row and column sum to a multiple of {CENTRE_SAMPLE}"
 
 # output current vectors

@@ -661,8 +661,12 @@ def command_stage(arguments):
         for arc in stale:
             report(f"{prefix}{arc} is within the bound on CI's sample of held-out nets; make stage judges it on "
                    f"every held-out net")
-    problems = (stage.gate_problems(kit, evaluated, listed, nets_, prefix, sample)
-                + stage.receiver_problems(kit, receivers, listed, nets_, f"{prefix}real-receivers"))
+    problems = stage.gate_problems(kit, evaluated, listed, nets_, prefix, sample)
+    if sample is not None and not physical:
+        report(f"CI's sample at {corner.name} runs no physical reference, so the receiver model and "
+               f"{prefix}real-receivers were not checked here; make stage checks them on every held-out net")
+    else:
+        problems += stage.receiver_problems(kit, receivers, listed, nets_, f"{prefix}real-receivers")
     if problems:
         raise stage.StageError("; ".join(problems))
     return 0
