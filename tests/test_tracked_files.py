@@ -32,11 +32,26 @@ def ci_commands():
     found = re.findall(r"\$python -m kozeff (.+)$", text, re.M)
     for target in re.findall(r"\bmake --no-print-directory (\S+)", text):
         found += make_recipe(target)
+    # a shell variable takes each value the script assigns it; $sample is the kit table's CI sample of the
+    # corner, as python -m kozeff.kits KIT CORNER prints it
+    assigned = {}
+    for variable, value in re.findall(r"^\s*(?:\[.*\]\s*\|\|\s*)?(\w+)=(\w+)\s*$", text, re.M):
+        assigned.setdefault(variable, set()).add(value)
     commands = []
     for line in found:
         for name in KITS:
-            for corner in kits.kit(name).corners:
-                commands.append(shlex.split(line.replace("$kit", name).replace("$corner", corner.name)))
+            kit = kits.kit(name)
+            for corner in kit.corners:
+                values = {"kit": [name], "corner": [corner.name],
+                          "sample": [" ".join(kit.ci_sample(corner))]}
+                variants = [line]
+                for variable in sorted(set(re.findall(r"\$(\w+)", line))):
+                    choices = values.get(variable) or sorted(assigned.get(variable, ()))
+                    if not choices:
+                        pytest.fail(f"scripts/check.sh assigns no value to ${variable} of: {line}")
+                    variants = [variant.replace(f"${variable}", choice) for variant in variants
+                                for choice in choices]
+                commands += [shlex.split(variant) for variant in variants]
     return commands
 
 
