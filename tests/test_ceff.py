@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 import pytest
+from scipy.signal import lfilter
 
 from kozeff import ceff, pimodel, spef
 from kozeff.liberty import Table
@@ -47,6 +48,37 @@ def test_thevenin_behind_the_tail_resistance_matches_the_hand_calculation():
 def test_tail_resistance_that_is_not_positive_is_refused(tail):
     with pytest.raises(ceff.CeffError, match="not a positive resistance"):
         tables(tail=tail)
+
+
+@pytest.mark.parametrize("level, duration, constant", [
+    (0.2, 100e-12, 10e-12),   # reached during the ramp
+    (0.8, 100e-12, 10e-12),   # after the ramp ends
+    (0.5, 10e-12, 100e-12),
+    (0.5, 100e-12, 0.0),
+    (0.5, 0.0, 100e-12),
+])
+def test_rc_crossing_equals_a_dense_solution_of_the_response(level, duration, constant):
+    times = np.linspace(0.0, duration + 12 * constant, 2_000_001)
+    driven = np.clip(times / duration, 0.0, 1.0) if duration else np.ones_like(times)
+    # the capacitor by the trapezoidal rule, independent of the closed form
+    if constant == 0:
+        response = driven
+    else:
+        weight = (times[1] - times[0]) / (2 * constant)
+        response = lfilter([weight / (1 + weight)] * 2, [1, -(1 - weight) / (1 + weight)], driven)
+    expected = np.interp(level, response, times)
+
+    assert ceff.rc_crossing(level, duration, constant) == pytest.approx(expected, rel=1e-4)
+
+
+def test_rc_crossing_of_a_step_is_rc_ln_2_at_half_swing():
+    assert ceff.rc_crossing(0.5, 0.0, 10e-12) == pytest.approx(10e-12 * math.log(2), rel=1e-12)
+
+
+@pytest.mark.parametrize("level", [0.0, 1.0, 1.2, -0.1])
+def test_rc_crossing_outside_the_swing_is_refused(level):
+    with pytest.raises(ceff.CeffError, match="outside the swing"):
+        ceff.rc_crossing(level, 100e-12, 10e-12)
 
 
 def test_zero_slew_is_refused_by_name():

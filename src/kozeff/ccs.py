@@ -1,4 +1,5 @@
 import math
+import weakref
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 
@@ -374,14 +375,26 @@ def tail_grid(vectors, vdd, edge, label):
     return tuple(slews), tuple(loads), table
 
 
+# every stage row of an arc reads the same grid, and integrating its vectors costs more than the rest of the row
+_tail_grids = weakref.WeakKeyDictionary()
+
+
+def _library_tail_grid(library, cell, output, pin, when, edge, label):
+    grids = _tail_grids.setdefault(library, {})
+    key = (cell, output, pin, when, edge)
+    if key not in grids:
+        vectors = library.current_vectors(cell, output, pin, edge, when)
+        grids[key] = tail_grid(vectors, supply(library), edge, label)
+    return grids[key]
+
+
 def tail_resistance(library, cell, output, pin, when, edge, slew, low, high):
     """The driver's tail resistance from the CCS vectors: the load slope of the 50% to 90% time between loads
     low and high at the given input slew, interpolated in slew and load, divided by ln 5."""
     label = f"{arc_label(cell, output, pin, when)}, output {edge}"
     if not high > low:
         raise CcsError(f"{label}: the high load {femtofarads(high)} must exceed the low {femtofarads(low)}")
-    vectors = library.current_vectors(cell, output, pin, edge, when)
-    slews, loads, table = tail_grid(vectors, supply(library), edge, label)
+    slews, loads, table = _library_tail_grid(library, cell, output, pin, when, edge, label)
     if not slews[0] <= slew <= slews[-1]:
         raise CcsError(f"{label}: slew {picoseconds(slew)} lies outside the vectors' slews "
                        f"{picoseconds(slews[0])} to {picoseconds(slews[-1])}")

@@ -3,6 +3,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 from scipy.optimize import brentq
+from scipy.special import lambertw
 
 from . import awe, moments, pimodel
 from .benches import DELAY_POINT, SLEW_HIGH, SLEW_LOW
@@ -23,17 +24,8 @@ class CeffError(Exception):
 
 # waveforms
 
-def crossing(response, level, start, horizon, points=401, monotonic=False, scalar=None):
-    """First time at or after start where response(t) reaches level, found on a grid and refined. A
-    monotonic response is bracketed by its ends alone, and may come as a scalar function."""
-    if monotonic:
-        value = scalar or (lambda t: float(response(np.array([t]))[0]))
-        end = start + horizon
-        if value(end) < level:
-            raise CeffError(f"the response never reaches {level:.3g} within {horizon:.3g} s of {start:.3g} s")
-        if value(start) >= level:
-            return float(start)
-        return brentq(lambda t: value(t) - level, start, end, xtol=1e-18)
+def crossing(response, level, start, horizon, points=401):
+    """First time at or after start where response(t) reaches level, found on a grid and refined."""
     grid = start + np.linspace(0.0, horizon, points)
     values = response(grid) - level
     above = np.nonzero(values >= 0)[0]
@@ -53,20 +45,9 @@ def _ramp_integral(time, constant):
     return time - constant * -np.expm1(-time / constant)
 
 
-def rc_value(time, start, duration, constant):
-    """A capacitor behind a resistance (time constant) driven by a saturated ramp from 0 to 1, at one time in
-    plain floats, for root finding."""
-    def integral(x):
-        if x <= 0:
-            return 0.0
-        return x if constant == 0 else x + constant * math.expm1(-x / constant)
-    return (integral(time - start) - integral(time - start - duration)) / duration
-
-
-def measure(response, start, horizon, monotonic=False, scalar=None):
+def measure(response, start, horizon):
     """50% time and 20% to 80% time of a rising response from 0 to 1."""
-    low, middle, high = (crossing(response, level, start, horizon, monotonic=monotonic, scalar=scalar)
-                         for level in (SLEW_LOW, DELAY_POINT, SLEW_HIGH))
+    low, middle, high = (crossing(response, level, start, horizon) for level in (SLEW_LOW, DELAY_POINT, SLEW_HIGH))
     return middle, high - low
 
 
@@ -81,9 +62,26 @@ class Thevenin:
     duration: float
 
 
+def rc_crossing(level, duration, constant):
+    """Time at which a capacitor behind a resistance (time constant), driven by a saturated ramp from 0 to 1
+    over duration from time zero, reaches level, in closed form. During the ramp t/RC + exp(-t/RC) = k has the
+    root k + W0(-exp(-k)); after it the response is 1 - (RC/duration) exp(-t/RC) (exp(duration/RC) - 1)."""
+    if not 0 < level < 1:
+        raise CeffError(f"level {level!r} lies outside the swing")
+    if constant == 0:
+        return level * duration
+    if duration == 0:
+        return -constant * math.log1p(-level)
+    ratio = duration / constant
+    at_end = 1 + math.expm1(-ratio) / ratio
+    if level <= at_end:
+        k = level * ratio + 1
+        return constant * (k + float(lambertw(-math.exp(-k)).real))
+    return duration + constant * math.log(-math.expm1(-ratio) / ((1 - level) * ratio))
+
+
 def rc_slew(duration, constant):
-    horizon = duration + 20 * constant
-    return measure(None, 0.0, horizon, monotonic=True, scalar=lambda t: rc_value(t, 0.0, duration, constant))[1]
+    return rc_crossing(SLEW_HIGH, duration, constant) - rc_crossing(SLEW_LOW, duration, constant)
 
 
 def fit_ramp(delay, slew, resistance, capacitance):
@@ -106,8 +104,7 @@ def fit_ramp(delay, slew, resistance, capacitance):
     if rc_slew(low, constant) >= slew:
         raise CeffError(f"no ramp fits: even a step gives more than {slew * 1e12:.4g} ps")
     duration = brentq(lambda value: rc_slew(value, constant) - slew, low, high, xtol=1e-18, rtol=1e-12)
-    middle = measure(None, 0.0, duration + 20 * constant, monotonic=True,
-                     scalar=lambda t: rc_value(t, 0.0, duration, constant))[0]
+    middle = rc_crossing(DELAY_POINT, duration, constant)
     return Thevenin(resistance, delay - middle, duration)
 
 
