@@ -1,8 +1,9 @@
-import os
-
 import pytest
 
-from kozeff import benches, characterise, kits, spice
+from kozeff import kits, spice
+from kozeff.liberty import Library
+
+from built import library_of
 
 RESISTANCE = 100e3
 LOAD = 10e-15
@@ -81,19 +82,15 @@ def test_pin_capacitance_matches_rc_charging(tmp_path, kit_name, cell, pin):
     kit = kits.kit(kit_name)
     corner = kit.corner()
     edges = ("rise", "fall")
+    library = Library(library_of(kit))
 
-    # starting grid only, so no index points are added
-    budget = characterise.Budget(max_points=benches.GRID_POINTS)
-    workers = min(4, os.cpu_count() or 1)
-    with spice.Simulator(kit, tmp_path / "runs", workers=workers) as simulator:
-        library = characterise.characterise(kit, corner, simulator, [cell], budget=budget)
+    with spice.Simulator(kit, tmp_path / "runs", workers=1) as simulator:
         results = simulator.run(rc_bench(kit, corner, cell, pin), [rc_run(corner, cell, pin, edge) for edge in edges])
 
-    capacitance = library[0]["capacitance"]
     for edge, result in zip(edges, results):
         reference = rc_capacitance(result, corner, edge)
-        measured = capacitance[(pin, edge)]
-        print(f"{kit_name} {cell} {pin} {edge}: charge {measured * 1e15:.4g} fF, "
+        measured = library.capacitance(cell, pin, edge)
+        print(f"{kit_name} {cell} {pin} {edge}: library {measured * 1e15:.4g} fF, "
               f"rc {reference * 1e15:.4g} fF, ratio {measured / reference:.4f}")
         assert agrees(measured, reference), (
             f"{cell} {pin} {edge}_capacitance {measured * 1e15:.4g} fF against rc charging {reference * 1e15:.4g} fF")
