@@ -123,7 +123,7 @@ Every driver runs every arc and side state, both input edges, and three input sl
 Batches
 ~~~~~~~
 
-A deck holds a batch: pairs of one driver, one split, one kind of sink and one time-scale class, which every run drives together, since the input sources are shared and ideal. The models are loaded once per batch, in one session, and the batches are shared over the workers. A pair's class depends on its own net and sink pins alone. The smaller total capacitance of its two output edges places it in a load bin from 2^k to 2^(k+1) fF, and the larger Elmore delay from the driver pin to a sink through the wires places it in a wire bin, below 1 ps or from 2^(j-1) to 2^j ps. The beyond family is a split of its own and never shares a batch with gated nets.
+A deck holds a batch: pairs of one driver, one kind of sink and one time-scale class, which every run drives together, since the input sources are shared and ideal. The tuning and held-out nets share batches, the beyond family and the RLC lines have batches of their own. The models are loaded once per batch, in one session, and the batches are shared over the workers. A pair's class depends on its own net and sink pins alone. The smaller total capacitance of its two output edges places it in a load bin from 2^k to 2^(k+1) fF, and the larger Elmore delay from the driver pin to a sink through the wires places it in a wire bin, below 1 ps or from 2^(j-1) to 2^j ps. The beyond family is a split of its own and never shares a batch with gated nets.
 
 The RLC lines and their twins are two nets of the reference each, in the splits ``rlc_tuning`` and ``rlc_heldout``, with pin-capacitance sinks only. Their class adds a flight bin, placed by the line's time of flight sqrt(L C) (its total inductance and wire capacitance) in bins from 2^k to 2^(k+1) ps, and a twin takes the bin of its line, so the two share every batch and every setting. The largest time step of an RLC class is at most a quarter of the bottom of its flight bin, so four steps or more fall in every line's time of flight. A row of a line and the same row of its twin give the inductance share, the delay or slew with inductors over that without. They are written to ``build/reference/KIT/CORNER/reference_rlc.csv``, whose columns are those of ``reference.csv`` followed by ``twin_delay_ps``, ``twin_slew_ps``, ``twin_batch``, ``inductance_delay_share`` and ``inductance_slew_share``, so that no RLC row reaches the steps that read ``reference.csv``. All measurements take the first crossing of every threshold (``cross=1``), which matters where a line rings.
 

@@ -505,7 +505,7 @@ def test_rlc_lines_have_no_physical_batches(tmp_path):
     found = reference.batches(KIT, CORNER, library, reference.with_twins([small_line()]), drivers=["sg13g2_buf_4"])
 
     assert [(batch.kind, len(batch.pairs)) for batch in found] == [(reference.GATE, 2)]
-    assert "_rlc_tuning_" in found[0].name
+    assert "_rlc_" in found[0].name
 
 
 def rlc_outcomes(tmp_path, delays, order):
@@ -599,3 +599,13 @@ def test_committed_rlc_lines_carry_their_flight():
 
     assert len(found) == 16 and {net.family for net in found} == {"rlc"}
     assert all(net.flight == pytest.approx(nets.time_of_flight(net.tree)) and net.flight > 1e-12 for net in found)
+
+
+def test_tuning_and_heldout_nets_share_a_batch_and_the_beyond_family_does_not(tmp_path):
+    library = write_library(tmp_path / "small.lib")
+    found_nets = [dataclasses.replace(small_net(name=name), split=split)
+                  for name, split in (("first", "tuning"), ("second", "heldout"), ("third", "beyond"))]
+    found = reference.batches(KIT, CORNER, library, found_nets, [reference.GATE], drivers=["sg13g2_buf_4"])
+
+    assert sorted(sorted(pair.net.split for pair in batch.pairs) for batch in found) == [["beyond"],
+                                                                                          ["heldout", "tuning"]]

@@ -18,6 +18,8 @@ PHYSICAL = "physical"
 KINDS = (GATE, PHYSICAL)
 SPLITS = ("tuning", "heldout", "beyond")
 RLC_SPLITS = nets.RLC_SPLITS
+# the beyond family never shares a deck with gated nets, and the RLC lines keep their flight bins to themselves
+BATCH_GROUPS = (("gated", ("tuning", "heldout")), ("beyond", ("beyond",)), ("rlc", RLC_SPLITS))
 
 # every receiver output in the physical reference carries this load, whatever the cell
 RECEIVER_LOAD = 5e-15
@@ -424,8 +426,9 @@ def ci_heldout_sample(kit, nets_):
 
 
 def batches(kit, corner, library, nets_, kinds=KINDS, physical=None, drivers=None):
-    """Pairs of every stage driver (or of the named ones) with every net, in batches of one driver, one split,
-    one kind of sink and one time-scale class. RLC nets have pin-capacitance sinks only."""
+    """Pairs of every stage driver (or of the named ones) with every net, in batches of one driver, one kind of
+    sink, one time-scale class and one group of splits: the tuning and held-out nets, the beyond family, or the
+    RLC lines. RLC nets have pin-capacitance sinks only."""
     found = []
     unknown = set(drivers or ()) - {driver.name for driver in kit.drivers if not driver.extra}
     if unknown:
@@ -435,10 +438,10 @@ def batches(kit, corner, library, nets_, kinds=KINDS, physical=None, drivers=Non
             continue
         arcs = characterise.arcs(driver.function, kit.input_pins(driver.name), driver.output, driver.name)
         for kind in kinds:
-            for split in SPLITS + RLC_SPLITS:
-                if kind == PHYSICAL and split in RLC_SPLITS:
+            for group, splits in BATCH_GROUPS:
+                if kind == PHYSICAL and group == "rlc":
                     continue
-                members = [net for net in nets_ if net.split == split
+                members = [net for net in nets_ if net.split in splits
                            and (kind == GATE or physical is None or net.name in physical)]
                 if not members:
                     continue
@@ -447,7 +450,7 @@ def batches(kit, corner, library, nets_, kinds=KINDS, physical=None, drivers=Non
                     pair = Pair(net, driver, nets.with_driver(net.tree, driver))
                     groups.setdefault(time_class(library, pair), []).append(pair)
                 for scale in sorted(groups, key=lambda item: (item.load, item.wire)):
-                    name = f"ref_{kit.name}_{corner.name}_{kind}_{driver.name}_{split}_{scale.label()}"
+                    name = f"ref_{kit.name}_{corner.name}_{kind}_{driver.name}_{group}_{scale.label()}"
                     found.append(Batch(name, kit, corner, driver, kind, groups[scale], library, arcs=arcs))
     return found
 
