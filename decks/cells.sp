@@ -1,6 +1,6 @@
 * kozeff driver bench, kit $kit, corner $corner
 $models
-.include $netlist
+$netlist
 .temp $temp
 
 vsupply vdd 0 $vdd

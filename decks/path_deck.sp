@@ -1,6 +1,6 @@
 * kozeff path $path, kit $kit, corner $corner, $edge input
 $models
-.include $netlist
+$netlist
 .temp $temp
 
 vsupply vdd 0 $vdd

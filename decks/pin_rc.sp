@@ -1,6 +1,6 @@
 * kozeff pin capacitance by rc charging, kit $kit, corner $corner, $cell pin $pin
 $models
-.include $netlist
+$netlist
 .temp $temp
 @PARAMETERS@
 

@@ -1,6 +1,6 @@
 * kozeff receiver capacitance through a sense source, kit $kit, corner $corner, $cell pin $pin
 $models
-.include $netlist
+$netlist
 .temp $temp
 
 vsupply vdd 0 $vdd

@@ -1,6 +1,6 @@
 * kozeff reference batch $batch, kit $kit, corner $corner, $kind sinks
 $models
-.include $netlist
+$netlist
 .temp $temp
 
 vsupply vdd 0 $vdd

@@ -50,7 +50,7 @@ def test_first_crossing_of_an_overshooting_waveform(tmp_path):
     model = awe.two_pole(*moments.at(system, moments.node_moments(system, 4), sink), complex_pair=True)
     edge = 5e-12
     # both times count from the start of the run, when the source is still at 0
-    delay, slew = awe.delay_and_slew(model, lambda time: model.ramp(time, START, edge), 2e-9)
+    delay, slew = awe.delay_and_slew(model, lambda time: model.ramp(time, START, edge), 2e-9, kits.THRESHOLDS_2080)
 
     elements, names = spice.net_elements(tree)
     body = spice.render("net_step.sp", net=tree.name, root=names[tree.driver.node], elements="\n".join(elements))

@@ -8,6 +8,8 @@ from kozeff import ccs, characterise, kits, receivers, spice
 from kozeff.liberty import Library
 
 VDD = 1.2
+THRESHOLDS = kits.Thresholds(0.2, 0.5, 0.8)
+ASAP7 = kits.Thresholds(0.1, 0.5, 0.9)
 SLEWS = (20e-12, 80e-12)
 LOADS = (10e-15, 50e-15)
 # ns, by slew (rows) and load (columns); every corner differs
@@ -38,19 +40,19 @@ def close(expected, rel=1e-9):
     return pytest.approx(expected, rel=rel, abs=0)
 
 
-def rectangle(slew, load, delay, transition, edge, reach=1.0, reference=60e-12):
-    """A constant current whose integral into load has exactly the given delay and 20-80 slew, stopping at
-    the given share of the swing."""
-    current = 0.6 * load * VDD / transition
-    start = reference + delay - transition / 1.2
-    end = start + reach * transition / 0.6
+def rectangle(slew, load, delay, transition, edge, reach=1.0, reference=60e-12, span=0.6):
+    """A constant current whose integral into load has exactly the given delay and slew, the slew thresholds
+    span of the swing apart, stopping at the given share of the swing."""
+    current = span * load * VDD / transition
+    start = reference + delay - transition / (2 * span)
+    end = start + reach * transition / span
     sign = 1.0 if edge == "rise" else -1.0
     return Vector(slew, load, reference, (start, end), (sign * current, sign * current))
 
 
-def grid_vectors(edge, slews=SLEWS, loads=LOADS, tables=TABLES):
+def grid_vectors(edge, slews=SLEWS, loads=LOADS, tables=TABLES, span=0.6):
     return [rectangle(slew, load, tables[f"cell_{edge}"][row][column] * 1e-9,
-                      tables[f"{edge}_transition"][row][column] * 1e-9, edge)
+                      tables[f"{edge}_transition"][row][column] * 1e-9, edge, span=span)
             for row, slew in enumerate(slews) for column, load in enumerate(loads)]
 
 
@@ -97,7 +99,7 @@ def pin_text(name, receivers):
     return text + "    }\n"
 
 
-def library_text(timings, receivers=None, slews=SLEWS, loads=LOADS):
+def library_text(timings, receivers=None, slews=SLEWS, loads=LOADS, stated=""):
     receivers = {"A": RECEIVERS, "B": RECEIVERS} if receivers is None else receivers
     body = "".join(pin_text(pin, receivers.get(pin)) for pin in ("A", "B"))
     body += '    pin (Y) {\n      direction : output;\n      function : "A&B";\n' + "".join(timings) + "    }\n"
@@ -109,7 +111,7 @@ library (tiny) {{
   current_unit : "1mA";
   capacitive_load_unit (1, pf);
   nom_voltage : {VDD};
-  lu_table_template (delay_0) {{
+{stated}  lu_table_template (delay_0) {{
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("{numbers(slews, 1e-9)}");
@@ -143,7 +145,7 @@ def good_vectors():
 def checked(tmp_path, a_vectors=None, b_vectors=None, receivers=None):
     timings = [timing_text("A", "B", good_vectors() if a_vectors is None else a_vectors, SLEWS, LOADS),
                timing_text("B", "A", good_vectors() if b_vectors is None else b_vectors, SLEWS, LOADS)]
-    return ccs.check_library(written(tmp_path, library_text(timings, receivers)), VDD)
+    return ccs.check_library(written(tmp_path, library_text(timings, receivers)), VDD, THRESHOLDS)
 
 
 def with_vector(edge, position, vector):
@@ -180,8 +182,10 @@ def test_integrate_against_hand_calculation(edge):
     assert waveform.crossing(0.8) == close((3 - math.sqrt(0.8)) * period)
     # 90% from x^2 - 2x + 0.6 = 0
     assert waveform.crossing(0.9) == close((3 - math.sqrt(0.4)) * period)
-    assert waveform.delay == close(1.0 * period)
-    assert waveform.slew == close((3 - math.sqrt(0.8) - 2 * math.sqrt(0.2)) * period)
+    assert waveform.delay(THRESHOLDS) == close(1.0 * period)
+    assert waveform.slew(THRESHOLDS) == close((3 - math.sqrt(0.8) - 2 * math.sqrt(0.2)) * period)
+    # 10% at 2 T sqrt(0.1), and 90% as above
+    assert waveform.slew(ASAP7) == close((3 - math.sqrt(0.4) - 2 * math.sqrt(0.1)) * period)
     assert waveform.reached == close(1.0)
     assert waveform.voltages[0] == (0.0 if edge == "rise" else VDD)
     assert waveform.voltages[-1] == pytest.approx(VDD if edge == "rise" else 0.0, rel=1e-9, abs=1e-12)
@@ -196,7 +200,7 @@ def test_integrate_scales_with_load():
     assert waveform.crossing(0.45) == close((3 - math.sqrt(0.4)) * 1e-11)
     assert waveform.crossing(0.6) is None
     with pytest.raises(ccs.CcsError, match="never reaches 80%"):
-        waveform.slew
+        waveform.slew(THRESHOLDS)
 
 
 @pytest.mark.parametrize("times, currents, message", [
@@ -226,20 +230,20 @@ def kicked(edge, kick):
 def test_sign_rule_allows_a_miller_kick_larger_than_the_peak(edge):
     vector = kicked(edge, 1.2e-3)
 
-    assert ccs.sign_problem(ccs.integrate(vector, vector.load, VDD, edge)) is None
+    assert ccs.sign_problem(ccs.integrate(vector, vector.load, VDD, edge), THRESHOLDS) is None
 
 
 def test_sign_rule_refuses_the_other_edge():
     vector = kicked("rise", 0.1e-3)
 
-    assert "net charge" in ccs.sign_problem(ccs.integrate(vector, vector.load, VDD, "fall"))
+    assert "net charge" in ccs.sign_problem(ccs.integrate(vector, vector.load, VDD, "fall"), THRESHOLDS)
 
 
 def test_sign_rule_refuses_a_wrong_current_after_the_delay_point():
     # the net charge is right, but the current turns round after the output passed 50%
     vector = Vector(4e-11, 1e-14, 0.0, (0.0, 10e-12, 11e-12, 12e-12, 20e-12), (1.5e-3, 1.5e-3, -0.1e-3, -0.1e-3, 0.0))
 
-    problem = ccs.sign_problem(ccs.integrate(vector, vector.load, VDD, "rise"))
+    problem = ccs.sign_problem(ccs.integrate(vector, vector.load, VDD, "rise"), THRESHOLDS)
 
     assert problem == "current -0.1 mA at 0.011 ns, after the 50% point: wrong sign for an output rise"
     assert "net charge" not in problem
@@ -412,7 +416,7 @@ def test_missing_receiver_group_fails(tmp_path):
 def test_cell_without_timing_group_fails(tmp_path):
     text = library_text([])
 
-    _, failures = ccs.check_library(written(tmp_path, text), VDD)
+    _, failures = ccs.check_library(written(tmp_path, text), VDD, THRESHOLDS)
 
     assert failures == ["and2: no timing group"]
 
@@ -423,6 +427,56 @@ def test_non_positive_receiver_value_fails(tmp_path):
     _, failures = checked(tmp_path, receivers={"A": garbled, "B": RECEIVERS})
 
     assert failures == ["and2/A receiver_capacitance1_fall: capacitance 0.0 is not a positive number"]
+
+
+# thresholds
+
+def stated(thresholds, **changed):
+    low, middle, high = thresholds.percent()
+    values = {"slew_lower_threshold_pct": low, "input_threshold_pct": middle, "output_threshold_pct": middle,
+              "slew_upper_threshold_pct": high}
+    lines = {f"{name}_{edge}": f"{value:g}" for name, value in values.items() for edge in ("rise", "fall")}
+    lines.update(changed)
+    return "".join(f"  {name} : {value};\n" for name, value in lines.items())
+
+
+def library_at(tmp_path, span, header):
+    vectors = {"rise": grid_vectors("rise", span=span), "fall": grid_vectors("fall", span=span)}
+    timings = [timing_text("A", "B", vectors, SLEWS, LOADS), timing_text("B", "A", vectors, SLEWS, LOADS)]
+    return written(tmp_path, library_text(timings, stated=header))
+
+
+def test_vectors_at_10_to_90_pass_at_the_kit_thresholds(tmp_path):
+    found, failures = ccs.check_library(library_at(tmp_path, 0.8, stated(ASAP7)), VDD, ASAP7)
+
+    assert failures == []
+    assert found.vectors == 16 and abs(found.worst_slew[0]) < 1e-9 and abs(found.worst_delay[0]) < 1e-9
+
+
+def test_vectors_at_10_to_90_read_at_20_to_80_miss_by_a_quarter(tmp_path):
+    # a straight edge spends 0.6 of its time between 20% and 80% against 0.8 between 10% and 90%
+    _, failures = ccs.check_library(library_at(tmp_path, 0.8, stated(ASAP7)), VDD, THRESHOLDS)
+
+    assert failures[0].endswith("states thresholds of 10%, 50%, 90%, the kit 20%, 50%, 80%")
+    assert len([failure for failure in failures[1:] if "slew" in failure and "(-25.00%, bound 1%)" in failure]) == 16
+    assert len(failures) == 17
+
+
+def test_library_without_stated_thresholds_is_read_at_liberty_defaults(tmp_path):
+    _, failures = ccs.check_library(library_at(tmp_path, 0.8, ""), VDD, ASAP7)
+
+    assert failures[0].endswith("states thresholds of 20%, 50%, 80%, the kit 10%, 50%, 90%")
+
+
+@pytest.mark.parametrize("changed, message", [
+    ({"slew_upper_threshold_pct_fall": "80"}, "slew_upper_threshold_pct differ between edges"),
+    ({"output_threshold_pct_rise": "40"}, "input_threshold_pct and output_threshold_pct differ"),
+    ({"slew_lower_threshold_pct_rise": "low"}, "cannot read slew_lower_threshold_pct_rise"),
+])
+def test_thresholds_that_disagree_or_are_garbled_fail(tmp_path, changed, message):
+    _, failures = ccs.check_library(library_at(tmp_path, 0.8, stated(ASAP7, **changed)), VDD, ASAP7)
+
+    assert message in failures[0]
 
 
 # tail resistance

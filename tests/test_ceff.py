@@ -3,20 +3,22 @@ import math
 import numpy as np
 import pytest
 
-from kozeff import ceff, pimodel, spef
+from kozeff import ceff, kits, pimodel, spef
 from kozeff.liberty import Table
 
 # a table whose slew rises by ln 4 times 1000 ohm per farad, so Rd is 1000 ohm everywhere
 RD = 1000.0
 SLEWS = (10e-12, 100e-12)
 LOADS = (1e-15, 10e-15, 100e-15)
+THRESHOLDS = kits.Thresholds(0.2, 0.5, 0.8)
 
 
 def tables(delay_offset=70e-12, slew_offset=53.0685e-12, tail=None):
     slope = math.log(4) * RD
     slew = np.array([[slew_offset + slope * load for load in LOADS]] * 2)
     delay = np.array([[delay_offset + math.log(2) * RD * load for load in LOADS]] * 2)
-    return ceff.DriverTables(Table("delay", SLEWS, LOADS, delay), Table("slew", SLEWS, LOADS, slew), 50e-12, tail)
+    return ceff.DriverTables(Table("delay", SLEWS, LOADS, delay), Table("slew", SLEWS, LOADS, slew), 50e-12, tail,
+                             thresholds=THRESHOLDS)
 
 
 # Thevenin driver against a hand calculation
@@ -51,16 +53,17 @@ def test_tail_resistance_that_is_not_positive_is_refused(tail):
 
 def test_zero_slew_is_refused_by_name():
     with pytest.raises(ceff.CeffError, match=r"no ramp fits delay 5e-11 s, slew 0 s, Rd 1000 ohm, C 1e-14 F"):
-        ceff.fit_ramp(50e-12, 0.0, 1000.0, 10e-15)
+        ceff.fit_ramp(50e-12, 0.0, 1000.0, 10e-15, THRESHOLDS)
 
 
 def test_ramp_slower_than_the_table_allows_is_refused():
-    with pytest.raises(ceff.CeffError, match="below Rd C ln 4"):
-        ceff.fit_ramp(50e-12, 10e-12, 1000.0, 10e-15)
+    with pytest.raises(ceff.CeffError, match="below that of a step through Rd C, 13.86 ps"):
+        ceff.fit_ramp(50e-12, 10e-12, 1000.0, 10e-15, THRESHOLDS)
 
 
 def test_falling_slew_table_is_refused():
-    falling = ceff.DriverTables(tables().delay_table, Table("slew", SLEWS, LOADS, np.full((2, 3), 50e-12)), 50e-12)
+    falling = ceff.DriverTables(tables().delay_table, Table("slew", SLEWS, LOADS, np.full((2, 3), 50e-12)), 50e-12,
+                                thresholds=THRESHOLDS)
 
     with pytest.raises(ceff.CeffError, match="does not rise"):
         falling.resistance(5e-15)
@@ -77,7 +80,8 @@ GRID_SLEW_VALUES = np.array([[12.0, 41.0, 150.0, 462.0], [30.0, 55.5, 163.0, 478
 
 def grid_tables(input_slew):
     return ceff.DriverTables(Table("delay", GRID_SLEWS, GRID_LOADS, GRID_DELAYS),
-                             Table("slew", GRID_SLEWS, GRID_LOADS, GRID_SLEW_VALUES), input_slew)
+                             Table("slew", GRID_SLEWS, GRID_LOADS, GRID_SLEW_VALUES), input_slew,
+                             thresholds=THRESHOLDS)
 
 
 def by_hand(values, slew, load):
@@ -144,7 +148,7 @@ def test_second_step_on_a_lumped_capacitor_equals_the_closed_form():
     driver = spef.Pin("U0", "X", "cell")
     tree = spef.RCTree("lumped", driver, [], [], {driver.node: 30e-15})
     thevenin = ceff.Thevenin(800.0, 12e-12, 40e-12)
-    response, = ceff.net_responses(tree, {}, thevenin, [driver.node])
+    response, = ceff.net_responses(tree, {}, thevenin, [driver.node], THRESHOLDS)
     constant = 800.0 * 30e-15
     low, middle, high = (closed_form_crossing(level, 12e-12, 40e-12, constant) for level in (0.2, 0.5, 0.8))
 
@@ -269,7 +273,7 @@ def test_extrapolation_flag_tells_of_the_answer_alone():
 
 
 def test_negative_table_delay_gives_a_ramp_that_starts_earlier():
-    thevenin = ceff.fit_ramp(-5e-12, 60e-12, 1000.0, 5e-15)
+    thevenin = ceff.fit_ramp(-5e-12, 60e-12, 1000.0, 5e-15, THRESHOLDS)
 
     assert thevenin.start == pytest.approx(-5e-12 - 5e-12 - 50e-12, rel=5e-3, abs=0)
 

@@ -4,11 +4,12 @@ import math
 import numpy as np
 import pytest
 
-from kozeff import benches, characterise, spice
+from kozeff import benches, characterise, kits, spice
 from kozeff.characterise import Arc, Budget, CharacteriseError, arcs, evaluate, measure
 from kozeff.kits import Corner
 
 CORNER = Corner("tt_025C_1v80", "tt", 1.8, 25.0, "")
+KIT = kits.kit("sky130")
 
 
 # cell logic
@@ -332,7 +333,7 @@ KICKED = [(50e-12, 0.0), (90e-12, -0.05), (110e-12, 0.0), (160e-12, 1.0), (400e-
 @pytest.mark.parametrize("output_edge, sign", [("rise", 1.0), ("fall", -1.0)])
 def test_vector_of_a_straight_edge_is_load_times_slope(output_edge, sign):
     values = current_values(output_edge, STRAIGHT)
-    vector = characterise.current_vector(spice.Result("run", values, 1, 0, 1e-15), CORNER, output_edge, SLEW, LOAD)
+    vector = characterise.current_vector(spice.Result("run", values, 1, 0, 1e-15), KIT, CORNER, output_edge, SLEW, LOAD)
 
     # hand calculation: 10 fF through 1.8 V in 50 ps is 0.36 mA, into the load for a rise and out of it for a fall
     after_first = [current for time, current in zip(vector.times, vector.currents) if time > 111e-12]
@@ -350,7 +351,7 @@ def test_vector_of_a_straight_edge_is_load_times_slope(output_edge, sign):
 @pytest.mark.parametrize("points", [STRAIGHT, KICKED], ids=["straight", "kicked"])
 def test_vector_integrates_to_the_run_delay_and_slew(output_edge, points):
     values = current_values(output_edge, points)
-    vector = characterise.current_vector(spice.Result("run", values, 1, 0, 1e-15), CORNER, output_edge, SLEW, LOAD)
+    vector = characterise.current_vector(spice.Result("run", values, 1, 0, 1e-15), KIT, CORNER, output_edge, SLEW, LOAD)
     _, last_crossing = wave(output_edge, points)
 
     delay = first_time(vector, output_edge, 0.5) - vector.reference_time
@@ -367,7 +368,7 @@ def test_vector_of_a_curved_edge_meets_every_level():
     points = [(50e-12, 0.0), (100e-12, 0.0)] + [(100e-12 + step * 1e-12, 1 - math.exp(-step / 40))
                                                  for step in range(1, 400)]
     values = current_values("rise", points)
-    vector = characterise.current_vector(spice.Result("run", values, 1, 0, 1e-15), CORNER, "rise", SLEW, LOAD)
+    vector = characterise.current_vector(spice.Result("run", values, 1, 0, 1e-15), KIT, CORNER, "rise", SLEW, LOAD)
     _, last_crossing = wave("rise", points)
 
     for share in (0.2, 0.5, 0.8, 0.9):
@@ -376,7 +377,7 @@ def test_vector_of_a_curved_edge_meets_every_level():
 
 def test_kick_is_kept_with_its_own_sign():
     values = current_values("rise", KICKED)
-    vector = characterise.current_vector(spice.Result("run", values, 1, 0, 1e-15), CORNER, "rise", SLEW, LOAD)
+    vector = characterise.current_vector(spice.Result("run", values, 1, 0, 1e-15), KIT, CORNER, "rise", SLEW, LOAD)
     volts = integrated(vector, "rise")
 
     # down to 5% of the swing below the rail at 90 ps, 10 fF at 0.09 V over 40 ps
@@ -405,7 +406,7 @@ def test_vector_starts_where_the_output_leaves_its_first_value(output_edge):
     held = [values[name] for name in ("c_start", "c_ramp", "c_after1", "c_after2", "c_after3")]
     assert held == [held[0]] * len(held)
 
-    vector = characterise.current_vector(spice.Result("run", values, 1, 0, 1e-15), CORNER, output_edge, SLEW, LOAD)
+    vector = characterise.current_vector(spice.Result("run", values, 1, 0, 1e-15), KIT, CORNER, output_edge, SLEW, LOAD)
 
     assert vector.times[0] == pytest.approx(104.45e-12, abs=1e-18)
     assert vector.currents[0] == vector.currents[1] != 0
@@ -421,7 +422,7 @@ def test_vector_whose_output_moves_a_microvolt_keeps_the_input_start(output_edge
     values = current_values(output_edge, STRAIGHT)
     values["c_after1"] += 1e-6 if output_edge == "rise" else -1e-6
 
-    vector = characterise.current_vector(spice.Result("run", values, 1, 0, 1e-15), CORNER, output_edge, SLEW, LOAD)
+    vector = characterise.current_vector(spice.Result("run", values, 1, 0, 1e-15), KIT, CORNER, output_edge, SLEW, LOAD)
 
     assert vector.times[0] == benches.TIME_DELAY
     # 10 fF through 1 uV in 30.25 ps
@@ -435,14 +436,15 @@ def test_vector_whose_sense_charge_differs_fails_by_name(scale):
     values = current_values("rise", STRAIGHT, charge_scale=scale)
 
     with pytest.raises(CharacteriseError, match="cell.A.none.rise: the sense source"):
-        characterise.current_vector(spice.Result("cell.A.none.rise", values, 1, 0, 1e-15), CORNER, "rise", SLEW, LOAD)
+        characterise.current_vector(spice.Result("cell.A.none.rise", values, 1, 0, 1e-15), KIT, CORNER, "rise", SLEW,
+                                            LOAD)
 
 
 @pytest.mark.parametrize("scale", [0.96, 1.04])
 def test_vector_whose_sense_charge_is_just_inside_passes(scale):
     values = current_values("rise", STRAIGHT, charge_scale=scale)
 
-    characterise.current_vector(spice.Result("run", values, 1, 0, 1e-15), CORNER, "rise", SLEW, LOAD)
+    characterise.current_vector(spice.Result("run", values, 1, 0, 1e-15), KIT, CORNER, "rise", SLEW, LOAD)
 
 
 def test_vector_with_levels_out_of_order_fails_by_name():
@@ -450,7 +452,8 @@ def test_vector_with_levels_out_of_order_fails_by_name():
     values["c_level10"], values["c_level11"] = values["c_level11"], values["c_level10"]
 
     with pytest.raises(CharacteriseError, match="cell.A.none.fall: current vector boundary"):
-        characterise.current_vector(spice.Result("cell.A.none.fall", values, 1, 0, 1e-15), CORNER, "fall", SLEW, LOAD)
+        characterise.current_vector(spice.Result("cell.A.none.fall", values, 1, 0, 1e-15), KIT, CORNER, "fall", SLEW,
+                                            LOAD)
 
 
 @pytest.mark.parametrize("name", ["c_level00", "c_charge", "c_kick_time", "c_after2"])
@@ -459,14 +462,15 @@ def test_vector_with_a_missing_measurement_fails_by_name(name):
     del values[name]
 
     with pytest.raises(CharacteriseError, match=f"cell.A.none.rise: .*{name}"):
-        characterise.current_vector(spice.Result("cell.A.none.rise", values, 1, 0, 1e-15), CORNER, "rise", SLEW, LOAD)
+        characterise.current_vector(spice.Result("cell.A.none.rise", values, 1, 0, 1e-15), KIT, CORNER, "rise", SLEW,
+                                            LOAD)
 
 
 @pytest.mark.parametrize("output_edge, direction, extreme, first_level", [
     ("rise", "rise=last", "min_at", "0.018"), ("fall", "fall=last", "max_at", "1.782")])
 def test_current_measures_follow_the_output_edge(output_edge, direction, extreme, first_level):
     cell = characterise.Cell("c0", type("Driver", (), {"name": "inv", "output": "Y"})(), (), ("A",), (SLEW,), (LOAD,))
-    lines, names = characterise.current_measures(cell, CORNER, output_edge, SLEW)
+    lines, names = characterise.current_measures(KIT, cell, CORNER, output_edge, SLEW)
     text = "\n".join(lines)
 
     assert f"meas tran c_level00 when v(c0_Y)={first_level} {direction}" in text
@@ -500,7 +504,7 @@ def test_vector_of_a_run_gives_its_delay_and_slew(tmp_path, edge):
         result, = simulator.run(benches.bench(kit, corner, cell), [run])
     output_edge = arc.output_edge(edge, ())
     point = measure(result, corner, output_edge)
-    vector = characterise.current_vector(result, corner, output_edge, slew, load)
+    vector = characterise.current_vector(result, kit, corner, output_edge, slew, load)
     volts = integrated(vector, output_edge, corner.vdd)
     reached = volts[-1] / corner.vdd if output_edge == "rise" else 1 - volts[-1] / corner.vdd
 
@@ -533,7 +537,7 @@ def test_vector_of_a_slow_select_starts_where_the_output_moves(tmp_path):
         result, = simulator.run(benches.bench(kit, corner, cell), [run])
     assert result.values["c_before1"] == result.values["c_start"] == corner.vdd
 
-    vector = characterise.current_vector(result, corner, "fall", slew, load)
+    vector = characterise.current_vector(result, kit, corner, "fall", slew, load)
     point = measure(result, corner, "fall")
 
     assert vector.times[0] > benches.TIME_DELAY

@@ -58,11 +58,13 @@ def test_reading_a_table_without_a_column_fails(tmp_path):
         dataset.read_table(tmp_path / "stage.csv", ("driver", "pin"))
 
 
-def test_provenance_names_commit_kit_files_and_ngspice():
-    kit = kits.kit("sky130")
+@pytest.mark.parametrize("name, corner, low, high", [("sky130", "tt_025C_1v80", 20, 80), ("asap7", "TT", 10, 90)])
+def test_provenance_names_commit_kit_files_ngspice_and_thresholds(name, corner, low, high):
+    kit = kits.kit(name)
     line = dataset.provenance(kit, kit.corner(), ROOT)
     assert re.fullmatch(r"kozeff [0-9a-f]{12}( with uncommitted changes in \S+( and \d+ other source files?)?)?, "
-                        r"kit sky130A tt_025C_1v80 files [0-9a-f]{12}, ngspice \S+", line), line
+                        rf"kit {kit.pdk} {corner} files [0-9a-f]{{12}}, ngspice \S+, delays at 50% and slews from "
+                        rf"{low}% to {high}% of the supply", line), line
 
 
 def test_provenance_outside_a_repository_fails(tmp_path):

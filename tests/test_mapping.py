@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kozeff import liberty, mapping
+from kozeff import kits, liberty, mapping
 
 SLEWS = (1e-11, 1e-10)
 LOADS = (1e-15, 1e-14)
@@ -18,7 +18,8 @@ def write_library(path, names):
         cells.append(liberty.CellModel(name, 4.0, (("VDD", "primary_power"), ("VSS", "primary_ground")),
                                        tuple((pin, 2e-15, 2e-15) for pin in inputs.split()), output, function,
                                        SLEWS, LOADS, timings))
-    liberty.write(liberty.LibraryModel("kz_map", "typ", 1.2, 25.0, {"VDD": "vdd", "VSS": "gnd"}, cells), path)
+    liberty.write(liberty.LibraryModel("kz_map", "typ", 1.2, 25.0, {"VDD": "vdd", "VSS": "gnd"}, cells,
+                                       kits.THRESHOLDS_2080), path)
     return path
 
 

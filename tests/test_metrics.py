@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from kozeff import metrics
+from kozeff import kits, metrics
 from kozeff.metrics import MetricError
 
 LUMPED = (1.0, -2.0, 4.0)        # R C = 2 s, so m2 = m1^2
@@ -267,7 +267,7 @@ def test_summary_keeps_the_worst_in_either_order(tmp_path, order):
     found = [(0.0, row, None) for row in (first + second)]
     found = [found[index] for index in order]
 
-    rows = {row[0]: row for row in metrics.summary(found)}
+    rows = {row[0]: row for row in metrics.summary(found, kits.THRESHOLDS_2080)}
     _, dominance, kind, count, median, worst, where = rows["elmore"]
 
     assert (dominance, kind, count) == ("near", "step", 2)

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from built import library_of
-from kozeff import characterise, kits, liberty, metrics, reference, spef, spice
+from kozeff import kits, liberty, metrics, reference, spef, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -55,7 +55,7 @@ def runs(request, tmp_path_factory):
     kit = kits.kit("sg13g2")
     library = liberty.Library(library_of(kit))
     nets_ = reference.committed(kit, CASES / kit.name, [split], list(names))
-    duration = sorted(kit.reference_slews)[1] / (characterise.SLEW_HIGH - characterise.SLEW_LOW)
+    duration = sorted(kit.reference_slews)[1] / kit.thresholds.span
     durations = (0.0, duration)
     folder = tmp_path_factory.mktemp("bare")
     batch = metrics.BareBatch(f"bare_{request.param}", kit, nets_ + [rc_net(library, split, resistance, capacitance)],

@@ -396,7 +396,7 @@ def test_first_crossing_of_an_overshooting_step():
     model = section_fit()
     first_peak = math.pi / math.sqrt(0.99)
 
-    delay, slew = awe.delay_and_slew(model, model.step, 60.0)
+    delay, slew = awe.delay_and_slew(model, model.step, 60.0, kits.THRESHOLDS_2080)
     low, middle, high = (brentq(lambda t, level=level: closed_form_step(t) - level, 0.0, first_peak)
                          for level in (0.2, 0.5, 0.8))
 

@@ -10,7 +10,8 @@ from kozeff import kits, nets, spef
 from kozeff.liberty import Library
 from kozeff.nets import Builder, NetError, read_layer
 
-KITS = sorted(kits.KITS)
+# the kits whose nets are generated from their technology LEF
+KITS = sorted(name for name, kit in kits.KITS.items() if kit.routing_layers)
 
 
 def close(expected, relative=1e-9):
@@ -301,6 +302,7 @@ def timing(related, rise, fall):
 
 
 class StandInKit:
+    thresholds = kits.THRESHOLDS_2080
 
     def output_pin(self, cell):
         return "X"

@@ -136,7 +136,7 @@ def test_swapped_end_edge_fails_on_the_path_deck(tmp_path):
     bench, input_node, end_node = path.own_deck(chain, corner, slew, "rise")
 
     def transient(name, edge):
-        return path.transient(name, corner, input_node, end_node, "rise", edge, slew, 1e-9, [slew])
+        return path.transient(name, kit, corner, input_node, end_node, "rise", edge, slew, 1e-9, [slew])
 
     with spice.Simulator(kit, tmp_path, workers=1) as simulator:
         found = path.simulate(simulator, bench, transient("right", end_edge), corner, "rise", end_edge)
@@ -171,8 +171,20 @@ def test_library_with_other_slew_thresholds_fails(tmp_path):
     library = tmp_path / "other.lib"
     library.write_text("library (other) {\n  slew_lower_threshold_pct_rise : 10;\n  cell (inverter) {\n  }\n}\n")
 
-    with pytest.raises(PathError, match="slew_lower_threshold_pct_rise is 10"):
-        path.thresholds(library)
+    with pytest.raises(PathError, match="slew_lower_threshold_pct_rise is 10, not 20"):
+        path.thresholds(library, kits.kit("sg13g2"))
+
+
+def test_library_without_the_asap7_thresholds_fails_at_liberty_defaults(tmp_path):
+    library = tmp_path / "other.lib"
+    text = "".join(f"  slew_{end}_threshold_pct_{edge} : {value};\n" for end, value in (("lower", 10), ("upper", 90))
+                   for edge in ("rise", "fall"))
+    library.write_text(f"library (other) {{\n{text}  cell (inverter) {{\n  }}\n}}\n")
+    path.thresholds(library, kits.kit("asap7"))
+    library.write_text("library (other) {\n  cell (inverter) {\n  }\n}\n")
+
+    with pytest.raises(PathError, match="slew_lower_threshold_pct_rise is 20, not 10"):
+        path.thresholds(library, kits.kit("asap7"))
 
 
 # the subcircuit file of write_path_spice

@@ -36,7 +36,7 @@ def rc_bench(kit, corner, cell, pin):
         else:
             raise AssertionError(f"{cell}: port {port} has no net on the rc bench")
     body = spice.render("pin_rc.sp", kit=kit.name, corner=corner.name, cell=cell, pin=pin,
-                        models="\n".join(kit.models(corner)), netlist=kit.path(kit.netlist),
+                        models="\n".join(kit.models(corner)), netlist=kit.netlist_text([cell]),
                         temp=spice.number(corner.temp), ports=" ".join(nets))
     defaults = {"vdd": corner.vdd, "tdelay": DELAY, "tedge": EDGE, "resistance": RESISTANCE, "cload": LOAD,
                 "pin_from": 0.0, "pin_to": 0.0}

@@ -8,6 +8,9 @@ TOLERANCE = 0.02
 CELL, PIN = "sg13g2_inv_1", "A"
 
 
+THRESHOLDS = kits.kit("sg13g2").thresholds
+
+
 def near(expected, rel=1e-9):
     # approx's default absolute tolerance of 1e-12 would pass any two values in seconds or farads
     return pytest.approx(expected, rel=rel, abs=0)
@@ -28,15 +31,26 @@ def test_agreement_limit():
 # window times from the ramp
 
 def test_window_times_follow_the_ramp():
-    corner = kits.kit("sg13g2").corner()
+    kit = kits.kit("sg13g2")
+    corner = kit.corner()
 
     # 60 ps from 20% to 80% is a 100 ps ramp from 50 ps
-    rise = receivers.window_times(corner, "rise", 60e-12)
-    fall = receivers.window_times(corner, "fall", 60e-12)
+    rise = receivers.window_times(kit.thresholds, corner, "rise", 60e-12)
+    fall = receivers.window_times(kit.thresholds, corner, "fall", 60e-12)
     assert rise == near((70e-12, 100e-12, 130e-12))
     assert fall == near((70e-12, 100e-12, 130e-12))
-    assert receivers.levels("fall") == (0.8, 0.5, 0.2)
-    assert receivers.levels("rise") == (0.2, 0.5, 0.8)
+    assert receivers.levels(kit.thresholds, "fall") == (0.8, 0.5, 0.2)
+    assert receivers.levels(kit.thresholds, "rise") == (0.2, 0.5, 0.8)
+
+
+def test_window_times_at_the_asap7_thresholds():
+    kit = kits.kit("asap7")
+    corner = kit.corner()
+
+    # 80 ps from 10% to 90% is a 100 ps ramp from 50 ps, whose windows start at 10% and 90%, not at 20% and 80%
+    assert receivers.window_times(kit.thresholds, corner, "rise", 80e-12) == near((60e-12, 100e-12, 140e-12))
+    assert receivers.window_times(kit.thresholds, corner, "fall", 80e-12) == near((60e-12, 100e-12, 140e-12))
+    assert receivers.levels(kit.thresholds, "fall") == (0.9, 0.5, 0.1)
 
 
 def test_crossing_between_points_and_out_of_reach():
@@ -45,7 +59,7 @@ def test_crossing_between_points_and_out_of_reach():
     with pytest.raises(receivers.ReceiverError, match="never reaches"):
         receivers.crossing(points, 1.5)
     with pytest.raises(receivers.ReceiverError, match="neither rise nor fall"):
-        receivers.levels("up")
+        receivers.levels(kits.kit("sg13g2").thresholds, "up")
 
 
 # largest over side states
@@ -78,18 +92,18 @@ def test_capacitances_by_hand():
     # the source delivers charge into the pin on a rise, so ngspice's integral of its current is negative
     rise = spice.Result("run.rise", {"q_first": -2e-15 * step, "q_second": -3e-15 * step}, 1, 0, 1e-15)
     fall = spice.Result("run.fall", {"q_first": 4e-15 * step, "q_second": 5e-15 * step}, 1, 0, 1e-15)
-    assert receivers.capacitances(rise, corner, "rise") == near((2e-15, 3e-15))
-    assert receivers.capacitances(fall, corner, "fall") == near((4e-15, 5e-15))
+    assert receivers.capacitances(rise, THRESHOLDS, corner, "rise") == near((2e-15, 3e-15))
+    assert receivers.capacitances(fall, THRESHOLDS, corner, "fall") == near((4e-15, 5e-15))
 
 
 def test_capacitance_of_wrong_sign_or_missing_measurement_fails_by_name():
     corner = kits.kit("sg13g2").corner()
     backwards = spice.Result("inv.A.rise", {"q_first": 1e-18, "q_second": -1e-15}, 1, 0, 1e-15)
     with pytest.raises(receivers.ReceiverError, match=r"inv.A.rise: receiver_capacitance1_rise .* not positive"):
-        receivers.capacitances(backwards, corner, "rise")
+        receivers.capacitances(backwards, THRESHOLDS, corner, "rise")
     missing = spice.Result("inv.A.fall", {"q_first": 1e-15}, 1, 0, 1e-15)
     with pytest.raises(receivers.ReceiverError, match="inv.A.fall: measurement q_second is missing"):
-        receivers.capacitances(missing, corner, "fall")
+        receivers.capacitances(missing, THRESHOLDS, corner, "fall")
 
 
 # measure with a stand-in simulator
@@ -110,7 +124,7 @@ class StandIn:
             if run.name == self.failing:
                 raise spice.RunFailed(run.name, "timestep too small")
             edge = "rise" if ".rise." in run.name else "fall"
-            first, middle, second = (fraction * self.corner.vdd for fraction in receivers.levels(edge))
+            first, middle, second = (fraction * self.corner.vdd for fraction in receivers.levels(THRESHOLDS, edge))
             value = self.capacitance(run)
             values = {"q_first": -value * (middle - first), "q_second": -1.5 * value * (second - middle)}
             if run.name == self.drop:
@@ -186,14 +200,27 @@ def test_sense_windows_by_hand_and_in_time_order():
 
     # the charge from va to vb is base (vb - va) + slope (vb^2 - va^2) / 2, so each window's value is the
     # capacitance at its middle voltage
-    rise = receivers.sense_capacitances(ramp_waveform(corner, "rise", base, slope), corner, "rise")
-    fall = receivers.sense_capacitances(ramp_waveform(corner, "fall", base, slope), corner, "fall")
+    rise = receivers.sense_capacitances(ramp_waveform(corner, "rise", base, slope), THRESHOLDS, corner, "rise")
+    fall = receivers.sense_capacitances(ramp_waveform(corner, "fall", base, slope), THRESHOLDS, corner, "fall")
     low, high = base + slope * 0.35 * vdd, base + slope * 0.65 * vdd
     assert rise == near((low, high), 1e-6)
 
     # a falling pin crosses 80% first, so its first window is the upper one
     assert fall == near((high, low), 1e-6)
     assert not agrees(fall[0], low)
+
+
+def test_sense_windows_at_the_asap7_thresholds():
+    kit = kits.kit("asap7")
+    vdd = kit.corner().vdd
+    base, slope = 2e-15, 1e-15 / vdd
+
+    # windows from 10% to 50% and from 50% to 90%, whose middles lie at 30% and 70% of the supply
+    rise = receivers.sense_capacitances(ramp_waveform(kit.corner(), "rise", base, slope), kit.thresholds,
+                                        kit.corner(), "rise")
+    low, high = base + slope * 0.3 * vdd, base + slope * 0.7 * vdd
+    assert rise == near((low, high), 1e-6)
+    assert not agrees(rise[0], base + slope * 0.35 * vdd, 0.01)
 
 
 def test_window_charge_between_samples():

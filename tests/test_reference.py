@@ -30,7 +30,8 @@ def write_library(path, cells=("sg13g2_buf_4", "sg13g2_inv_1"), pin=(2e-15, 3e-1
         models.append(liberty.CellModel(name, 5.0, (("VDD", "primary_power"), ("VSS", "primary_ground")),
                                         (("A", *pin),), driver.output, driver.function, slews, loads,
                                         [liberty.TimingModel("A", sense, None, None, tables)]))
-    liberty.write(liberty.LibraryModel("small", CORNER.name, 1.2, 25.0, {"VDD": "vdd", "VSS": "gnd"}, models), path)
+    liberty.write(liberty.LibraryModel("small", CORNER.name, 1.2, 25.0, {"VDD": "vdd", "VSS": "gnd"}, models,
+                                       kits.THRESHOLDS_2080), path)
     return liberty.Library(path)
 
 

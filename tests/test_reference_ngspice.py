@@ -69,7 +69,7 @@ def own_settings(batch, tables, pair, condition, wires):
         wires[key] = reference.wire_delay(pair.tree, loads)
     elmore = tables.resistance(condition.slew, total) * total + wires[key]
     delay = tables.delay.lookup(condition.slew, total)[0]
-    stop = (benches.TIME_DELAY + condition.slew / (benches.SLEW_HIGH - benches.SLEW_LOW)
+    stop = (benches.TIME_DELAY + condition.slew / batch.kit.thresholds.span
             + max(delay, 0.0) + reference.SETTLE_ELMORES * elmore + reference.SETTLE_MARGIN)
     edge = tables.slew.lookup(condition.slew, total / 2)[0]
     return stop, (characterise.MIN_EDGE + max(edge, 0.0)) / reference.STEPS_PER_EDGE
@@ -84,7 +84,7 @@ def test_class_settings_cover_every_committed_pair(kit_name):
     for batch in reference.batches(kit, kit.corner(), library, nets_, [reference.GATE]):
         for condition in reference.conditions(batch.arcs, kit.reference_slews):
             stop, step = batch.settings(condition)
-            tables = reference.Tables(library, batch.driver, condition)
+            tables = reference.Tables(library, batch.driver, condition, kit.thresholds)
             for pair in batch.pairs:
                 own_stop, own_step = own_settings(batch, tables, pair, condition, wires)
                 assert stop >= own_stop and step <= own_step, f"{pair.name} {condition.label()}"

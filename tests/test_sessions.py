@@ -10,18 +10,25 @@ import pytest
 from kozeff import benches, characterise, kits, spice
 
 
+# the nor of each kit, a first run and one of the other input into a heavy load
+NOR2 = {"sg13g2": ("sg13g2_nor2_1", 50e-12, 10e-15, 300e-12, 200e-15),
+        "asap7": ("NOR2x1_ASAP7_75t_R", 20e-12, 2e-15, 80e-12, 40e-15)}
+
+
 def nor2_runs(kit, corner):
-    cell = characterise.cells_of(kit, corner, ["sg13g2_nor2_1"])[0]
+    name, slew, load, other_slew, other_load = NOR2[kit.name]
+    cell = characterise.cells_of(kit, corner, [name])[0]
     arc = cell.arcs[0]
-    first = characterise.arc_run(kit, corner, cell, arc, arc.states[0], "rise", 50e-12, 10e-15, 2e3)
-    other = characterise.arc_run(kit, corner, cell, cell.arcs[1], cell.arcs[1].states[0], "fall", 300e-12, 200e-15,
-                                 2e3)
+    first = characterise.arc_run(kit, corner, cell, arc, arc.states[0], "rise", slew, load, 2e3)
+    other = characterise.arc_run(kit, corner, cell, cell.arcs[1], cell.arcs[1].states[0], "fall", other_slew,
+                                 other_load, 2e3)
     return cell, first, other
 
 
 @pytest.mark.ngspice
-def test_result_does_not_depend_on_the_runs_before_it(tmp_path):
-    kit = kits.kit("sg13g2")
+@pytest.mark.parametrize("name", sorted(NOR2))
+def test_result_does_not_depend_on_the_runs_before_it(tmp_path, name):
+    kit = kits.kit(name)
     corner = kit.corner()
     cell, first, other = nor2_runs(kit, corner)
     deck = benches.bench(kit, corner, cell)

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kozeff import spef
+from kozeff import kits, spef
 from kozeff.sta import StaError, classify, net_problems, read_check, read_rows, read_units, unparsed
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -199,7 +199,8 @@ def state_library(path, order):
     cell = liberty.CellModel("aoi", 5.0, (("VPWR", "primary_power"), ("VGND", "primary_ground")),
                              (("A1", 1e-15, 1e-15), ("A2", 1e-15, 1e-15), ("B1", 1e-15, 1e-15)), "Y",
                              "!((A1&A2)|B1)", slews, loads, timings)
-    liberty.write(liberty.LibraryModel("states", "typ", 1.8, 25.0, {"VPWR": "vdd", "VGND": "gnd"}, [cell]), path)
+    liberty.write(liberty.LibraryModel("states", "typ", 1.8, 25.0, {"VPWR": "vdd", "VGND": "gnd"}, [cell],
+                                       kits.THRESHOLDS_2080), path)
 
 
 def arrival(tmp_path, order, case=None):
@@ -434,7 +435,8 @@ def when_library(path, order):
     cell = liberty.CellModel("aoi", 5.0, (("VPWR", "primary_power"), ("VGND", "primary_ground")),
                              (("A1", 1e-15, 1e-15), ("A2", 1e-15, 1e-15), ("B1", 1e-15, 1e-15)), "Y",
                              "!((A1&A2)|B1)", (1e-11, 1e-10), (1e-15, 1e-14), timings)
-    liberty.write(liberty.LibraryModel("whens", "typ", 1.8, 25.0, {"VPWR": "vdd", "VGND": "gnd"}, [cell]), path)
+    liberty.write(liberty.LibraryModel("whens", "typ", 1.8, 25.0, {"VPWR": "vdd", "VGND": "gnd"}, [cell],
+                                       kits.THRESHOLDS_2080), path)
     return path
 
 
@@ -475,8 +477,8 @@ def test_the_other_groups_opposite_edge_counts_too(tmp_path, state):
     cell = liberty.CellModel("mux", 5.0, (("VPWR", "primary_power"), ("VGND", "primary_ground")),
                              (("A0", 1e-15, 1e-15), ("A1", 1e-15, 1e-15), ("S", 1e-15, 1e-15)), "X",
                              "(!S&A0)|(S&A1)", (1e-11, 1e-10), (1e-15, 1e-14), timings)
-    library = liberty.write(liberty.LibraryModel("mux", "typ", 1.8, 25.0, {"VPWR": "vdd", "VGND": "gnd"}, [cell]),
-                            tmp_path / "mux.lib")
+    library = liberty.write(liberty.LibraryModel("mux", "typ", 1.8, 25.0, {"VPWR": "vdd", "VGND": "gnd"}, [cell],
+                                                 kits.THRESHOLDS_2080), tmp_path / "mux.lib")
     sense = MUX_SLEWS[state][0]
     edge = "^ -> v" if sense == "negative_unate" else "^ -> ^"
     row = lumped_rows(tmp_path, library, "mux", ("A0", "A1", "S"), "X",

@@ -396,12 +396,12 @@ def far_tree():
 def test_model_reads_the_tail_resistance_of_the_output_edge_and_reports_the_table_delay(monkeypatch):
     kit = kits.kit("sg13g2")
     asked = []
-    monkeypatch.setattr(stage, "tail_resistance", lambda *args: asked.append(args[2:]) or 450.0)
+    monkeypatch.setattr(stage, "tail_resistance", lambda *args: asked.append(args[3:]) or 450.0)
 
     output_edge, pi, _, result, _, responses, table = stage.model(
         kit, TableLibrary(), far_tree(), kit.driver("sg13g2_buf_4"), "A", (), "fall", 100e-12, "far")
     two_pole = {response.node: response for response in ceff.net_responses(
-        far_tree(), {"U1:A": 3e-15}, result.thevenin, ["U0:X", "U1:A"])}
+        far_tree(), {"U1:A": 3e-15}, result.thevenin, ["U0:X", "U1:A"], kit.thresholds)}
 
     assert output_edge == "fall" and asked == [("A", None, "fall", 100e-12)]
     assert result.thevenin.resistance == 450.0
@@ -421,13 +421,16 @@ def test_model_with_shipped_tables_keeps_the_slew_slope(monkeypatch):
     assert result.thevenin.resistance == pytest.approx(1000.0, rel=1e-9)
 
 
-def test_tail_resistance_is_read_between_the_tail_loads(monkeypatch):
+@pytest.mark.parametrize("name, driver, loads", [("sg13g2", "sg13g2_buf_4", (100e-15, 150e-15)),
+                                                 ("asap7", "BUFx4_ASAP7_75t_R", (20e-15, 30e-15))])
+def test_tail_resistance_is_read_between_the_kit_tail_loads(monkeypatch, name, driver, loads):
     asked = []
     monkeypatch.setattr(stage.ccs, "tail_resistance", lambda *args: asked.append(args) or 380.0)
-    driver = kits.kit("sg13g2").driver("sg13g2_buf_4")
+    kit = kits.kit(name)
+    driver = kit.driver(driver)
 
-    assert stage.tail_resistance("library", driver, "A", None, "fall", 25e-12) == 380.0
-    assert asked == [("library", "sg13g2_buf_4", "X", "A", None, "fall", 25e-12, 100e-15, 150e-15)]
+    assert stage.tail_resistance(kit, "library", driver, "A", None, "fall", 25e-12) == 380.0
+    assert asked == [("library", driver.name, driver.output, "A", None, "fall", 25e-12, *loads)]
 
 
 def test_library_without_ccs_vectors_stops_the_row_by_name(monkeypatch):
@@ -439,6 +442,46 @@ def test_library_without_ccs_vectors_stops_the_row_by_name(monkeypatch):
     with pytest.raises(StageError, match="far: sg13g2_buf_4 A -> X, output fall: no output_current_fall"):
         stage.model(kit, TableLibrary(), far_tree(), kit.driver("sg13g2_buf_4"), "A", (), "fall", 100e-12, "far")
 
+
+# both threshold pairs on one lumped load
+
+class LumpedLibrary(TableLibrary):
+    """Tables flat in input slew and straight in load: a delay of 40 ps and a slew of 60 ps at 10 fF."""
+
+    def __init__(self, slew):
+        self.slew = slew
+
+    def table(self, cell, output, related, name, when=None):
+        slope = 1e3 if name.startswith("cell_") else 2e3
+        offset = 40e-12 if name.startswith("cell_") else self.slew
+        values = np.array([[offset + slope * (load - 10e-15) for load in self.loads]] * 2)
+        return Table(name, self.slews, self.loads, values)
+
+
+@pytest.mark.parametrize("name, driver, slew", [("sg13g2", "sg13g2_buf_4", 60e-12),
+                                                ("asap7", "BUFx4_ASAP7_75t_R", 80e-12)])
+def test_stage_model_on_a_lumped_load_at_both_threshold_pairs(monkeypatch, name, driver, slew):
+    # Rd = 400 ohm into 10 fF is tau = 4 ps, well below the ramp, so the output follows (t - t0 - tau) / dt
+    # within e^-3.5 of tau once it is past its lower threshold. It then spends 0.6 dt between 20% and 80%,
+    # 0.8 dt between 10% and 90%, so a slew of 60 ps at 20% to 80% and one of 80 ps at 10% to 90% both give
+    # dt = 100 ps, and the 50% point t0 + tau + dt / 2 = 40 ps gives t0 = -14 ps. At the other pair the same
+    # tables would give dt = 60 / 0.8 = 75 ps and 80 / 0.6 = 133 ps.
+    kit = kits.kit(name)
+    driver = kit.driver(driver)
+    monkeypatch.setattr(stage, "tail_resistance", lambda *args: 400.0)
+    tree = spef.RCTree("lumped", spef.Pin("U0", driver.output, driver.name), [], [], {f"U0:{driver.output}": 10e-15})
+
+    _, pi, ctotal, result, extrapolated, responses, table = stage.model(
+        kit, LumpedLibrary(slew), tree, driver, "A", (), "rise", 100e-12, "lumped")
+
+    assert result.ceff == ctotal == pytest.approx(10e-15, rel=1e-12)
+    assert result.thevenin.duration == pytest.approx(100e-12, rel=5e-3)
+    assert result.thevenin.start == pytest.approx(-14e-12, rel=5e-3)
+    assert table == pytest.approx((40e-12, slew), rel=1e-9)
+    response, = responses
+    assert response.delay == pytest.approx(40e-12, rel=1e-9)
+    assert response.slew == pytest.approx(slew, rel=1e-6)
+    assert not extrapolated
 
 # the receiver model
 
@@ -500,13 +543,14 @@ def test_receiver_model_reads_both_windows_at_the_sink_slew_of_its_first_pass(mo
     first, second = (5.4 + 1.5 * 60 / 110) * 1e-15, (14.1 + 3.2 * 60 / 110) * 1e-15
     alone = stage.model(kit, ReceiverLibrary(), far_tree(), kit.driver("sg13g2_buf_4"), "A", (), "fall", 100e-12,
                         "far", sink_loads={"U1:A": first})
-    slew = switched.responses(far_tree(), {"U1:A": first}, {"U1:A": second}, alone[3].thevenin, ["U0:X", "U1:A"])[1].slew
+    slew = switched.responses(far_tree(), {"U1:A": first}, {"U1:A": second}, alone[3].thevenin, ["U0:X", "U1:A"],
+                              kit.thresholds)[1].slew
     loads = [stage.receiver_capacitance(ReceiverLibrary(), "sg13g2_inv_1", "A", window, "fall", slew)[0]
              for window in (1, 2)]
     again = stage.model(kit, ReceiverLibrary(), far_tree(), kit.driver("sg13g2_buf_4"), "A", (), "fall", 100e-12,
                         "far", sink_loads={"U1:A": loads[0]})
     expected = switched.responses(far_tree(), {"U1:A": loads[0]}, {"U1:A": loads[1]}, again[3].thevenin,
-                                  ["U0:X", "U1:A"])
+                                  ["U0:X", "U1:A"], kit.thresholds)
 
     assert abs(slew - 150e-12) > 5e-12
     assert entry.ctotal == pytest.approx(far_tree().total_capacitance + loads[0], rel=1e-12, abs=0)
@@ -555,7 +599,8 @@ def test_receiver_rows_read_beyond_the_receiver_table_are_marked_outside_the_ran
                                    receiver_capacitance2_fall=(6.0,) * 4)
     alone = stage.model(kit, library, far_tree(), kit.driver("sg13g2_buf_4"), "A", (), "fall", 100e-12, "far",
                         sink_loads={"U1:A": 6e-15})
-    slew = switched.responses(far_tree(), {"U1:A": 6e-15}, {"U1:A": 6e-15}, alone[3].thevenin, ["U1:A"])[0].slew
+    slew = switched.responses(far_tree(), {"U1:A": 6e-15}, {"U1:A": 6e-15}, alone[3].thevenin, ["U1:A"],
+                              kit.thresholds)[0].slew
     library.receiver_slews = (10e-12, 40e-12, 90e-12, top * slew)
     gate = gate_row(150e-12)
     nets_ = [reference.Net(far_tree(), "heldout", "ladder", "far", Path("far.spef"))]

@@ -19,12 +19,13 @@ def test_two_pole_responses_match_ngspice_where_two_poles_are_exact(tmp_path):
     loads = {sink.node: 4e-15}
     thevenin = ceff.Thevenin(900.0, -12e-12, 60e-12)
     nodes = [driver.node, sink.node]
-    responses = {response.node: response for response in ceff.net_responses(tree, loads, thevenin, nodes)}
+    responses = {response.node: response for response in ceff.net_responses(tree, loads, thevenin, nodes,
+                                                                             kit.thresholds)}
     entry = stage.Evaluated(("sg13g2_buf_4", "A", "rise", "", "80", "pi"), "tuning", "ladder", "far", "rise", None,
                             0.0, ceff.CeffResult(0.0, thevenin, 1), False, None, [], responses)
 
     with spice.Simulator(kit, tmp_path, workers=1) as simulator:
-        found = stage.linear_check(simulator, entry, tree, loads)
+        found = stage.linear_check(simulator, entry, tree, loads, kit.thresholds)
 
     assert [node for node, _, _, _ in found] == nodes
     for node, model, delay, slew in found:
@@ -40,7 +41,8 @@ def test_ceff_draws_the_charge_of_the_pi_load_over_the_window_in_ngspice(tmp_pat
     slews, loads = (10e-12, 100e-12), (1e-15, 50e-15, 200e-15)
     delay = np.array([[30e-12 + math.log(2) * slope * load for load in loads]] * 2)
     slew = np.array([[20e-12 + math.log(4) * slope * load for load in loads]] * 2)
-    tables = ceff.DriverTables(Table("delay", slews, loads, delay), Table("slew", slews, loads, slew), 50e-12, rd)
+    tables = ceff.DriverTables(Table("delay", slews, loads, delay), Table("slew", slews, loads, slew), 50e-12, rd,
+                               thresholds=kits.THRESHOLDS_2080)
     pi = pimodel.Pi(20e-15, 800.0, 80e-15)
     result = ceff.find_ceff(pi, tables, "far")
     window = result.window
@@ -97,7 +99,7 @@ def test_switched_receivers_match_ngspice_on_a_tuning_pair(tmp_path):
         found = stage.receiver_check(simulator, kit, library, gate, tree, driver)
     run, _, (first, second) = stage.receiver_model(kit, library, tree, driver, "A", state, "rise", slew, output_edge,
                                                    {sink.node: gate.responses[sink.node].slew for sink in tree.sinks})
-    solution = switched.solve(tree, first, second, run[3].thevenin)
+    solution = switched.solve(tree, first, second, run[3].thevenin, kit.thresholds)
 
     assert [node for node, _, _, _ in found] == [tree.driver.node] + [sink.node for sink in tree.sinks]
     assert len(found) == 6 and len(set(solution.switches.values())) == 5

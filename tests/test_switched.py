@@ -3,11 +3,12 @@ import pytest
 from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
-from kozeff import ceff, moments, spef, switched
+from kozeff import ceff, kits, moments, spef, switched
 
 DRIVER = spef.Pin("U0", "X", "sg13g2_buf_4")
 NEAR = spef.Pin("U1", "A", "sg13g2_inv_1")
 FAR = spef.Pin("U2", "A", "sg13g2_inv_1")
+THRESHOLDS = kits.kit("sg13g2").thresholds
 
 
 def one_sink():
@@ -60,8 +61,8 @@ def test_equal_windows_give_the_two_pole_responses_of_one_sink():
     thevenin = ceff.Thevenin(900.0, -12e-12, 60e-12)
     nodes = [DRIVER.node, NEAR.node]
 
-    ordered = switched.responses(one_sink(), {NEAR.node: 4e-15}, {NEAR.node: 4e-15}, thevenin, nodes)
-    fitted = ceff.net_responses(one_sink(), {NEAR.node: 4e-15}, thevenin, nodes)
+    ordered = switched.responses(one_sink(), {NEAR.node: 4e-15}, {NEAR.node: 4e-15}, thevenin, nodes, THRESHOLDS)
+    fitted = ceff.net_responses(one_sink(), {NEAR.node: 4e-15}, thevenin, nodes, THRESHOLDS)
 
     for exact, model in zip(ordered, fitted):
         assert exact.node == model.node
@@ -72,8 +73,8 @@ def test_equal_windows_give_the_two_pole_responses_of_one_sink():
 @pytest.mark.parametrize("second, later", [(12e-15, True), (1.5e-15, False)])
 def test_second_window_moves_the_80_percent_point_and_leaves_the_50_percent_point(second, later):
     thevenin = ceff.Thevenin(900.0, -12e-12, 60e-12)
-    alone = switched.solve(one_sink(), {NEAR.node: 4e-15}, {NEAR.node: 4e-15}, thevenin)
-    ordered = switched.solve(one_sink(), {NEAR.node: 4e-15}, {NEAR.node: second}, thevenin)
+    alone = switched.solve(one_sink(), {NEAR.node: 4e-15}, {NEAR.node: 4e-15}, thevenin, THRESHOLDS)
+    ordered = switched.solve(one_sink(), {NEAR.node: 4e-15}, {NEAR.node: second}, thevenin, THRESHOLDS)
 
     for level in (0.2, 0.5):
         assert ordered.crossing(NEAR.node, level) == pytest.approx(alone.crossing(NEAR.node, level), rel=1e-12, abs=0)
@@ -91,7 +92,7 @@ def test_two_sinks_switch_in_time_order_in_either_order(ohms, duration):
     second = {NEAR.node: 9e-15, FAR.node: 11e-15}
     thevenin = ceff.Thevenin(600.0, -duration / 2, duration)
 
-    solution = switched.solve(tree, first, second, thevenin)
+    solution = switched.solve(tree, first, second, thevenin, THRESHOLDS)
     expected = stepped(tree, first, second, thevenin)
 
     early, late = (NEAR.node, FAR.node) if ohms[0] < ohms[1] else (FAR.node, NEAR.node)
@@ -108,7 +109,8 @@ def test_two_sinks_switch_in_time_order_in_either_order(ohms, duration):
 def test_sinks_crossing_together_switch_at_one_time():
     tree = two_sinks(900.0, 900.0)
     loads = {NEAR.node: 3e-15, FAR.node: 3e-15}
-    solution = switched.solve(tree, loads, {NEAR.node: 8e-15, FAR.node: 8e-15}, ceff.Thevenin(600.0, -15e-12, 30e-12))
+    solution = switched.solve(tree, loads, {NEAR.node: 8e-15, FAR.node: 8e-15}, ceff.Thevenin(600.0, -15e-12, 30e-12),
+                              THRESHOLDS)
 
     assert list(solution.switches) == [NEAR.node, FAR.node]
     assert solution.switches[FAR.node] == pytest.approx(solution.switches[NEAR.node], rel=1e-12, abs=0)
@@ -122,11 +124,12 @@ def test_node_without_capacitance_is_refused_by_name():
     loads = {NEAR.node: 3e-15, FAR.node: 3e-15}
 
     with pytest.raises(switched.SwitchError, match="fork: node fork:1 has no capacitance"):
-        switched.solve(tree, loads, loads, ceff.Thevenin(600.0, -15e-12, 30e-12))
+        switched.solve(tree, loads, loads, ceff.Thevenin(600.0, -15e-12, 30e-12), THRESHOLDS)
 
 
 def test_loads_that_miss_a_sink_are_refused():
     loads = {NEAR.node: 3e-15}
 
     with pytest.raises(switched.SwitchError, match=r"fork: loads on \['U1:A'\], sinks \['U1:A', 'U2:A'\]"):
-        switched.solve(two_sinks(900.0, 900.0), loads, loads, ceff.Thevenin(600.0, -15e-12, 30e-12))
+        switched.solve(two_sinks(900.0, 900.0), loads, loads, ceff.Thevenin(600.0, -15e-12, 30e-12),
+                       THRESHOLDS)

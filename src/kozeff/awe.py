@@ -122,8 +122,9 @@ def fit(moments_, complex_pair=False):
         return one_pole(moments_[0], moments_[1], reason=str(problem))
 
 
-def delay_and_slew(model, response, horizon, low=0.2, middle=0.5, high=0.8):
-    """Times of the 50% point and the 20% to 80% slew of a response rising to the model's gain, each level at
-    its first crossing."""
-    times = [model.crossing(level * model.gain, response, horizon) for level in (low, middle, high)]
+def delay_and_slew(model, response, horizon, thresholds):
+    """Times of the delay point and the slew of a response rising to the model's gain, at the kit's
+    thresholds, each level at its first crossing."""
+    times = [model.crossing(level * model.gain, response, horizon)
+             for level in (thresholds.low, thresholds.middle, thresholds.high)]
     return times[1], times[2] - times[0]

@@ -2,11 +2,6 @@ import numpy as np
 
 from . import spice
 
-# thresholds, as fractions of the supply
-SLEW_LOW = 0.2
-SLEW_HIGH = 0.8
-DELAY_POINT = 0.5
-
 GRID_POINTS = 8
 TIME_DELAY = 50e-12
 
@@ -51,9 +46,9 @@ def source_device(cell, pin):
 
 # deck
 
-def ramp(start, end, slew):
-    """PWL points of a straight ramp whose 20% to 80% time is slew, starting at TIME_DELAY."""
-    return (0.0, start, TIME_DELAY, start, TIME_DELAY + slew / (SLEW_HIGH - SLEW_LOW), end)
+def ramp(start, end, slew, thresholds):
+    """PWL points of a straight ramp whose time between the slew thresholds is slew, starting at TIME_DELAY."""
+    return (0.0, start, TIME_DELAY, start, TIME_DELAY + slew / thresholds.span, end)
 
 
 def bench(kit, corner, cell):
@@ -66,7 +61,7 @@ def bench(kit, corner, cell):
     devices = {load_device(cell): cell.loads[0]}
     sources = []
     for pin in cell.inputs:
-        points = ramp(0.0, 0.0, cell.slews[0])
+        points = ramp(0.0, 0.0, cell.slews[0], kit.thresholds)
         devices[source_device(cell, pin)] = points
         sources.append(spice.render("input_ramp.sp", tag=cell.tag, pin=pin,
                                     points=" ".join(spice.number(value) for value in points)).strip())
@@ -74,6 +69,6 @@ def bench(kit, corner, cell):
                             sources="\n".join(sources), output=node(cell, cell.driver.output),
                             load=spice.number(cell.loads[0])).rstrip()
     body = spice.render("cells.sp", kit=kit.name, corner=corner.name, models="\n".join(kit.models(corner)),
-                        netlist=kit.path(kit.netlist), temp=spice.number(corner.temp), vdd=spice.number(corner.vdd),
-                        instances=instance)
+                        netlist=kit.netlist_text([cell.driver.name]), temp=spice.number(corner.temp),
+                        vdd=spice.number(corner.vdd), instances=instance)
     return spice.Bench(f"cell_{kit.name}_{corner.name}_{cell.driver.name}", kit, corner, body, {}, devices)

@@ -8,9 +8,8 @@ from . import benches, characterise, receivers, spice
 from .kits import KitError
 from .liberty import LibertyError, lookup
 
-DELAY_POINT = 0.5
-SLEW_LOW = 0.2
-SLEW_HIGH = 0.8
+# the tail resistance is defined on the output from 50% to 90% of the swing, whatever the kit's thresholds
+TAIL_FROM = 0.5
 TAIL_POINT = 0.9
 REACH = 0.95
 TABLE_BOUND = 0.01
@@ -20,7 +19,6 @@ INDEX_MATCH = 1e-5
 TAIL_BOUND = 0.03
 CHARGE_BOUND = 0.02
 RECEIVER_BOUND = 0.03
-TAIL_LOADS = (100e-15, 150e-15)
 TAIL_STEP_SCALE = 0.25
 RECEIVER_NAMES = ("receiver_capacitance1_rise", "receiver_capacitance1_fall",
                   "receiver_capacitance2_rise", "receiver_capacitance2_fall")
@@ -105,13 +103,12 @@ class Waveform:
                            f"({what}); it ends at {self.reached:.1%}")
         return found
 
-    @property
-    def delay(self):
-        return self.time_at(DELAY_POINT, "delay point") - self.reference_time
+    def delay(self, thresholds):
+        return self.time_at(thresholds.middle, "delay point") - self.reference_time
 
-    @property
-    def slew(self):
-        return self.time_at(SLEW_HIGH, "upper slew threshold") - self.time_at(SLEW_LOW, "lower slew threshold")
+    def slew(self, thresholds):
+        return (self.time_at(thresholds.high, "upper slew threshold")
+                - self.time_at(thresholds.low, "lower slew threshold"))
 
 
 def _root(a, b, c, step):
@@ -160,7 +157,7 @@ def integrate(vector, load, vdd, edge):
                     float(vector.reference_time))
 
 
-def sign_problem(waveform):
+def sign_problem(waveform, thresholds):
     """The current must carry the edge's sign in its net charge and at every point from the output's 50%
     crossing on. Earlier points may have the other sign, because the input's Miller coupling drives a current
     into the output at the start of the edge. At the fastest input slews that current is larger than the
@@ -173,7 +170,7 @@ def sign_problem(waveform):
     wrong = []
     if not sign * charge > 0:
         wrong.append(f"net charge {charge * 1e15:.4g} fC")
-    middle = waveform.crossing(DELAY_POINT)
+    middle = waveform.crossing(thresholds.middle)
     if middle is not None:
         late = [(time, current) for time, current in zip(times, currents) if time >= middle and sign * current < 0]
         if late:
@@ -248,14 +245,15 @@ class Checked:
             setattr(self, kind, (value, where))
 
 
-def check_vector(vector, edge, vdd, delay, slew, where):
-    """Every failure of one vector against the NLDM delay and slew of its grid point, as messages."""
+def check_vector(vector, edge, vdd, delay, slew, where, thresholds):
+    """Every failure of one vector against the NLDM delay and slew of its grid point, measured at the
+    thresholds, as messages."""
     try:
         waveform = integrate(vector, vector.load, vdd, edge)
     except CcsError as problem:
         return [f"{where}: {problem}"], None
     failures = []
-    problem = sign_problem(waveform)
+    problem = sign_problem(waveform, thresholds)
     if problem:
         failures.append(f"{where}: {problem}")
     if not waveform.reached > REACH:
@@ -264,7 +262,7 @@ def check_vector(vector, edge, vdd, delay, slew, where):
     errors = {}
     for kind, reference in (("delay", delay), ("slew", slew)):
         try:
-            value = getattr(waveform, kind)
+            value = getattr(waveform, kind)(thresholds)
         except CcsError as problem:
             failures.append(f"{where}: no {kind}: {problem}")
             continue
@@ -276,12 +274,43 @@ def check_vector(vector, edge, vdd, delay, slew, where):
     return failures, (waveform, errors)
 
 
-def check_library(library, vdd):
+def stated_thresholds(library):
+    """The delay point and slew thresholds that the library states, as shares of the swing (low, middle,
+    high), where both edges and both the input and output delay points agree. Liberty's defaults stand in for
+    an attribute that is not written."""
+    found = []
+    for names, default in ((("slew_lower_threshold_pct",), 20.0),
+                           (("input_threshold_pct", "output_threshold_pct"), 50.0),
+                           (("slew_upper_threshold_pct",), 80.0)):
+        values = set()
+        for name in names:
+            for edge in EDGES:
+                text = library.group.get(f"{name}_{edge}")
+                try:
+                    values.add(float(_text(text)) if text is not None else default)
+                except ValueError:
+                    raise CcsError(f"{library.path}: cannot read {name}_{edge} {text!r}") from None
+        if len(values) != 1:
+            raise CcsError(f"{library.path}: {' and '.join(names)} differ between edges: {sorted(values)}")
+        found.append(values.pop() / 100)
+    return tuple(found)
+
+
+def check_library(library, vdd, thresholds):
     """Every vector of every timing group and both output edges against the NLDM tables of its grid point,
-    and the four receiver tables of every input pin. Returns the counts and every failure by cell, arc,
-    edge and grid point."""
+    and the four receiver tables of every input pin, at the kit's thresholds, which the library must state.
+    Returns the counts and every failure by cell, arc, edge and grid point."""
     checked = Checked()
     failures = []
+    try:
+        stated = stated_thresholds(library)
+    except CcsError as problem:
+        stated = None
+        failures.append(str(problem))
+    wanted = (thresholds.low, thresholds.middle, thresholds.high)
+    if stated is not None and any(abs(a - b) > 1e-9 for a, b in zip(stated, wanted)):
+        shares = [", ".join(f"{value:.0%}" for value in values) for values in (stated, wanted)]
+        failures.append(f"{library.path}: the library states thresholds of {shares[0]}, the kit {shares[1]}")
     for cell in cell_names(library):
         checked.cells += 1
         try:
@@ -313,7 +342,7 @@ def check_library(library, vdd):
                         failures.append(f"{where}: not a grid point of the NLDM index")
                         continue
                     found, outcome = check_vector(vector, edge, vdd, delay.values[row, column],
-                                                  slew.values[row, column], where)
+                                                  slew.values[row, column], where, thresholds)
                     failures += found
                     if outcome:
                         waveform, errors = outcome
@@ -347,7 +376,7 @@ def receiver_problem(values):
 def tail_time(vector, vdd, edge):
     """The time from the output's 50% point to its 90% point when the vector charges its own load."""
     waveform = integrate(vector, vector.load, vdd, edge)
-    return waveform.time_at(TAIL_POINT, "tail point") - waveform.time_at(DELAY_POINT, "delay point")
+    return waveform.time_at(TAIL_POINT, "tail point") - waveform.time_at(TAIL_FROM, "tail start")
 
 
 def tail_grid(vectors, vdd, edge, label):
@@ -400,14 +429,14 @@ def when_of(arc, state):
     return characterise.when(state)[0] if len(arc.states) > 1 else None
 
 
-def _window(library, cell, output, pin, when, edge, slew):
+def _window(kit, library, cell, output, pin, when, edge, slew):
     """Output resistance and intrinsic delay from the NLDM tables, which set a run's window and step."""
     transition = library.table(cell, output, pin, f"{edge}_transition", when)
     delay = library.table(cell, output, pin, f"cell_{edge}", when)
     loads = transition.loads
     upper, _ = transition.lookup(slew, loads[-1])
     lower, _ = transition.lookup(slew, loads[0])
-    resistance = max((upper - lower) / (loads[-1] - loads[0]) / math.log(4), 1.0)
+    resistance = max((upper - lower) / (loads[-1] - loads[0]) / kit.thresholds.time_constants, 1.0)
     intrinsic = max(delay.lookup(slew, loads[0])[0], 0.0)
     return resistance, intrinsic
 
@@ -498,7 +527,7 @@ def _tail_runs(kit, corner, library, cell, arc, state, slew, loads):
     within(library.table(cell.driver.name, output, arc.pin, "cell_rise", when).loads, loads, cell.driver.name)
     plan = []
     for edge in EDGES:
-        resistance, intrinsic = _window(library, cell.driver.name, output, arc.pin, when, edge, slew)
+        resistance, intrinsic = _window(kit, library, cell.driver.name, output, arc.pin, when, edge, slew)
         level = spice.number((TAIL_POINT if edge == "rise" else 1 - TAIL_POINT) * corner.vdd)
         for load in loads:
             run = characterise.arc_run(kit, corner, cell, arc, state, arc.input_edge(edge, state), slew, load,
@@ -514,19 +543,18 @@ def _replay_run(kit, corner, library, cell, arc, state, edge):
     when = when_of(arc, state)
     output = cell.driver.output
     vector = middle_vector(library.current_vectors(cell.driver.name, output, arc.pin, edge, when))
-    resistance, intrinsic = _window(library, cell.driver.name, output, arc.pin, when, edge, vector.slew)
+    resistance, intrinsic = _window(kit, library, cell.driver.name, output, arc.pin, when, edge, vector.slew)
     run = characterise.arc_run(kit, corner, cell, arc, state, arc.input_edge(edge, state), vector.slew, vector.load,
                                resistance=resistance, intrinsic=intrinsic, suffix=".replay")
     # the bench's input crosses its 50% point half-way along its ramp
-    shift = (benches.TIME_DELAY + vector.slew / (benches.SLEW_HIGH - benches.SLEW_LOW) / 2
-             - vector.reference_time)
+    shift = benches.TIME_DELAY + vector.slew / kit.thresholds.span / 2 - vector.reference_time
     points = [time + shift for time in vector.times]
     if points[0] < 0:
         raise CcsError(f"{arc_label(cell.driver.name, output, arc.pin, when)}, output {edge}: the vector starts "
                        f"{picoseconds(-points[0])} before the bench's time zero")
     measures = [f"meas tran kz_v{k} find v({benches.node(cell, output)}) at={spice.number(point)}"
                 for k, point in enumerate(points)]
-    run = replace(run, stop=max(run.stop, points[-1] * 1.05), measures=run.measures + measures,
+    run = replace(run, stop=max(run.stop, kit.stop_time(points[-1] * 1.05)), measures=run.measures + measures,
                   expect=run.expect + tuple(f"kz_v{k}" for k in range(len(points))))
     return (("replay", edge, vector), run)
 
@@ -585,7 +613,7 @@ def second_runs(kit, corner, simulator, library, name, workers=None):
     slew = kit.reference_slews[len(kit.reference_slews) // 2]
     plan = []
     if not cell.driver.extra:
-        plan += _tail_runs(kit, corner, library, cell, arc, state, slew, TAIL_LOADS)
+        plan += _tail_runs(kit, corner, library, cell, arc, state, slew, kit.tail_loads)
     plan += [_replay_run(kit, corner, library, cell, arc, state, edge) for edge in EDGES]
     bench = benches.bench(kit, corner, cell)
     try:
@@ -606,7 +634,7 @@ def second_runs(kit, corner, simulator, library, name, workers=None):
         found.replays.append(Replay(f"{arc_label(name, cell.driver.output, arc.pin, when)}, output {edge} at "
                                     f"{picoseconds(vector.slew)}, {femtofarads(vector.load)}", worst, at))
     if times:
-        low, high = TAIL_LOADS
+        low, high = kit.tail_loads
         for edge in EDGES:
             lumped = (times[(edge, high)] - times[(edge, low)]) / (high - low) / math.log(5)
             read = tail_resistance(library, name, cell.driver.output, arc.pin, when, edge, slew, low, high)

@@ -5,10 +5,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from . import awe, moments, pimodel
-from .benches import DELAY_POINT, SLEW_HIGH, SLEW_LOW
 
-# the slew thresholds' share of an exponential edge: ln((1 - vl) / (1 - vh)), ln 4 for 20% to 80%
-SLEW_LOG = math.log((1 - SLEW_LOW) / (1 - SLEW_HIGH))
 CEFF_TOLERANCE = 1e-4
 CEFF_ITERATIONS = 50
 # the slew-slope Rd of the shipped tables is their load slope over this share of Ceff on either side of it
@@ -63,10 +60,10 @@ def rc_value(time, start, duration, constant):
     return (integral(time - start) - integral(time - start - duration)) / duration
 
 
-def measure(response, start, horizon, monotonic=False, scalar=None):
-    """50% time and 20% to 80% time of a rising response from 0 to 1."""
+def measure(response, start, horizon, thresholds, monotonic=False, scalar=None):
+    """The delay point's time and the slew of a rising response from 0 to 1, at the kit's thresholds."""
     low, middle, high = (crossing(response, level, start, horizon, monotonic=monotonic, scalar=scalar)
-                         for level in (SLEW_LOW, DELAY_POINT, SLEW_HIGH))
+                         for level in (thresholds.low, thresholds.middle, thresholds.high))
     return middle, high - low
 
 
@@ -81,32 +78,34 @@ class Thevenin:
     duration: float
 
 
-def rc_slew(duration, constant):
+def rc_slew(duration, constant, thresholds):
     horizon = duration + 20 * constant
-    return measure(None, 0.0, horizon, monotonic=True, scalar=lambda t: rc_value(t, 0.0, duration, constant))[1]
+    return measure(None, 0.0, horizon, thresholds, monotonic=True,
+                   scalar=lambda t: rc_value(t, 0.0, duration, constant))[1]
 
 
-def fit_ramp(delay, slew, resistance, capacitance):
-    """Start and duration of the ramp that, behind resistance into capacitance, gives the 50% delay and the
-    20% to 80% slew."""
+def fit_ramp(delay, slew, resistance, capacitance, thresholds):
+    """Start and duration of the ramp that, behind resistance into capacitance, gives the delay and the slew
+    at the kit's thresholds."""
     constant = resistance * capacitance
     if not (math.isfinite(delay) and slew > 0 and resistance > 0 and capacitance > 0):
         raise CeffError(f"no ramp fits delay {delay:.4g} s, slew {slew:.4g} s, Rd {resistance:.4g} ohm, "
                         f"C {capacitance:.4g} F")
-    fastest = constant * SLEW_LOG
+    fastest = constant * thresholds.time_constants
     if slew <= fastest * (1 + 1e-9):
-        raise CeffError(f"no ramp fits: the slew {slew * 1e12:.4g} ps is below Rd C ln 4 = {fastest * 1e12:.4g} ps")
-    low, high = 1e-6 * slew, slew / (SLEW_HIGH - SLEW_LOW) + 10 * constant
+        raise CeffError(f"no ramp fits: the slew {slew * 1e12:.4g} ps is below that of a step through Rd C, "
+                        f"{fastest * 1e12:.4g} ps")
+    low, high = 1e-6 * slew, slew / thresholds.span + 10 * constant
     for _ in range(40):
-        if rc_slew(high, constant) > slew:
+        if rc_slew(high, constant, thresholds) > slew:
             break
         high *= 2
     else:
         raise CeffError(f"no ramp duration gives slew {slew * 1e12:.4g} ps")
-    if rc_slew(low, constant) >= slew:
+    if rc_slew(low, constant, thresholds) >= slew:
         raise CeffError(f"no ramp fits: even a step gives more than {slew * 1e12:.4g} ps")
-    duration = brentq(lambda value: rc_slew(value, constant) - slew, low, high, xtol=1e-18, rtol=1e-12)
-    middle = measure(None, 0.0, duration + 20 * constant, monotonic=True,
+    duration = brentq(lambda value: rc_slew(value, constant, thresholds) - slew, low, high, xtol=1e-18, rtol=1e-12)
+    middle = measure(None, 0.0, duration + 20 * constant, thresholds, monotonic=True,
                      scalar=lambda t: rc_value(t, 0.0, duration, constant))[0]
     return Thevenin(resistance, delay - middle, duration)
 
@@ -114,13 +113,15 @@ def fit_ramp(delay, slew, resistance, capacitance):
 class DriverTables:
     """Delay and slew of one arc, state and output edge as functions of load at one input slew, with the
     driver's Rd: a fixed resistance (the tail resistance of the CCS tables) where one is given, else the load
-    slope of the slew table over ln 4."""
+    slope of the slew table over the slew of a single pole in time constants (ln 4 at 20% to 80%). The
+    thresholds are the kit's, at which the tables were measured."""
 
-    def __init__(self, delay_table, slew_table, input_slew, tail=None):
+    def __init__(self, delay_table, slew_table, input_slew, tail=None, *, thresholds):
         self.delay_table = delay_table
         self.slew_table = slew_table
         self.input_slew = input_slew
         self.tail = tail
+        self.thresholds = thresholds
         self.extrapolated = False
         if tail is not None and not (math.isfinite(tail) and tail > 0):
             raise CeffError(f"the tail resistance {tail!r} ohm is not a positive resistance")
@@ -143,10 +144,10 @@ class DriverTables:
         slope = (self._lookup(self.slew_table, high) - self._lookup(self.slew_table, low)) / (high - low)
         if not slope > 0:
             raise CeffError(f"the slew table does not rise with load at {load * 1e15:.4g} fF")
-        return slope / SLEW_LOG
+        return slope / self.thresholds.time_constants
 
     def thevenin(self, load):
-        return fit_ramp(self.delay(load), self.slew(load), self.resistance(load), load)
+        return fit_ramp(self.delay(load), self.slew(load), self.resistance(load), load, self.thresholds)
 
 
 # pi load
@@ -199,7 +200,7 @@ class CeffResult:
 
 def charge_window(tables, capacitance, thevenin):
     """The end of the charge window at one capacitance: the table's 0% to 100% slew, at most 1.4 ramps."""
-    return min(tables.slew(capacitance) / (SLEW_HIGH - SLEW_LOW), WINDOW_RAMPS * thevenin.duration)
+    return min(tables.slew(capacitance) / tables.thresholds.span, WINDOW_RAMPS * thevenin.duration)
 
 
 def charge_mismatch(pi, tables, capacitance):
@@ -265,9 +266,9 @@ class NodeResponse:
     fallback: str
 
 
-def net_responses(tree, loads, thevenin, nodes):
+def net_responses(tree, loads, thevenin, nodes, thresholds):
     """Delay and slew at each node of the net driven by the Thevenin ramp through Rd, from a two-pole model
-    of every node fitted to its first four moments with Rd in G."""
+    of every node fitted to its first four moments with Rd in G, at the kit's thresholds."""
     system = moments.system(tree, source_resistance=thevenin.resistance, loads=loads)
     found = moments.node_moments(system, 4)
     elmore = max(-float(found[1][system.index(node)]) for node in nodes)
@@ -277,7 +278,7 @@ def net_responses(tree, loads, thevenin, nodes):
         values = [float(vector[system.index(node)]) for vector in found]
         model = awe.fit(values)
         response = lambda t, model=model: model.ramp(t, thevenin.start, thevenin.duration) / model.gain
-        delay, slew = measure(response, thevenin.start, horizon)
+        delay, slew = measure(response, thevenin.start, horizon, thresholds)
         results.append(NodeResponse(node, delay, slew, model.order, model.fallback))
     return results
 

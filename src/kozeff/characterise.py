@@ -8,8 +8,8 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import liberty, receivers, spice
-from .benches import (DELAY_POINT, SLEW_HIGH, SLEW_LOW, TIME_DELAY, bench, load_device, node, ramp, sense_device,
-                      source_device, starting_loads, starting_slews, state_label)
+from .benches import (TIME_DELAY, bench, load_device, node, ramp, sense_device, source_device, starting_loads,
+                      starting_slews, state_label)
 from .kits import KitError
 from .liberty import lookup
 
@@ -166,7 +166,7 @@ def substituted(value):
     return float(f"{value:.5E}")
 
 
-def current_measures(cell, corner, output_edge, slew):
+def current_measures(kit, cell, corner, output_edge, slew):
     """Measurements for an output current vector: the last crossing of every level, the output at the start
     of the input ramp and at its end, the extreme of the Miller kick and a few times around it, and the
     charge through the sense source."""
@@ -185,7 +185,7 @@ def current_measures(cell, corner, output_edge, slew):
         points += [f"let kz_after{index} = c_level00 - {share} * (c_level00 - c_kick_time)",
                    f"meas tran c_after{index} find {output} at=$&kz_after{index}"]
     text = spice.render("current.meas", output=output, start=spice.number(TIME_DELAY),
-                        ramp_end=spice.number(TIME_DELAY + slew / (SLEW_HIGH - SLEW_LOW)),
+                        ramp_end=spice.number(TIME_DELAY + slew / kit.thresholds.span),
                         levels="\n".join(lines), extreme="min" if rising else "max", points="\n".join(points),
                         sense=sense_device(cell), last=f"c_level{len(VECTOR_LEVELS) - 1:02d}")
     return text.strip().splitlines(), current_names()
@@ -202,6 +202,7 @@ def arc_run(kit, corner, cell, arc, state, edge, slew, load, resistance=None, st
     """One transient of an arc. Its window and largest step follow the output time constant and the
     intrinsic delay, estimated from the calibration runs (resistance, intrinsic) or, for those runs
     themselves, from the kit's weakest-drive guess. With vectors it also measures the output current."""
+    thresholds = kit.thresholds
     alters = {load_device(cell): load}
     side = dict(state)
     for pin in cell.inputs:
@@ -209,8 +210,8 @@ def arc_run(kit, corner, cell, arc, state, edge, slew, load, resistance=None, st
             start, end = (0.0, corner.vdd) if edge == "rise" else (corner.vdd, 0.0)
         else:
             start = end = corner.vdd * side[pin]
-        alters[source_device(cell, pin)] = ramp(start, end, slew)
-    full = slew / (SLEW_HIGH - SLEW_LOW)
+        alters[source_device(cell, pin)] = ramp(start, end, slew, thresholds)
+    full = slew / thresholds.span
     if resistance is None:
         stop = TIME_DELAY + full + 1e-9 + SETTLE_TIME_CONSTANTS * kit.settle_resistance * load
         largest_step = stop / STEPS_PER_WINDOW
@@ -218,16 +219,21 @@ def arc_run(kit, corner, cell, arc, state, edge, slew, load, resistance=None, st
         constant = resistance * load
         stop = (TIME_DELAY + full + SETTLE_MARGIN + INTRINSIC_DELAYS * intrinsic
                 + SETTLE_TIME_CONSTANTS * 2 * constant)
-        # the output edge can be much faster than a slow input ramp, so only the output sets the step
-        largest_step = (MIN_EDGE + math.log(4) * constant) / STEPS_PER_EDGE
+        # the output edge can be much faster than a slow input ramp, so the output sets the step, and the input
+        # only where the kit bounds it by its ramp too
+        largest_step = (MIN_EDGE + thresholds.time_constants * constant) / STEPS_PER_EDGE
+        if kit.ramp_steps:
+            largest_step = min(largest_step, full / kit.ramp_steps)
+    stop = kit.stop_time(stop)
     measures = spice.render("arc.meas", input=node(cell, arc.pin), output=node(cell, cell.driver.output),
-                            middle=spice.number(DELAY_POINT * corner.vdd), low=spice.number(SLEW_LOW * corner.vdd),
-                            high=spice.number(SLEW_HIGH * corner.vdd), start=spice.number(TIME_DELAY / 2),
+                            middle=spice.number(thresholds.middle * corner.vdd),
+                            low=spice.number(thresholds.low * corner.vdd),
+                            high=spice.number(thresholds.high * corner.vdd), start=spice.number(TIME_DELAY / 2),
                             end=spice.number(0.999 * stop), stop=spice.number(stop), source=node(cell, arc.pin))
     lines = measures.strip().splitlines()
     expect = ("t_in", "t_out", "t_low", "t_high", "v_start", "v_end", "q_in")
     if vectors:
-        extra, names = current_measures(cell, corner, arc.output_edge(edge, state), slew)
+        extra, names = current_measures(kit, cell, corner, arc.output_edge(edge, state), slew)
         lines += extra
         expect += names
     return spice.Run(run_name(cell, arc, state, edge, slew, load) + suffix, {}, stop, largest_step * step_scale,
@@ -243,7 +249,7 @@ class Point:
 
 
 def measure(result, corner, output_edge):
-    """Delay, 20-80 slew and input charge of one run, after checking that the output went rail to rail."""
+    """Delay, slew and input charge of one run, after checking that the output went rail to rail."""
     values = result.values
     start_rail, end_rail = (0.0, corner.vdd) if output_edge == "rise" else (corner.vdd, 0.0)
     margin = 0.02 * corner.vdd
@@ -257,7 +263,7 @@ def measure(result, corner, output_edge):
     return Point(delay, slew, values["q_in"])
 
 
-def current_vector(result, corner, output_edge, slew, load):
+def current_vector(result, kit, corner, output_edge, slew, load):
     """The output current of one run as a Liberty vector. Between consecutive boundaries (the input's
     start, times around the Miller kick, then the level crossings) the current is the mean that the load
     took there, its capacitance times the voltage step over the time. ngspice's trapezoidal rule makes the
@@ -272,7 +278,7 @@ def current_vector(result, corner, output_edge, slew, load):
     first = values["c_level00"]
     kick = values["c_kick_time"]
     start = TIME_DELAY
-    before = [(start + slew / (SLEW_HIGH - SLEW_LOW), values["c_ramp"]), (kick, values["c_kick"])]
+    before = [(start + slew / kit.thresholds.span, values["c_ramp"]), (kick, values["c_kick"])]
     before += [(substituted(kick - share * (kick - start)), values[f"c_before{index}"])
                for index, share in enumerate(BEFORE_KICK, 1)]
     before += [(substituted(first - share * (first - kick)), values[f"c_after{index}"])
@@ -375,7 +381,8 @@ class Measurements:
         for ((cell, arc, state, edge, slew, load), suffix), result in zip(plan, self._run(runs)):
             point = measure(result, self.corner, arc.output_edge(edge, state))
             if suffix == ".calibration":
-                self.resistance[(cell.tag, arc.pin, state, edge)] = point.slew / (math.log(4) * load)
+                self.resistance[(cell.tag, arc.pin, state, edge)] = point.slew / (self.kit.thresholds.time_constants
+                                                                                  * load)
             else:
                 self.intrinsic[(cell.tag, arc.pin, state, edge)] = max(point.delay, 0.0)
 
@@ -397,7 +404,7 @@ class Measurements:
             output_edge = arc.output_edge(edge, state)
             point = measure(result, self.corner, output_edge)
             if records_current(cell, arc, state, edge, slew, load):
-                point.vector = current_vector(result, self.corner, output_edge, slew, load)
+                point.vector = current_vector(result, self.kit, self.corner, output_edge, slew, load)
             self.points[key] = point
 
     def point(self, cell, arc, state, output_edge, slew, load):
@@ -763,7 +770,7 @@ def cell_model(kit, entry):
 def write_liberty(kit, corner, library, path, command):
     model = liberty.LibraryModel(
         library_name(kit, corner), corner.name, corner.vdd, corner.temp, dict(kit.supplies),
-        [cell_model(kit, entry) for entry in library],
+        [cell_model(kit, entry) for entry in library], kit.thresholds,
         f"generated by kozeff ({command}) from ngspice runs of the kit's cell netlist {kit.library};\n"
         "   no value in it is taken from a shipped Liberty file")
     return liberty.write(model, path)

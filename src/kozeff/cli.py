@@ -607,7 +607,7 @@ def command_stage(arguments):
             net = next(net for net in nets_ if net.tree.name == kit.linear_net)
             tree = nets.with_driver(net.tree, kit.driver(driver))
             loads = {sink.node: library.capacitance(sink.cell, sink.pin, entry.output_edge) for sink in tree.sinks}
-            found = stage.linear_check(simulator, entry, tree, loads)
+            found = stage.linear_check(simulator, entry, tree, loads, kit.thresholds)
             delay = max(found, key=lambda item: abs(item[1].delay - item[2]))
             slew = max(found, key=lambda item: abs(item[1].slew - item[3]))
             report(f"linear part of {' '.join(entry.key)}: two-pole against ngspice on the same circuit, worst "
@@ -756,12 +756,14 @@ def command_metrics(arguments):
     nets_ = reference.committed(kit, cases_folder(kit), arguments.splits)
     slews = sorted(kit.reference_slews)
     chosen = slews if arguments.slews == "all" else [slews[1]]
-    durations = [0.0] + [slew / (benches.SLEW_HIGH - benches.SLEW_LOW) for slew in chosen]
+    thresholds = kit.thresholds
+    durations = [0.0] + [slew / thresholds.span for slew in chosen]
     batches = metrics.batches(kit, library, nets_)
     folder = ROOT / "build" / "metrics" / kit.name / corner.name
     started = time.monotonic()
     print(f"{kit.name}: {len(nets_)} bare nets in {len(batches)} batches, a step and ramps of "
-          f"{', '.join(f'{slew * 1e12:.6g}' for slew in chosen)} ps (20% to 80%)", flush=True)
+          f"{', '.join(f'{slew * 1e12:.6g}' for slew in chosen)} ps ({thresholds.low:.0%} to {thresholds.high:.0%})",
+          flush=True)
     with spice.Simulator(kit, ROOT / "build" / "run" / kit.name / corner.name / "metrics", workers=arguments.workers,
                          cache=spice.Cache(ROOT / "build" / "cache")) as simulator:
         found = metrics.simulate(batches, simulator, durations)
@@ -772,11 +774,11 @@ def command_metrics(arguments):
     temporary.replace(target)
     print(f"{target.relative_to(ROOT)}: {len(found)} sink responses; {simulator.report.summary()}, "
           f"step {time.monotonic() - started:.1f} s")
-    rows = metrics.summary(found)
+    rows = metrics.summary(found, thresholds)
     for metric, dominance, kind, count, median, worst, where in rows:
         print(f"  {metric} on {dominance}-end nets, {kind}: median {median:+.2f}%, worst {worst:+.2f}% ({where}), "
               f"{count} sinks")
-    made = histograms.draw_metrics(found, kit.name, folder)
+    made = histograms.draw_metrics(found, kit.name, folder, thresholds)
     print(f"histograms: {', '.join(str(path.relative_to(ROOT)) for path in made)}")
     if arguments.doc:
         write_metric_summary(kit, rows, f"python -m kozeff metrics --kit {kit.name} --doc")
@@ -995,7 +997,7 @@ def command_ccs(arguments):
     vdd = ccs.supply(library)
     if abs(vdd - corner.vdd) > 1e-6 * corner.vdd:
         raise ccs.CcsError(f"{source.relative_to(ROOT)}: nom_voltage {vdd:g} V is not the corner's {corner.vdd:g} V")
-    checked, failures = ccs.check_library(library, corner.vdd)
+    checked, failures = ccs.check_library(library, corner.vdd, kit.thresholds)
     print(f"{source.relative_to(ROOT)}: {checked.vectors} vectors in {checked.groups} timing groups (both output "
           f"edges) of {checked.cells} cells against the NLDM tables of their grid points, bound "
           f"{ccs.TABLE_BOUND:.0%}; worst delay {checked.worst_delay[0]:+.3%} ({checked.worst_delay[1]}), worst "
@@ -1025,7 +1027,7 @@ def command_ccs(arguments):
         replays += outcome.replays
         pins += outcome.receivers
     print(f"tail resistance at {ccs.picoseconds(kit.reference_slews[len(kit.reference_slews) // 2])} between "
-          f"{ccs.femtofarads(ccs.TAIL_LOADS[0])} and {ccs.femtofarads(ccs.TAIL_LOADS[1])}, vectors against lumped "
+          f"{ccs.femtofarads(kit.tail_loads[0])} and {ccs.femtofarads(kit.tail_loads[1])}, vectors against lumped "
           f"loads (bound {ccs.TAIL_BOUND:.0%})" + (", beside the probe's figures:" if corner == kit.corner() else ":"))
     for tail in tails:
         # the probe ran at the first corner only

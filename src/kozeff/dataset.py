@@ -58,7 +58,8 @@ def changed_sources(root):
 
 
 def provenance(kit, corner, root):
-    """Which kozeff commit, kit files and ngspice made the data."""
+    """Which kozeff commit, kit files and ngspice made the data, and the thresholds at which every delay and
+    slew of it is measured."""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=root, capture_output=True,
                                 text=True, check=True).stdout.strip()
@@ -75,8 +76,10 @@ def provenance(kit, corner, root):
         others = len(changed) - 1
         edited = f" with uncommitted changes in {changed[0]}" + (
             f" and {others} other source {'file' if others == 1 else 'files'}" if others else "")
+    low, middle, high = kit.thresholds.percent()
     return (f"kozeff {commit}{edited}, kit {kit.pdk} {corner.name} files {digest.hexdigest()[:12]}, "
-            f"ngspice {spice.ngspice_version()}")
+            f"ngspice {spice.ngspice_version()}, delays at {middle:g}% and slews from {low:g}% to {high:g}% of the "
+            "supply")
 
 
 def write(path, name, rows, header):

@@ -103,7 +103,7 @@ def draw_receivers(path, kit_name, folder):
     return draw_all(path, kit_name, folder, "physical", "histogram_receivers", "the physical reference")
 
 
-def draw_metrics(found, kit_name, folder):
+def draw_metrics(found, kit_name, folder, thresholds):
     """A figure per moment metric: its signed error against ngspice, near-end and far-end nets, step and ramp
     inputs as separate series. Returns the files."""
     import matplotlib
@@ -112,7 +112,7 @@ def draw_metrics(found, kit_name, folder):
     from .metrics import gated_errors
 
     groups = {}
-    for metric, dominance, kind, error, _ in gated_errors(found):
+    for metric, dominance, kind, error, _ in gated_errors(found, thresholds):
         groups.setdefault(metric, {}).setdefault((dominance, kind), []).append(error)
     made = []
     keys = [(dominance, kind) for dominance in ("near", "far") for kind in ("step", "ramp")]

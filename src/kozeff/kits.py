@@ -1,3 +1,5 @@
+import hashlib
+import math
 import os
 import re
 import sys
@@ -15,7 +17,55 @@ class Corner:
     process: str
     vdd: float
     temp: float
-    shipped_liberty: str
+    # one file, or a tuple of files where the kit ships its cells in groups
+    shipped_liberty: object
+
+
+@dataclass(frozen=True)
+class Thresholds:
+    """Shares of the supply at which an edge is measured: the lower slew threshold, the delay point and the upper
+    slew threshold, as the kit's own libraries state them."""
+    low: float
+    middle: float
+    high: float
+
+    def __post_init__(self):
+        if not 0 < self.low < self.middle < self.high < 1:
+            raise KitError(f"thresholds {self.low}, {self.middle} and {self.high} do not rise inside the swing")
+
+    @property
+    def span(self):
+        """The slew's share of a straight ramp's 0% to 100% time."""
+        return self.high - self.low
+
+    @property
+    def time_constants(self):
+        """The slew of a single pole in time constants, ln((1 - low) / (1 - high)): ln 4 at 20% to 80%, ln 9 at
+        10% to 90%."""
+        # the ratio is rounded so that 20% to 80% gives ln 4 to the last bit, as the constant it replaces did
+        return math.log(round((1 - self.low) / (1 - self.high), 9))
+
+    def levels(self, edge):
+        """The three shares in the order in which an edge crosses them: rising low to high, falling high to low."""
+        if edge == "rise":
+            return self.low, self.middle, self.high
+        if edge == "fall":
+            return self.high, self.middle, self.low
+        raise KitError(f"edge {edge!r} is neither rise nor fall")
+
+    def percent(self):
+        """The slew thresholds and delay point in percent, as Liberty states them."""
+        return tuple(round(100 * value, 6) for value in (self.low, self.middle, self.high))
+
+
+@dataclass(frozen=True)
+class Conversion:
+    """How the deck renderer rewrites a cell's subcircuits before ngspice reads them: transistors become OSDI
+    devices under the prefix, the named parameters are dropped, and resistors below the least value are raised
+    to it."""
+    device_prefix: str
+    dropped: tuple
+    least_resistance: float
 
 
 @dataclass(frozen=True)
@@ -43,6 +93,7 @@ class Kit:
     spiceinit_source: str
     spiceinit_lines: tuple
     supplies: dict
+    thresholds: Thresholds
     corners: tuple
     drivers: tuple
     slew_range: tuple
@@ -67,6 +118,18 @@ class Kit:
     ci_cells: dict = field(default_factory=dict)
     # the drivers of the held-out RLC lines in CI's first-corner sample, with the reason for each
     ci_rlc_cells: dict = field(default_factory=dict)
+    # the netlist as ngspice cannot read it, rewritten per cell into every deck; None where it is included whole
+    conversion: Conversion = None
+    # model lines that every deck carries after the models
+    options: tuple = ()
+    # lumped loads of the tail-resistance check against the CCS vectors, inside every stage driver's load index
+    tail_loads: tuple = (100e-15, 150e-15)
+    # significant digits to which a transient's end time is rounded up, none where it is left as computed
+    stop_digits: int = 0
+    # where set, a characterisation run's largest time step is also at most its input ramp over this count
+    ramp_steps: int = 0
+    # how long the receiver check's second run holds the input after its ramp, for the cell to settle
+    sense_hold: float = 2e-9
 
     @property
     def ci_tuning_nets(self):
@@ -98,7 +161,12 @@ class Kit:
         return Path(pdk_root())
 
     def path(self, text):
-        return Path(text.format(root=pdk_root()))
+        return Path(text.format(root=pdk_root(), flow=flow_home()))
+
+    def shipped_libraries(self, corner):
+        """The kit's Liberty files of a corner, one or several."""
+        files = corner.shipped_liberty
+        return tuple(self.path(text) for text in ((files,) if isinstance(files, str) else files))
 
     def corner(self, name=None):
         if name is None:
@@ -115,7 +183,25 @@ class Kit:
         raise KitError(f"kit {self.name} has no driver {name}")
 
     def models(self, corner):
-        return [line.format(root=pdk_root(), process=corner.process) for line in self.model_lines]
+        lines = [line.format(root=pdk_root(), process=corner.process, corner=corner.name) for line in self.model_lines]
+        return lines + list(self.options)
+
+    def netlist_text(self, cells):
+        """What a deck holds of the cell netlist: an include of the kit's file, or the named cells' subcircuits
+        converted for ngspice where the kit needs a conversion."""
+        netlist = self.path(self.netlist)
+        if self.conversion is None:
+            return f".include {netlist}"
+        return converted_subcircuits(netlist, cells, self.conversion)
+
+    def stop_time(self, stop):
+        """A transient's end time, rounded up to the kit's significant digits. ngspice's last step into an end
+        time that is no round number came out too small and failed the run in a few of every hundred ASAP7
+        runs."""
+        if not self.stop_digits:
+            return stop
+        exponent = math.floor(math.log10(stop)) - self.stop_digits + 1
+        return float(f"{math.ceil(round(stop / 10.0 ** exponent, 6))}e{exponent}")
 
     def environment(self):
         return {"PDK": self.pdk, "PDK_ROOT": pdk_root(), "OMP_NUM_THREADS": "1"}
@@ -128,7 +214,7 @@ class Kit:
             if not source.is_file():
                 raise KitError(f"kit {self.name}: missing {source}")
             lines.append(source.read_text().rstrip("\n"))
-        lines.extend(self.spiceinit_lines)
+        lines.extend(line.format(root=pdk_root(), flow=flow_home()) for line in self.spiceinit_lines)
         return "\n".join(lines) + "\n"
 
     def subckt_ports(self, cell):
@@ -155,6 +241,14 @@ def pdk_root():
     return os.environ.get("PDK_ROOT", "/opt/pdk")
 
 
+def flow_home():
+    return os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+
+
+# the thresholds of the sky130 and sg13g2 libraries
+THRESHOLDS_2080 = Thresholds(0.2, 0.5, 0.8)
+
+
 # kit tables
 
 SKY130 = Kit(
@@ -170,6 +264,7 @@ SKY130 = Kit(
     spiceinit_source="",
     spiceinit_lines=("set num_threads=1", "set ngbehavior=hsa"),
     supplies={"VPWR": "vdd", "VPB": "vdd", "VGND": "gnd", "VNB": "gnd"},
+    thresholds=THRESHOLDS_2080,
     corners=(
         Corner("tt_025C_1v80", "tt", 1.80, 25.0,
                "{root}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"),
@@ -225,6 +320,7 @@ SG13G2 = Kit(
     spiceinit_source="{root}/ihp-sg13g2/libs.tech/ngspice/.spiceinit",
     spiceinit_lines=("set num_threads=1",),
     supplies={"VDD": "vdd", "VSS": "gnd"},
+    thresholds=THRESHOLDS_2080,
     corners=(
         Corner("typ_1p20V_25C", "tt", 1.20, 25.0,
                "{root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"),
@@ -262,7 +358,66 @@ SG13G2 = Kit(
     ci_rlc_cells={"sg13g2_buf_16": "the strongest buffer, whose fast edges show the inductance most"},
 )
 
-KITS = {kit.name: kit for kit in (SKY130, SG13G2)}
+ASAP7 = Kit(
+    name="asap7",
+    pdk="asap7",
+    signoff_kit="asap7",
+    library="asap7sc7p5t",
+    model_lines=(".include {root}/asap7/models/ngspice/7nm_{corner}.pm",),
+    netlist="{root}/asap7/netlist/asap7sc7p5t_28_R.sp",
+    lef="{flow}/platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef",
+    tech_lef="{flow}/platforms/asap7/lef/asap7_tech_1x_201209.lef",
+    verilog="{flow}/platforms/asap7/verilog/stdcell/asap7sc7p5t_INVBUF_RVT_TT_201020.v",
+    spiceinit_source="",
+    # BSIM-CMG is a compiled OSDI model, which the .spiceinit loads before the deck is read
+    spiceinit_lines=("osdi {root}/asap7/models/osdi/bsimcmg.osdi", "set num_threads=1"),
+    supplies={"VDD": "vdd", "VSS": "gnd"},
+    # the kit's libraries measure slews from 10% to 90%
+    thresholds=Thresholds(0.1, 0.5, 0.9),
+    corners=(
+        Corner("TT", "tt", 0.70, 25.0,
+               ("{flow}/platforms/asap7/lib/NLDM/asap7sc7p5t_AO_RVT_TT_nldm_211120.lib.gz",
+                "{flow}/platforms/asap7/lib/NLDM/asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz",
+                "{flow}/platforms/asap7/lib/NLDM/asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz")),
+        Corner("SS", "ss", 0.63, 100.0,
+               ("{flow}/platforms/asap7/lib/NLDM/asap7sc7p5t_AO_RVT_SS_nldm_211120.lib.gz",
+                "{flow}/platforms/asap7/lib/NLDM/asap7sc7p5t_INVBUF_RVT_SS_nldm_220122.lib.gz",
+                "{flow}/platforms/asap7/lib/NLDM/asap7sc7p5t_SIMPLE_RVT_SS_nldm_211120.lib.gz")),
+        Corner("FF", "ff", 0.77, 0.0,
+               ("{flow}/platforms/asap7/lib/NLDM/asap7sc7p5t_AO_RVT_FF_nldm_211120.lib.gz",
+                "{flow}/platforms/asap7/lib/NLDM/asap7sc7p5t_INVBUF_RVT_FF_nldm_220122.lib.gz",
+                "{flow}/platforms/asap7/lib/NLDM/asap7sc7p5t_SIMPLE_RVT_FF_nldm_211120.lib.gz")),
+    ),
+    drivers=(
+        Driver("BUFx4_ASAP7_75t_R", "A", "Y", 150e-15),
+        Driver("AOI21x1_ASAP7_75t_R", "!((A1&A2)|B)", "Y", 80e-15),
+        Driver("CKINVDCx5p33_ASAP7_75t_R", "!A", "Y", 150e-15),
+        Driver("NOR2x1_ASAP7_75t_R", "!(A|B)", "Y", 80e-15),
+        Driver("INVx1_ASAP7_75t_R", "!A", "Y", 40e-15, extra=True),
+        Driver("NAND2xp5_ASAP7_75t_R", "!(A&B)", "Y", 20e-15, extra=True),
+    ),
+    slew_range=(2e-12, 400e-12),
+    load_min=0.1e-15,
+    settle_resistance=20e3,
+    reference_slews=(5e-12, 20e-12, 80e-12),
+    stage_loads=(0.4e-15, 50e-15),
+    ci_cells={
+        "SS": {"BUFx4_ASAP7_75t_R": "the strongest buffer, which drives the heaviest loads"},
+        "FF": {"BUFx4_ASAP7_75t_R": "the strongest buffer, which drives the heaviest loads"},
+    },
+    conversion=Conversion("N", ("W",), 1e-3),
+    options=(".option klu",),
+    tail_loads=(20e-15, 30e-15),
+    stop_digits=2,
+    # a fast input lifts the output past the supply through the Miller capacitance before it switches, and
+    # with a step of a tenth of the output edge AOI21x1_ASAP7_75t_R A2 rising stopped there with a time step
+    # too small in three of 500 runs; a tenth of the input ramp as well ran them all
+    ramp_steps=10,
+    # the second run's step is a thousandth of the ramp, and a hold of 2 ns took ASAP7's cells minutes per run
+    sense_hold=0.3e-9,
+)
+
+KITS = {kit.name: kit for kit in (SKY130, SG13G2, ASAP7)}
 
 
 def kit(name):
@@ -282,6 +437,110 @@ def subckt_ports(netlist, cell):
     if not match:
         raise KitError(f"{netlist}: no subcircuit {cell}")
     return tuple(match[1].split())
+
+
+_SCALES = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+           "a": 1e-18, "": 1.0}
+
+
+def spice_value(word):
+    """A SPICE number with its scale suffix, or a KitError."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa]?)[a-z]*", word.lower())
+    if not match:
+        raise KitError(f"{word!r} is not a SPICE number")
+    return float(match[1]) * _SCALES[match[2]]
+
+
+def _statements(text):
+    """The netlist's statements with continuation lines joined. Comment lines go, and so does everything after
+    a dollar sign that follows a space, which carries the extractor's coordinates and which ngspice ignores."""
+    found = []
+    for line in text.splitlines():
+        line = re.split(r"\s\$", line, maxsplit=1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not found:
+                raise KitError(f"the netlist continues a line before any statement: {line[:60]!r}")
+            found[-1] += " " + line[1:].strip()
+        else:
+            found.append(line.strip())
+    return found
+
+
+_PARSED = {}
+
+
+def _subcircuits(netlist):
+    """{name in lower case: (name, its statements from .subckt to .ends)} of a netlist, parsed once per content."""
+    data = Path(netlist).read_bytes()
+    digest = hashlib.sha256(data).hexdigest()
+    if digest not in _PARSED:
+        found = {}
+        current = None
+        for statement in _statements(data.decode(errors="replace")):
+            words = statement.split()
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                if current is not None:
+                    raise KitError(f"{netlist}: subcircuit {words[1]} opens inside {current[0]}")
+                current = (words[1], [statement])
+            elif keyword == ".ends":
+                if current is None:
+                    raise KitError(f"{netlist}: .ends outside a subcircuit")
+                current[1].append(".ends")
+                found[current[0].lower()] = (current[0], tuple(current[1]))
+                current = None
+            elif current is not None:
+                current[1].append(statement)
+        if current is not None:
+            raise KitError(f"{netlist}: subcircuit {current[0]} has no .ends")
+        _PARSED[digest] = found
+    return _PARSED[digest]
+
+
+def _convert(statement, conversion, where):
+    words = statement.split()
+    kind = words[0][0].lower()
+    if kind == "m":
+        dropped = {name.lower() for name in conversion.dropped}
+        words = [conversion.device_prefix + words[0]] + [word for word in words[1:]
+                                                         if word.split("=")[0].lower() not in dropped]
+    elif kind == "r":
+        if len(words) < 4:
+            raise KitError(f"{where}: resistor {words[0]} has no value")
+        try:
+            value = spice_value(words[3])
+        except KitError as problem:
+            raise KitError(f"{where}: resistor {words[0]}: {problem}") from None
+        if value < conversion.least_resistance:
+            words[3] = f"{conversion.least_resistance:.9g}"
+    return " ".join(words)
+
+
+def converted_subcircuits(netlist, cells, conversion):
+    """The subcircuits of the cells, with every subcircuit that they call, as ngspice reads them under the
+    kit's conversion."""
+    known = _subcircuits(netlist)
+    wanted, order = list(cells), []
+    while wanted:
+        name = wanted.pop(0)
+        if name.lower() not in known:
+            raise KitError(f"{netlist}: no subcircuit {name}")
+        if name.lower() in order:
+            continue
+        order.append(name.lower())
+        for statement in known[name.lower()][1][1:-1]:
+            words = statement.split()
+            if words[0][0].lower() == "x":
+                wanted.append(next(word for word in reversed(words) if "=" not in word))
+    lines = []
+    for name in order:
+        cell, statements = known[name]
+        lines.append(statements[0])
+        lines += [_convert(statement, conversion, f"{netlist}: {cell}") for statement in statements[1:-1]]
+        lines.append(".ends")
+    return "\n".join(lines)
 
 
 @dataclass(frozen=True)

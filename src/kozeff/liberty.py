@@ -328,6 +328,8 @@ class LibraryModel:
     temperature: float
     supplies: dict
     cells: list
+    # the kit's Thresholds: the delay point and the slew thresholds that every table was measured at
+    thresholds: object
     comment: str = ""
 
 
@@ -476,9 +478,10 @@ def library_text(library):
         Attribute("leakage_power_unit", '"1nW"'),
         Attribute("capacitive_load_unit", ["1", "pf"]),
     ]
+    low, middle, high = (f"{value:g}" for value in library.thresholds.percent())
     for kind in ("input_threshold_pct", "output_threshold_pct"):
-        attributes += [Attribute(f"{kind}_{edge}", "50") for edge in ("rise", "fall")]
-    for kind, value in (("slew_lower_threshold_pct", "20"), ("slew_upper_threshold_pct", "80")):
+        attributes += [Attribute(f"{kind}_{edge}", middle) for edge in ("rise", "fall")]
+    for kind, value in (("slew_lower_threshold_pct", low), ("slew_upper_threshold_pct", high)):
         attributes += [Attribute(f"{kind}_{edge}", value) for edge in ("rise", "fall")]
     attributes += [
         Attribute("slew_derate_from_library", "1.0"),

@@ -298,7 +298,7 @@ def csv_lines(kit, found):
     entries = []
     for duration, (net, sink, simulated, values, order), _ in found:
         kind = "step" if duration == 0 else "ramp"
-        slew = RAMP_2080 * duration * 1e12
+        slew = kit.thresholds.span * duration * 1e12
         for metric, value in values.items():
             quantity = QUANTITY[metric]
             reference_value = simulated[quantity]
@@ -310,9 +310,10 @@ def csv_lines(kit, found):
     return lines + [",".join(entry) for entry in entries]
 
 
-def gated_errors(found):
+def gated_errors(found, thresholds):
     """Every metric's error in percent against ngspice at every sink of the gated families, as (metric,
-    dominance, input kind, error, where), in the order found."""
+    dominance, input kind, error, where), in the order found. A ramp is named by its slew at the kit's
+    thresholds."""
     for duration, (net, sink, simulated, values, _), _ in found:
         if net.family not in ("ladder", "tree"):
             continue
@@ -320,14 +321,15 @@ def gated_errors(found):
         for metric, value in values.items():
             reference_value = simulated[QUANTITY[metric]]
             error = 100 * (value - reference_value) / abs(reference_value)
-            where = f"{net.tree.name} {sink.node}, {kind}" + (f" {RAMP_2080 * duration * 1e12:.6g} ps" if duration else "")
+            where = f"{net.tree.name} {sink.node}, {kind}" + (
+                f" {thresholds.span * duration * 1e12:.6g} ps" if duration else "")
             yield metric, net.dominance, kind, error, where
 
 
-def summary(found):
+def summary(found, thresholds):
     """Per metric, family (near or far) and input kind: rows, median and worst error in percent, and where."""
     groups = {}
-    for metric, dominance, kind, error, where in gated_errors(found):
+    for metric, dominance, kind, error, where in gated_errors(found, thresholds):
         groups.setdefault((metric, dominance, kind), []).append((error, where))
     rows = []
     for (metric, dominance, kind), values in sorted(groups.items()):

@@ -448,9 +448,10 @@ def wrapper(kit, tree):
 # driver resistance and the gated range
 
 def driver_resistance(library, kit, cell):
-    """Rd of a driver from its own library: the load slope of the slew table divided by ln 4, at the middle
-    input slew, taken over the middle of the load index. The smallest over arcs, side states and edges is kept, since it
-    gives the largest ratio of wire resistance to Rd."""
+    """Rd of a driver from its own library: the load slope of the slew table divided by the slew of a single
+    pole in time constants (ln 4 at 20% to 80%), at the middle input slew, taken over the middle of the load
+    index. The smallest over arcs, side states and edges is kept, since it gives the largest ratio of wire
+    resistance to Rd."""
     found = []
     output = kit.output_pin(cell)
     for related in kit.input_pins(cell):
@@ -461,7 +462,7 @@ def driver_resistance(library, kit, cell):
             low = table.loads[len(table.loads) // 3]
             high = table.loads[2 * len(table.loads) // 3]
             slope = (table.lookup(slew, high)[0] - table.lookup(slew, low)[0]) / (high - low)
-            found.append(slope / math.log(4))
+            found.append(slope / kit.thresholds.time_constants)
     resistance = min(found)
     if not resistance > 0:
         raise NetError(f"{cell}: the slew tables give no positive Rd")

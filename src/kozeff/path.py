@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import characterise, nets, spef, spice, sta
-from .benches import DELAY_POINT, SLEW_HIGH, SLEW_LOW, TIME_DELAY, ramp
+from .benches import TIME_DELAY, ramp
 from .characterise import MIN_EDGE
 from .kits import KitError
 
@@ -194,11 +194,13 @@ def require(*paths):
             raise PathError(f"missing {path}")
 
 
-def thresholds(library):
-    """The library's slew thresholds must make set_input_transition a 20% to 80% time."""
-    expected = {f"slew_{end}_threshold_pct_{edge}": value for end, value in (("lower", 20.0), ("upper", 80.0))
+def thresholds(library, kit):
+    """The library's slew thresholds must be the kit's, so that set_input_transition is the time between them."""
+    low, _, high = kit.thresholds.percent()
+    expected = {f"slew_{end}_threshold_pct_{edge}": value for end, value in (("lower", low), ("upper", high))
                 for edge in EDGES}
     expected["slew_derate_from_library"] = 1.0
+    defaults = {**{name: 20.0 if "lower" in name else 80.0 for name in expected}, "slew_derate_from_library": 1.0}
     found = {}
     with open(library, errors="replace") as handle:
         for line in handle:
@@ -208,9 +210,10 @@ def thresholds(library):
             if match and match[1] in expected:
                 found[match[1]] = float(match[2])
     for name, value in expected.items():
-        # liberty's defaults are the expected values
-        if abs(found.get(name, value) - value) > 1e-9:
-            raise PathError(f"{library}: {name} is {found[name]:g}, not {value:g}")
+        # an attribute that is not written takes Liberty's default
+        stated = found.get(name, defaults[name])
+        if abs(stated - value) > 1e-9:
+            raise PathError(f"{library}: {name} is {stated:g}, not {value:g}")
 
 
 # OpenSTA
@@ -426,9 +429,10 @@ def own_deck(chain, corner, slew, input_edge):
                                elements="").rstrip())
 
     start, end = (0.0, corner.vdd) if input_edge == "rise" else (corner.vdd, 0.0)
-    points = " ".join(spice.number(value) for value in ramp(start, end, slew))
+    points = " ".join(spice.number(value) for value in ramp(start, end, slew, kit.thresholds))
     body = spice.render("path_deck.sp", path=chain.name, kit=kit.name, corner=corner.name, edge=input_edge,
-                        models="\n".join(kit.models(corner)), netlist=kit.path(kit.netlist),
+                        models="\n".join(kit.models(corner)),
+                        netlist=kit.netlist_text([stage.cell for stage in chain.stages] + [receiver.cell]),
                         temp=spice.number(corner.temp), vdd=spice.number(corner.vdd), points=points,
                         stages="\n\n".join(blocks))
     return spice.Bench(f"{chain.name}_{corner.name}_{input_edge}_{OWN}", kit, corner, body, {}), "in", previous
@@ -495,11 +499,12 @@ def written_bench(chain, corner, deck, input_edge):
 
 # ngspice
 
-def transient(name, corner, input_node, end_node, input_edge, end_edge, slew, arrival, slews):
-    stop = TIME_DELAY + slew / (SLEW_HIGH - SLEW_LOW) + SETTLE_ARRIVALS * arrival + SETTLE_MARGIN
+def transient(name, kit, corner, input_node, end_node, input_edge, end_edge, slew, arrival, slews):
+    stop = kit.stop_time(TIME_DELAY + slew / kit.thresholds.span + SETTLE_ARRIVALS * arrival + SETTLE_MARGIN)
     step = max(MIN_EDGE, min([slew, *slews])) / STEPS_PER_EDGE
     measures = spice.render("path_delay.meas", input=input_node, end=end_node,
-                            middle=spice.number(DELAY_POINT * corner.vdd), input_edge=input_edge, end_edge=end_edge,
+                            middle=spice.number(kit.thresholds.middle * corner.vdd), input_edge=input_edge,
+                            end_edge=end_edge,
                             final=spice.number(0.999 * stop))
     return spice.Run(name, {}, stop, step, measures.strip().splitlines(), MEASURES)
 
@@ -595,8 +600,8 @@ def run(kit, corner, library_path, shipped_path, folder, cache=None):
 def _run(kit, corner, library_path, shipped_path, folder, cache):
     started = time.monotonic()
     require(library_path, shipped_path, kit.path(kit.netlist), kit.path(kit.lef), kit.path(kit.tech_lef))
-    thresholds(library_path)
-    thresholds(shipped_path)
+    thresholds(library_path, kit)
+    thresholds(shipped_path, kit)
     tools()
 
     # path files
@@ -656,7 +661,7 @@ def _run(kit, corner, library_path, shipped_path, folder, cache):
     found = []
     with spice.Simulator(kit, folder / "run", workers=1, cache=cache) as simulator:
         for bench, input_node, end_node in benches:
-            transient_run = transient(f"{bench.name}.delay", corner, input_node, end_node, input_edge, end_edge,
+            transient_run = transient(f"{bench.name}.delay", kit, corner, input_node, end_node, input_edge, end_edge,
                                       slew, own.arrival(chain, input_edge), slews)
             found.append(simulate(simulator, bench, transient_run, corner, input_edge, end_edge))
     return Outcome(kit.name, corner.name, input_edge, end_edge, own.arrival(chain, input_edge), found[0],

@@ -11,7 +11,6 @@ LARGEST_STEP = 5e-12
 MARGIN = 10e-12
 
 SENSE_START = 100e-12
-SENSE_HOLD = 2e-9
 SENSE_STEPS_PER_RAMP = 1000
 SENSE_LARGEST_STEP = 0.5e-12
 RAIL_MARGIN = 0.02
@@ -32,13 +31,11 @@ def load(kit, cell):
     return loads[len(loads) // 2]
 
 
-def levels(edge):
+def levels(thresholds, edge):
     """Fractions of the supply that a pin crosses in time order: first slew threshold, delay threshold, second."""
-    if edge == "rise":
-        return benches.SLEW_LOW, benches.DELAY_POINT, benches.SLEW_HIGH
-    if edge == "fall":
-        return benches.SLEW_HIGH, benches.DELAY_POINT, benches.SLEW_LOW
-    raise ReceiverError(f"edge {edge!r} is neither rise nor fall")
+    if edge not in ("rise", "fall"):
+        raise ReceiverError(f"edge {edge!r} is neither rise nor fall")
+    return thresholds.levels(edge)
 
 
 def crossing(points, level):
@@ -50,12 +47,12 @@ def crossing(points, level):
     raise ReceiverError(f"the ramp {points} never reaches {level} V")
 
 
-def window_times(corner, edge, slew):
+def window_times(thresholds, corner, edge, slew):
     """Times at which the input ramp of one edge crosses its three thresholds. The source is ideal, so they
     follow from the ramp's own points and need no measurement."""
     start, end = (0.0, corner.vdd) if edge == "rise" else (corner.vdd, 0.0)
-    points = benches.ramp(start, end, slew)
-    return tuple(crossing(points, fraction * corner.vdd) for fraction in levels(edge))
+    points = benches.ramp(start, end, slew, thresholds)
+    return tuple(crossing(points, fraction * corner.vdd) for fraction in levels(thresholds, edge))
 
 
 def largest(tables):
@@ -92,24 +89,24 @@ def receiver_run(kit, corner, cell, pin, state, edge, slew):
             start, end = (0.0, corner.vdd) if edge == "rise" else (corner.vdd, 0.0)
         else:
             start = end = corner.vdd * side[other]
-        alters[benches.source_device(cell, other)] = benches.ramp(start, end, slew)
-    first, middle, second = window_times(corner, edge, slew)
-    full = slew / (benches.SLEW_HIGH - benches.SLEW_LOW)
-    stop = benches.TIME_DELAY + full + MARGIN
+        alters[benches.source_device(cell, other)] = benches.ramp(start, end, slew, kit.thresholds)
+    first, middle, second = window_times(kit.thresholds, corner, edge, slew)
+    full = slew / kit.thresholds.span
+    stop = kit.stop_time(benches.TIME_DELAY + full + MARGIN)
     measures = spice.render("receiver.meas", source=benches.node(cell, pin), first=spice.number(first),
                             middle=spice.number(middle), second=spice.number(second))
     return spice.Run(run_name(cell, pin, state, edge, slew), {}, stop, min(full / STEPS_PER_RAMP, LARGEST_STEP),
                      measures.strip().splitlines(), ("q_first", "q_second"), alters)
 
 
-def capacitances(result, corner, edge):
+def capacitances(result, thresholds, corner, edge):
     """receiver_capacitance1 and 2 of one run. ngspice counts a source's current from its positive node
     through the source, so the charge that the source delivers into the pin is the negated integral."""
     values = result.values
     missing = [name for name in ("q_first", "q_second") if name not in values]
     if missing:
         raise ReceiverError(f"{result.name}: measurement {', '.join(missing)} is missing")
-    first, middle, second = (fraction * corner.vdd for fraction in levels(edge))
+    first, middle, second = (fraction * corner.vdd for fraction in levels(thresholds, edge))
     found = (-values["q_first"] / (middle - first), -values["q_second"] / (second - middle))
     for window, value in enumerate(found, 1):
         if not math.isfinite(value) or value <= 0:
@@ -132,7 +129,7 @@ def measure(kit, corner, simulator, cell):
     per_state = {}
     for (pin, state, edge, slew), result in zip(plan, results, strict=True):
         tables = per_state.setdefault(pin, {}).setdefault(state, {name: [] for name in TABLES})
-        first, second = capacitances(result, corner, edge)
+        first, second = capacitances(result, kit.thresholds, corner, edge)
         tables[f"receiver_capacitance1_{edge}"].append(first)
         tables[f"receiver_capacitance2_{edge}"].append(second)
     return {pin: {name: (index, values) for name, values in largest(states.values()).items()}
@@ -154,9 +151,9 @@ def sense_bench(kit, corner, cell, pin):
         else:
             nets.append(f"side_{port}")
     sides = [port for port in cell.inputs if port != pin]
-    idle = sense_points(corner, "rise", 1e-12)
+    idle = sense_points(kit, corner, "rise", 1e-12)
     body = spice.render("receiver_sense.sp", kit=kit.name, corner=corner.name, cell=cell.driver.name, pin=pin,
-                        models="\n".join(kit.models(corner)), netlist=kit.path(kit.netlist),
+                        models="\n".join(kit.models(corner)), netlist=kit.netlist_text([cell.driver.name]),
                         temp=spice.number(corner.temp), vdd=spice.number(corner.vdd),
                         points=" ".join(spice.number(value) for value in idle),
                         sides="\n".join(f"vside_{port} side_{port} 0 0" for port in sides),
@@ -167,13 +164,13 @@ def sense_bench(kit, corner, cell, pin):
                        devices)
 
 
-def sense_points(corner, edge, slew):
+def sense_points(kit, corner, edge, slew):
     """The pin holds, switches in a straight ramp and holds until the cell has settled. Each edge starts
     from the operating point, as in the NLDM runs, because an edge after an earlier one finds the
     internal nodes of a series stack charged differently (sg13g2_nor2_1 A differed by 6%)."""
-    full = slew / (benches.SLEW_HIGH - benches.SLEW_LOW)
+    full = slew / kit.thresholds.span
     start, end = (0.0, corner.vdd) if edge == "rise" else (corner.vdd, 0.0)
-    return (0.0, start, SENSE_START, start, SENSE_START + full, end, SENSE_START + full + SENSE_HOLD, end)
+    return (0.0, start, SENSE_START, start, SENSE_START + full, end, SENSE_START + full + kit.sense_hold, end)
 
 
 def read_waveform(path, name, columns):
@@ -222,12 +219,12 @@ def window_charge(times, currents, start, end):
     return float(np.sum((span[1:] - span[:-1]) * (values[1:] + values[:-1]) / 2))
 
 
-def sense_capacitances(data, corner, name):
+def sense_capacitances(data, thresholds, corner, name):
     """receiver_capacitance1 and 2 of one edge. The three thresholds are found on the simulated pin voltage
     and sorted by time, so the windows follow the waveform whichever way it moves. The sense source's
     current runs from the driving source into the pin."""
     times, volts, currents = data[:, 0], data[:, 1], data[:, 2]
-    fractions = (benches.SLEW_LOW, benches.DELAY_POINT, benches.SLEW_HIGH)
+    fractions = (thresholds.low, thresholds.middle, thresholds.high)
     crossings = sorted(level_crossing(times, volts, fraction * corner.vdd, times[0], name) for fraction in fractions)
     found = []
     for start, end in zip(crossings, crossings[1:]):
@@ -255,17 +252,17 @@ def sense_waveforms(kit, corner, simulator, cell, pin, slew):
     if arc is None:
         raise ReceiverError(f"{cell.driver.name}: input {pin} switches no output, so it has no side state to hold")
     deck = sense_bench(kit, corner, cell, pin)
-    full = slew / (benches.SLEW_HIGH - benches.SLEW_LOW)
+    full = slew / kit.thresholds.span
     step = min(full / SENSE_STEPS_PER_RAMP, SENSE_LARGEST_STEP)
     plan = []
     for state in arc.states:
         for edge in ("rise", "fall"):
             name = f"{cell.driver.name}.{pin}.{benches.state_label(state)}.{edge}.s{slew * 1e12:.6g}p.sense"
-            points = sense_points(corner, edge, slew)
+            points = sense_points(kit, corner, edge, slew)
             alters = {f"vside_{port}": corner.vdd * value for port, value in state}
             alters["@vdrive[pwl]"] = points
             measures = ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}.data v(pin) i(vsense) v(out)"]
-            plan.append((state, edge, spice.Run(name, {}, points[-2], step, measures, (), alters)))
+            plan.append((state, edge, spice.Run(name, {}, kit.stop_time(points[-2]), step, measures, (), alters)))
 
     folder = simulator.folder / deck.name / "sense"
     try:
@@ -298,7 +295,7 @@ def second_run(kit, corner, simulator, cell, pin, slew):
     found = {name: [] for name in TABLES}
     for state, edge, data in sense_waveforms(kit, corner, simulator, cell, pin, slew):
         name = f"{cell.driver.name}.{pin}.{benches.state_label(state)}.{edge}"
-        first, second = sense_capacitances(data, corner, name)
+        first, second = sense_capacitances(data, kit.thresholds, corner, name)
         found[f"receiver_capacitance1_{edge}"].append(first)
         found[f"receiver_capacitance2_{edge}"].append(second)
     return {name: max(values) for name, values in found.items()}

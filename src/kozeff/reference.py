@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import benches, characterise, moments, nets, spef, spice
-from .benches import DELAY_POINT, SLEW_HIGH, SLEW_LOW, TIME_DELAY
+from .benches import TIME_DELAY
 from .characterise import MIN_EDGE
 from .liberty import LibertyError
 
@@ -135,7 +135,8 @@ def receiver_state(kit, cell, pin):
 class Tables:
     """The library figures that set a batch's window and step, for one driver arc and state."""
 
-    def __init__(self, library, driver, condition):
+    def __init__(self, library, driver, condition, thresholds):
+        self.thresholds = thresholds
         when = characterise.when(condition.state)[0] if len(condition.arc.states) > 1 else None
         edge = condition.output_edge
         self.delay = library.table(driver.name, driver.output, condition.arc.pin, f"cell_{edge}", when=when)
@@ -144,7 +145,7 @@ class Tables:
     def resistance(self, slew, load):
         low, high = load / 2, load
         rise = self.slew.lookup(slew, high)[0] - self.slew.lookup(slew, low)[0]
-        return max(rise / (high - low), 0.0) / math.log(4)
+        return max(rise / (high - low), 0.0) / self.thresholds.time_constants
 
 
 def pin_loads(library, tree, output_edge):
@@ -257,12 +258,12 @@ class Batch:
         half the lightest load, so a pair runs alike in every batch of its class. An RLC class also keeps the
         step to a share of its shortest time of flight."""
         scale = self.time_class()
-        tables = Tables(self.library, self.driver, condition)
-        full = condition.slew / (SLEW_HIGH - SLEW_LOW)
+        tables = Tables(self.library, self.driver, condition, self.kit.thresholds)
+        full = condition.slew / self.kit.thresholds.span
         high = scale.load_high
         elmore = tables.resistance(condition.slew, high) * high + scale.wire_high
         delay = tables.delay.lookup(condition.slew, high)[0]
-        stop = TIME_DELAY + full + max(delay, 0.0) + SETTLE_ELMORES * elmore + SETTLE_MARGIN
+        stop = self.kit.stop_time(TIME_DELAY + full + max(delay, 0.0) + SETTLE_ELMORES * elmore + SETTLE_MARGIN)
         edge = tables.slew.lookup(condition.slew, scale.load_low / 2)[0]
         step = (MIN_EDGE + max(edge, 0.0)) / STEPS_PER_EDGE
         if scale.flight is not None:
@@ -282,7 +283,7 @@ class Batch:
         devices = {}
         sources = []
         for pin in inputs:
-            points = benches.ramp(0.0, 0.0, 1e-12)
+            points = benches.ramp(0.0, 0.0, 1e-12, kit.thresholds)
             devices[f"@vin_{pin}[pwl]"] = points
             sources.append(f"vin_{pin} in_{pin} 0 pwl({' '.join(spice.number(value) for value in points)})")
         blocks = []
@@ -312,8 +313,10 @@ class Batch:
             blocks.append(spice.render("reference_pair.sp", net=pair.net.name, driver=self.driver.name, tag=tag,
                                        ports=" ".join(ports), elements="\n".join(elements),
                                        sinks="\n".join(sinks)).rstrip())
+        cells = [self.driver.name] + sorted({sink.cell for pair in self.pairs for sink in pair.tree.sinks
+                                             if self.kind != GATE})
         body = spice.render("reference.sp", batch=self.name, kit=kit.name, corner=corner.name, kind=self.kind,
-                            models="\n".join(kit.models(corner)), netlist=kit.path(kit.netlist),
+                            models="\n".join(kit.models(corner)), netlist=kit.netlist_text(cells),
                             temp=spice.number(corner.temp), vdd=spice.number(corner.vdd),
                             sources="\n".join(sources), pairs="\n\n".join(blocks))
         return spice.Bench(self.name, kit, corner, body, {}, devices)
@@ -360,13 +363,15 @@ class Batch:
                 start, end = (0.0, corner.vdd) if condition.edge == "rise" else (corner.vdd, 0.0)
             else:
                 start = end = corner.vdd * side[pin]
-            alters[f"@vin_{pin}[pwl]"] = benches.ramp(start, end, condition.slew)
+            alters[f"@vin_{pin}[pwl]"] = benches.ramp(start, end, condition.slew, self.kit.thresholds)
         if self.kind == GATE:
             for index, pair in enumerate(self.pairs):
                 loads = self.pin_loads(pair.tree, condition.output_edge)
                 for number, sink in enumerate(pair.tree.sinks):
                     alters[f"cp{index}_s{number}"] = loads[sink.node]
-        levels = {"middle": DELAY_POINT * corner.vdd, "low": SLEW_LOW * corner.vdd, "high": SLEW_HIGH * corner.vdd}
+        thresholds = self.kit.thresholds
+        levels = {"middle": thresholds.middle * corner.vdd, "low": thresholds.low * corner.vdd,
+                  "high": thresholds.high * corner.vdd}
         measures = [f"meas tran in_mid when v(in_{condition.arc.pin})={spice.number(levels['middle'])} cross=1"]
         expect = ["in_mid"]
         for index, pair in enumerate(self.pairs):

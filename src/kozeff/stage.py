@@ -8,7 +8,6 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import ccs, ceff, characterise, kits, nets, spice, switched
-from .benches import DELAY_POINT, SLEW_HIGH, SLEW_LOW
 from .liberty import LibertyError
 
 BOUND_FRACTION = 0.05
@@ -103,10 +102,10 @@ def state_when(library, driver, pin, state):
     return holding[0] if holding else None
 
 
-def tail_resistance(library, driver, pin, when, output_edge, input_slew):
+def tail_resistance(kit, library, driver, pin, when, output_edge, input_slew):
     """The driver's Rd: its tail resistance from the library's CCS output current vectors."""
     return ccs.tail_resistance(library, driver.name, driver.output, pin, when, output_edge, input_slew,
-                               *ccs.TAIL_LOADS)
+                               *kit.tail_loads)
 
 
 def model(kit, library, tree, driver, pin, state, input_edge, input_slew, name="", driver_library=None,
@@ -123,10 +122,10 @@ def model(kit, library, tree, driver, pin, state, input_edge, input_slew, name="
     tables_from = driver_library or library
     when = state_when(tables_from, driver, pin, state)
     try:
-        tail = None if driver_library else tail_resistance(library, driver, pin, when, output_edge, input_slew)
+        tail = None if driver_library else tail_resistance(kit, library, driver, pin, when, output_edge, input_slew)
         tables = ceff.DriverTables(tables_from.table(driver.name, driver.output, pin, f"cell_{output_edge}", when=when),
                                    tables_from.table(driver.name, driver.output, pin, f"{output_edge}_transition",
-                                                     when=when), input_slew, tail)
+                                                     when=when), input_slew, tail, thresholds=kit.thresholds)
         loads = {sink.node: library.capacitance(sink.cell, sink.pin, output_edge) for sink in tree.sinks}
     except (LibertyError, ccs.CcsError, ceff.CeffError) as problem:
         raise StageError(f"{name}: {problem}") from None
@@ -136,7 +135,7 @@ def model(kit, library, tree, driver, pin, state, input_edge, input_slew, name="
     try:
         result = ceff.find_ceff(pi, tables, name)
         nodes = [tree.driver.node] + [sink.node for sink in tree.sinks]
-        responses = ceff.net_responses(tree, loads, result.thevenin, nodes)
+        responses = ceff.net_responses(tree, loads, result.thevenin, nodes, kit.thresholds)
     except ceff.CeffError as problem:
         raise StageError(f"{name}: {problem}") from None
     table_delay, table_slew = tables.delay(result.ceff), tables.slew(result.ceff)
@@ -509,7 +508,7 @@ def receiver_model(kit, library, tree, driver, pin, state, input_edge, input_sle
             raise StageError(f"{name}: the arc switches the output {run[0]}, not {output_edge}")
         nodes = [response.node for response in run[5]]
         try:
-            responses = switched.responses(tree, first, second, run[3].thevenin, nodes)
+            responses = switched.responses(tree, first, second, run[3].thevenin, nodes, kit.thresholds)
         except switched.SwitchError as problem:
             raise StageError(f"{name}: {problem}") from None
         # the driver output's delay stays the table's at Ceff
@@ -905,27 +904,29 @@ def linear_bench(name, tree, loads, thevenin, offset):
     return spice.Bench(name, None, None, body, {}), names
 
 
-def linear_run(name, tree, loads, thevenin, offset, nodes, names, horizon):
+def linear_run(name, tree, loads, thevenin, offset, nodes, names, horizon, thresholds):
     stop = offset + thevenin.start + thevenin.duration + horizon
     measures, expect = [], []
     for index, node in enumerate(nodes):
-        for label, level in (("low", SLEW_LOW), ("mid", DELAY_POINT), ("high", SLEW_HIGH)):
+        for label, level in (("low", thresholds.low), ("mid", thresholds.middle), ("high", thresholds.high)):
             measures.append(f"meas tran n{index}_{label} when v({names[node]})={level} cross=1")
             expect.append(f"n{index}_{label}")
     return spice.Run(name, {}, stop, thevenin.duration / 200, measures, tuple(expect))
 
 
-def linear_check(simulator, entry, tree, loads):
+def linear_check(simulator, entry, tree, loads, thresholds):
     """The model's two-pole delay and slew at every node against ngspice on the same linear circuit. The
     driver output's two-pole delay is compared too, although the stage model reports the table's there."""
     thevenin = entry.result.thevenin
     nodes = list(entry.responses)
-    responses = {response.node: response for response in ceff.net_responses(tree, loads, thevenin, nodes)}
+    responses = {response.node: response
+                 for response in ceff.net_responses(tree, loads, thevenin, nodes, thresholds)}
     offset = max(0.0, -thevenin.start) + 10e-12
     name = "linear_" + "_".join(entry.key).replace(" ", "").replace("=", "")
     bench, names = linear_bench(name, tree, loads, thevenin, offset)
     horizon = 20 * max(response.delay for response in responses.values())
-    result, = simulator.run(bench, [linear_run(name, tree, loads, thevenin, offset, nodes, names, horizon)])
+    result, = simulator.run(bench, [linear_run(name, tree, loads, thevenin, offset, nodes, names, horizon,
+                                               thresholds)])
     simulator.release(bench)
     found = []
     for index, node in enumerate(nodes):
@@ -945,7 +946,7 @@ def receiver_check(simulator, kit, library, gate, tree, driver):
                                              float(slew_text) * 1e-12, gate.output_edge, sink_slews, name)
     nodes = [response.node for response in run[5]]
     try:
-        return switched.check(simulator, name, tree, first, second, run[3].thevenin, nodes)
+        return switched.check(simulator, name, tree, first, second, run[3].thevenin, nodes, kit.thresholds)
     except switched.SwitchError as problem:
         raise StageError(f"{name}: {problem}") from None
 
@@ -1012,7 +1013,7 @@ def table_split(kit, library, entries):
         own = ceff.DriverTables(
             library.table(driver.name, driver.output, entry.key[1], f"cell_{entry.output_edge}", when=when),
             library.table(driver.name, driver.output, entry.key[1], f"{entry.output_edge}_transition", when=when),
-            float(entry.key[4]) * 1e-12)
+            float(entry.key[4]) * 1e-12, thresholds=kit.thresholds)
         own_values = (own.delay(entry.result.ceff), own.slew(entry.result.ceff))
         for error in entry.errors:
             if error.role != "driver":

@@ -6,7 +6,6 @@ from scipy import linalg
 from scipy.optimize import brentq
 
 from . import moments, spice
-from .benches import DELAY_POINT, SLEW_HIGH, SLEW_LOW
 from .ceff import NodeResponse
 
 # the last interval runs this many of its slowest time constants, which leaves every node within e^-60 of the swing
@@ -70,6 +69,7 @@ class Solution:
     nodes: list
     intervals: list
     switches: dict
+    thresholds: object
 
     def crossing(self, node, level):
         index = self.nodes.index(node)
@@ -80,14 +80,15 @@ class Solution:
         raise SwitchError(f"{node} never reaches {level:.3g} of the swing")
 
     def response(self, node):
-        low, middle, high = (self.crossing(node, level) for level in (SLEW_LOW, DELAY_POINT, SLEW_HIGH))
+        low, middle, high = (self.crossing(node, level)
+                             for level in (self.thresholds.low, self.thresholds.middle, self.thresholds.high))
         return NodeResponse(node, middle, high - low, len(self.nodes), "")
 
 
-def solve(tree, first, second, thevenin):
+def solve(tree, first, second, thevenin, thresholds):
     """The net driven by the Thevenin ramp through Rd with every sink at its first capacitance until its own
-    50% crossing and at its second after it, the node voltages carried across each switch. Returns the
-    piecewise exact solution and each sink's switching time."""
+    crossing of the delay point and at its second after it, the node voltages carried across each switch.
+    Returns the piecewise exact solution and each sink's switching time."""
     sinks = [sink.node for sink in tree.sinks]
     for loads in (first, second):
         if sorted(loads) != sorted(sinks):
@@ -111,10 +112,10 @@ def solve(tree, first, second, thevenin):
             piece = interval(conductance, capacitance, time, 1.0, 0.0, voltages)
             piece.end = time + SETTLE / piece.rates.min()
 
-        # the earliest sink to cross 50% cuts the interval; ties go to the first node
+        # the earliest sink to cross the delay point cuts the interval; ties go to the first node
         found = None
         for index in sorted(waiting):
-            at = first_crossing(piece, index, DELAY_POINT)
+            at = first_crossing(piece, index, thresholds.middle)
             if at is not None and (found is None or at < found[0]):
                 found = (at, index)
         if found:
@@ -126,21 +127,22 @@ def solve(tree, first, second, thevenin):
         time, voltages = piece.end, piece.voltages(piece.end)
         if not found and piece.slope == 0:
             break
-    return Solution(system.nodes, intervals, switches)
+    return Solution(system.nodes, intervals, switches, thresholds)
 
 
-def responses(tree, first, second, thevenin, nodes):
+def responses(tree, first, second, thevenin, nodes, thresholds):
     """Delay and slew at each node under the time-ordered receiver windows."""
-    solution = solve(tree, first, second, thevenin)
+    solution = solve(tree, first, second, thevenin, thresholds)
     return [solution.response(node) for node in nodes]
 
 
 # the same circuit in ngspice
 
-def bench(name, tree, first, second, thevenin, offset):
+def bench(name, tree, first, second, thevenin, offset, thresholds):
     """A deck of the switched circuit: the ramp, Rd, the RC tree and at each sink its first capacitance
-    beside a charge of (second - first) max(v - 0.5, 0). A sink's voltage never falls, so the pin takes
-    the second capacitance exactly from its 50% crossing on, with its voltage continuous."""
+    beside a charge of (second - first) max(v - 0.5, 0), 0.5 being the delay point. A sink's voltage never
+    falls, so the pin takes the second capacitance exactly from its crossing of the delay point on, with its
+    voltage continuous."""
     elements, names = spice.net_elements(tree)
     start = thevenin.start + offset
     lines = [f"* kozeff switched receiver check {name}",
@@ -150,20 +152,20 @@ def bench(name, tree, first, second, thevenin, offset):
         node = names[sink.node]
         lines += [f"cfirst{index} {node} 0 {spice.number(first[sink.node])}",
                   f"bsecond{index} {node} 0 i={{{spice.number(second[sink.node] - first[sink.node])}"
-                  f"*ddt(max(v({node})-{DELAY_POINT}, 0))}}"]
+                  f"*ddt(max(v({node})-{thresholds.middle}, 0))}}"]
     return spice.Bench(name, None, None, "\n".join(lines + [".end", ""]), {}), names
 
 
-def check(simulator, name, tree, first, second, thevenin, nodes, steps=2000):
+def check(simulator, name, tree, first, second, thevenin, nodes, thresholds, steps=2000):
     """The model's delay and slew at every node against ngspice on the switched circuit, as (node, model,
     ngspice delay, ngspice slew), with a largest step of 1/steps of the run."""
-    found = {response.node: response for response in responses(tree, first, second, thevenin, nodes)}
+    found = {response.node: response for response in responses(tree, first, second, thevenin, nodes, thresholds)}
     offset = max(0.0, -thevenin.start) + 10e-12
-    deck, names = bench(name, tree, first, second, thevenin, offset)
+    deck, names = bench(name, tree, first, second, thevenin, offset, thresholds)
     stop = offset + 3 * max(found[node].delay + found[node].slew for node in nodes)
     measures, expect = [], []
     for index, node in enumerate(nodes):
-        for label, level in (("low", SLEW_LOW), ("mid", DELAY_POINT), ("high", SLEW_HIGH)):
+        for label, level in (("low", thresholds.low), ("mid", thresholds.middle), ("high", thresholds.high)):
             measures.append(f"meas tran n{index}_{label} when v({names[node]})={level} cross=1")
             expect.append(f"n{index}_{label}")
     result, = simulator.run(deck, [spice.Run(name, {}, stop, stop / steps, measures, tuple(expect))])
