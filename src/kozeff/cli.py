@@ -383,7 +383,8 @@ def command_map(arguments):
     corner = kit.corner(arguments.corner)
     path = built_library(kit, corner)
     used = mapping.map_design(path, ROOT / "build" / "map" / kit.name / corner.name)
-    print(f"Yosys mapped the test design onto {path.relative_to(ROOT)} with {', '.join(used)}")
+    print(f"Yosys mapped the test design onto {path.relative_to(ROOT)} with {', '.join(used)}; ABC ran Yosys's "
+          f"default script for a Liberty library ({mapping.ABC.format(library=path.name)}, no -script)")
     return 0
 
 

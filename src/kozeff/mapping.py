@@ -20,11 +20,16 @@ module kozeff_map (a, b, c, s, y1, y2, y3, y4);
 endmodule
 """
 
+# Yosys's own ABC script for a Liberty library (strash, &fraig, scorr, dc2, dretime, &dch, &nf), with no -script
+# of ours. Every written library maps with it, ASAP7's too, although the kit's shipped ASAP7 SIMPLE library stops
+# it with "ABC failed with status B" and maps under -script +strash;map
+ABC = "abc -liberty {library}"
+
 SCRIPT = """\
 read_liberty -lib {library}
 read_verilog {design}
 synth -flatten -top kozeff_map
-abc -liberty {library}
+""" + ABC + """
 opt_clean
 check -assert
 stat -liberty {library}
