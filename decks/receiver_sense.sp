@@ -1,13 +1,12 @@
-* kozeff receiver capacitance through a sense source, kit $kit, corner $corner, $cell pin $pin
+* kozeff receiver capacitance from the driving source's current, kit $kit, corner $corner, $cell pin $pin
 $models
 $netlist
 .temp $temp
 
 vsupply vdd 0 $vdd
 
-* both input edges in one transient, the pin current read through the 0 V source
-vdrive drive 0 pwl($points)
-vsense drive pin 0
+* one input edge per transient, the pin current read through its own source
+vdrive pin 0 pwl($points)
 $sides
 
 xcell $ports $cell

@@ -136,7 +136,7 @@ def measure(kit, corner, simulator, cell):
             for pin, states in per_state.items()}
 
 
-# second calculation through a sense source
+# second calculation from the driving source's current
 
 def sense_bench(kit, corner, cell, pin):
     nets = []
@@ -221,8 +221,8 @@ def window_charge(times, currents, start, end):
 
 def sense_capacitances(data, thresholds, corner, name):
     """receiver_capacitance1 and 2 of one edge. The three thresholds are found on the simulated pin voltage
-    and sorted by time, so the windows follow the waveform whichever way it moves. The sense source's
-    current runs from the driving source into the pin."""
+    and sorted by time, so the windows follow the waveform whichever way it moves. The current is the one
+    into the pin."""
     times, volts, currents = data[:, 0], data[:, 1], data[:, 2]
     fractions = (thresholds.low, thresholds.middle, thresholds.high)
     crossings = sorted(level_crossing(times, volts, fraction * corner.vdd, times[0], name) for fraction in fractions)
@@ -261,7 +261,7 @@ def sense_waveforms(kit, corner, simulator, cell, pin, slew):
             points = sense_points(kit, corner, edge, slew)
             alters = {f"vside_{port}": corner.vdd * value for port, value in state}
             alters["@vdrive[pwl]"] = points
-            measures = ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}.data v(pin) i(vsense) v(out)"]
+            measures = ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}.data v(pin) i(vdrive) v(out)"]
             plan.append((state, edge, spice.Run(name, {}, kit.stop_time(points[-2]), step, measures, (), alters)))
 
     folder = simulator.folder / deck.name / "sense"
@@ -279,6 +279,8 @@ def sense_waveforms(kit, corner, simulator, cell, pin, slew):
             simulator.report.simulated += 1
             simulator.report.results.append(result)
             data = read_waveform(path, run.name, 4)
+            # ngspice counts the source's current from its positive node through it, so the pin draws the negative
+            data[:, 2] = -data[:, 2]
             check_rails(data, corner, arc.output_edge(edge, state), run.name)
             found.append((state, edge, data))
     finally:
@@ -289,7 +291,7 @@ def sense_waveforms(kit, corner, simulator, cell, pin, slew):
 
 def second_run(kit, corner, simulator, cell, pin, slew):
     """The four receiver values of one pin at one slew, each the largest over the pin's side states, from a
-    deck of its own: the pin is driven through a 0 V source, the source current and pin voltage are written
+    deck of its own: the pin is driven by an ideal source, the source current and pin voltage are written
     at every time point, and the charge is integrated here over windows found from the simulated pin
     voltage."""
     found = {name: [] for name in TABLES}
