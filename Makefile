@@ -5,20 +5,24 @@ RUN := $(VENV)/bin/python
 WORKERS ?=
 WORKER_FLAG = $(if $(WORKERS),--workers $(WORKERS))
 SIGNOFF ?= signoff
+# the kits with nets and the data set; asap7 has its driver library alone so far
 KITS := sky130 sg13g2
+LIBRARY_KITS := $(KITS) asap7
 
 # every corner of each kit from its table, as KIT-CORNER, the first corner of a kit first
 corners = $(shell PYTHONPATH=src $(PYTHON) -m kozeff.kits $(1))
-KIT_CORNERS := $(foreach kit,$(KITS),\
+LIBRARY_CORNERS := $(foreach kit,$(LIBRARY_KITS),\
 	$(addprefix $(kit)-,$(or $(call corners,$(kit)),$(error no corners of kit $(kit)))))
-FIRST_CORNERS := $(foreach kit,$(KITS),$(firstword $(filter $(kit)-%,$(KIT_CORNERS))))
+KIT_CORNERS := $(filter $(addsuffix -%,$(KITS)),$(LIBRARY_CORNERS))
+FIRST_CORNERS := $(foreach kit,$(LIBRARY_KITS),$(firstword $(filter $(kit)-%,$(LIBRARY_CORNERS))))
+NET_FIRST_CORNERS := $(filter $(addsuffix -%,$(KITS)),$(FIRST_CORNERS))
 kit = $(word 1,$(subst -, ,$*))
 corner = $(word 2,$(subst -, ,$*))
 # the manual's tables describe the first corner, so only its runs write them
 doc = $(if $(filter $*,$(FIRST_CORNERS)),--doc)
 
-LIBRARIES := $(addprefix library-,$(KIT_CORNERS))
-PLANS := $(addprefix plan-,$(KIT_CORNERS))
+LIBRARIES := $(addprefix library-,$(LIBRARY_CORNERS))
+PLANS := $(addprefix plan-,$(LIBRARY_CORNERS))
 REFERENCES := $(addprefix reference-,$(KIT_CORNERS))
 STAGES := $(addprefix stage-,$(KIT_CORNERS))
 METRICS := $(addprefix metrics-,$(KIT_CORNERS))
@@ -52,11 +56,11 @@ $(LIBRARIES): library-%: venv
 
 # regenerates the committed nets in tests/cases and their summary in doc; their R and C do not depend on the
 # libraries, only the Rd of nets.csv and of the summary does, which comes from the first corner's
-nets: $(addprefix library-,$(FIRST_CORNERS))
+nets: $(addprefix library-,$(NET_FIRST_CORNERS))
 	$(RUN) -m kozeff nets --kit sky130 --doc
 	$(RUN) -m kozeff nets --kit sg13g2 --doc
 
-read-nets: $(addprefix library-,$(FIRST_CORNERS))
+read-nets: $(addprefix library-,$(NET_FIRST_CORNERS))
 	$(RUN) -m kozeff read-nets --kit sky130
 	$(RUN) -m kozeff read-nets --kit sg13g2
 
@@ -102,6 +106,7 @@ $(DATA): data-%: library-%
 samples: $(addprefix library-,$(FIRST_CORNERS))
 	$(RUN) -m kozeff sample --kit sky130 --cell sky130_fd_sc_hd__clkinv_4
 	$(RUN) -m kozeff sample --kit sg13g2 --cell sg13g2_inv_1
+	$(RUN) -m kozeff sample --kit asap7 --cell INVx1_ASAP7_75t_R
 
 # one pytest process per worker
 test: venv
@@ -110,6 +115,7 @@ test: venv
 signoff: libraries
 	$(SIGNOFF) run signoff/sky130.toml
 	$(SIGNOFF) run signoff/sg13g2.toml
+	$(SIGNOFF) run signoff/asap7.toml
 
 pending: venv
 	$(RUN) -m kozeff pending
