@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and got only the specification and the plan. Their findings R1 to R11 are kept here with the test or run that covers each. R12 to R17 come from a second round, after the first driver library, by a reviewer who read the plan with the specification and the method and nets documents. R18 to R22 come from a third round, after the data-set release, by a reviewer who read the specification and the whole plan for the CCS tables, the tail-resistance driver model and the corners, and ran nothing. R23 to R27 come from a fourth round on the next release (RLC lines, coupled groups, ASAP7) and CI on two cores, by a reviewer who worked cases by hand and with exact linear solves and ran no simulator; a row whose part is not built yet says so. S1 and S2 come from a second reading of the plan, and B1 to B4 were found by the library builds and their checks. A finding whose part is not built yet says so, and its part stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it and got only the specification and the plan. Their findings R1 to R11 are kept here with the test or run that covers each. R12 to R17 come from a second round, after the first driver library, by a reviewer who read the plan with the specification and the method and nets documents. R18 to R22 come from a third round, after the data-set release, by a reviewer who read the specification and the whole plan for the CCS tables, the tail-resistance driver model and the corners, and ran nothing. R23 to R27 come from a fourth round on the next release (RLC lines, coupled groups, ASAP7) and CI on two cores, by a reviewer who worked cases by hand and with exact linear solves and ran no simulator; a row whose part is not built yet says so. S1 and S2 come from a second reading of the plan, B1 to B5 were found by the library builds and their checks, B6 by a trial of ASAP7 in ngspice, and B7 and B8 by the ASAP7 builds. A finding whose part is not built yet says so, and its part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -125,8 +125,13 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R26
      - The CI budget could not hold the next release, and the machine kind has two cores. The clean-clone run of a6525c4 took 66.2 minutes pinned to two cores (libraries 41 minutes), and an ASAP7 library at 0.6 CPU seconds per transient adds 9,600 to 25,300 CPU seconds over three corners.
      - high
-     - CI builds every library from a committed characterisation plan without refinement, with a fixed sample of cell centres, runs the unit tests and the stage check over the workers, and runs the later corners' reference and stage check on a named sample of drivers and held-out nets; ``make data`` and ``make signoff`` run everything. The plan's sample of cells at the later corners was not taken, because of B5. ASAP7 is not built yet.
-     - The CI run pinned to two cores in :doc:`results` (CI time), with every step's time and ngspice CPU seconds. ``tests/test_plan.py`` holds a build from the plan to the bytes of a refined build from the same plan.
+     - CI builds every library from a committed characterisation plan without refinement, with a fixed sample of cell centres, runs the unit tests and the stage check over the workers, and runs the later corners' reference and stage check on a named sample of drivers and held-out nets; ``make data`` and ``make signoff`` run everything. The plan's sample of cells at the later corners was not taken, because of B5. The ASAP7 library is built at three corners and stays out of CI until its second part, because its CI steps alone took 910 ngspice CPU seconds and 10.5 minutes on two cores, against a CI run already near its 55 minutes (see :doc:`results`, ASAP7).
+     - The CI run pinned to two cores in :doc:`results` (CI time), with every step's time and ngspice CPU seconds. ``tests/test_plan.py`` holds a build from the plan to the bytes of a refined build from the same plan. The measured ASAP7 builds and CI steps in :doc:`results` (ASAP7).
+   * - R27
+     - ASAP7's extracted netlist was held to the plain 25% kit median, and several modules kept 20% and 80% as constants. The specification gives 10% for extracted netlists, so a regression to 15% would pass, and at 10% to 90% the CCS vectors would miss their 1% check by 25% to 37% while the receiver windows sat at 20% unseen.
+     - medium
+     - The locked asap7 limits tighten the kit median to 10%. The delay point and slew thresholds are kit data, read from the kit table by every module that measures or models an edge, and the library states them in its header.
+     - ``signoff run signoff/asap7.toml``: kit medians of 2.48% (TT), 3.30% (SS) and 2.16% (FF) against 10% (:doc:`results`, ASAP7). The CCS check at every corner, which refuses a library whose stated thresholds are not the kit's, and ``tests/test_ccs.py``, where vectors measured at 10% to 90% pass at those thresholds and miss by about a quarter at 20% to 80%. ``tests/test_stage.py`` runs the stage model on one lumped load at both threshold pairs against a hand calculation. The sky130 and sg13g2 libraries of the first corner, the reference runs of CI's sample, the stage, OpenSTA, metrics and path tables and the data set, but for its first line, are the same bytes as before (:doc:`results`, ASAP7).
    * - S1
      - The ratio limit of wire resistance over Rd was set as the largest ratio at which the model holds, with no floor. Far-end tuning nets at ratios 1, 2 and 4 with errors of 4%, 7% and 12% give a limit of 1, so ordinary met1 nets at 2 to 4 are only flagged and the stage check cannot fail.
      - high
@@ -162,3 +167,18 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - high
      - CI builds every cell at every corner, from the committed plan, and signoff judges them whole. Only the reference runs and the stage check of the later corners use the named sample of drivers and held-out nets.
      - ``signoff run signoff/sky130.toml -D variant=ci`` on the one-cell ss_100C_1v60 library and a two-cell ff_n40C_1v95 library gave the 28.25% above (a trial configuration, not committed). The CI run in :doc:`results` gives the kit medians of every corner from full libraries.
+   * - B6
+     - The ASAP7 cell netlist did not run in ngspice: its transistors are M devices with a W parameter, while BSIM-CMG is an OSDI device that takes its width from nfin, and the operating point of BUFx2_ASAP7_75t_R and BUFx4_ASAP7_75t_R went to NaN or stalled on its parasitic resistors of 1e-5 ohm.
+     - high
+     - The deck renderer converts each cell's subcircuits at run time: N devices, no W, resistors below 1 mohm raised to 1 mohm. The converted text is in the cache key, and pins are bound by name.
+     - ``tests/test_conversion.py``: BUFx2_ASAP7_75t_R, which converges without the change, keeps its delays and slews within 0.1% with it, and a changed OSDI file, model file or converted subcircuit changes the key. ``tests/test_kits.py`` on the converted BUFx4_ASAP7_75t_R and on a made-up netlist.
+   * - B7
+     - AOI21x1_ASAP7_75t_R from A2 rising stopped with a time step too small in three of 500 characterisation runs, where a fast input lifts the output above the supply through the Miller capacitance before the cell switches. In a trial of ASAP7, 3 of 64 runs whose end time was not a round number failed the same way at their last step.
+     - medium
+     - On ASAP7 a run's largest step is also at most a tenth of its input ramp, and end times are rounded up to two significant digits.
+     - The ASAP7 library builds at three corners, in which every run converged (:doc:`results`, ASAP7). ``tests/test_kits.py`` on the rounding.
+   * - B8
+     - The receiver check's second runs stalled on ASAP7. A 0 V sense source in series with the driving source made ngspice under KLU take steps of under a femtosecond with about 50 Newton iterations each while the input stood still, and single runs took up to 17 minutes.
+     - medium
+     - The driving source drives the pin alone, and its own current is read, on every kit.
+     - The CCS check of the ASAP7 library at every corner, 52 runs in 79 ngspice CPU seconds at SS and at FF. ``tests/test_receivers.py`` holds the check to the tables of sg13g2_inv_1 within 2%.

@@ -26,8 +26,49 @@ Every kit fact is kept in ``src/kozeff/kits.py``. The port order of a cell is re
      - ``sg13g2_stdcell.spice`` (plain)
      - typ_1p20V_25C (1.20 V, 25 C)
      - sg13g2_mux2_1, sg13g2_nor2_1, sg13g2_buf_4, sg13g2_inv_1, sg13g2_buf_16
+   * - asap7
+     - ``models/ngspice/7nm_TT.pm`` (7nm_SS.pm and 7nm_FF.pm at the other corners), BSIM-CMG through the kit's compiled ``models/osdi/bsimcmg.osdi``, with ``.option klu``
+     - ``asap7sc7p5t_28_R.sp`` (extracted), converted per cell (see below)
+     - TT (0.70 V, 25 C)
+     - BUFx4_ASAP7_75t_R, AOI21x1_ASAP7_75t_R, CKINVDCx5p33_ASAP7_75t_R, NOR2x1_ASAP7_75t_R, INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R
 
 sg13g2_inv_1 is in the library because Yosys maps onto a library only when it holds an inverter as well as a buffer. sky130_fd_sc_hd__nand2_1 is in the sky130 library because ABC, which Yosys calls for the mapping, stops on an assertion in its matcher (``giaNf.c``, a cut with no match in either polarity) when the library holds only a buffer, an inverter and an and-or-invert, and maps once a two-input gate is added. Neither extra cell drives a stage pair. sky130_fd_sc_hd__buf_16 and sg13g2_buf_16, the strongest buffers of the kits, drive the lines of the inductance family as well as the RC nets, so their load index reaches 1.2 pF and their stage range runs up to 600 fF, above the largest top-metal line of that family (see :doc:`nets`). The kit's ``.spiceinit`` is copied beside each deck with ``set num_threads=1`` added.
+
+ASAP7 is the 7.5-track RVT library of the kit. Its corners TT, SS (0.63 V, 100 C) and FF (0.77 V, 0 C) are those of the shipped NLDM libraries in the flow's platform (``$FLOW_HOME/platforms/asap7/lib/NLDM``), which ship each corner in groups (AO, INVBUF, SIMPLE). The kit has no two-input multiplexer, so NOR2x1_ASAP7_75t_R and AOI21x1_ASAP7_75t_R carry the multi-input arcs with side states, and CKINVDCx5p33_ASAP7_75t_R is the clock inverter. INVx1_ASAP7_75t_R and NAND2xp5_ASAP7_75t_R are in the library for Yosys and drive no stage pair. The kit has no ``.spiceinit``, so kozeff writes one that loads the OSDI model (an ``osdi`` line, which ngspice runs before it reads the deck) and sets ``num_threads=1``, because this ngspice build otherwise runs ASAP7 on two threads. ``.option klu`` follows the model lines in every deck.
+
+ASAP7 netlist conversion
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice does not read the kit's cell netlist as it stands, so the deck renderer converts the subcircuit of every cell that a deck uses, with every subcircuit that it calls (the extracted parasitic networks ``PM_CELL%NET``), and writes them into the deck in place of an ``.include``. No converted copy is kept in the repository. The conversion, in the kit table, changes three things.
+
+.. list-table::
+   :header-rows: 1
+
+   * - in the kit's netlist
+     - in the deck
+     - reason
+   * - transistors as M devices
+     - N devices (``MM0`` becomes ``NMM0``)
+     - BSIM-CMG is an OSDI device
+   * - a ``W=`` parameter on every transistor
+     - dropped
+     - the model takes its width from ``nfin`` and does not know ``W``
+   * - parasitic resistors of 1e-5 ohm (in 112 of the 208 cells)
+     - raised to 1 mohm
+     - the model has no voltage limiting, and the operating point of BUFx2_ASAP7_75t_R and BUFx4_ASAP7_75t_R went to NaN or stalled with them
+
+Continuation lines are joined, and the extractor's coordinates after a ``$`` are left out, which ngspice ignores as well. A resistor whose value cannot be read stops the step with the cell and the resistor. A cell that converges without the raised resistors must keep its delays with them: ``tests/test_conversion.py`` characterises BUFx2_ASAP7_75t_R, which holds resistors of 1e-5 ohm and converges with KLU as the kit gives them, at two slews and loads for both edges, once with the conversion and once with resistors left as they are, and holds every delay and slew within 0.1%.
+
+The cell's pins are bound to the bench's nets by name from its ``.subckt`` line, since the order differs between cells (AOI21x1_ASAP7_75t_R lists VSS, VDD, B, A1, A2, Y). The converted text is part of the deck, so it is in the cache key, and the kit's netlist file is not: a change to a cell that a deck does not use leaves its key alone. The OSDI file is keyed through the ``osdi`` line of ``.spiceinit``, and the model file through the deck's ``.include`` (``tests/test_conversion.py`` changes one byte of each).
+
+Two transient settings are ASAP7's own. Its end times are rounded up to two significant digits, because ngspice's last step into an end time that is not a round number came out too small and failed the run with "timestep too small" in 3 of 64 runs of a trial. A characterisation run's largest step is also at most a tenth of its input ramp (0% to 100%): a fast input lifts the output above the supply through the Miller capacitance before the cell switches, and with a step of a tenth of the output edge AOI21x1_ASAP7_75t_R from A2 rising stopped there with a time step too small in three of 500 runs.
+
+Thresholds
+~~~~~~~~~~
+
+The delay point and the two slew thresholds are kit data, taken from the kit's own libraries: delay at 50% of the supply on every kit, slews from 20% to 80% on sky130 and sg13g2, and from 10% to 90% on ASAP7. ``tests/test_kits.py`` reads them from the header of every shipped library of every corner and holds the kit table to them. kozeff's library states the kit's thresholds in its header (``slew_lower_threshold_pct_rise`` and the others), and every module that measures or models an edge reads them from the kit table: the characteriser, the receiver windows and the CCS check, the reference runs, the net models and the stage model, the metrics, the path and the data set, whose first line names them. The CCS check refuses a library whose stated thresholds are not the kit's.
+
+Three quantities follow from the slew thresholds. A straight ramp's 0% to 100% time is its slew divided by the span between them (0.6 or 0.8). A single pole's slew is ln((1 - low) / (1 - high)) time constants (ln 4 or ln 9), which sets the output resistance of a calibration run, the slew-slope Rd and the step of a run. OpenSTA's charge window ends at the table's slew over the span. The tail resistance of the CCS check is read from 50% to 90% of the swing whatever the kit. ``tests/test_stage.py`` runs the stage model on one lumped load of 10 fF behind a tail resistance of 400 ohm at both threshold pairs, with tables that give a delay of 40 ps and a slew of 60 ps (20% to 80%) or 80 ps (10% to 90%), and holds the fitted ramp to the hand calculation: 100 ps long, starting 14 ps before the input's 50% point, and the model's delay and slew at the load to the tables'. The sky130 and sg13g2 libraries, reference runs, stage, OpenSTA, metrics and path tables and the data set, but for its first line, are the same bytes as before the thresholds became kit data (see :doc:`results`).
 
 Arcs and side states
 --------------------
@@ -59,9 +100,9 @@ Each cell has a bench of its own: the kit's models and netlist, the supply, one 
 
 Both input edges in one transient were measured too and are not used: two runs of one edge cost 62 ms and one run of both edges 57 ms on the same clkinv_4 bench, while the second edge would start from the first edge's settled state and not from the operating point.
 
-The input is a straight ramp. Its 0% to 100% time is the 20% to 80% slew divided by 0.6, so a table's ``input_net_transition`` is the 20% to 80% time (``slew_derate_from_library`` 1.0). Delay is measured from the input 50% point to the output 50% point, and slew from 20% to 80% of the supply. A run fails by name unless the output starts within 2% of the expected rail and ends within 2% of the other one.
+The input is a straight ramp. Its 0% to 100% time is the slew divided by the span of the kit's slew thresholds, so a table's ``input_net_transition`` is the time between them (``slew_derate_from_library`` 1.0). Delay is measured from the input 50% point to the output 50% point, and slew between the kit's thresholds (20% to 80% of the supply, 10% to 90% on ASAP7). A run fails by name unless the output starts within 2% of the expected rail and ends within 2% of the other one.
 
-Each run first gets its window and largest time step from a calibration run of its arc at the smallest slew and largest load, which gives an output resistance (the 20% to 80% output slew divided by ln 4 and the load). The window is the input ramp plus 0.1 ns plus twelve output time constants, which the settling check at its end holds to. The largest step is a tenth of 10 ps plus ln 4 output time constants. The input ramp does not set the step, because the output edge of a buffer stays fast under a slow input.
+Each run first gets its window and largest time step from a calibration run of its arc at the smallest slew and largest load, which gives an output resistance (the output slew divided by the load and by ln 4, or ln 9 on ASAP7). The window is the input ramp plus 0.1 ns plus twelve output time constants, which the settling check at its end holds to. The largest step is a tenth of 10 ps plus ln 4 (ln 9) output time constants, and on ASAP7 at most a tenth of the input ramp as well (see ASAP7 netlist conversion). The input ramp does not set the step, because the output edge of a buffer stays fast under a slow input.
 
 Sessions and cache
 ------------------
@@ -77,7 +118,7 @@ The run report (``build/lib/KIT/CORNER/runs.csv``) lists the accepted and reject
 Index and interpolation budget
 ------------------------------
 
-Both indices start as eight geometrically spaced points, input slew from 5 ps to 1.5 ns (sky130) or 1.2 ns (sg13g2), and load from 0.5 fF to a per-driver maximum. The specification's stage bound of 5% or 2 ps is shared out as table interpolation 1.5%, stage method 2.5%, simulator time step 0.5% and receiver capacitance 0.5%. Table interpolation is therefore held to 1.5% or 0.6 ps, whichever is larger, over the range of input slew and load that stage pairs reach. Elsewhere a table is held to 2.5% or 1 ps, half of the specification's bound, so that signoff's check between grid points keeps a margin there.
+Both indices start as eight geometrically spaced points, input slew from 5 ps to 1.5 ns (sky130) or 1.2 ns (sg13g2), or from 2 ps to 400 ps (asap7), and load from 0.5 fF (0.1 fF on asap7) to a per-driver maximum. The specification's stage bound of 5% or 2 ps is shared out as table interpolation 1.5%, stage method 2.5%, simulator time step 0.5% and receiver capacitance 0.5%. Table interpolation is therefore held to 1.5% or 0.6 ps, whichever is larger, over the range of input slew and load that stage pairs reach. Elsewhere a table is held to 2.5% or 1 ps, half of the specification's bound, so that signoff's check between grid points keeps a margin there.
 
 .. list-table::
    :header-rows: 1
@@ -94,8 +135,14 @@ Both indices start as eight geometrically spaced points, input slew from 5 ps to
      - 25, 100 and 400 ps
      - 4.5 to 225 fF
      - 204 fF
+   * - asap7
+     - 5, 20 and 80 ps
+     - 0.4 to 50 fF
+     - no nets yet
 
 The reference runs drive each pair at the kit's three reference input slews, and the stage model reads its driver's tables only there, so the stage range of input slew runs from the lowest to the highest of them. The stage range of load runs from half the smallest Ctotal of a gated net to 1.1 times the largest, rounded outward (``tests/test_cases.py``). Ceff never exceeds Ctotal, and the stage check fails when a gated Ceff lies outside the range. The smallest gated Ceff is 7.85 fF on sky130 and 9.14 fF on sg13g2 (``python -m kozeff stage --kit KIT``). A grid cell is held to the stage budget where it overlaps both ranges. sg13g2_inv_1 drives no stage pair and is held to the outer budget everywhere.
+
+ASAP7 has no nets yet, so its ranges were chosen ahead of them, in picoseconds and a few femtofarads, for the nets that its second part will generate from the platform's ``setRC.tcl`` (M2 to M7, 0.147 to 0.189 fF/um and 12 to 46 ohm/um, 0.185 fF/um and 46 ohm/um on M2). The stage load range of 0.4 to 50 fF holds a net from one sink of about 0.5 fF (kozeff's pin capacitance of NAND2xp5_ASAP7_75t_R and BUFx4_ASAP7_75t_R A is 0.49 fF and 0.54 fF) behind a few micrometres of wire, up to about 200 um of M2 (37 fF) with six sinks of 1.1 fF, the largest pin capacitance of the stage drivers' inputs but CKINVDCx5p33_ASAP7_75t_R A (3.6 fF). Those nets must stay inside it, since the stage check fails on a gated Ceff outside. The load index reaches 150 fF on BUFx4_ASAP7_75t_R and CKINVDCx5p33_ASAP7_75t_R, 80 fF on AOI21x1_ASAP7_75t_R and NOR2x1_ASAP7_75t_R, 40 fF on INVx1_ASAP7_75t_R and 20 fF on NAND2xp5_ASAP7_75t_R. The reference slews of 5, 20 and 80 ps and the slew index of 2 to 400 ps cover the 5 to 320 ps of the kit's own tables.
 
 The characteriser simulates the centre of every grid cell of every table, for every state, and compares it with the bilinear value of that state's table there. Where a centre is over its budget, the midpoints of the cell's edges are simulated too, and the axis with the larger one-dimensional error gets the cell's midpoint as a new index point. The worst intervals are split first. The loop ends when every centre is within its budget or an index reaches 20 points, and the build prints the worst centre and the points added for every driver and a progress line per cell and pass. ``build/lib/KIT/CORNER/centres.csv`` gives the worst centre of every table, state and range. A cell that still has a centre over the budget is left out of the written library, and the build fails unless the cell stands in ``signoff/pending`` as ``kozeff:interpolation:CELL`` with its error.
 
@@ -942,9 +989,9 @@ Every input pin carries Liberty's ``receiver_capacitance`` group, four tables ov
 
 The input source is ideal, so the pin crosses each threshold exactly when the ramp's PWL points say it does, and the window limits are computed from those points rather than measured. ngspice counts a source's current from its positive node through the source, so the charge delivered into the pin is the negated integral. A value that is not positive stops the build with the run's name, and so do a failed run and a missing measurement. A run ends 10 ps after the ramp, and its largest time step is a hundredth of the ramp's 0% to 100% time or 5 ps, whichever is smaller.
 
-The index is the starting slew grid of the NLDM tables (eight points from 5 ps to 1.5 ns on sky130 and to 1.2 ns on sg13g2). Refinement only adds points to that grid, so every receiver value lies on a slew of the NLDM index. Each pin is run in every side state that sensitises it, for both edges and at every slew, and the largest value over its states is written at each slew. A delay calculator does not know the side state of a receiver, so the written value bounds the load that the pin can put on its net in any state.
+The index is the starting slew grid of the NLDM tables (eight points from 5 ps to 1.5 ns on sky130 and to 1.2 ns on sg13g2, and from 2 ps to 400 ps on asap7). Refinement only adds points to that grid, so every receiver value lies on a slew of the NLDM index. Each pin is run in every side state that sensitises it, for both edges and at every slew, and the largest value over its states is written at each slew. A delay calculator does not know the side state of a receiver, so the written value bounds the load that the pin can put on its net in any state.
 
-The tables are checked against a second calculation on a deck of its own (``decks/receiver_sense.sp``). There the pin is driven through a 0 V source, the pin voltage and the source's current are written at every time point with ``wrdata``, and the charge is summed by the trapezoidal rule between the three threshold crossings found on the simulated pin voltage and sorted by time. Its largest step is ten times finer than the tables' at the middle slew. Each edge is a transient of its own that starts from the operating point, as in the NLDM runs, because a fall that followed a rise in one transient came out lower on sg13g2_nor2_1 A, because the internal node of its series pull-up still held the charge of the earlier edge. The output must sit at its first rail before the input moves and within 2% of the other rail 2 ns after the ramp, or the run fails by name. ``tests/test_receivers.py`` holds the four values of sg13g2_inv_1 A at the middle slew to the second calculation within 2%, and shows that the two fall windows taken by voltage level instead of time miss it.
+The tables are checked against a second calculation on a deck of its own (``decks/receiver_sense.sp``). There the pin is driven by its ideal source alone, the pin voltage and the source's current are written at every time point with ``wrdata``, and the charge is summed by the trapezoidal rule between the three threshold crossings found on the simulated pin voltage and sorted by time. Its largest step is ten times finer than the tables' at the middle slew. Each edge is a transient of its own that starts from the operating point, as in the NLDM runs, because a fall that followed a rise in one transient came out lower on sg13g2_nor2_1 A, because the internal node of its series pull-up still held the charge of the earlier edge. The output must sit at its first rail before the input moves and within 2% of the other rail 2 ns after the ramp, or the run fails by name. ``tests/test_receivers.py`` holds the four values of sg13g2_inv_1 A at the middle slew to the second calculation within 2%, and shows that the two fall windows taken by voltage level instead of time miss it. The deck had a 0 V sense source between the driving source and the pin until the ASAP7 library. Under KLU, which every ASAP7 deck uses, those two sources in series made ngspice take steps of a fraction of a femtosecond with about 50 Newton iterations each while the input stood still (10387 time points and 696948 iterations in the first 2 ps of NAND2xp5_ASAP7_75t_R A at TT), and single runs took up to 17 minutes. The same deck without KLU, or without the sense source, took 50 time points there.
 
 The windows do not bracket the pin capacitance. On sg13g2_inv_1 A at the middle slew the rising input gives 2.81 fF and 3.44 fF against a ``rise_capacitance`` of 3.75 fF (``pytest -s tests/test_receivers.py``), because the pin capacitance also counts the charge from 80% to 100% of the swing, where the output is switching and the Miller charge is largest, and the charge that the output's coupling draws after the ramp has ended. The whole run's charge of the second calculation over the supply equals the library's pin capacitance within 1%.
 
@@ -1070,3 +1117,5 @@ Mapping with Yosys
 ------------------
 
 ``python -m kozeff map --kit KIT`` has Yosys map a small design (an and-or-invert, a multiplexer, a nor and an inverter) onto the written library with ``abc -liberty``. The check fails unless Yosys reads the library, maps the design with no warning, passes ``check -assert``, and writes a netlist that uses only the library's cells. ABC's line about a combinational network, which its script prints for every design without flip-flops, is the one message allowed. ``tests/test_mapping.py`` shows that a library without its inverter and a missing library file each fail the check.
+
+ABC runs Yosys's own script for a Liberty library (``strash``, ``&fraig -x``, ``scorr``, ``dc2``, ``dretime``, ``&dch -f``, ``&nf``), with no ``-script``, on every kit, and the check prints so. The ASAP7 library maps with it onto AOI21x1_ASAP7_75t_R, INVx1_ASAP7_75t_R and NOR2x1_ASAP7_75t_R. The kit's shipped SIMPLE library at TT stops the same script with ``ABC failed with status B`` and maps under ``-script +strash;map``. kozeff's library needs no script of its own, so the check keeps the default for every kit.

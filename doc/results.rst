@@ -156,6 +156,10 @@ sg13g2, typ_1p20V_25C:
 
 .. include:: centres_sg13g2_typ_1p20V_25C.rst
 
+asap7, TT, from the build of the ASAP7 section below:
+
+.. include:: centres_asap7_TT.rst
+
 Reference runs
 --------------
 
@@ -782,6 +786,143 @@ The stage check at a corner reads that corner's held-out reference and only that
 sg13g2 at slow_1p08V_125C has no listed arc. The figures come from ``python -m kozeff stage --kit KIT --corner CORNER`` on the reference of ``python -m kozeff reference --kit KIT --corner CORNER --ci-sample --physical sample``, the same steps as in CI.
 
 Counted by group, 5 of the 504 held-out groups of sky130 miss at ss_100C_1v60 and 33 at ff_n40C_1v95, and 0 and 1 of the 648 of sg13g2 at slow_1p08V_125C and fast_1p32V_m40C. The gate reference of every held-out net at every corner of both kits (``python -m kozeff reference --kit KIT --corner CORNER --splits heldout --physical none``, joined to the tuning rows of the same command with ``--splits tuning``, then ``python -m kozeff stage --kit KIT --corner CORNER``) gave the same open rows, errors and counts at all six corners, after the study of current-limited drivers in :doc:`method` had left the model unchanged. Without physical rows that check stops only because it cannot confirm the receiver rows. The receiver model misses for some driver at every later corner, on the physical reference of the two held-out trees per kit that CI runs, and the row ``kozeff:stage-model:CORNER:real-receivers`` names those drivers: sky130_fd_sc_hd__clkinv_4 at ss_100C_1v60 (slew -5.25%), all three sky130 drivers at ff_n40C_1v95 (the worst sky130_fd_sc_hd__buf_8, slew -21.84%), sg13g2_nor2_1 at slow_1p08V_125C (slew +7.82%) and sg13g2_buf_4 at fast_1p32V_m40C (slew +7.92%). On that sample the row must name at least the drivers that miss there. The full figures need ``make reference`` and ``make stage`` at those corners, which were not run for this release.
+
+ASAP7
+-----
+
+The ASAP7 library of the six cells was built at all three corners in a work tree beside the repository, pinned to cores 2 to 7 with two ngspice sessions (``--workers 2``) while other work loaded the machine. Each corner was first refined from the starting grid (``python -m kozeff library --kit asap7 --corner CORNER --write-plan --workers 2``), which wrote its plan under ``plans/asap7``, and then built from that plan as ``make libraries`` builds it, from the result cache, which gave the same bytes. TT came wholly from the cache of an earlier build of the same decks, so its cost is that of the build from its plan further down.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - runs simulated
+     - from cache
+     - ngspice CPU
+     - wall time
+     - worst centre, share of its budget
+   * - TT
+     - 0
+     - 5695
+     - (see below)
+     - 14 s
+     - 0.92 (NAND2xp5_ASAP7_75t_R B fall delay)
+   * - SS
+     - 5074
+     - 426
+     - 1420 s
+     - 966 s
+     - 0.93 (AOI21x1_ASAP7_75t_R B rise slew)
+   * - FF
+     - 5705
+     - 0
+     - 1265 s
+     - 808 s
+     - 0.98 (NAND2xp5_ASAP7_75t_R B fall delay)
+
+A run took 0.22 (FF) to 0.28 (SS) ngspice CPU seconds, against the 0.6 s median of the first trial of the kit, and every run converged. Refinement added up to four slew and four load points to a table. A build from the plan runs 5046 (TT), 4848 (SS) and 5118 (FF) of the refined build's runs. Eight workers were not measured, since the machine was shared.
+
+``python -m kozeff ccs --kit asap7 --corner CORNER --workers 2`` checked the CCS data of every corner, every vector at the kit's thresholds of 10% and 90%, and no check missed. At SS and FF every one of its 52 runs was simulated, in 79 ngspice CPU seconds each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vectors
+     - delay against NLDM (bound 1%)
+     - slew against NLDM (bound 1%)
+     - replayed vectors (bound 2%)
+     - receiver tables (bound 3%)
+     - tail resistance (bound 3%)
+   * - TT
+     - 1536
+     - +0.001%
+     - -0.001%
+     - 0.25%
+     - -0.05%
+     - +0.76%
+   * - SS
+     - 1536
+     - +0.005%
+     - -0.007%
+     - 0.20%
+     - -0.06%
+     - +0.70%
+   * - FF
+     - 1536
+     - -0.001%
+     - -0.001%
+     - 0.35%
+     - -0.14%
+     - +0.86%
+
+The tail resistance is read between lumped loads of 20 fF and 30 fF at 20 ps, inside every stage driver's load index. Every integrated vector reached 99.00% of the swing.
+
+``signoff run signoff/asap7.toml`` (signoff 1.6c, pinned to two cores, 33 s) ended in ``SIGNOFF PASS`` with the libraries of all three corners and every cell listed: liberty 66 of 66 items, logic 36 of 36 and arcs 318 of 318. The worst arc item, at 0.41 of its bound, is the falling slew of CKINVDCx5p33_ASAP7_75t_R between grid points at TT (41.72 ps against 42.59 ps). The run lay outside the repository, where the lock check does not apply. The kit medians, from the run's figures line, are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - median error against the kit's tables (extracted netlist)
+     - entries
+     - cell furthest from the kit
+   * - TT
+     - 2.48% (bound 10%)
+     - 2480
+     - NAND2xp5_ASAP7_75t_R, 3.13%
+   * - SS
+     - 3.30% (bound 10%)
+     - 2328
+     - BUFx4_ASAP7_75t_R, 4.29%
+   * - FF
+     - 2.16% (bound 10%)
+     - 2532
+     - NAND2xp5_ASAP7_75t_R, 2.56%
+
+``python -m kozeff map --kit asap7`` maps the test design onto AOI21x1_ASAP7_75t_R, INVx1_ASAP7_75t_R and NOR2x1_ASAP7_75t_R with Yosys's default ABC script for a Liberty library. ``tests/test_conversion.py`` gave BUFx2_ASAP7_75t_R the same delays and slews with its resistors raised as without, within 0.0002% at both edges, 15 ps to 57 ps.
+
+The thresholds became kit data without changing sky130 or sg13g2. Built from the committed plans with the new sources (``python -m kozeff library`` at tt_025C_1v80 and typ_1p20V_25C, ``--workers 2``), both first-corner libraries took all 9578 and 4989 runs from the cache and are the same bytes as those of the main line's build. ``python -m kozeff reference --ci-sample --physical sample``, ``stage --shipped``, ``opensta --splits heldout``, ``path``, ``metrics --splits heldout --slews middle`` and ``data`` at those corners, run once with the sources of the main line and once with the new ones from the same cache, wrote the same bytes into every file (612 and 756 reference runs, all from the cache), apart from absolute paths in the Tcl and SPICE files of OpenSTA and the first line of each data file, which now names the thresholds.
+
+ASAP7 is not in CI yet. Its CI steps were measured in a separate tree with an empty result cache, pinned to cores 2 to 7 with two ngspice sessions: the first corner from its committed plan with the centre sample, the CCS check of every cell there, and at SS and FF BUFx4_ASAP7_75t_R alone (``ci_cells`` of the kit table) with its CCS second runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - runs
+     - ngspice CPU
+     - wall time
+   * - library, TT, from the plan
+     - 3234
+     - 738 s
+     - 483 s
+   * - CCS check, TT
+     - 52
+     - 77 s
+     - 55 s
+   * - library, SS, BUFx4_ASAP7_75t_R
+     - 166
+     - 49 s
+     - 37 s
+   * - CCS check, SS, BUFx4_ASAP7_75t_R
+     - 8
+     - 5 s
+     - 9 s
+   * - library, FF, BUFx4_ASAP7_75t_R
+     - 184
+     - 33 s
+     - 27 s
+   * - CCS check, FF, BUFx4_ASAP7_75t_R
+     - 8
+     - 7 s
+     - 12 s
+   * - Yosys mapping
+     - 
+     - 
+     - 5 s
+
+The steps take 910 ngspice CPU seconds and 10.5 minutes of wall time on two cores, against a CI run that already comes near its 55 minutes, so they were not added to ``scripts/check.sh``. The library from the plan is the same bytes as the refined one. signoff would add about half a minute, but with one cell at SS and FF it needs a configuration of its own, because it judges every listed cell at every corner. The unit tests already run ASAP7 in ngspice (``tests/test_time_step.py``, ``tests/test_conversion.py`` and ``tests/test_sessions.py``, 46 s to 58 s of test time in two runs).
 
 CI time
 -------

@@ -4,7 +4,17 @@ kozeff produces reference stage delays for a driver cell that drives an RC net. 
 
 The gated numbers stand on a driver library that kozeff characterises itself in ngspice, from the same kit netlists and device models as the reference runs. The library is written in Liberty, with NLDM tables and CCS output current and receiver capacitance groups, under `build/lib/KIT/CORNER/`, one file per kit and corner, and its file and library names say kozeff, the kit and the corner. Nothing in it comes from a shipped Liberty file.
 
-What is built is the driver library of every driver at three corners of each kit (the corners of the locked limits files), with a timing group per side state where an arc has several and CCS data checked against ngspice, the reader and writer of Liberty files, the Yosys mapping check, the nets, the ngspice reference runs of every driver with every net, the net models (node moments, the two-pole AWE fit and the pi model), the moment metrics against ngspice, OpenSTA beside the reference under five delay calculators and a three-stage path per kit written by OpenSTA's write_path_spice, the stage model (Thevenin driver with the tail resistance of the CCS tables, Ceff over OpenSTA's charge window and the two-step response) with its check on held-out nets at every corner and its receiver model against the physical reference, and the data set of CSV files and reference SDF that `make data` writes. The stage model is claimed per corner, driver, input pin and output edge, and every arc and edge is claimed and gated except those listed in `signoff/pending` with their worst errors. The rest of the specification stands in `signoff/pending`, one row per part, with its reason.
+What is built is the driver library of every driver at three corners of each kit (the corners of the locked limits files), for ASAP7 as well, with a timing group per side state where an arc has several and CCS data checked against ngspice, the reader and writer of Liberty files, the Yosys mapping check, the nets, the ngspice reference runs of every driver with every net, the net models (node moments, the two-pole AWE fit and the pi model), the moment metrics against ngspice, OpenSTA beside the reference under five delay calculators and a three-stage path per kit written by OpenSTA's write_path_spice, the stage model (Thevenin driver with the tail resistance of the CCS tables, Ceff over OpenSTA's charge window and the two-step response) with its check on held-out nets at every corner and its receiver model against the physical reference, and the data set of CSV files and reference SDF that `make data` writes. ASAP7 has its driver library alone so far. Its nets, reference runs and stage model are still to come, and every step after the library runs on sky130 and sg13g2 only. The stage model is claimed per corner, driver, input pin and output edge, and every arc and edge is claimed and gated except those listed in `signoff/pending` with their worst errors. The rest of the specification stands in `signoff/pending`, one row per part, with its reason.
+
+## Kits
+
+| kit | cell library | netlist | slew thresholds | corners |
+|---|---|---|---|---|
+| sky130 | sky130_fd_sc_hd | plain | 20% to 80% | tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 |
+| sg13g2 | sg13g2_stdcell | plain | 20% to 80% | typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C |
+| asap7 | asap7sc7p5t, 7.5-track RVT | extracted | 10% to 90% | TT, SS, FF |
+
+Delays are measured at 50% of the supply on every kit. The slew thresholds are those of the kit's own libraries, and they are kit data (`thresholds` in `src/kozeff/kits.py`): kozeff's library, its CCS data, the reference runs, the net and stage models, the metrics, the path and the data set all read them from there. ASAP7's transistors are BSIM-CMG, a compiled OSDI model, and ngspice cannot read its cell netlist as it is, so every deck holds the subcircuits of its own cells converted at run time (N devices in place of M, no W parameter, parasitic resistors below 1 mohm raised to 1 mohm). `doc/method.rst` gives the details.
 
 ## Nets
 
@@ -23,7 +33,7 @@ Most of these lie below the 0.2 to 1.5 nH/mm that the specification expects, whi
 
 ## Data set
 
-`make data` writes, per kit and corner, small CSV files and reference SDF files under `build/data/KIT/CORNER/`. They are rebuilt by make and never committed. Each CSV file starts with one line beginning `#` that names the kozeff commit (followed by "with uncommitted changes in" and the first such file where a tracked source file differed from it: the code, decks, Tcl, committed nets, signoff configurations and open items, the Makefile or `pyproject.toml`, but not the manual or this file), the kit, the corner, a digest of the kit files that the runs read (the cell netlist and the model files) and the ngspice version; `pandas.read_csv(path, comment="#")` reads every file. A second `make data` with nothing changed takes every ngspice run from the cache and writes the same bytes.
+`make data` writes, per kit and corner, small CSV files and reference SDF files under `build/data/KIT/CORNER/`. They are rebuilt by make and never committed. Each CSV file starts with one line beginning `#` that names the kozeff commit (followed by "with uncommitted changes in" and the first such file where a tracked source file differed from it: the code, decks, Tcl, committed nets, signoff configurations and open items, the Makefile or `pyproject.toml`, but not the manual or this file), the kit, the corner, a digest of the kit files that the runs read (the cell netlist and the model files), the ngspice version and the thresholds at which delays and slews are measured; `pandas.read_csv(path, comment="#")` reads every file. A second `make data` with nothing changed takes every ngspice run from the cache and writes the same bytes.
 
 | file | one row per |
 |---|---|
@@ -74,7 +84,7 @@ Every column, once:
 | `stage.csv` | `pin` | the input pin of the arc |
 | `stage.csv` | `state` | the side-input state of the arc, as PIN=VALUE pairs; empty where the arc has one state |
 | `stage.csv` | `input_edge` | rise or fall at the input pin |
-| `stage.csv` | `input_slew_ps` | the 20-80% slew of the input ramp |
+| `stage.csv` | `input_slew_ps` | the slew of the input ramp, between the kit's thresholds (20-80% on sky130 and sg13g2) |
 | `stage.csv` | `net` | the net's name |
 | `stage.csv` | `split` | tuning, heldout or beyond |
 | `stage.csv` | `family` | ladder, tree or beyond |
@@ -93,15 +103,15 @@ Every column, once:
 | `stage.csv` | `fit_order` | order of the AWE fit at the node |
 | `stage.csv` | `extrapolated` | 1 where Ceff or the input slew lay outside the table's index |
 | `stage.csv` | `kozeff_delay_ps` | kozeff's stage delay from the input's 50% point to the node's 50% point; empty where pending_row names a row |
-| `stage.csv` | `kozeff_slew_ps` | kozeff's 20-80% slew at the node; empty where pending_row names a row |
+| `stage.csv` | `kozeff_slew_ps` | kozeff's slew at the node; empty where pending_row names a row |
 | `stage.csv` | `ngspice_delay_ps` | ngspice's delay with pin-capacitance sinks |
-| `stage.csv` | `ngspice_slew_ps` | ngspice's 20-80% slew with pin-capacitance sinks |
+| `stage.csv` | `ngspice_slew_ps` | ngspice's slew with pin-capacitance sinks |
 | `stage.csv` | `delay_error_pct` | kozeff's delay against ngspice's, in percent of ngspice's; empty where pending_row names a row |
 | `stage.csv` | `slew_error_pct` | kozeff's slew against ngspice's, in percent of ngspice's; empty where pending_row names a row |
 | `stage.csv` | `physical_delay_ps` | ngspice's delay with transistor receivers; empty where that reference was not run |
-| `stage.csv` | `physical_slew_ps` | ngspice's 20-80% slew with transistor receivers; empty where that reference was not run |
+| `stage.csv` | `physical_slew_ps` | ngspice's slew with transistor receivers; empty where that reference was not run |
 | `stage.csv` | `receiver_delay_ps` | kozeff's stage delay with every sink loaded by its receiver_capacitance1 for the edge that reaches it up to its own 50% crossing and by its receiver_capacitance2 after it; empty where the physical reference was not run |
-| `stage.csv` | `receiver_slew_ps` | kozeff's 20-80% slew under the same switched loads; empty where the physical reference was not run |
+| `stage.csv` | `receiver_slew_ps` | kozeff's slew under the same switched loads; empty where the physical reference was not run |
 | `stage.csv` | `receiver_delay_error_pct` | receiver_delay_ps against physical_delay_ps, in percent of the latter |
 | `stage.csv` | `receiver_slew_error_pct` | receiver_slew_ps against physical_slew_ps, in percent of the latter |
 | `stage.csv` | `receiver_extrapolated` | 1 where either run of the receiver model read its driver tables beyond their index, reached a Ceff outside the kit's stage load range or read a sink's receiver table at an input slew beyond its index, 0 where neither did; empty where the physical reference was not run |
@@ -112,7 +122,7 @@ Every column, once:
 | `metrics.csv` | `dominance` | near or far |
 | `metrics.csv` | `node` | the sink pin, instance:pin |
 | `metrics.csv` | `input` | step, or ramp at the driver pin |
-| `metrics.csv` | `input_slew_ps` | the 20-80% slew of the ramp at the driver pin; 0 for a step |
+| `metrics.csv` | `input_slew_ps` | the slew of the ramp between the kit's thresholds at the driver pin; 0 for a step |
 | `metrics.csv` | `ngspice_delay_ps` | ngspice's 50% delay of the bare net from the driver pin to the sink |
 | `metrics.csv` | `ngspice_slew_1090_ps` | ngspice's 10-90% slew at the sink |
 | `metrics.csv` | `ngspice_slew_2080_ps` | ngspice's 20-80% slew at the sink |
@@ -141,7 +151,7 @@ Every column, once:
 | `opensta.csv` | `ceff_ff` | OpenSTA's effective capacitance |
 | `opensta.csv` | `opensta_delay_ps` | the arrival at the node that OpenSTA timed, from the input's 50% point |
 | `opensta.csv` | `opensta_wire_ps` | OpenSTA's wire delay from the driver pin to the node; empty at the driver output |
-| `opensta.csv` | `opensta_slew_ps` | the 20-80% slew at the node that OpenSTA timed |
+| `opensta.csv` | `opensta_slew_ps` | the slew at the node that OpenSTA timed |
 | `opensta.csv` | `printed_delay_ps` | the delay that report_dcalc prints for the arc edge; empty under ccs_ceff, which prints none |
 | `opensta.csv` | `printed_slew_ps` | the slew that report_dcalc prints for the arc edge; empty under ccs_ceff |
 | `opensta.csv` | `waveform_slew_ps` | the driver waveform slew that report_dcalc prints; empty where the calculator prints none |
@@ -153,7 +163,7 @@ Every column, once:
 
 ## Setting up a fresh machine
 
-The machine needs ngspice 45, OpenSTA (`sta`), Yosys, the `signoff` command, Python 3.11, `stdbuf` (coreutils) and the process kits under `$PDK_ROOT` (sky130A and ihp-sg13g2; `/opt/pdk` where the variable is not set). Python packages are installed into a virtual environment under `build/venv` by the Makefile.
+The machine needs ngspice 45, OpenSTA (`sta`), Yosys, the `signoff` command, Python 3.11, `stdbuf` (coreutils), the process kits under `$PDK_ROOT` (sky130A, ihp-sg13g2 and asap7; `/opt/pdk` where the variable is not set), and OpenROAD-flow-scripts' ASAP7 platform under `$FLOW_HOME` (`/opt/orfs/flow` where it is not set), which holds the kit's LEF, Verilog and shipped libraries. Python packages are installed into a virtual environment under `build/venv` by the Makefile.
 
 On a fresh machine two commands do the work:
 
@@ -166,9 +176,9 @@ The steps of `make data` can also be run alone:
 
 | command | what it does |
 |---|---|
-| `make libraries` | installs the Python packages and characterises the driver libraries of both kits into `build/lib/KIT/CORNER/`, refining every table from its committed plan, and checks each library's CCS data with every cell's second ngspice runs; a build fails, naming the tables, where the plan no longer meets the interpolation budget |
-| `make plan` | refines every table of both kits at every corner from the starting grid and writes the characterisation plans under `plans/KIT/CORNER.csv` (generated files, committed) |
-| `make signoff` | `make libraries`, then `signoff run` on both kit configurations |
+| `make libraries` | installs the Python packages and characterises the driver libraries of all three kits into `build/lib/KIT/CORNER/`, refining every table from its committed plan, and checks each library's CCS data with every cell's second ngspice runs; a build fails, naming the tables, where the plan no longer meets the interpolation budget |
+| `make plan` | refines every table of all three kits at every corner from the starting grid and writes the characterisation plans under `plans/KIT/CORNER.csv` (generated files, committed) |
+| `make signoff` | `make libraries`, then `signoff run` on the configurations of all three kits |
 | `make test` | the unit tests, in one pytest process per worker |
 | `make reference` | every driver with every committed net in ngspice, with pin-capacitance and with transistor receivers, into `build/reference/KIT/CORNER/reference.csv`, and with every RLC line and its twin (pin-capacitance sinks) into `reference_rlc.csv`, whose rows carry the inductance share |
 | `make stage` | the stage model of every reference row with kozeff's and with the kit's shipped tables, into `build/stage/KIT/CORNER/`, with error histograms and the summaries in the manual |
@@ -204,7 +214,7 @@ The make targets call the command line, `python -m kozeff COMMAND` (in `build/ve
 
 `signoff` is a tool the project needs. It is installed on the machine and tested there, and it re-simulates the written libraries against the kit netlists (logic, delay and slew at and between grid points, pin capacitance) and compares them with the kit's own tables. CI runs `signoff run signoff/sky130.toml` and `signoff run signoff/sg13g2.toml` whole on what it has just built, and fails when either fails. Only a last line of `SIGNOFF PASS` is signed off.
 
-The limits files `signoff/sky130.limits.toml`, `signoff/sg13g2.limits.toml` and `signoff/asap7.limits.toml` are locked copies of the shared lock and are never edited here. The ASAP7 file is in the lock before the ASAP7 library exists, so the project holds its copy now and `signoff/asap7.toml`, which includes it, comes with the library. Open items are listed in `signoff/pending`, and CI prints them. No release is cut while the list holds a row.
+The limits files `signoff/sky130.limits.toml`, `signoff/sg13g2.limits.toml` and `signoff/asap7.limits.toml` are locked copies of the shared lock and are never edited here. `signoff/asap7.toml` includes the ASAP7 file, which tightens the kit median to the 10% bound for extracted netlists, because the kit's cell netlist holds each cell's extracted parasitics. `make signoff` runs it on the ASAP7 libraries of all three corners. CI does not build ASAP7 yet, because its library runs do not fit the two-core budget (see `doc/results.rst`, ASAP7). Open items are listed in `signoff/pending`, and CI prints them. No release is cut while the list holds a row.
 
 ## Layout
 
