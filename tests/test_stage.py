@@ -483,6 +483,7 @@ def test_stage_model_on_a_lumped_load_at_both_threshold_pairs(monkeypatch, name,
     assert response.slew == pytest.approx(slew, rel=1e-6)
     assert not extrapolated
 
+
 # the receiver model
 
 class ReceiverLibrary(TableLibrary):
