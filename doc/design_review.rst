@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and got only the specification and the plan. Their findings R1 to R11 are kept here with the test or run that covers each. R12 to R17 come from a second round, after the first driver library, by a reviewer who read the plan with the specification and the method and nets documents. R18 to R22 come from a third round, after the data-set release, by a reviewer who read the specification and the whole plan for the CCS tables, the tail-resistance driver model and the corners, and ran nothing. R23 to R27 come from a fourth round on the next release (RLC lines, coupled groups, ASAP7) and CI on two cores, by a reviewer who worked cases by hand and with exact linear solves and ran no simulator; a row whose part is not built yet says so. S1 and S2 come from a second reading of the plan, and B1 to B4 were found by the library builds and their checks. A finding whose part is not built yet says so, and its part stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it and got only the specification and the plan. Their findings R1 to R11 are kept here with the test or run that covers each. R12 to R17 come from a second round, after the first driver library, by a reviewer who read the plan with the specification and the method and nets documents. R18 to R22 come from a third round, after the data-set release, by a reviewer who read the specification and the whole plan for the CCS tables, the tail-resistance driver model and the corners, and ran nothing. R23 to R27 come from a fourth round on the next release (RLC lines, coupled groups, ASAP7) and CI on two cores, by a reviewer who worked cases by hand and with exact linear solves and ran no simulator; a row whose part is not built yet says so. S1 and S2 come from a second reading of the plan, B1 to B5 were found by the library builds and their checks, and B6 and B7 by the stage model on the RLC lines. A finding whose part is not built yet says so, and its part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -122,6 +122,11 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - medium
      - A budget row per further corner that includes its reference runs, single-core steps of different kits and corners run side by side, and a total under 45 minutes.
      - ``.ci/run`` on a fresh clone of the three-corner work (``make check``: the libraries, CCS checks, gate-sample reference runs and stage checks of all three corners of both kits, and ``signoff run`` on both configurations) ended green in 30.3 minutes on the eight-core machine while other work loaded it. Library builds and reference runs of the two kits go side by side, and the single-core steps run in the background. :doc:`results` (CI time) gives every step's time.
+   * - R23
+     - The RC pi of an RLC admittance does not exist on the RLC family, so the RLC gate would hold no pair and its fault could not be caught. sky130 met5, 4 um by 2 mm, 1 nH/mm, 10 fF load: y3 = -33,460 fF ps^2 (+318 without L). met4, 1.6 um by 3 mm, 0.2 nH/mm: y3 > 0 but C2 = -433 fF.
+     - high
+     - The first step uses the RLC pi (C2, R, L, C1 from y1 to y4, solved with sympy). Every element must be positive, the generator refuses a gated RLC line without one, and a stage row whose RLC pi has an element that is not positive stops by name. The charge balance drives the RLC pi through Rd as a system of three states.
+     - ``tests/test_moments.py`` holds both trial lines (refused as an RC pi, solved as an RLC pi) and the RLC pi from its own moments. ``tests/test_inductance.py`` holds the RLC pi's ramp response to a numerical integration, with a complex pair and with real poles, refuses every element that is not positive by name, and holds Ceff to the charge balance. The RLC gate of :doc:`results` runs on every held-out line of both kits at the first corner.
    * - R26
      - The CI budget could not hold the next release, and the machine kind has two cores. The clean-clone run of a6525c4 took 66.2 minutes pinned to two cores (libraries 41 minutes), and an ASAP7 library at 0.6 CPU seconds per transient adds 9,600 to 25,300 CPU seconds over three corners.
      - high
@@ -162,3 +167,13 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - high
      - CI builds every cell at every corner, from the committed plan, and signoff judges them whole. Only the reference runs and the stage check of the later corners use the named sample of drivers and held-out nets.
      - ``signoff run signoff/sky130.toml -D variant=ci`` on the one-cell ss_100C_1v60 library and a two-cell ff_n40C_1v95 library gave the 28.25% above (a trial configuration, not committed). The CI run in :doc:`results` gives the kit medians of every corner from full libraries.
+   * - B6
+     - The second step's four-moment fit with Rd in G has a pole in the right half plane, nearly cancelled by a zero, at all 2304 node rows of the sky130 lines and 2873 of the 2880 of sg13g2 at the first corner, so those nodes fall back to one pole from m0 and m1, which carry no inductance.
+     - medium
+     - None in the model: the fallback is the RC nets' own, and a three-moment two-pole variant, run on the tuning lines, made the worst sink slew of sg13g2_buf_16 on sg13g2_rlc_tuning_5001 worse (-7.90% against -1.41%) and left the driver output as it was. The count is reported in :doc:`method` (RLC lines), and complex pairs are kept where the fit gives them.
+     - The RLC gate, where only sky130_fd_sc_hd__buf_16 A output fall misses (driver-output slew -5.96%) and stands listed. ``tests/test_stage_ngspice.py`` compares the second step with ngspice on an underdamped pair at the fast corner, where the far sink keeps a complex pair; it misses 1% and stands listed.
+   * - B7
+     - A fault that leaves the inductances out of the node moments is caught on no tuning line of the first corner where the clean model passes, on either kit, nor at ff_n40C_1v95 under sky130_fd_sc_hd__buf_16: the model sees little inductance (B6), and the lines' inductance share is at most 1.8% on sky130 at the first corner.
+     - medium
+     - The fault's row is taken at fast_1p32V_m40C, where sg13g2_buf_16 pulls down through a lower Rd: sg13g2_buf_16 A rising at 400 ps into sg13g2_rlc_tuning_5003, on which the clean model is within the bound (worst 0.80 of it) and the patched one is not. The sky130 configuration names the same sg13g2 row, since the fault lies in code that both kits share.
+     - The ``rlc_moments_without_inductance`` fault of both configurations, caught by signoff's faults check; the figures are in :doc:`results` (Planted faults).

@@ -490,6 +490,101 @@ On the same held-out rows at the first corner (``python -m kozeff opensta --kit 
 
 The current-limit study of :doc:`method` found no driver model that removes these misses on the tuning nets without moving a claimed arc past the bound, so the listed arcs of sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__clkinv_4 and sg13g2_buf_4 stand as before, and the full held-out gate at every corner gave the same rows and errors as the CI run of a6525c4.
 
+Stage model on RLC lines
+------------------------
+
+The figures come from ``python -m kozeff stage --kit sky130 --workers 3 --doc`` and the same command with ``--kit sg13g2``, on the sources of the commit that added the stage model on RLC lines, run on this eight-core machine with other work on it. They read the full RLC reference of the first corner (see RLC lines above), which ``python -m kozeff reference --kit KIT --workers 3`` wrote again from the result cache. The step modelled 768 sky130 groups and their 768 twins in 97.0 s on three workers (146.9 CPU seconds), and 960 sg13g2 groups and their twins in 122.8 s (157.5 CPU seconds).
+
+On the held-out lines the RLC gate misses in 3 of the 384 sky130 groups and in none of the 480 of sg13g2, and on the tuning lines in 3 and 6. Every miss is a driver-output slew of the strongest buffer, too fast. The one arc and edge that misses on held-out lines, sky130_fd_sc_hd__buf_16 A with the output falling, stands in ``signoff/pending`` as ``kozeff:stage-model:rlc:sky130_fd_sc_hd__buf_16:A:fall`` with its errors, beside the RC rows of the same arc. sg13g2_buf_16 passes with a worst of 0.97 of the bound. The worst held-out error per driver, on the RLC lines and on the RC families (ladder and tree) of the same run, with the largest inductance share of the held-out lines:
+
+.. list-table::
+   :header-rows: 1
+
+   * - driver
+     - RLC lines, delay
+     - RLC lines, slew
+     - RC families, delay
+     - RC families, slew
+     - largest inductance share, delay and slew
+   * - sky130_fd_sc_hd__a21oi_2
+     - +0.94%
+     - +1.06%
+     - +2.39%
+     - -4.05%
+     - 1.0001, 0.9997
+   * - sky130_fd_sc_hd__buf_16
+     - -0.74%
+     - -5.96% (misses)
+     - +6.08% (misses)
+     - -22.88% (misses)
+     - 0.9990, 1.0111
+   * - sky130_fd_sc_hd__buf_8
+     - -0.74%
+     - -3.25%
+     - +3.07%
+     - -14.26% (misses)
+     - 0.9996, 1.0030
+   * - sky130_fd_sc_hd__clkinv_4
+     - -0.62%
+     - +1.37%
+     - +3.41%
+     - -4.90%
+     - 0.9998, 1.0008
+   * - sg13g2_buf_16
+     - +1.65%
+     - -4.85%
+     - +3.61%
+     - -21.15% (misses)
+     - 0.9809, 1.0334
+   * - sg13g2_buf_4
+     - -0.70%
+     - +1.71%
+     - +2.99%
+     - -3.06%
+     - 1.0017, 1.0035
+   * - sg13g2_mux2_1
+     - +1.18%
+     - +0.72%
+     - +1.53%
+     - -2.13%
+     - 1.0001, 0.9997
+   * - sg13g2_nor2_1
+     - -0.86%
+     - +0.94%
+     - +1.44%
+     - -2.23%
+     - 1.0009, 0.9974
+
+The worst held-out slew of sky130_fd_sc_hd__buf_16 is -5.96% on sky130_rlc_heldout_6001 at the driver output (A falling at 80 ps), that of sg13g2_buf_16 -4.85% on sg13g2_rlc_heldout_6001 (A falling at 100 ps). Their twins, modelled with the RC pi against the twins' own ngspice values, are off by at most -1.00% and -1.41% in slew. The ngspice inductance share of those rows is 1.011 and 1.033 at most, smaller than the gap, so most of it is the model's own: on a line the driver output's four-moment fit falls back to one pole, on the twin it keeps two real poles (see :doc:`method`, RLC lines). sky130_fd_sc_hd__buf_8 shows the same, -3.25% on the lines and +0.86% on the twins at an inductance share of at most 1.003. For the other drivers the worst errors on the lines and on the twins differ by less than 0.3%. The weak drivers read their tables beyond the index on the long lines, 66 of the 384 held-out groups of sky130 (sky130_fd_sc_hd__a21oi_2 and sky130_fd_sc_hd__clkinv_4) and 96 of the 480 of sg13g2 (sg13g2_mux2_1 and sg13g2_nor2_1). They stay gated, and all of them are within the bound. The largest inductance share of any RLC row is 1.0968, the driver-output slew of sg13g2_buf_16 on the tuning line sg13g2_rlc_tuning_5001 (A falling at 100 ps), on which the model's slew is 11.83% too fast.
+
+The second step's fits keep no complex pair at the first corner (see :doc:`method`), so the step ran no second simulation there. ``tests/test_stage_ngspice.py`` runs it on sg13g2_buf_16 A falling at 400 ps into sg13g2_rlc_tuning_5001 at fast_1p32V_m40C, whose RLC pi behind Rd (53.6 ohm) overshoots by 8.2% under a step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - fit
+     - delay, model against ngspice
+     - slew, model against ngspice
+   * - driver output U0:X
+     - one pole (a pole in the right half plane)
+     - 148.12 ps against 149.37 ps (-0.83%)
+     - 49.28 ps against 51.67 ps (-4.63%)
+   * - far sink U1:A
+     - complex pair, -48.0 +- 74.5j per ns
+     - 151.89 ps against 151.88 ps (+0.01%)
+     - 43.83 ps against 44.75 ps (-2.06%)
+
+The far sink's delay is within 0.01%, but neither slew is within the 1% that the test asks, so the test stands in ``signoff/pending`` as a listed miss.
+
+sky130:
+
+.. include:: stage_rlc_sky130.rst
+
+sg13g2:
+
+.. include:: stage_rlc_sg13g2.rst
+
 Planted faults
 --------------
 
@@ -538,8 +633,13 @@ Each stage fault is a patch under ``tests/faults`` and a ``[[fault]]`` entry who
      - sg13g2_nor2_1 B rise with A = 0, 25 ps, sg13g2_tuning_ladder_near_1004
      - 0.02
      - slew +175.42% at the driver output (34.32 of the bound)
+   * - inductances left out of an RLC line's node moments
+     - both configurations
+     - sg13g2_buf_16 A rise, 400 ps, sg13g2_rlc_tuning_5003, at fast_1p32V_m40C
+     - 0.80
+     - slew +5.42% at the far sink (1.08 of the bound)
 
-The sg13g2 rows moved with the DmpCeff window. With sg13g2_buf_4 A rising at 400 ps, the Ctotal and C1/C2 faults left the delay only 5.3% and 5.7% late, just past the bound, so both rows use A falling at 25 ps, whose short window sees less of the far capacitance. The Rd fault moved from sg13g2_mux2_1 to sg13g2_buf_4, because the tail resistance of sg13g2_mux2_1 (about 1.5 kohm) is three times the wire resistance of sg13g2_tuning_tree_far_1003, and dividing it moved the sink slews by only 6%.
+The RLC fault's row is the only one found. The clean and the patched model were run on every tuning row of every driver at the first corner of both kits, and of the strongest buffers at ff_n40C_1v95 and fast_1p32V_m40C (``python -m kozeff reference --kit KIT --corner CORNER --splits rlc_tuning --drivers BUFFER --physical none``, then the model with and without the patch). Leaving the inductances out moved no row that the clean model passes past the bound at the first corner, nor at ff_n40C_1v95, because the line's node fits fall back to one pole from m0 and m1, which the inductances do not change (see :doc:`method`, RLC lines). With the fault the far sink keeps the twin's two real poles, which at fast_1p32V_m40C put one sink slew past the bound. The sky130 configuration runs the same sg13g2 row. In CI no RLC reference of that corner exists, so the command simulates the pair alone, which gives the same worst share within 0.01 (0.79 clean). The sg13g2 rows moved with the DmpCeff window. With sg13g2_buf_4 A rising at 400 ps, the Ctotal and C1/C2 faults left the delay only 5.3% and 5.7% late, just past the bound, so both rows use A falling at 25 ps, whose short window sees less of the far capacitance. The Rd fault moved from sg13g2_mux2_1 to sg13g2_buf_4, because the tail resistance of sg13g2_mux2_1 (about 1.5 kohm) is three times the wire resistance of sg13g2_tuning_tree_far_1003, and dividing it moved the sink slews by only 6%.
 
 Histograms
 ----------
@@ -591,6 +691,37 @@ sky130:
 sg13g2:
 
 .. include:: opensta_sg13g2.rst
+
+RLC lines and their twins
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same runs timed every RLC line of the first corner and its twin, with every driver, beside ngspice on each (768 line rows and 768 twin rows of 64 pairs each on sky130, 960 and 960 on sg13g2). OpenSTA 3.1.0 parses the ``*INDUC`` section of a line and keeps no inductor, so the line falls apart at every inductor, and ``report_net`` gives its wire capacitance as 0 fF (see :doc:`nets`). It does not give a line the values of its twin, as the design expected, and so it misses no inductance share in the sense of equal values: no line row equals its twin's under any calculator. It times a broken net instead:
+
+.. list-table::
+   :header-rows: 1
+
+   * - calculator
+     - RLC lines timed
+     - what OpenSTA gives on a line
+   * - dmp_ceff_elmore, dmp_ceff_two_pole, ccs_ceff
+     - every row
+     - the driver nearly unloaded, and at every sink the driver pin's arrival and slew with no wire delay. Under dmp_ceff_elmore the worst delay against ngspice on the lines is -80.4% (sky130_fd_sc_hd__buf_16) to -98.1% (sky130_fd_sc_hd__a21oi_2) on sky130 and -63.3% (sg13g2_buf_16) to -97.4% (sg13g2_nor2_1) on sg13g2, and the worst slew -95.8% to -98.5% and -89.9% to -98.1%, all on the 3 mm, 8 um lines sky130_rlc_tuning_5006 and sg13g2_rlc_tuning_5006.
+   * - prima
+     - 6 of 64 pairs on sky130, 13 of 64 on sg13g2
+     - stops with Error 1752 (G matrix is singular) or a segmentation fault on the others
+   * - arnoldi
+     - none
+     - stops with a segmentation fault on every line pair, alone or among others
+
+On the twins OpenSTA times normally. Under dmp_ceff_elmore its worst delay on the twins is within -0.65% to -0.76% for sky130_fd_sc_hd__buf_16, sky130_fd_sc_hd__buf_8 and sky130_fd_sc_hd__clkinv_4 (+1.06% for sky130_fd_sc_hd__a21oi_2) and within -0.75% to -0.89% for the sg13g2 buffers and sg13g2_nor2_1 (+1.36% for sg13g2_mux2_1), and its worst slew within -3.9% and +2.0% except sky130_fd_sc_hd__a21oi_2, whose B1 arc shows the slew of several timing groups below (+37.73%). The ngspice inductance share of the same rows is at most 1.8% on sky130 and 9.7% on sg13g2 (see RLC lines), so OpenSTA's error on a line is the broken net, not the missing inductance. The two calculators that cannot time the lines stand in ``signoff/pending`` (``kozeff:opensta:rlc:arnoldi`` and ``kozeff:opensta:rlc:prima``), and the step fails while a calculator fails on a line and has no such row, or has one and times every line. The per-calculator figures, with the farthest line from its twin, are in the tables below (``python -m kozeff opensta --kit KIT --all-calculators --doc``). CI runs dmp_ceff_elmore on the held-out lines under the kit's strongest buffer.
+
+sky130:
+
+.. include:: opensta_rlc_sky130.rst
+
+sg13g2:
+
+.. include:: opensta_rlc_sg13g2.rst
 
 Slews of arcs with several timing groups
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -111,7 +111,7 @@ done
 # stage check of a corner follows its reference run, and signoff follows the first corner's, which its faults read
 first_corner_steps() {
     local kit=$1 corner=$2
-    step "stage model of $kit $corner" $python -m kozeff stage --kit $kit --corner $corner --shipped
+    step "stage model of $kit $corner" $python -m kozeff stage --kit $kit --corner $corner --shipped --ci-sample
     step "stage histograms of $kit" $python -m kozeff histograms --kit $kit --corner $corner
     step "OpenSTA beside the reference of $kit" $python -m kozeff opensta --kit $kit --corner $corner --splits heldout
     step "three-stage path of $kit" $python -m kozeff path --kit $kit --corner $corner

@@ -110,11 +110,11 @@ def test_open_row_line_counts_the_corner_rows_only():
               "kozeff:stage-model:slow_1p08V_125C:sg13g2_buf_4:A:rise": "misses on held-out nets"}
 
     assert stage.open_row_line(SKY130, listed) == (
-        "open stage rows of sky130, 1 in all: arcs sky130_fd_sc_hd__buf_8:A:fall; beyond nets none; own rows none "
-        "(0 of other kits)")
+        "open stage rows of sky130, 1 in all: arcs sky130_fd_sc_hd__buf_8:A:fall; RLC arcs none; beyond nets none; "
+        "own rows none (0 of other kits)")
     assert stage.open_row_line(SKY130, listed, stage.row_prefix(SKY130, SLOW)) == (
-        "open stage rows of sky130 ss_100C_1v60, 1 in all: arcs sky130_fd_sc_hd__buf_8:A:rise; beyond nets none; "
-        "own rows none (1 of other kits)")
+        "open stage rows of sky130 ss_100C_1v60, 1 in all: arcs sky130_fd_sc_hd__buf_8:A:rise; RLC arcs none; "
+        "beyond nets none; own rows none (1 of other kits)")
 
 
 @pytest.mark.parametrize("corner, withheld", [

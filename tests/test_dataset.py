@@ -167,10 +167,12 @@ def test_readme_documents_every_column_once_in_order():
 def test_column_names_carry_units():
     plain = {"net", "split", "family", "dominance", "layers", "sinks", "node", "m0", "fit_order", "fallback", "driver",
              "pin", "state", "input_edge", "role", "output_edge", "iterations", "extrapolated", "input", "calculator",
-             "batch", "reason", "pending_row", "receiver_extrapolated", "ccs_path"}
+             "batch", "reason", "pending_row", "receiver_extrapolated", "ccs_path", "inductance_delay_share",
+             "inductance_slew_share"}
     for name, columns in dataset.COLUMNS.items():
         for column in columns:
-            assert column in plain or re.search(r"_(ps|ps2|ps3|ff|ff_ps|ff_ps2|ohm|pct|per_ns)$", column), (name, column)
+            assert column in plain or re.search(r"_(ps|ps2|ps3|ff|ff_ps|ff_ps2|ohm|nh|pct|per_ns)$", column), \
+                (name, column)
 
 
 # the stage rows

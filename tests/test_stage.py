@@ -313,7 +313,7 @@ def test_committed_open_rows_are_accepted(name):
     rows = stage.stage_rows(kit, listed)
 
     assert stage.open_row_problems(kit, listed, committed_nets(kit)) == []
-    assert {kind for _, kind, _ in rows} <= {"arc", "beyond", "own"}
+    assert {kind for _, kind, _ in rows} <= {"arc", "rlc", "beyond", "own"}
     assert all(found.startswith(f"{name}_") for _, kind, found in rows if kind != "own")
 
 
@@ -362,8 +362,8 @@ def test_open_row_line_names_the_kit_rows_and_counts_the_others():
               "kozeff:release:asap7": "next release: drivers"}
 
     assert stage.open_row_line(kits.kit("sg13g2"), listed) == (
-        "open stage rows of sg13g2, 2 in all: arcs sg13g2_buf_4:A:fall; beyond nets none; own rows real-receivers "
-        "(1 of other kits)")
+        "open stage rows of sg13g2, 2 in all: arcs sg13g2_buf_4:A:fall; RLC arcs none; beyond nets none; own rows "
+        "real-receivers (1 of other kits)")
 
 
 # the model of one row

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from built import ROOT, library_of
-from kozeff import ceff, kits, liberty, nets, pimodel, reference, spef, spice, stage, switched
+from kozeff import ceff, characterise, inductance, kits, liberty, nets, pimodel, reference, spef, spice, stage, switched
 from kozeff.liberty import Table
 
 
@@ -107,3 +107,39 @@ def test_switched_receivers_match_ngspice_on_a_tuning_pair(tmp_path):
             assert (model.delay, model.slew) == (response.delay, response.slew)
         assert model.delay == pytest.approx(delay, rel=1e-2, abs=0), node
         assert model.slew == pytest.approx(slew_, rel=1e-2, abs=0), node
+
+
+@pytest.mark.ngspice
+@pytest.mark.xfail(strict=True, reason="the second step misses 1% on the underdamped pair: the driver output falls "
+                                       "back to one pole, 4.6% low in slew, and the far sink's complex pair is 2.1% "
+                                       "low in slew")
+def test_second_step_matches_ngspice_on_an_underdamped_rlc_pair(tmp_path):
+    # sg13g2_buf_16 A fall at 400 ps into sg13g2_rlc_tuning_5001 (TopMetal2, 2 um by 3 mm, 1.5 nH) at the fast
+    # corner, whose RLC pi behind the stage row's Rd overshoots 8.2% under a step, the most of any pair of
+    # sg13g2_buf_16 on the tuning lines there; ngspice drives the same line from the same Thevenin ramp and Rd
+    kit = kits.kit("sg13g2")
+    corner = kit.corner("fast_1p32V_m40C")
+    found = ROOT / "build" / "lib" / kit.name / corner.name / f"{characterise.library_name(kit, corner)}.lib"
+    if not found.is_file():
+        pytest.fail(f"{found} is not built; run make libraries first")
+    library = liberty.Library(found)
+    net, = reference.committed(kit, ROOT / "tests" / "cases" / "sg13g2", ["rlc_tuning"], ["sg13g2_rlc_tuning_5001"])
+    driver = kit.driver("sg13g2_buf_16")
+    tree = nets.with_driver(net.tree, driver)
+    output_edge, pi, ctotal, result, extrapolated, responses, table = stage.model(
+        kit, library, tree, driver, "A", (), "fall", 400e-12, "underdamped pair")
+    entry = stage.Evaluated(("sg13g2_buf_16", "A", "fall", "", "400", net.name), "rlc_tuning", "rlc", "far",
+                            output_edge, pi, ctotal, result, extrapolated, table, [],
+                            {response.node: response for response in responses})
+    loads = {sink.node: library.capacitance(sink.cell, sink.pin, output_edge) for sink in tree.sinks}
+
+    with spice.Simulator(kit, tmp_path, workers=1) as simulator:
+        found = stage.linear_check(simulator, entry, tree, loads)
+
+    assert inductance.overshoot(entry) > 0.05
+    assert [node for node, _, _, _ in found] == [tree.driver.node, tree.sinks[-1].node]
+    far = found[-1][1]
+    assert far.order == 2 and all(abs(complex(pole).imag) > 0 for pole in far.poles)
+    for node, model, delay, slew in found:
+        assert model.delay == pytest.approx(delay, rel=1e-2, abs=0), node
+        assert model.slew == pytest.approx(slew, rel=1e-2, abs=0), node

@@ -154,6 +154,8 @@ class DriverTables:
 def pi_ramp(pi, rd):
     """Voltages at the near and far capacitances of the pi load behind rd, driven by a ramp of unit slope
     from time zero, from the exact two-node solution."""
+    if isinstance(pi, pimodel.RlcPi):
+        return rlc_pi_ramp(pi, rd)
     near, resistance, far = float(pi.near), float(pi.resistance), float(pi.far)
     if resistance <= 0 or far <= 0:
         constant = rd * (near + far)
@@ -263,11 +265,14 @@ class NodeResponse:
     slew: float
     order: int
     fallback: str
+    poles: tuple = ()
 
 
 def net_responses(tree, loads, thevenin, nodes):
     """Delay and slew at each node of the net driven by the Thevenin ramp through Rd, from a two-pole model
     of every node fitted to its first four moments with Rd in G."""
+    if tree.inductors:
+        return line_responses(tree, loads, thevenin, nodes)
     system = moments.system(tree, source_resistance=thevenin.resistance, loads=loads)
     found = moments.node_moments(system, 4)
     elmore = max(-float(found[1][system.index(node)]) for node in nodes)
@@ -278,12 +283,75 @@ def net_responses(tree, loads, thevenin, nodes):
         model = awe.fit(values)
         response = lambda t, model=model: model.ramp(t, thevenin.start, thevenin.duration) / model.gain
         delay, slew = measure(response, thevenin.start, horizon)
-        results.append(NodeResponse(node, delay, slew, model.order, model.fallback))
+        results.append(NodeResponse(node, delay, slew, model.order, model.fallback, model.poles))
     return results
 
 
 def pi_of(tree, loads):
-    """The pi model of the net with its pin loads, or a single capacitance where the net has no resistance."""
+    """The pi model of the net with its pin loads, or a single capacitance where the net has no resistance. An
+    RLC line has no RC pi and takes the RLC pi."""
+    if tree.inductors:
+        return pimodel.reduce_rlc(tree, loads=loads)
     if not tree.resistors:
         return pimodel.Pi(tree.total_capacitance + sum(loads.values()), 0.0, 0.0)
     return pimodel.reduce(tree, loads=loads)
+
+
+# RLC lines
+
+# the first crossings of a ringing response are bracketed on a grid this fine
+LINE_POINTS = 4001
+
+
+def rlc_pi_system(pi, rd):
+    """The state matrix of the RLC pi behind rd, over v2, the inductor current and v1, and its input vector."""
+    near, resistance, inductance, far = (float(value) for value in (pi.near, pi.resistance, pi.inductance, pi.far))
+    if not (near > 0 and resistance > 0 and inductance > 0 and far > 0 and rd > 0):
+        raise CeffError(f"the RLC pi C2 {near:.4g} F, R {resistance:.4g} ohm, L {inductance:.4g} H, C1 {far:.4g} F "
+                        f"behind Rd {rd:.4g} ohm has an element that is not positive")
+    system = np.array([[-1 / (rd * near), -1 / near, 0.0],
+                       [1 / inductance, -resistance / inductance, -1 / inductance],
+                       [0.0, 1 / far, 0.0]])
+    return system, np.array([1 / (rd * near), 0.0, 0.0])
+
+
+def rlc_pi_poles(pi, rd):
+    return np.linalg.eigvals(rlc_pi_system(pi, rd)[0])
+
+
+def rlc_pi_ramp(pi, rd):
+    """Voltages at C2 and C1 of the RLC pi behind rd, driven by a ramp of unit slope from time zero. The three
+    eigenvalues may hold a complex pair, which must be stable."""
+    system, drive = rlc_pi_system(pi, rd)
+    eigenvalues, vectors = np.linalg.eig(system)
+    if np.any(eigenvalues.real >= 0):
+        raise CeffError(f"the RLC pi behind Rd has poles {eigenvalues}, not all in the left half plane")
+    if np.linalg.cond(vectors) > 1e10:
+        raise CeffError(f"the RLC pi behind Rd has a repeated pole ({eigenvalues})")
+    weights = np.linalg.solve(vectors, drive)
+
+    def ramp(time):
+        # V diag((exp(lambda t) - 1 - lambda t) / lambda^2) V^-1 b
+        time = np.maximum(np.atleast_1d(np.asarray(time, dtype=float)), 0.0)
+        exponent = np.outer(time, eigenvalues)
+        terms = (np.expm1(exponent) - exponent) / eigenvalues ** 2 * weights
+        return (terms @ vectors.T).real[:, [0, 2]]
+
+    return ramp
+
+
+def line_responses(tree, loads, thevenin, nodes):
+    """net_responses on an RLC line: each node's fit keeps a stable complex pair, and every level is taken at
+    its first crossing."""
+    system = moments.system(tree, source_resistance=thevenin.resistance, loads=loads)
+    found = moments.node_moments(system, 4)
+    elmore = max(-float(found[1][system.index(node)]) for node in nodes)
+    horizon = thevenin.duration + 40 * max(elmore, 1e-15)
+    results = []
+    for node in nodes:
+        model = awe.fit([float(vector[system.index(node)]) for vector in found], complex_pair=True)
+        response = lambda t, model=model: model.ramp(t, thevenin.start, thevenin.duration) / model.gain
+        low, middle, high = (crossing(response, level, thevenin.start, horizon, points=LINE_POINTS)
+                             for level in (SLEW_LOW, DELAY_POINT, SLEW_HIGH))
+        results.append(NodeResponse(node, middle, high - low, model.order, model.fallback, model.poles))
+    return results

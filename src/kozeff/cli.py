@@ -4,8 +4,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import (awe, benches, ccs, characterise, dataset, histograms, kits, liberty, mapping, metrics, moments, nets,
-               path, pending, pimodel, receivers, reference, spef, spice, sta, stage)
+from . import (awe, benches, ccs, characterise, dataset, histograms, inductance, kits, liberty, mapping, metrics,
+               moments, nets, path, pending, pimodel, receivers, reference, spef, spice, sta, stage)
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -663,9 +663,109 @@ def command_stage(arguments):
                    f"every held-out net")
     problems = (stage.gate_problems(kit, evaluated, listed, nets_, prefix, sample)
                 + stage.receiver_problems(kit, receivers, listed, nets_, f"{prefix}real-receivers"))
+    problems += rlc_stage(kit, corner, library, listed, arguments, workers, report)
     if problems:
         raise stage.StageError("; ".join(problems))
     return 0
+
+
+# the open row of the RLC gate at the corners after the first, whose RLC reference CI does not run
+LATER_RLC_ROW = "kozeff:rlc-gate:later-corners"
+
+
+def rlc_stage(kit, corner, library, listed, arguments, workers, report):
+    """The stage model of every RLC line and twin of the corner's RLC reference into stage_rlc.csv, the RLC
+    gate on the held-out lines, the twins' errors beside the lines', and the second simulation of the least
+    damped group. Returns what fails. The first corner needs the RLC reference; a later one may lack it while
+    signoff/pending lists its gate as not run."""
+    source = ROOT / "build" / "reference" / kit.name / corner.name / "reference_rlc.csv"
+    target = ROOT / "build" / "stage" / kit.name / corner.name / "stage_rlc.csv"
+    first = corner.name == kit.corners[0].name
+    if not source.is_file():
+        target.unlink(missing_ok=True)
+        if first:
+            return [f"missing {source.relative_to(ROOT)}, so the RLC gate did not run; run python -m kozeff "
+                    f"reference first"]
+        if LATER_RLC_ROW not in listed:
+            return [f"missing {source.relative_to(ROOT)}, so the RLC gate did not run at {corner.name}, and "
+                    f"{LATER_RLC_ROW} is not listed"]
+        report(f"no {source.relative_to(ROOT)}: the RLC gate did not run at {corner.name}, as {LATER_RLC_ROW} lists")
+        return []
+    nets_ = reference.with_twins(reference.committed(kit, cases_folder(kit), reference.RLC_SPLITS))
+    groups, twin_groups, shares = inductance.read_reference(source)
+    clock = ModelClock()
+    with clock:
+        lines = inductance.evaluate(kit, library, groups, nets_, report, workers)
+        twins = inductance.evaluate(kit, library, twin_groups, nets_, report, workers)
+    temporary = target.with_suffix(".tmp")
+    temporary.write_text("\n".join(inductance.csv_lines(kit, corner, lines + twins, shares)) + "\n")
+    temporary.replace(target)
+    report(f"{target.relative_to(ROOT)}: {len(lines)} RLC groups and as many of their twins modelled")
+    report(clock.line(len(lines) + len(twins), workers, f"on RLC lines, {len(lines)} groups and {len(twins)} of "
+                      f"their twins"))
+
+    prefix = inductance.prefix_of(kit, corner)
+    for split in reference.RLC_SPLITS:
+        for verdict in stage.judge(lines, split, inductance.FAMILIES):
+            status = "within" if verdict.passed else "MISSES"
+            report(f"{split} {verdict.driver} {verdict.pin} output {verdict.output_edge} ({verdict.groups} groups): "
+                   f"{status} 5% or 2 ps, worst {stage.describe(verdict.worst, verdict.where)}")
+        over, gated = stage.over_bound(lines, split, inductance.FAMILIES)
+        report(f"{split}: {len(over)} of {gated} RLC groups over 5% or 2 ps")
+        for line in inductance.twin_lines(lines, twins, split):
+            report(f"twins beside lines, {line}")
+        for (driver, quantity), (value, key, node) in sorted(inductance.share_worst(shares, lines, split).items()):
+            report(f"{split} {driver} {quantity}: largest inductance share {value:.4f} at {node}, {key[5]}, "
+                   f"{key[1]} {key[2]}{' ' + key[3] if key[3] else ''}, {key[4]} ps")
+    for line in inductance.miss_lines(inductance.judge(lines), prefix):
+        report(f"open row: {line}")
+    report(inductance.extrapolated_line(lines))
+    if arguments.doc:
+        write_rlc_stage_summary(kit, lines, twins, shares, f"python -m kozeff stage --kit {kit.name} --doc")
+
+    chosen = inductance.underdamped_group(lines)
+    if chosen is None:
+        report("no RLC group of this run has an RLC pi that overshoots behind Rd, so none is underdamped and the second "
+               "simulation was not run; tests/test_stage_ngspice.py runs it on one at the fast corner")
+    else:
+        net = next(net for net in nets_ if net.name == chosen.key[5])
+        tree = nets.with_driver(net.tree, kit.driver(chosen.key[0]))
+        loads = {sink.node: library.capacitance(sink.cell, sink.pin, chosen.output_edge) for sink in tree.sinks}
+        with spice.Simulator(kit, ROOT / "build" / "run" / kit.name / corner.name / "linear_rlc", workers=1,
+                             cache=spice.Cache(ROOT / "build" / "cache")) as simulator:
+            found = stage.linear_check(simulator, chosen, tree, loads)
+        report(f"second simulation of {' '.join(chosen.key)}, whose RLC pi behind Rd "
+               f"{chosen.result.thevenin.resistance:.1f} ohm overshoots by {100 * inductance.overshoot(chosen):.2f}% "
+               f"under a step: the model's second step against ngspice on the same Thevenin ramp, Rd and RLC line; "
+               f"{simulator.report.summary()}")
+        for line in inductance.check_lines(found):
+            report(line)
+
+    drivers = kit.ci_rlc_sample() if arguments.ci_sample and first else None
+    if drivers:
+        report(f"RLC gate on CI's sample: the held-out lines under {', '.join(drivers)}; make stage gates every driver")
+    return inductance.gate_problems(kit, lines, listed, nets_, prefix, drivers)
+
+
+def write_rlc_stage_summary(kit, lines, twins, shares, command):
+    """Per split, driver and quantity, the worst error on the RLC lines and on their twins and the largest
+    inductance share, as a table that doc/results.rst includes."""
+    rows = []
+    for split in reference.RLC_SPLITS:
+        line_worst = stage.worst_by(lines, lambda entry, error: entry.key[0], split, inductance.FAMILIES)
+        twin_worst = stage.worst_by(twins, lambda entry, error: entry.key[0], split, inductance.FAMILIES)
+        share = inductance.share_worst(shares, lines, split)
+        for driver, quantity in sorted(line_worst):
+            error, where = line_worst[(driver, quantity)]
+            twin = twin_worst[(driver, quantity)][0]
+            value, key, node = share[(driver, quantity)]
+            rows.append((split, driver, quantity, f"{error.percent:+.2f}% ({error.share:.2f})",
+                         f"{where[5]} {error.node}, {where[1]} {where[2]}, {where[4]} ps",
+                         f"{twin.percent:+.2f}% ({twin.share:.2f})", f"{value:.4f}",
+                         f"{key[5]} {node}, {key[1]} {key[2]}, {key[4]} ps"))
+    write_generated(f"stage_rlc_{kit.name}.rst", command, list_table(
+        ("lines", "driver", "quantity", "worst on the lines (share of the bound)", "where", "worst on the twins",
+         "largest inductance share", "where the share is"), rows))
 
 
 def write_stage_summary(kit, gate, physical, receivers, command):
@@ -686,12 +786,13 @@ def command_stage_row(arguments):
     kit = kits.kit(arguments.kit)
     corner = kit.corner(arguments.corner)
     library = liberty.Library(built_library(kit, corner))
-    net = reference.committed(kit, cases_folder(kit), None, [arguments.net])[0]
+    net = reference.committed(kit, cases_folder(kit), reference.SPLITS + reference.RLC_SPLITS, [arguments.net])[0]
     driver = kit.driver(arguments.driver)
     state = stage.parse_state(arguments.state)
     slew = f"{float(arguments.slew):.6g}"
     key = (driver.name, arguments.pin, arguments.edge, arguments.state, slew, net.tree.name)
-    source = ROOT / "build" / "reference" / kit.name / corner.name / "reference.csv"
+    table = "reference_rlc.csv" if net.family == "rlc" else "reference.csv"
+    source = ROOT / "build" / "reference" / kit.name / corner.name / table
     groups = {}
     if source.is_file():
         groups = {found: rows for found, rows in stage.read_reference(source).items() if found == key}
@@ -861,6 +962,8 @@ def command_opensta(arguments):
         if calculator == "ccs_ceff":
             for line in sta.ccs_lines(comparisons):
                 print("  " + line, flush=True)
+    inductive, inductive_summary = opensta_rlc(kit, corner, library_file, calculators, splits, folder)
+    lines += inductive
     target = folder / "opensta.csv"
     temporary = target.with_suffix(".tmp")
     temporary.write_text("\n".join(lines) + "\n")
@@ -872,8 +975,113 @@ def command_opensta(arguments):
         print("  " + line)
     if arguments.doc:
         write_peer_summary(kit, rows, f"python -m kozeff opensta --kit {kit.name} --all-calculators --doc")
+    if arguments.doc:
+        write_inductive_peer_summary(kit, inductive_summary, f"python -m kozeff opensta --kit {kit.name} "
+                                                             f"--all-calculators --doc")
     print(f"{target.relative_to(ROOT)}: {len(lines) - 1} rows, {time.monotonic() - started:.1f} s")
     return 0
+
+
+def opensta_rlc(kit, corner, library_file, calculators, splits, folder):
+    """OpenSTA's values of every RLC row of the splits and of the same row of the twin, under each calculator,
+    beside kozeff's and ngspice's, as rows of opensta.csv. OpenSTA drops the inductors of an RLC line, so it
+    times a net that falls apart at every inductor; the summary gives its values on the line and the twin
+    against ngspice's on each, and the inductance share that it misses. A corner without an RLC reference
+    has no RLC rows, and the step says so."""
+    import csv
+    source = ROOT / "build" / "reference" / kit.name / corner.name / "reference_rlc.csv"
+    if not source.is_file():
+        print(f"  no {source.relative_to(ROOT)}, so OpenSTA timed no RLC line at {corner.name}", flush=True)
+        return [], []
+    wanted = tuple(f"rlc_{split}" for split in splits)
+    nets_ = {net.name: net for net in reference.with_twins(reference.committed(kit, cases_folder(kit), wanted))}
+    lines_, twins, shares = inductance.read_reference(source)
+    groups = {key: rows for key, rows in {**lines_, **twins}.items() if key[5] in nets_}
+    if not groups:
+        raise sta.StaError(f"{source.relative_to(ROOT)} holds no RLC rows of the {', '.join(wanted)} lines")
+    model_file = ROOT / "build" / "stage" / kit.name / corner.name / "stage_rlc.csv"
+    if not model_file.is_file():
+        raise stage.StageError(f"missing {model_file.relative_to(ROOT)}; run python -m kozeff stage first")
+    model = {}
+    with model_file.open(newline="") as handle:
+        for row in csv.DictReader(handle):
+            key = (row["driver"], row["pin"], row["input_edge"], row["state"], row["input_slew_ps"], row["net"])
+            model[key + (row["node"], row["quantity"])] = (float(row["model_ps"]) * 1e-12,
+                                                           (row["c2_ff"], row["r_pi_ohm"], row["c1_ff"],
+                                                            row["ceff_ff"]))
+    listed = pending.rows((ROOT / "signoff" / "pending").read_text())
+    line_requests, line_numbers = sta.peer_requests(
+        kit, {key: value for key, value in groups.items() if not nets_[key[5]].twin}, nets_, folder / "rlc" / "lines")
+    twin_requests, twin_numbers = sta.peer_requests(
+        kit, {key: value for key, value in groups.items() if nets_[key[5]].twin}, nets_, folder / "rlc" / "twins")
+    print(f"  RLC lines and twins: {len(line_numbers)} and {len(twin_numbers)} rows of {len(line_requests)} pairs each",
+          flush=True)
+    rows, timed, problems = [], [], []
+    for calculator in calculators:
+        found = sta.run_dcalc(library_file, twin_requests, calculator, folder / "rlc" / "twins")
+        lines_found, failures = sta.run_dcalc_pairs(library_file, line_requests, calculator, folder / "rlc" / "lines")
+        row_key = f"{OPENSTA_RLC_ROW}{calculator}"
+        if failures:
+            first = failures[0]
+            print(f"  {calculator}: OpenSTA failed on {len(failures)} of {len(line_requests)} RLC line pairs, the first "
+                  f"{first[0]} ({first[1]})", flush=True)
+            if row_key not in listed:
+                problems.append(f"OpenSTA failed on {len(failures)} RLC line pairs under {calculator} (the first "
+                                f"{first[0]}: {first[1]}) and {row_key} is not listed")
+        elif row_key in listed:
+            problems.append(f"OpenSTA timed every RLC line under {calculator}; remove {row_key}")
+        for number, (key, input_edge, output_edge, tree) in sorted(twin_numbers.items()):
+            block, nodes = sta.peer_values(number, found, key, input_edge, output_edge, tree)
+            rows, timed = peer_rows(kit, corner, calculator, key, block, nodes, groups, nets_, model, model_file, rows,
+                                    timed)
+        for number, (key, input_edge, output_edge, tree) in sorted(line_numbers.items()):
+            if str(number) not in lines_found:
+                continue
+            block, nodes = sta.peer_values(number, lines_found, key, input_edge, output_edge, tree)
+            rows, timed = peer_rows(kit, corner, calculator, key, block, nodes, groups, nets_, model, model_file, rows,
+                                    timed)
+        print(f"  {calculator} on RLC lines and twins: {len(lines_found)} and {len(found)} rows", flush=True)
+    summary = sta.inductive_summary(timed, shares, inductance.twin_name)
+    for row in summary:
+        print("  " + sta.describe_inductive(row), flush=True)
+    if problems:
+        raise sta.StaError("; ".join(problems))
+    return rows, summary
+
+
+# the open row of a calculator under which OpenSTA cannot time the RLC lines
+OPENSTA_RLC_ROW = "kozeff:opensta:rlc:"
+
+
+def peer_rows(kit, corner, calculator, key, block, nodes, groups, nets_, model, model_file, rows, timed):
+    """opensta.csv's rows of one RLC group under one calculator, and the values that the summary compares."""
+    references = {row["node"]: row for row in groups[key]}
+    for node, role, delay, slew, wire in nodes:
+        own = [model.get(key + (node, quantity)) for quantity in ("delay", "slew")]
+        if own[0] is None or own[1] is None:
+            raise stage.StageError(f"{model_file.relative_to(ROOT)} has no row of {' '.join(key)} at {node}")
+        values = [kit.name, corner.name, calculator, *key[:5], key[5], nets_[key[5]].split, node, role,
+                  f"{delay * 1e12:.4f}", f"{wire * 1e12:.4f}" if role == "sink" else "", f"{slew * 1e12:.4f}",
+                  *(f"{block[name] * 1e12:.4f}" if name in block else "" for name in ("delay", "slew", "waveform_slew"))]
+        values += [f"{block[name] * scale:.4f}" if name in block else ""
+                   for name, scale in (("c2", 1e15), ("rpi", 1.0), ("c1", 1e15), ("ceff", 1e15))]
+        values += [f"{own[0][0] * 1e12:.4f}", f"{own[1][0] * 1e12:.4f}", references[node]["delay_ps"],
+                   references[node]["slew_ps"], "", "", str(int(block["ccs_path"])) if "ccs_path" in block else ""]
+        rows.append(",".join(values))
+        timed.append((calculator, key, node, role, delay, slew, float(references[node]["delay_ps"]) * 1e-12,
+                      float(references[node]["slew_ps"]) * 1e-12, block))
+    return rows, timed
+
+
+def write_inductive_peer_summary(kit, summary, command):
+    """OpenSTA on the RLC lines and on their twins per driver, calculator and node, as a table that
+    doc/results.rst includes."""
+    write_generated(f"opensta_rlc_{kit.name}.rst", command, list_table(
+        ("driver", "calculator", "node", "quantity", "rows", "OpenSTA on the lines", "OpenSTA on the twins",
+         "line against twin", "where the line is farthest from its twin", "equal rows"),
+        [(driver, calculator, node_label(role), quantity, count, f"{line[0]:+.2f}%", f"{twin[0]:+.2f}%",
+          f"{apart[0]:+.2f}%", apart[1], f"{equal} (share {missed[0]:.4f})" if missed else "0")
+         for driver, calculator, role, quantity, count, line, twin, apart, equal, missed in summary]))
 
 
 def write_peer_summary(kit, rows, command):
@@ -928,16 +1136,17 @@ def command_data(arguments):
     failed = {(row["driver"], row["net"]) for row in failed_rows}
     reference_table = dataset.read_table(source / "reference.csv", reference.COLUMNS)
     reference_table = [row for row in reference_table if (row["driver"], row["net"]) not in failed]
-    withheld = dataset.withheld_by(pending.rows((ROOT / "signoff" / "pending").read_text()),
-                                   stage.row_prefix(kit, corner))
+    listed = pending.rows((ROOT / "signoff" / "pending").read_text())
+    withheld = dataset.withheld_by(listed, stage.row_prefix(kit, corner))
+    lines = reference.with_twins(reference.committed(kit, cases_folder(kit), reference.RLC_SPLITS))
     written = [
-        dataset.write(folder, "nets.csv", dataset.net_rows(kit, library, nets_), header),
-        dataset.write(folder, "moments.csv", dataset.moment_rows(library, nets_), header),
-        dataset.write(folder, "stage.csv", dataset.stage_rows(
+        dataset.write(folder, "nets.csv", dataset.net_rows(kit, library, nets_ + lines), header),
+        dataset.write(folder, "moments.csv", dataset.moment_rows(library, nets_ + lines), header),
+        dataset.write(folder, "stage.csv", [row + ("",) * len(dataset.RLC_STAGE) for row in dataset.stage_rows(
             dataset.read_table(ROOT / "build" / "stage" / kit.name / corner.name / "stage.csv", stage.COLUMNS),
             reference_table, failed, withheld,
             dataset.read_table(ROOT / "build" / "stage" / kit.name / corner.name / "stage_receivers.csv",
-                               stage.COLUMNS)), header),
+                               stage.COLUMNS))] + rlc_data_rows(kit, corner, failed, listed), header),
         dataset.write(folder, "metrics.csv", dataset.metric_rows(
             dataset.read_table(ROOT / "build" / "metrics" / kit.name / corner.name / "metrics.csv",
                                metrics.COLUMNS)), header),
@@ -965,6 +1174,17 @@ def command_data(arguments):
           f"{time.monotonic() - started:.1f} s")
     dataset.refuse_failures(failed_rows, (folder / "failed.csv").relative_to(ROOT))
     return 0
+
+
+def rlc_data_rows(kit, corner, failed, listed):
+    """The data set's stage rows of the RLC lines and twins, from stage_rlc.csv where the corner has an RLC
+    reference. Without one the corner's data set holds no RLC stage rows, which the step says."""
+    source = ROOT / "build" / "reference" / kit.name / corner.name / "reference_rlc.csv"
+    if not source.is_file():
+        print(f"no {source.relative_to(ROOT)}, so stage.csv holds no RLC rows at {corner.name}")
+        return []
+    table = dataset.read_table(ROOT / "build" / "stage" / kit.name / corner.name / "stage_rlc.csv", inductance.COLUMNS)
+    return dataset.rlc_stage_rows(table, failed, dataset.rlc_withheld_by(listed, stage.row_prefix(kit, corner)))
 
 
 def command_pending(arguments):
@@ -1103,7 +1323,8 @@ def command_parser():
     stager.add_argument("--doc", action="store_true", help="write the error summary to doc/stage_KIT.rst")
     stager.add_argument("--shipped", action="store_true", help="also model every row with the kit's shipped tables")
     stager.add_argument("--ci-sample", action="store_true",
-                        help="at a later corner, gate only CI's sample of cells and held-out nets")
+                        help="at a later corner, gate only CI's sample of cells and held-out nets; at the first, gate "
+                             "the held-out RLC lines under the kit's RLC sample of drivers only")
     stager.add_argument("--workers", type=int, help="model processes (default: WORKERS, else the cores)")
     stager.set_defaults(handler=command_stage)
     row = commands.add_parser("stage-row", help="the stage check of one driver, arc, edge and slew on one net")

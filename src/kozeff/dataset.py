@@ -16,15 +16,17 @@ class DataError(Exception):
 COLUMNS = {
     "nets.csv": ("net", "split", "family", "dominance", "layers", "sinks", "wire_resistance_ohm", "wire_capacitance_ff",
                  "pin_capacitance_ff", "total_capacitance_ff", "y1_ff", "y2_ff_ps", "y3_ff_ps2", "c2_ff", "r_pi_ohm",
-                 "c1_ff"),
+                 "c1_ff", "wire_inductance_nh", "l_pi_nh"),
     "moments.csv": ("net", "node", "m0", "m1_ps", "m2_ps2", "m3_ps3", "fit_order", "pole_1_per_ns", "pole_2_per_ns",
-                    "residue_1_per_ns", "residue_2_per_ns", "fallback"),
+                    "residue_1_per_ns", "residue_2_per_ns", "fallback", "pole_1_imag_per_ns", "pole_2_imag_per_ns",
+                    "residue_1_imag_per_ns", "residue_2_imag_per_ns"),
     "stage.csv": ("driver", "pin", "state", "input_edge", "input_slew_ps", "net", "split", "family", "node", "role",
                   "output_edge", "ctotal_ff", "c2_ff", "r_pi_ohm", "c1_ff", "ceff_ff", "rd_ohm", "t0_ps", "dt_ps",
                   "iterations", "fit_order", "extrapolated", "kozeff_delay_ps", "kozeff_slew_ps", "ngspice_delay_ps",
                   "ngspice_slew_ps", "delay_error_pct", "slew_error_pct", "physical_delay_ps", "physical_slew_ps",
                   "receiver_delay_ps", "receiver_slew_ps", "receiver_delay_error_pct", "receiver_slew_error_pct",
-                  "receiver_extrapolated", "pending_row"),
+                  "receiver_extrapolated", "pending_row", "l_pi_nh", "pole_1_per_ns", "pole_1_imag_per_ns",
+                  "pole_2_per_ns", "pole_2_imag_per_ns", "inductance_delay_share", "inductance_slew_share"),
     "metrics.csv": ("net", "split", "family", "dominance", "node", "input", "input_slew_ps", "ngspice_delay_ps",
                     "ngspice_slew_1090_ps", "ngspice_slew_2080_ps", "elmore_ps", "d2m_ps", "one_pole_ps",
                     "awe_delay_ps", "s2m_1090_ps", "scaled_s2m_1090_ps", "awe_slew_1090_ps", "s2m_2080_ps",
@@ -113,7 +115,7 @@ def _ff(value):
 
 
 def _layers(tree, kit):
-    names = list(kit.routing_layers) + [kit.local_layer, kit.beyond_layer]
+    names = list(kit.routing_layers) + [kit.local_layer, kit.beyond_layer] + [name for name, _ in kit.rlc_layers]
     text = " ".join(tree.notes)
     return " ".join(dict.fromkeys(name for name in names if re.search(rf"\b{re.escape(name)}\b", text)))
 
@@ -121,20 +123,33 @@ def _layers(tree, kit):
 # per net
 
 def net_rows(kit, library, nets_):
+    """One row per net by its own name (LINE_twin for a twin): an RLC line has the RLC pi with its inductance,
+    every other net the RC pi and no inductance."""
     rows = []
     for net in nets_:
         tree = net.tree
         loads = {sink.node: library.capacitance(sink.cell, sink.pin, "rise") for sink in tree.sinks}
         y1, y2, y3 = moments.admittance_moments(tree, 3, loads=loads)
-        pi = pimodel.from_moments(y1, y2, y3)
-        rows.append((tree.name, net.split, net.family, net.dominance, _layers(tree, kit), len(tree.sinks),
+        pi = pimodel.reduce_rlc(tree, loads=loads) if tree.inductors else pimodel.from_moments(y1, y2, y3)
+        rows.append((net.name, net.split, net.family, net.dominance, _layers(tree, kit), len(tree.sinks),
                      f"{tree.total_resistance:.6g}", _ff(tree.total_capacitance), _ff(sum(loads.values())),
                      _ff(tree.total_capacitance + sum(loads.values())), _ff(y1), f"{y2 * 1e27:.6g}",
-                     f"{y3 * 1e39:.6g}", _ff(pi.near), f"{pi.resistance:.6g}", _ff(pi.far)))
+                     f"{y3 * 1e39:.6g}", _ff(pi.near), f"{pi.resistance:.6g}", _ff(pi.far),
+                     f"{tree.total_inductance * 1e9:.6g}",
+                     f"{pi.inductance * 1e9:.6g}" if tree.inductors else ""))
     return rows
 
 
+def _parts(values, count):
+    """Real and imaginary parts of poles or residues in 1/ns, empty past the fit's order."""
+    real = [f"{complex(value).real * 1e-9:.6g}" for value in values] + [""] * (count - len(values))
+    imaginary = [f"{complex(value).imag * 1e-9:.6g}" for value in values] + [""] * (count - len(values))
+    return real, imaginary
+
+
 def moment_rows(library, nets_):
+    """The moments of every sink of the bare net with its pin loads and their two-pole fit, whose poles and
+    residues may be a complex pair on an RLC line."""
     rows = []
     for net in nets_:
         tree = net.tree
@@ -143,12 +158,12 @@ def moment_rows(library, nets_):
         found = moments.node_moments(system, 4)
         for sink in tree.sinks:
             values = moments.at(system, found, sink.node)
-            model = awe.fit(values)
-            poles = [f"{pole * 1e-9:.6g}" for pole in model.poles] + [""] * (2 - model.order)
-            residues = [f"{residue * 1e-9:.6g}" for residue in model.residues] + [""] * (2 - model.order)
-            rows.append((tree.name, sink.node, f"{values[0]:.9g}", f"{values[1] * 1e12:.6g}",
+            model = awe.fit(values, complex_pair=bool(tree.inductors))
+            poles, pole_parts = _parts(model.poles, 2)
+            residues, residue_parts = _parts(model.residues, 2)
+            rows.append((net.name, sink.node, f"{values[0]:.9g}", f"{values[1] * 1e12:.6g}",
                          f"{values[2] * 1e24:.6g}", f"{values[3] * 1e36:.6g}", str(model.order), *poles, *residues,
-                         model.fallback))
+                         model.fallback, *pole_parts, *residue_parts))
     return rows
 
 
@@ -230,6 +245,51 @@ def stage_rows(stage_table, reference_table, failed, withheld=lambda driver, pin
                      delay["extrapolated"], *model, delay["ngspice_ps"], slew["ngspice_ps"], *errors,
                      real["delay_ps"] if real else "", real["slew_ps"] if real else "", loaded["delay"][0],
                      loaded["slew"][0], loaded["delay"][1], loaded["slew"][1], flagged, row))
+    return rows
+
+
+# the columns after pending_row, empty on the RC families
+RLC_STAGE = ("l_pi_nh", "pole_1_per_ns", "pole_1_imag_per_ns", "pole_2_per_ns", "pole_2_imag_per_ns",
+             "inductance_delay_share", "inductance_slew_share")
+
+
+def rlc_withheld_by(listed, prefix="kozeff:stage-model:"):
+    """Which open row withholds kozeff's stage values on an RLC line: the RLC row of the arc and edge. A twin is
+    not gated, so nothing withholds its values."""
+    def withheld(driver, pin, output_edge, net):
+        row = f"{prefix}rlc:{driver}:{pin}:{output_edge}"
+        return row if row in listed and not net.endswith("_twin") else ""
+    return withheld
+
+
+def rlc_stage_rows(rlc_table, failed, withheld=lambda driver, pin, output_edge, net: ""):
+    """One row per RLC stage row and node, of a line or of its twin, from stage_rlc.csv: kozeff's model beside
+    ngspice's, the RLC pi's inductance, the poles of the node's fit and the ngspice inductance share of a line's
+    row. The physical and receiver columns stay empty, since the RLC lines have pin-capacitance sinks only."""
+    merged = {}
+    for row in rlc_table:
+        if (row["driver"], row["net"]) in failed:
+            continue
+        merged.setdefault(_node_key(row), {})[row["quantity"]] = row
+    rows = []
+    for key, quantities in sorted(merged.items()):
+        if set(quantities) != {"delay", "slew"}:
+            raise DataError(f"stage_rlc.csv holds {sorted(quantities)} of {' '.join(key)}, not delay and slew")
+        delay, slew = quantities["delay"], quantities["slew"]
+        for name in ("pi_l_nh", "pole_1_per_ns", "pole_1_imag_per_ns", "pole_2_per_ns", "pole_2_imag_per_ns"):
+            if delay[name] != slew[name]:
+                raise DataError(f"stage_rlc.csv gives {name} {delay[name]!r} and {slew[name]!r} at {' '.join(key)}")
+        row = withheld(delay["driver"], delay["pin"], delay["output_edge"], delay["net"])
+        model = ("", "") if row else (delay["model_ps"], slew["model_ps"])
+        errors = ("", "") if row else (delay["error_pct"], slew["error_pct"])
+        rows.append((delay["driver"], delay["pin"], delay["state"], delay["input_edge"], delay["input_slew_ps"],
+                     delay["net"], delay["split"], delay["family"], delay["node"], delay["role"], delay["output_edge"],
+                     delay["ctotal_ff"], delay["c2_ff"], delay["r_pi_ohm"], delay["c1_ff"], delay["ceff_ff"],
+                     delay["rd_ohm"], delay["t0_ps"], delay["dt_ps"], delay["iterations"], delay["fit_order"],
+                     delay["extrapolated"], *model, delay["ngspice_ps"], slew["ngspice_ps"], *errors,
+                     "", "", "", "", "", "", "", row, delay["pi_l_nh"], delay["pole_1_per_ns"],
+                     delay["pole_1_imag_per_ns"], delay["pole_2_per_ns"], delay["pole_2_imag_per_ns"],
+                     delay["inductance_share"], slew["inductance_share"]))
     return rows
 
 

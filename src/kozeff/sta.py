@@ -310,6 +310,22 @@ def run_dcalc(library, requests, calculator, folder):
     return rows
 
 
+def run_dcalc_pairs(library, requests, calculator, folder):
+    """run_dcalc over every pair at once and, where that fails, over each pair alone: the rows of the pairs that
+    OpenSTA timed, and (top module, message) of each pair that it could not."""
+    try:
+        return run_dcalc(library, requests, calculator, folder), []
+    except StaError:
+        pass
+    found, failures = {}, []
+    for request in requests:
+        try:
+            found.update(run_dcalc(library, [request], calculator, Path(folder) / "alone"))
+        except StaError as problem:
+            failures.append((request[1], str(problem)))
+    return found, failures
+
+
 def peer_requests(kit, groups, nets_by_name, folder):
     """Pair files and rows for every group of reference rows: returns the requests for run_dcalc and, by
     row number, the group key, the output edge and the pair's tree."""
@@ -507,3 +523,51 @@ def sdf_check(library, designs, folder):
     if sorted(arrivals) != sorted(wanted):
         raise StaError(f"OpenSTA reported {len(arrivals)} of {len(wanted)} SDF probes")
     return arrivals
+
+
+# RLC lines and their twins
+
+def inductive_summary(timed, shares, twin_name):
+    """Per driver, calculator, node role and quantity: OpenSTA's worst error on the RLC lines against ngspice on
+    the lines, its worst error on the twins against ngspice on the twins, and the largest difference between its
+    values on a line and on the twin, each as (percent, where). Where OpenSTA gives a line and its twin the same
+    value, the ngspice inductance share of that row is what it misses, and the rows give how many such rows there
+    are and the share farthest from 1 among them. timed holds (calculator, key, node, role, delay, slew, ngspice
+    delay, ngspice slew, block) of lines and twins alike."""
+    values = {(calculator, key, node): (role, (delay, slew), (ng_delay, ng_slew))
+              for calculator, key, node, role, delay, slew, ng_delay, ng_slew, _ in timed}
+    groups = {}
+    for (calculator, key, node), (role, peer, ngspice) in sorted(values.items()):
+        if key[5].endswith("_twin"):
+            continue
+        twin = values.get((calculator, key[:5] + (twin_name(key[5]),), node))
+        if twin is None:
+            raise StaError(f"{calculator}: OpenSTA timed {' '.join(key)} at {node} and not its twin")
+        share = shares.get(key + (node,))
+        if share is None:
+            raise StaError(f"no inductance share of {' '.join(key)} at {node}")
+        for index, quantity in enumerate(("delay", "slew")):
+            entry = groups.setdefault((key[0], calculator, role, quantity), {"line": [], "twin": [], "apart": [],
+                                                                              "equal": []})
+            where = f"{key[5]} {node}, {key[1]} {key[2]}, {key[4]} ps"
+            entry["line"].append((100 * (peer[index] - ngspice[index]) / abs(ngspice[index]), where))
+            entry["twin"].append((100 * (twin[1][index] - twin[2][index]) / abs(twin[2][index]), where))
+            entry["apart"].append((100 * (peer[index] - twin[1][index]) / abs(twin[1][index]), where))
+            if peer[index] == twin[1][index]:
+                entry["equal"].append((share[index], where))
+    rows = []
+    for slot, entry in sorted(groups.items()):
+        worst = tuple(max(entry[name], key=lambda item: abs(item[0])) for name in ("line", "twin", "apart"))
+        missed = max(entry["equal"], key=lambda item: abs(item[0] - 1)) if entry["equal"] else None
+        rows.append(slot + (len(entry["line"]),) + worst + (len(entry["equal"]), missed))
+    return rows
+
+
+def describe_inductive(row):
+    driver, calculator, role, quantity, count, line, twin, apart, equal, missed = row
+    text = (f"{driver} {calculator} {role} {quantity} ({count} rows): OpenSTA on the lines {line[0]:+.2f}% at worst "
+            f"({line[1]}), on the twins {twin[0]:+.2f}% ({twin[1]}); a line and its twin {apart[0]:+.3f}% apart at "
+            f"most ({apart[1]})")
+    if missed:
+        return text + f"; equal on {equal} rows, whose inductance share it misses, at most {missed[0]:.4f} ({missed[1]})"
+    return text + "; equal on no row"

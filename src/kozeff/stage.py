@@ -7,7 +7,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import ccs, ceff, characterise, kits, nets, spice, switched
+from . import ccs, ceff, characterise, kits, nets, pimodel, spice, switched
 from .benches import DELAY_POINT, SLEW_HIGH, SLEW_LOW
 from .liberty import LibertyError
 
@@ -132,12 +132,12 @@ def model(kit, library, tree, driver, pin, state, input_edge, input_slew, name="
         raise StageError(f"{name}: {problem}") from None
     if sink_loads is not None:
         loads = sink_loads
-    pi = ceff.pi_of(tree, loads)
     try:
+        pi = ceff.pi_of(tree, loads)
         result = ceff.find_ceff(pi, tables, name)
         nodes = [tree.driver.node] + [sink.node for sink in tree.sinks]
         responses = ceff.net_responses(tree, loads, result.thevenin, nodes)
-    except ceff.CeffError as problem:
+    except (ceff.CeffError, pimodel.PiError) as problem:
         raise StageError(f"{name}: {problem}") from None
     table_delay, table_slew = tables.delay(result.ceff), tables.slew(result.ceff)
     # the driver output's delay is the table's at Ceff, its slew the second step's
@@ -697,7 +697,7 @@ def open_row_line(kit, listed, prefix=STAGE_ROW):
     others = len([key for key in listed if key.startswith(prefix)
                   and not key[len(prefix):].startswith(later_corners())]) - len(rows)
     parts = []
-    for kind, label in (("arc", "arcs"), ("beyond", "beyond nets"), ("own", "own rows")):
+    for kind, label in (("arc", "arcs"), ("rlc", "RLC arcs"), ("beyond", "beyond nets"), ("own", "own rows")):
         names = [name for _, found, name in rows if found == kind]
         parts.append(f"{label} {' '.join(names) or 'none'}")
     corner = f" {prefix[len(STAGE_ROW):-1]}" if prefix != STAGE_ROW else ""
@@ -762,7 +762,7 @@ def needed_groups(kit, nets_, split="heldout", families=("ladder", "tree"), driv
 
 def stage_rows(kit, listed, prefix=STAGE_ROW):
     """The kit's stage rows under the corner's prefix as (key, kind, name), kind being arc (DRIVER:PIN:EDGE),
-    beyond or own. A row whose driver or net carries another kit's prefix is left to that kit's check, and a
+    rlc (an arc of the RLC gate), beyond or own. A row whose driver or net carries another kit's prefix is left to that kit's check, and a
     row under a later corner's name to that corner's."""
     others = tuple(f"{name}_" for name in kits.KITS if name != kit.name)
     found = []
@@ -778,6 +778,8 @@ def stage_rows(kit, listed, prefix=STAGE_ROW):
         kind = "arc"
         if name.startswith("beyond:"):
             kind, name = "beyond", name[len("beyond:"):]
+        elif name.startswith("rlc:"):
+            kind, name = "rlc", name[len("rlc:"):]
         if not name.startswith(others):
             found.append((key, kind, name))
     return found
@@ -794,13 +796,13 @@ def open_row_problems(kit, listed, nets_, prefix=STAGE_ROW):
     problems = []
     for key, kind, name in stage_rows(kit, listed, prefix):
         parts = name.split(":")
-        if kind == "arc" and parts[0] not in pins:
+        if kind in ("arc", "rlc") and parts[0] not in pins:
             problems.append(f"{key} names {parts[0]}, which is not a driver that the {kit.name} stage gate runs "
                             f"({', '.join(sorted(pins))})")
-        elif kind == "arc" and len(parts) != 3:
+        elif kind in ("arc", "rlc") and len(parts) != 3:
             problems.append(f"{key} names {name}, which is not of the form DRIVER:PIN:EDGE that the stage gate "
                             f"claims by")
-        elif kind == "arc" and (parts[1] not in pins[parts[0]] or parts[2] not in ("rise", "fall")):
+        elif kind in ("arc", "rlc") and (parts[1] not in pins[parts[0]] or parts[2] not in ("rise", "fall")):
             problems.append(f"{key} names {name}, which is not an input pin ({', '.join(pins[parts[0]])}) and "
                             f"output edge (rise or fall) of {parts[0]}")
         if kind == "beyond" and name not in beyond:

@@ -42,9 +42,9 @@ Every column, once:
 
 | file | column | meaning |
 |---|---|---|
-| `nets.csv` | `net` | the net's name, as in its SPEF file |
-| `nets.csv` | `split` | tuning, heldout or beyond |
-| `nets.csv` | `family` | ladder, tree or beyond |
+| `nets.csv` | `net` | the net's name, as in its SPEF file, with `_twin` after the name of an RLC line for its twin |
+| `nets.csv` | `split` | tuning, heldout, beyond, rlc_tuning or rlc_heldout |
+| `nets.csv` | `family` | ladder, tree, beyond or rlc |
 | `nets.csv` | `dominance` | near or far: where most of the net's capacitance lies |
 | `nets.csv` | `layers` | the routing layers that its wires use, space-separated |
 | `nets.csv` | `sinks` | the number of receiver pins |
@@ -58,6 +58,8 @@ Every column, once:
 | `nets.csv` | `c2_ff` | pi model: the capacitance at the driver pin |
 | `nets.csv` | `r_pi_ohm` | pi model: the resistance |
 | `nets.csv` | `c1_ff` | pi model: the capacitance behind the resistance |
+| `nets.csv` | `wire_inductance_nh` | the sum of its wire inductances; 0 on every net but an RLC line |
+| `nets.csv` | `l_pi_nh` | the RLC pi's inductance, in series with r_pi_ohm, on an RLC line, whose c2_ff, r_pi_ohm and c1_ff are the RLC pi's; empty on every other net, which has the RC pi |
 | `moments.csv` | `net` | the net's name |
 | `moments.csv` | `node` | the sink pin, instance:pin |
 | `moments.csv` | `m0` | zeroth moment of the transfer function from driver pin to sink (1 for an RC tree) |
@@ -70,14 +72,18 @@ Every column, once:
 | `moments.csv` | `residue_1_per_ns` | residue of the first pole |
 | `moments.csv` | `residue_2_per_ns` | residue of the second pole; empty for a one-pole fit |
 | `moments.csv` | `fallback` | why the fit fell back to one pole; empty where it did not |
+| `moments.csv` | `pole_1_imag_per_ns` | the imaginary part of the first pole, whose real part is pole_1_per_ns; 0 for a real pole, nonzero only on an RLC line where the fit kept a complex pair |
+| `moments.csv` | `pole_2_imag_per_ns` | the imaginary part of the second pole; empty for a one-pole fit |
+| `moments.csv` | `residue_1_imag_per_ns` | the imaginary part of the first residue |
+| `moments.csv` | `residue_2_imag_per_ns` | the imaginary part of the second residue; empty for a one-pole fit |
 | `stage.csv` | `driver` | the driver cell |
 | `stage.csv` | `pin` | the input pin of the arc |
 | `stage.csv` | `state` | the side-input state of the arc, as PIN=VALUE pairs; empty where the arc has one state |
 | `stage.csv` | `input_edge` | rise or fall at the input pin |
 | `stage.csv` | `input_slew_ps` | the 20-80% slew of the input ramp |
-| `stage.csv` | `net` | the net's name |
-| `stage.csv` | `split` | tuning, heldout or beyond |
-| `stage.csv` | `family` | ladder, tree or beyond |
+| `stage.csv` | `net` | the net's name, LINE_twin for the twin of an RLC line |
+| `stage.csv` | `split` | tuning, heldout, beyond, rlc_tuning or rlc_heldout |
+| `stage.csv` | `family` | ladder, tree, beyond or rlc (an RLC line or its twin) |
 | `stage.csv` | `node` | the driver output or a sink pin, instance:pin |
 | `stage.csv` | `role` | driver or sink |
 | `stage.csv` | `output_edge` | rise or fall at the driver output |
@@ -106,6 +112,13 @@ Every column, once:
 | `stage.csv` | `receiver_slew_error_pct` | receiver_slew_ps against physical_slew_ps, in percent of the latter |
 | `stage.csv` | `receiver_extrapolated` | 1 where either run of the receiver model read its driver tables beyond their index, reached a Ceff outside the kit's stage load range or read a sink's receiver table at an input slew beyond its index, 0 where neither did; empty where the physical reference was not run |
 | `stage.csv` | `pending_row` | the row of signoff/pending that withholds kozeff's delay, slew and errors, because the stage model misses for this arc and edge or the net is a beyond net; empty where they are given |
+| `stage.csv` | `l_pi_nh` | on an RLC line, the RLC pi's inductance (c2_ff, r_pi_ohm and c1_ff are then the RLC pi's); empty on every other net and on a twin |
+| `stage.csv` | `pole_1_per_ns` | on an RLC line or its twin, the real part of the first pole of the node's fit with Rd in G; empty on the other families |
+| `stage.csv` | `pole_1_imag_per_ns` | its imaginary part, nonzero where the fit kept a complex pair |
+| `stage.csv` | `pole_2_per_ns` | the real part of the second pole; empty for a one-pole fit |
+| `stage.csv` | `pole_2_imag_per_ns` | its imaginary part |
+| `stage.csv` | `inductance_delay_share` | on an RLC line, ngspice's delay at the node over the twin's; empty on every other row |
+| `stage.csv` | `inductance_slew_share` | on an RLC line, ngspice's slew at the node over the twin's; empty on every other row |
 | `metrics.csv` | `net` | the net's name |
 | `metrics.csv` | `split` | tuning, heldout or beyond |
 | `metrics.csv` | `family` | ladder, tree or beyond |
@@ -160,7 +173,7 @@ On a fresh machine two commands do the work:
 | command | what it does |
 |---|---|
 | `make data` | the main job: installs the Python packages, characterises the driver libraries of both kits at every corner, runs every step below at every corner from the cache where it can, and writes the data set under `build/data/KIT/CORNER/` |
-| `make check` | the test command, as CI runs it: the libraries of both kits at every corner built from the committed characterisation plans, with the check of their CCS data, the unit tests, Yosys mapping onto each library, OpenSTA reading every net, the reference runs and the stage check at every corner (every driver on every held-out net at the first corner, the fixed sample below at the later ones), and at the first corner the stage histograms and the shipped-table comparison, OpenSTA beside the held-out reference, the three-stage paths, the moment metrics of the held-out nets and the data set of that gate sample with its SDF read by OpenSTA, then `signoff run` on both kit configurations (every corner), the open items, and last a comparison of git's status before and after the run, which fails if any step changed a tracked file |
+| `make check` | the test command, as CI runs it: the libraries of both kits at every corner built from the committed characterisation plans, with the check of their CCS data, the unit tests, Yosys mapping onto each library, OpenSTA reading every net, the reference runs and the stage check at every corner (every driver on every held-out net at the first corner, the fixed sample below at the later ones, and at the first corner the held-out RLC lines and their twins under each kit's strongest buffer, with their RLC gate), and at the first corner the stage histograms and the shipped-table comparison, OpenSTA beside the held-out reference, the three-stage paths, the moment metrics of the held-out nets and the data set of that gate sample with its SDF read by OpenSTA, then `signoff run` on both kit configurations (every corner), the open items, and last a comparison of git's status before and after the run, which fails if any step changed a tracked file |
 
 The steps of `make data` can also be run alone:
 
@@ -171,9 +184,9 @@ The steps of `make data` can also be run alone:
 | `make signoff` | `make libraries`, then `signoff run` on both kit configurations |
 | `make test` | the unit tests, in one pytest process per worker |
 | `make reference` | every driver with every committed net in ngspice, with pin-capacitance and with transistor receivers, into `build/reference/KIT/CORNER/reference.csv`, and with every RLC line and its twin (pin-capacitance sinks) into `reference_rlc.csv`, whose rows carry the inductance share |
-| `make stage` | the stage model of every reference row with kozeff's and with the kit's shipped tables, into `build/stage/KIT/CORNER/`, with error histograms and the summaries in the manual |
+| `make stage` | the stage model of every reference row with kozeff's and with the kit's shipped tables, into `build/stage/KIT/CORNER/`, with error histograms and the summaries in the manual, and of every RLC line and its twin into `stage_rlc.csv`, with the RLC gate on the held-out lines |
 | `make metrics` | Elmore, D2M, one-pole, S2M and scaled S2M of every sink against ngspice on the bare nets, into `build/metrics/KIT/CORNER/metrics.csv`, with histograms |
-| `make opensta` | OpenSTA's values of every reference row under four delay calculators, into `build/sta/KIT/CORNER/opensta.csv`, and the three-stage path of each kit |
+| `make opensta` | OpenSTA's values of every reference row under four delay calculators, into `build/sta/KIT/CORNER/opensta.csv`, with every RLC line and its twin, and the three-stage path of each kit |
 
 The make targets call the command line, `python -m kozeff COMMAND` (in `build/venv`), whose commands are:
 
@@ -184,7 +197,7 @@ The make targets call the command line, `python -m kozeff COMMAND` (in `build/ve
 | `read-nets` | has OpenSTA read every net, every RLC line and its twin with every driver, its wrapper and the library |
 | `poles` | writes the AWE poles of every sink of every committed net to `doc/awe_poles.csv` |
 | `reference` | runs every driver with the committed nets in ngspice |
-| `stage` | models every reference row and gates the held-out nets |
+| `stage` | models every reference row and gates the held-out nets, and the held-out RLC lines apart from them |
 | `stage-row` | the stage check of one driver, arc, edge and slew on one net (the faults' command) |
 | `histograms` | draws the error histograms of the stage table per kit and per driver |
 | `metrics` | the moment metrics of every sink against ngspice on the bare nets |
