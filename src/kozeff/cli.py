@@ -661,8 +661,12 @@ def command_stage(arguments):
         for arc in stale:
             report(f"{prefix}{arc} is within the bound on CI's sample of held-out nets; make stage judges it on "
                    f"every held-out net")
-    problems = (stage.gate_problems(kit, evaluated, listed, nets_, prefix, sample)
-                + stage.receiver_problems(kit, receivers, listed, nets_, f"{prefix}real-receivers"))
+    problems = stage.gate_problems(kit, evaluated, listed, nets_, prefix, sample)
+    if sample is not None and not physical:
+        report(f"CI's sample at {corner.name} runs no physical reference, so the receiver model and "
+               f"{prefix}real-receivers were not checked here; make stage checks them on every held-out net")
+    else:
+        problems += stage.receiver_problems(kit, receivers, listed, nets_, f"{prefix}real-receivers")
     problems += rlc_stage(kit, corner, library, listed, arguments, workers, report)
     if problems:
         raise stage.StageError("; ".join(problems))
@@ -1228,6 +1232,13 @@ def command_ccs(arguments):
 
     tails, replays, pins = [], [], []
     workers = arguments.workers or spice.default_workers()
+    if arguments.cells:
+        unknown = sorted(set(arguments.cells) - set(names))
+        if unknown:
+            raise ccs.CcsError(f"{source.relative_to(ROOT)} has no cell {', '.join(unknown)}")
+        left = [name for name in names if name not in arguments.cells]
+        print(f"second ngspice runs of {', '.join(arguments.cells)} only; not run for {', '.join(left) or 'none'}")
+        names = [name for name in names if name in arguments.cells]
     outcomes, report = ccs.all_second_runs(kit, corner, library, names, ROOT / "build" / "run" / kit.name / corner.name
                                            / "ccs", workers, cache=spice.Cache(ROOT / "build" / "cache"))
     for outcome in outcomes:
@@ -1383,6 +1394,7 @@ def command_parser():
     checker.add_argument("--kit", required=True)
     checker.add_argument("--corner")
     checker.add_argument("--workers", type=int, help="ngspice sessions (default: WORKERS, else the cores)")
+    checker.add_argument("--cells", nargs="*", help="make the second ngspice runs for these cells only")
     checker.set_defaults(handler=command_ccs)
     return parser
 
