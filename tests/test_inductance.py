@@ -3,10 +3,13 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import scipy.sparse
 from scipy.integrate import solve_ivp
+from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
+from scipy.signal import lsim
 
-from kozeff import ceff, cli, dataset, inductance, kits, pending, pimodel, reference, spef, sta, stage
+from kozeff import ceff, cli, dataset, inductance, kits, moments, pending, pimodel, reference, spef, sta, stage
 from kozeff.liberty import Table
 from kozeff.stage import NodeError, StageError
 
@@ -113,6 +116,120 @@ def test_line_responses_keep_a_stable_complex_pair_and_take_first_crossings():
     assert ramp(peak) > 1.4 and ramp(thevenin.start + thevenin.duration / 2 + 2 * math.pi / damped) < 0.8
     assert sink.delay == pytest.approx(middle, rel=1e-4)
     assert sink.slew == pytest.approx(high - low, rel=1e-4)
+
+
+def ladder(sections, resistance, inductance, capacitance, near):
+    """A line of sections, each R then L in series into a capacitance, with near at the driver pin."""
+    driver = spef.Pin("U0", "X", "sg13g2_buf_16")
+    tree = spef.RCTree("ladder", driver, [spef.Pin("U1", "A", "sg13g2_inv_1")])
+    ends = [driver.node] + [f"ladder:{2 * index + 2}" for index in range(sections - 1)] + ["U1:A"]
+    tree.resistors = [(ends[index], f"ladder:{2 * index + 1}", resistance) for index in range(sections)]
+    tree.inductors = [(f"ladder:{2 * index + 1}", ends[index + 1], inductance) for index in range(sections)]
+    tree.capacitors = {driver.node: near, **{end: capacitance for end in ends[1:]}}
+    return tree
+
+
+def integrated_ladder(resistance, inductance, capacitances, thevenin):
+    """Delay and slew at the driver pin and the far end of a ladder behind the Thevenin ramp, from the state
+    equations of the voltages on the capacitances (driver pin first) and the currents in the inductors, stepped
+    with matrix exponentials, which is exact for a source that is linear between the samples."""
+    capacitances = np.asarray(capacitances)
+    sections = len(capacitances) - 1
+
+    def slope(state, source):
+        voltages, currents = state[:sections + 1], state[sections + 1:]
+        charge = np.zeros(sections + 1)
+        charge[0] = (source - voltages[0]) / thevenin.resistance
+        charge[:-1] -= currents
+        charge[1:] += currents
+        return np.concatenate([charge / capacitances, (voltages[:-1] - voltages[1:] - resistance * currents) / inductance])
+
+    size = 2 * sections + 1
+    system = np.column_stack([slope(state, 0.0) for state in np.eye(size)])
+    drive = slope(np.zeros(size), 1.0)[:, None]
+    # the ramp's ends fall on the samples
+    step = thevenin.duration / 400
+    times = thevenin.start + step * np.arange(400 + int(1e-9 / step))
+    source = np.clip((times - thevenin.start) / thevenin.duration, 0.0, 1.0)
+    _, _, states = lsim((system, drive, np.eye(size), np.zeros((size, 1))), source, times - times[0])
+    results = []
+    for index in (0, sections):
+        curve = CubicSpline(times, states[:, index])
+        found = []
+        for level in (0.2, 0.5, 0.8):
+            first = np.nonzero(states[:, index] >= level)[0][0]
+            found.append(brentq(lambda t: curve(t) - level, times[first - 1], times[first], xtol=1e-18))
+        results.append((found[1], found[2] - found[0]))
+    return results
+
+
+@pytest.mark.parametrize("rd, ringing", [(15.0, True), (400.0, False)])
+def test_second_step_on_a_line_agrees_with_integration(rd, ringing):
+    # four sections of 2 ohm, 0.3 nH and 60 fF and a 5 fF pin: behind 15 ohm the far end rings, behind 400 ohm
+    # it does not. The nodes between R and L carry no capacitance, which leaves nine modes
+    thevenin = ceff.Thevenin(rd, 3e-12, 20e-12)
+
+    found = ceff.net_responses(ladder(4, 2.0, 0.3e-9, 60e-15, 20e-15), {"U1:A": 5e-15}, thevenin, ["U0:X", "U1:A"])
+    reference = integrated_ladder(2.0, 0.3e-9, [20e-15, 60e-15, 60e-15, 60e-15, 65e-15], thevenin)
+
+    assert [response.order for response in found] == [9, 9]
+    assert any(abs(complex(pole).imag) > 0 for pole in found[1].poles) is ringing
+    for response, (delay, slew) in zip(found, reference):
+        assert response.delay == pytest.approx(delay, rel=1e-5)
+        assert response.slew == pytest.approx(slew, rel=1e-5)
+
+
+def test_exact_second_step_equals_the_two_pole_fit_where_two_poles_are_exact():
+    # a driver pin and one far capacitance behind Rd have exactly two poles, so the twin's exact solution and
+    # the RC fit must agree
+    driver = spef.Pin("U0", "X", "sg13g2_buf_4")
+    sink = spef.Pin("U1", "A", "sg13g2_inv_1")
+    tree = spef.RCTree("pi", driver, [sink], [(driver.node, sink.node, 1500.0)], {driver.node: 8e-15, sink.node: 30e-15})
+    thevenin = ceff.Thevenin(900.0, -12e-12, 60e-12)
+    nodes = [driver.node, sink.node]
+
+    fitted = ceff.net_responses(tree, {sink.node: 4e-15}, thevenin, nodes)
+    exact = ceff.net_responses(tree, {sink.node: 4e-15}, thevenin, nodes, exact=True)
+
+    assert [response.order for response in fitted] == [2, 2] and [response.order for response in exact] == [2, 2]
+    for two_pole, solved in zip(fitted, exact):
+        assert solved.delay == pytest.approx(two_pole.delay, rel=1e-7)
+        assert solved.slew == pytest.approx(two_pole.slew, rel=1e-7)
+
+
+def test_mode_that_does_not_decay_stops_by_name():
+    grown = moments.System(["a"], scipy.sparse.csc_matrix([[-1.0]]), scipy.sparse.diags([1e-12], format="csc"),
+                           np.array([1.0]), False)
+
+    with pytest.raises(ceff.CeffError, match="does not decay"):
+        ceff.line_modes(grown)
+
+
+def test_nodes_that_no_resistance_fixes_stop_by_name():
+    # node b has neither capacitance nor a resistance, only the inductor current into it
+    floating = moments.System(["a", "b", "i"], scipy.sparse.csc_matrix(np.array([[1.0, 0.0, 1.0], [0.0, 0.0, -1.0],
+                                                                                 [-1.0, 1.0, 0.0]])),
+                              scipy.sparse.diags([1e-12, 0.0, 1e-9], format="csc"), np.array([1.0, 0.0, 0.0]), False)
+
+    with pytest.raises(ceff.CeffError, match="no resistance fixes"):
+        ceff.line_modes(floating)
+
+
+@pytest.mark.parametrize("family, exact", [("rlc", True), ("ladder", False)])
+def test_rlc_family_takes_the_exact_second_step(monkeypatch, family, exact):
+    seen = []
+
+    def model(*arguments, exact=False, **named):
+        seen.append(exact)
+        raise StageError("stopped")
+    monkeypatch.setattr(stage, "model", model)
+    kit = kits.kit("sg13g2")
+    net = reference.Net(section(5.0, 1e-9, 1e-12), "rlc_tuning", family, "far", Path("line.spef"))
+
+    with pytest.raises(StageError, match="stopped"):
+        stage.evaluate_row(kit, None, {"line": net}, {"sg13g2_buf_16": kit.driver("sg13g2_buf_16")}, None,
+                           (("sg13g2_buf_16", "A", "rise", "", "25", "line"), []))
+    assert seen == [exact]
 
 
 def test_pair_whose_rlc_pi_is_refused_stops_by_name(monkeypatch):

@@ -2,6 +2,7 @@ import math
 from dataclasses import dataclass, field
 
 import numpy as np
+from scipy import linalg
 from scipy.optimize import brentq
 
 from . import awe, moments, pimodel
@@ -268,10 +269,11 @@ class NodeResponse:
     poles: tuple = ()
 
 
-def net_responses(tree, loads, thevenin, nodes):
+def net_responses(tree, loads, thevenin, nodes, exact=False):
     """Delay and slew at each node of the net driven by the Thevenin ramp through Rd, from a two-pole model
-    of every node fitted to its first four moments with Rd in G."""
-    if tree.inductors:
+    of every node fitted to its first four moments with Rd in G. An RLC line, and with exact any net (the twin
+    of a line), takes the exact solution instead."""
+    if tree.inductors or exact:
         return line_responses(tree, loads, thevenin, nodes)
     system = moments.system(tree, source_resistance=thevenin.resistance, loads=loads)
     found = moments.node_moments(system, 4)
@@ -340,18 +342,80 @@ def rlc_pi_ramp(pi, rd):
     return ramp
 
 
+def line_modes(system):
+    """The modes of a net in modified nodal form: the unknowns without capacitance or inductance (the nodes
+    between a resistor and an inductor) are eliminated, and the others follow x' = A x + b u. Returns the
+    eigenvalues, eigenvectors and input weights of A, and the map that gives every unknown from the states and
+    the source. A mode that does not decay, or a repeated one, stops by name."""
+    conductance = system.conductance.toarray()
+    storage = system.capacitance.diagonal()
+    source = np.asarray(system.excitation, dtype=float)
+    kept, dropped = np.nonzero(storage > 0)[0], np.nonzero(storage <= 0)[0]
+    # the dropped unknowns store nothing, so their rows are algebraic: x_dropped = K_source u - K_kept x_kept
+    coupling = np.zeros((0, len(kept) + 1))
+    if len(dropped):
+        try:
+            coupling = linalg.solve(conductance[np.ix_(dropped, dropped)],
+                                    np.column_stack([conductance[np.ix_(dropped, kept)], source[dropped]]))
+        except linalg.LinAlgError:
+            raise CeffError("the net has nodes without capacitance that no resistance fixes") from None
+    reduced = conductance[np.ix_(kept, kept)] - conductance[np.ix_(kept, dropped)] @ coupling[:, :-1]
+    drive = source[kept] - conductance[np.ix_(kept, dropped)] @ coupling[:, -1]
+    state = -reduced / storage[kept][:, None]
+    eigenvalues, vectors = linalg.eig(state)
+    if np.any(eigenvalues.real >= 0):
+        raise CeffError(f"the net behind Rd has a mode of {max(eigenvalues.real):.4g} 1/s that does not decay")
+    if np.linalg.cond(vectors) > 1e12:
+        raise CeffError("the net behind Rd has a repeated mode")
+    weights = linalg.solve(vectors, drive / storage[kept])
+    rows = np.zeros((len(source), len(kept)), dtype=complex)
+    rows[kept] = vectors
+    rows[dropped] = -coupling[:, :-1] @ vectors
+    direct = np.zeros(len(source))
+    direct[dropped] = coupling[:, -1]
+    return eigenvalues, rows, weights, direct
+
+
 def line_responses(tree, loads, thevenin, nodes):
-    """net_responses on an RLC line: each node's fit keeps a stable complex pair, and every level is taken at
-    its first crossing."""
+    """Delay and slew at each node of an RLC line (or its twin) driven by the Thevenin ramp through Rd, from the
+    exact solution of the line with Rd in G and the inductances in C. Every mode is kept, complex pairs among
+    them, and every level is taken at its first crossing. The order is the count of modes, and the poles are
+    the mode that weighs most in the node's step response, with its conjugate."""
     system = moments.system(tree, source_resistance=thevenin.resistance, loads=loads)
-    found = moments.node_moments(system, 4)
-    elmore = max(-float(found[1][system.index(node)]) for node in nodes)
+    eigenvalues, rows, weights, direct = line_modes(system)
+    chosen = [system.index(node) for node in nodes]
+    elmore = max(-float(value) for value in moments.node_moments(system, 2)[1][chosen])
     horizon = thevenin.duration + 40 * max(elmore, 1e-15)
+
+    def voltages(time, chosen_rows):
+        # V diag((exp(lambda t) - 1 - lambda t) / lambda^2) V^-1 b for the ramp u = t, less its copy delayed by dt
+        time = np.atleast_1d(np.asarray(time, dtype=float)) - thevenin.start
+        ramp = 0
+        for delay, sign in ((0.0, 1), (thevenin.duration, -1)):
+            exponent = np.outer(np.maximum(time - delay, 0.0), eigenvalues)
+            ramp = ramp + sign * ((np.expm1(exponent) - exponent) / eigenvalues ** 2 * weights) @ rows[chosen_rows].T
+        source = np.clip(time / thevenin.duration, 0.0, 1.0)
+        return (ramp.real / thevenin.duration + np.outer(source, direct[chosen_rows])) / final[chosen_rows]
+
+    final = np.zeros(len(direct))
+    final[chosen] = (rows[chosen] @ (-weights / eigenvalues)).real + direct[chosen]
+    grid = thevenin.start + np.linspace(0.0, horizon, LINE_POINTS)
+    sampled = voltages(grid, chosen)
     results = []
-    for node in nodes:
-        model = awe.fit([float(vector[system.index(node)]) for vector in found], complex_pair=True)
-        response = lambda t, model=model: model.ramp(t, thevenin.start, thevenin.duration) / model.gain
-        low, middle, high = (crossing(response, level, thevenin.start, horizon, points=LINE_POINTS)
-                             for level in (SLEW_LOW, DELAY_POINT, SLEW_HIGH))
-        results.append(NodeResponse(node, middle, high - low, model.order, model.fallback, model.poles))
+    for column, node in enumerate(nodes):
+        index = chosen[column]
+        times = []
+        for level in (SLEW_LOW, DELAY_POINT, SLEW_HIGH):
+            above = np.nonzero(sampled[:, column] >= level)[0]
+            if len(above) == 0:
+                raise CeffError(f"{node} never reaches {level:.3g} of the swing within {horizon:.3g} s")
+            if above[0] == 0:
+                times.append(float(grid[0]))
+                continue
+            times.append(brentq(lambda t: float(voltages(t, [index])[0, 0]) - level, grid[above[0] - 1],
+                                grid[above[0]], xtol=1e-18))
+        strength = np.abs(rows[index] * weights / eigenvalues)
+        dominant = eigenvalues[np.argmax(strength)]
+        poles = (dominant, np.conj(dominant)) if dominant.imag else (dominant.real,)
+        results.append(NodeResponse(node, times[1], times[2] - times[0], len(eigenvalues), "", poles))
     return results

@@ -264,7 +264,7 @@ def rlc_withheld_by(listed, prefix="kozeff:stage-model:"):
 
 def rlc_stage_rows(rlc_table, failed, withheld=lambda driver, pin, output_edge, net: ""):
     """One row per RLC stage row and node, of a line or of its twin, from stage_rlc.csv: kozeff's model beside
-    ngspice's, the RLC pi's inductance, the poles of the node's fit and the ngspice inductance share of a line's
+    ngspice's, the RLC pi's inductance, the node's dominant mode and the ngspice inductance share of a line's
     row. The physical and receiver columns stay empty, since the RLC lines have pin-capacitance sinks only."""
     merged = {}
     for row in rlc_table:

@@ -161,7 +161,8 @@ COLUMNS = stage.COLUMNS + ("pi_l_nh", "pole_1_per_ns", "pole_1_imag_per_ns", "po
 
 
 def pole_fields(response):
-    """Real and imaginary parts of the node fit's poles in 1/ns, empty where the fit has fewer."""
+    """Real and imaginary parts of the node's dominant mode and of its conjugate in 1/ns; a real mode leaves the
+    second empty."""
     fields = []
     for index in range(2):
         if index < len(response.poles):
@@ -173,8 +174,8 @@ def pole_fields(response):
 
 
 def csv_lines(kit, corner, entries, shares):
-    """stage.csv's columns for RLC lines and twins, then the RLC pi's inductance (empty on a twin), the poles of
-    each node's fit and the ngspice inductance share of the line's row (empty on a twin)."""
+    """stage.csv's columns for RLC lines and twins, then the RLC pi's inductance (empty on a twin), the
+    dominant mode of each node and the ngspice inductance share of the line's row (empty on a twin)."""
     lines = stage.csv_lines(kit, corner, entries)
     extra = []
     for entry in entries:
@@ -225,15 +226,15 @@ def underdamped_group(lines):
 
 
 def check_lines(found, bound=0.01):
-    """The two-pole values at every node against ngspice on the same linear circuit, and whether each lies within
-    the bound in delay and slew."""
+    """The second step's values at every node against ngspice on the same linear circuit, and whether each lies
+    within the bound in delay and slew."""
     lines = []
     for node, model, delay, slew in found:
         delay_error, slew_error = model.delay / delay - 1, model.slew / slew - 1
         status = "within" if max(abs(delay_error), abs(slew_error)) <= bound else "MISSES"
         poles = ", ".join(f"{complex(pole) * 1e-9:.4g}" for pole in model.poles)
-        lines.append(f"  {node}: two-pole delay {model.delay * 1e12:.3f} ps against {delay * 1e12:.3f} ps "
+        lines.append(f"  {node}: model delay {model.delay * 1e12:.3f} ps against {delay * 1e12:.3f} ps "
                      f"({100 * delay_error:+.3f}%), slew {model.slew * 1e12:.3f} ps against {slew * 1e12:.3f} ps "
-                     f"({100 * slew_error:+.3f}%), {status} {bound:.0%}; order {model.order} ({poles} 1/ns)"
+                     f"({100 * slew_error:+.3f}%), {status} {bound:.0%}; {model.order} modes, dominant {poles} 1/ns"
                      + (f", {model.fallback}" if model.fallback else ""))
     return lines

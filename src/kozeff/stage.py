@@ -110,11 +110,12 @@ def tail_resistance(library, driver, pin, when, output_edge, input_slew):
 
 
 def model(kit, library, tree, driver, pin, state, input_edge, input_slew, name="", driver_library=None,
-          sink_loads=None):
+          sink_loads=None, exact=False):
     """Stage delay and slew at the driver output and every sink for one switching of the driver. The driver's
     tables come from driver_library where it is given (the kit's shipped one, with the slew-slope Rd, since
     it has no CCS tables to read a tail resistance from). The sinks carry sink_loads where they are given (the
-    receiver model's), else the receivers' pin capacitances from library, as in the reference runs."""
+    receiver model's), else the receivers' pin capacitances from library, as in the reference runs. With exact
+    the second step solves the net exactly, as on an RLC line, which the RLC family's twins take too."""
     arcs = characterise.arcs(driver.function, kit.input_pins(driver.name), driver.output, driver.name)
     arc = next((arc for arc in arcs if arc.pin == pin), None)
     if arc is None or state not in arc.states:
@@ -136,7 +137,7 @@ def model(kit, library, tree, driver, pin, state, input_edge, input_slew, name="
         pi = ceff.pi_of(tree, loads)
         result = ceff.find_ceff(pi, tables, name)
         nodes = [tree.driver.node] + [sink.node for sink in tree.sinks]
-        responses = ceff.net_responses(tree, loads, result.thevenin, nodes)
+        responses = ceff.net_responses(tree, loads, result.thevenin, nodes, exact)
     except (ceff.CeffError, pimodel.PiError) as problem:
         raise StageError(f"{name}: {problem}") from None
     table_delay, table_slew = tables.delay(result.ceff), tables.slew(result.ceff)
@@ -208,7 +209,7 @@ def evaluate_row(kit, library, by_name, drivers, driver_library, item):
     name = f"{driver_name} {pin} {input_edge} ({state_text or 'no side pins'}) {slew_text} ps {net_name}"
     output_edge, pi, ctotal, result, extrapolated, responses, table = model(
         kit, library, tree, driver, pin, parse_state(state_text), input_edge, float(slew_text) * 1e-12, name,
-        driver_library)
+        driver_library, exact=net.family == "rlc")
     by_node = {response.node: response for response in responses}
     errors = []
     for row in rows:
@@ -918,8 +919,8 @@ def linear_run(name, tree, loads, thevenin, offset, nodes, names, horizon):
 
 
 def linear_check(simulator, entry, tree, loads):
-    """The model's two-pole delay and slew at every node against ngspice on the same linear circuit. The
-    driver output's two-pole delay is compared too, although the stage model reports the table's there."""
+    """The second step's delay and slew at every node against ngspice on the same linear circuit. The
+    driver output's delay is compared too, although the stage model reports the table's there."""
     thevenin = entry.result.thevenin
     nodes = list(entry.responses)
     responses = {response.node: response for response in ceff.net_responses(tree, loads, thevenin, nodes)}

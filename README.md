@@ -96,7 +96,7 @@ Every column, once:
 | `stage.csv` | `t0_ps` | the start of the Thevenin ramp, from the input's 50% point (may be negative) |
 | `stage.csv` | `dt_ps` | the Thevenin ramp's duration |
 | `stage.csv` | `iterations` | passes of the Ceff iteration |
-| `stage.csv` | `fit_order` | order of the AWE fit at the node |
+| `stage.csv` | `fit_order` | order of the AWE fit at the node; on an RLC line or its twin, the number of modes of the exact solution |
 | `stage.csv` | `extrapolated` | 1 where Ceff or the input slew lay outside the table's index |
 | `stage.csv` | `kozeff_delay_ps` | kozeff's stage delay from the input's 50% point to the node's 50% point; empty where pending_row names a row |
 | `stage.csv` | `kozeff_slew_ps` | kozeff's 20-80% slew at the node; empty where pending_row names a row |
@@ -113,9 +113,9 @@ Every column, once:
 | `stage.csv` | `receiver_extrapolated` | 1 where either run of the receiver model read its driver tables beyond their index, reached a Ceff outside the kit's stage load range or read a sink's receiver table at an input slew beyond its index, 0 where neither did; empty where the physical reference was not run |
 | `stage.csv` | `pending_row` | the row of signoff/pending that withholds kozeff's delay, slew and errors, because the stage model misses for this arc and edge or the net is a beyond net; empty where they are given |
 | `stage.csv` | `l_pi_nh` | on an RLC line, the RLC pi's inductance (c2_ff, r_pi_ohm and c1_ff are then the RLC pi's); empty on every other net and on a twin |
-| `stage.csv` | `pole_1_per_ns` | on an RLC line or its twin, the real part of the first pole of the node's fit with Rd in G; empty on the other families |
-| `stage.csv` | `pole_1_imag_per_ns` | its imaginary part, nonzero where the fit kept a complex pair |
-| `stage.csv` | `pole_2_per_ns` | the real part of the second pole; empty for a one-pole fit |
+| `stage.csv` | `pole_1_per_ns` | on an RLC line or its twin, the real part of the mode that weighs most in the node's step response with Rd in G; empty on the other families |
+| `stage.csv` | `pole_1_imag_per_ns` | its imaginary part, nonzero where that mode is one of a complex pair |
+| `stage.csv` | `pole_2_per_ns` | the real part of its conjugate; empty where the mode is real |
 | `stage.csv` | `pole_2_imag_per_ns` | its imaginary part |
 | `stage.csv` | `inductance_delay_share` | on an RLC line, ngspice's delay at the node over the twin's; empty on every other row |
 | `stage.csv` | `inductance_slew_share` | on an RLC line, ngspice's slew at the node over the twin's; empty on every other row |
