@@ -481,6 +481,18 @@ def test_data_set_withholds_a_listed_rlc_arc_on_its_lines_only():
         dataset.rlc_stage_rows([table[0], dict(table[1], pole_1_per_ns="2")], set())
 
 
+def test_layers_of_an_rlc_line_leave_out_its_return_layer():
+    tree = section(5.0, 1e-9, 1e-12)
+    tree.notes = ["family rlc, TopMetal2 2.000 um wide, 3000 um in 60 sections, 0.4997 nH/mm over TopMetal1 3.0000 um "
+                  "below, seed 5001, rlc_tuning"]
+    net = reference.Net(tree, "rlc_tuning", "rlc", "far", Path("line.spef"))
+
+    row = dict(zip(dataset.COLUMNS["nets.csv"], dataset.net_rows(kits.kit("sg13g2"), TableLibrary(), [net])[0]))
+
+    assert row["layers"] == "TopMetal2"
+    assert float(row["wire_inductance_nh"]) == pytest.approx(1.0) and float(row["l_pi_nh"]) > 0
+
+
 def test_moments_of_an_rlc_line_keep_their_complex_pair():
     net = reference.Net(section(5.0, 1e-9, 1e-12), "rlc_tuning", "rlc", "far", Path("line.spef"))
 

@@ -116,7 +116,8 @@ def _ff(value):
 
 def _layers(tree, kit):
     names = list(kit.routing_layers) + [kit.local_layer, kit.beyond_layer] + [name for name, _ in kit.rlc_layers]
-    text = " ".join(tree.notes)
+    # an RLC line names its return layer after "over", which carries no wire of the net
+    text = re.sub(r"\bover \S+", "", " ".join(tree.notes))
     return " ".join(dict.fromkeys(name for name in names if re.search(rf"\b{re.escape(name)}\b", text)))
 
 
