@@ -168,12 +168,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - CI builds every cell at every corner, from the committed plan, and signoff judges them whole. Only the reference runs and the stage check of the later corners use the named sample of drivers and held-out nets.
      - ``signoff run signoff/sky130.toml -D variant=ci`` on the one-cell ss_100C_1v60 library and a two-cell ff_n40C_1v95 library gave the 28.25% above (a trial configuration, not committed). The CI run in :doc:`results` gives the kit medians of every corner from full libraries.
    * - B6
-     - The second step's four-moment fit with Rd in G has a pole in the right half plane, nearly cancelled by a zero, at all 2304 node rows of the sky130 lines and 2873 of the 2880 of sg13g2 at the first corner, so those nodes fall back to one pole from m0 and m1, which carry no inductance.
-     - medium
-     - None in the model: the fallback is the RC nets' own, and a three-moment two-pole variant, run on the tuning lines, made the worst sink slew of sg13g2_buf_16 on sg13g2_rlc_tuning_5001 worse (-7.90% against -1.41%) and left the driver output as it was. The count is reported in :doc:`method` (RLC lines), and complex pairs are kept where the fit gives them.
-     - The RLC gate, where only sky130_fd_sc_hd__buf_16 A output fall misses (driver-output slew -5.96%) and stands listed. ``tests/test_stage_ngspice.py`` compares the second step with ngspice on an underdamped pair at the fast corner, where the far sink keeps a complex pair; it misses 1% and stands listed.
+     - With Rd in G the four-moment two-pole fit of an RLC line has a pole in the right half plane, nearly cancelled by a zero, at all 2304 node rows of the sky130 lines and 2873 of the 2880 of sg13g2 at the first corner. Those nodes fell back to one pole from m0 and m1, which carry no inductance, so the second step did not see the line's inductance.
+     - high
+     - The second step of an RLC line and of its twin solves the line exactly from its modes, with Rd in G and the inductances in C, every complex pair kept. A three-moment two-pole variant was run on the tuning lines and not taken (the worst sink slew of sg13g2_buf_16 on sg13g2_rlc_tuning_5001 went from -1.41% to -7.90%).
+     - ``tests/test_inductance.py`` holds the exact solution to the state equations of a four-section ladder within 1e-5, ringing and not, and to the two-pole fit on an RC pi within 1e-7. ``tests/test_stage_ngspice.py`` holds it to ngspice within 1% on an underdamped pair at the fast corner (within 0.01% there). With it the RLC gate passes every sky130 driver and misses on sg13g2_buf_16 (listed), whose Thevenin driver sharpens the far-end edge that the transistor stage does not (:doc:`results`, Stage model on RLC lines).
    * - B7
-     - A fault that leaves the inductances out of the node moments is caught on no tuning line of the first corner where the clean model passes, on either kit, nor at ff_n40C_1v95 under sky130_fd_sc_hd__buf_16: the model sees little inductance (B6), and the lines' inductance share is at most 1.8% on sky130 at the first corner.
+     - A fault that leaves the inductances out of the second step moves a row by about the model's inductance share, which on the sky130 lines is small: no sky130 tuning row moved by more than 0.08 of the bound at the first corner, or 0.14 under sky130_fd_sc_hd__buf_16 at ff_n40C_1v95.
      - medium
-     - The fault's row is taken at fast_1p32V_m40C, where sg13g2_buf_16 pulls down through a lower Rd: sg13g2_buf_16 A rising at 400 ps into sg13g2_rlc_tuning_5003, on which the clean model is within the bound (worst 0.80 of it) and the patched one is not. The sky130 configuration names the same sg13g2 row, since the fault lies in code that both kits share.
+     - The fault's row is sg13g2_buf_16 A falling at 100 ps into sg13g2_rlc_tuning_5001 at the first corner, where the clean model is within the bound (0.89 of it) and the patched one is not (2.01). The sky130 configuration names the same sg13g2 row, since the fault lies in code that both kits share.
      - The ``rlc_moments_without_inductance`` fault of both configurations, caught by signoff's faults check; the figures are in :doc:`results` (Planted faults).

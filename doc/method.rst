@@ -727,21 +727,21 @@ An RLC line goes through the same two steps, with its own pi and node models. Th
         - C1 dv1/dt = i
 
    For the unit-slope ramp u = t the states are x(t) = V diag((exp(lambda t) - 1 - lambda t) / lambda^2) V^-1 b, from the eigenvalues lambda and eigenvectors V of the state matrix and its input vector b = (1 / (Rd C2), 0, 0). The eigenvalues may hold a complex pair. Any eigenvalue with a non-negative real part, a repeated eigenvalue or an element that is not positive stops the row by name. The charge of the pi is C2 v2 + C1 v1 at the end of the window. Ceff, its bracket from C2 to Ctotal, the window, the Thevenin ramp and the driver-output delay D(Ceff) are those of the RC nets.
-3. The second step solves the line's node moments with Rd in G and the inductances in C, in the modified nodal form of :doc:`models`. Every node's four-moment two-pole fit keeps a complex pair whose real part is negative. A pole with a non-negative real part falls back to one pole, as on RC nets. Each level is taken at its first crossing: the response is sampled at 4001 points from the ramp's start over dt and 40 Elmore delays, and the first interval that reaches the level is refined with Brent's method. The reference takes the same first crossing (``cross=1``), so a line that rings is measured alike on both sides.
+3. The second step solves the line exactly, with Rd in G and the inductances in C, in the modified nodal form of :doc:`models`. The unknowns that store nothing (the nodes between the resistor and the inductor of a section) are eliminated, which leaves one state per capacitance and per inductor, and the ramp response of every node follows from the eigenvalues and eigenvectors of the state matrix as in step 2. Every mode is kept, complex pairs among them. A mode whose real part is not negative, a repeated mode, or a node without capacitance that no resistance fixes stops the row by name. Each level is taken at its first crossing: the response is sampled at 4001 points from the ramp's start over dt and 40 Elmore delays, and the first interval that reaches the level is refined with Brent's method. The reference takes the same first crossing (``cross=1``), so a line that rings is measured alike on both sides. ``stage_rlc.csv`` gives the number of modes as ``fit_order``, and as the node's poles the mode that weighs most in its step response, with its conjugate.
 
-At the first corner the four-moment fit with Rd in G falls back to one pole at every node of the sky130 lines (2304 of 2304 node rows) and at 2873 of the 2880 of sg13g2, all for a pole in the right half plane. The seven that keep two poles are sg13g2_buf_16 sinks, with real poles. The pole in the right half plane comes with a zero at nearly the same place (at the driver pin of sg13g2_rlc_tuning_5001 behind 30 ohm, a pole at +14.99 per ns and a zero at +15.03 per ns, from the line's moments alone), so the fit is a one-pole response with a spurious doublet. The one-pole model of m0 and m1 carries no inductance, and the RLC pi of the committed lines differs from the twin's RC pi by less than 3% in C2, R and C1. On these lines the model therefore sees the inductance little, in step with the reference, whose inductance share stays within 2% on sky130 and within 3.5% on the held-out sg13g2 lines. Complex pairs are kept where Rd is small against the line's impedance. At fast_1p32V_m40C, sg13g2_buf_16 pulling down (Rd 54 ohm to 65 ohm) keeps a complex pair at the far sink of the TopMetal2 lines of 1.65 mm and 3 mm, and its RLC pi behind Rd overshoots by up to 8.2% under a step.
+The RLC moments and the two-pole fits with complex poles of :doc:`models` remain the net model of the bare lines in ``moments.csv``. They were the second step of the first version of this model and were replaced, because with Rd in G the four-moment fit has a pole in the right half plane at every node of the sky130 lines (2304 of 2304 node rows at the first corner) and at 2873 of the 2880 of sg13g2. The pole comes with a zero at nearly the same place (at the driver pin of sg13g2_rlc_tuning_5001 behind 30 ohm, a pole at +14.99 per ns and a zero at +15.03 per ns), so the node fell back to one pole from m0 and m1, which carry no inductance, and the second step did not see the line's inductance at all. A variant that fell back to two poles from m0, m1 and m2 alone kept two poles at every sink but moved the worst sink slew of sg13g2_buf_16 on sg13g2_rlc_tuning_5001 from -1.41% to -7.90% (A rising at 25 ps). A line of 3 mm has up to 122 modes. The stage step on the RLC lines and twins of the first corner took 251 CPU seconds on sky130 and 319 on sg13g2 with the exact solution, against 147 and 158 with the two-pole fits.
 
-A variant that fell back from the four-moment fit to two poles from m0, m1 and m2 alone, H(s) = m0 / (1 + a1 s + a2 s^2), was run on the tuning rows of the first corner and not taken. It kept two poles at every sink but moved the worst sink slew of sg13g2_buf_16 on sg13g2_rlc_tuning_5001 from -1.41% to -7.90% (A rising at 25 ps), and left the driver output, whose three-moment fit has a pole in the right half plane too, unchanged.
+The line's twin takes the same exact solution, with the RC pi in its first step, so that the difference between the errors of a line and of its twin is the inductance alone. On the twins the exact solution and the RC nets' two-pole fits give the same worst held-out error of every driver and quantity at the first corner, to 0.01%.
 
 The RLC gate takes the held-out lines, ``rlc_heldout``, with the bound of the RC gate: per corner, driver, input pin and output edge, the worst delay and slew over the driver output and every sink within 5% or 2 ps. Its claims stand apart from the RC families'. An arc and edge that misses is listed in ``signoff/pending`` as ``kozeff:stage-model:rlc:DRIVER:PIN:EDGE`` with its measured errors (``kozeff:stage-model:CORNER:rlc:DRIVER:PIN:EDGE`` at a later corner), and a miss there leaves the RC rows of the same arc as they are. A listed RLC arc that passes must go. A Ceff or input slew outside the driver table's index extrapolates the table and sets ``extrapolated``, as on the RC nets, and such rows stay gated. The weak drivers reach it on the long lines (sky130_fd_sc_hd__a21oi_2 and sky130_fd_sc_hd__clkinv_4, sg13g2_mux2_1 and sg13g2_nor2_1), and the step prints how many held-out groups carry the flag. The tuning lines, ``rlc_tuning``, are reported and chose the fault's row below. No constant of the RLC model was chosen on the held-out lines.
 
-Every line's twin is modelled too, with the RC pi and the RC node models, against the twin's own ngspice values, and reported beside the line as the worst error of each driver and quantity on the twins. The twins are not gated. The difference between a line's error and its twin's is the part of the model's error that the inductance brings.
+Every line's twin is modelled too, against the twin's own ngspice values, and reported beside the line as the worst error of each driver and quantity on the twins. The twins are not gated.
 
 The first corner needs ``reference_rlc.csv``, and the step fails without it. A later corner may lack it while ``signoff/pending`` lists ``kozeff:rlc-gate:later-corners``, since CI runs the RLC reference at the first corner only. With ``--ci-sample`` at the first corner the RLC gate needs only the held-out groups of the kit's RLC sample of drivers (``ci_rlc_cells``, the strongest buffer), which CI runs on every held-out line, and judges those drivers' RLC rows in full. ``make stage`` gates every driver.
 
-The step also runs a second simulation of the least damped group of the run, the one whose RLC pi behind Rd overshoots the most under a step: ngspice drives the same line from the same Thevenin ramp and Rd, and the step prints the two-pole values against it at every node. At the first corner no group overshoots, and the step says so. ``tests/test_stage_ngspice.py`` runs the comparison on sg13g2_buf_16 A falling at 400 ps into sg13g2_rlc_tuning_5001 at fast_1p32V_m40C (an overshoot of 8.2%) and holds both the driver output and the far sink to 1% in delay and slew. It misses and stands in ``signoff/pending``: the far sink keeps a complex pair and is within 0.01% in delay but 2.06% low in slew, and the driver output falls back to one pole and is 4.63% low in slew.
+The step also runs a second simulation of the least damped group of the run, the one whose RLC pi behind Rd overshoots the most under a step: ngspice drives the same line from the same Thevenin ramp and Rd, and the step prints the second step's values against it at every node. At the first corner no group overshoots, and the step says so. ``tests/test_stage_ngspice.py`` runs the comparison on sg13g2_buf_16 A falling at 400 ps into sg13g2_rlc_tuning_5001 at fast_1p32V_m40C, whose RLC pi behind Rd (53.6 ohm) overshoots by 8.2%, and holds the driver output and the far sink to 1% in delay and slew. Its far sink's dominant mode is a complex pair.
 
-``tests/test_inductance.py`` holds the RLC pi's ramp response to a numerical integration of the three state equations (with a complex pair and with three real poles) and to the RC pi as L vanishes, refuses each element that is not positive, holds Ceff to the charge balance between C2 and Ctotal, and holds the second step on a single section behind Rd, whose transfer function has exactly two poles with a damping ratio of 0.2, to its closed-form ramp response at the first crossings. It also holds the gate's claims under their own key, a listed arc that passes, the groups that the gate lacks, and the table and data-set columns of the lines and twins.
+``tests/test_inductance.py`` holds the RLC pi's ramp response to a numerical integration of the three state equations (with a complex pair and with three real poles) and to the RC pi as L vanishes, refuses each element that is not positive, and holds Ceff to the charge balance between C2 and Ctotal. It holds the second step on a single section behind Rd, whose transfer function has exactly two poles with a damping ratio of 0.2, to its closed-form ramp response at the first crossings, and on a ladder of four sections behind 15 ohm (ringing) and 400 ohm to the state equations of its capacitor voltages and inductor currents, stepped with matrix exponentials, within 1e-5. On an RC pi the exact solution equals the two-pole fit within 1e-7, a mode that does not decay and a node that no resistance fixes stop by name, and the twins take the exact solution. It also holds the gate's claims under their own key, a listed arc that passes, the groups that the gate lacks, and the table and data-set columns of the lines and twins.
 
 Receiver model
 ~~~~~~~~~~~~~~
@@ -924,7 +924,7 @@ The data set
 
 Where ``signoff/pending`` holds a miss row for an arc and output edge (``kozeff:stage-model:DRIVER:PIN:EDGE``) or for a beyond net, the stage rows of that arc and edge or net carry no kozeff delay, slew or error, and the column ``pending_row`` names the row instead. The model's Ceff, Rd and ramp stay, since the stage bound is on delay and slew. The receiver model's delay and slew and their errors against the physical reference come from ``stage_receivers.csv``. They are given wherever the physical reference was run, because that comparison is reported with its own open row rather than withheld.
 
-The RLC lines and their twins are in ``nets.csv``, ``moments.csv`` and ``stage.csv`` too, a twin under the line's name with ``_twin`` after it. ``nets.csv`` gives a line's total inductance and its RLC pi (``l_pi_nh`` beside C2, R and C1), and ``moments.csv`` the real and imaginary parts of every pole and residue, so that the complex pairs that a bare line's fit keeps show. The RLC stage rows come from ``stage_rlc.csv``, with the RLC pi's inductance, the real and imaginary parts of each node's poles with Rd in G, and on a line the ngspice inductance share of its delay and slew. A listed RLC arc (``kozeff:stage-model:rlc:DRIVER:PIN:EDGE``) withholds kozeff's values on the lines and not on the twins, which are not gated. The RLC lines have pin-capacitance sinks only, so their physical and receiver columns are empty, and they have no reference SDF. A corner without an RLC reference has no RLC stage rows, and the step says so.
+The RLC lines and their twins are in ``nets.csv``, ``moments.csv`` and ``stage.csv`` too, a twin under the line's name with ``_twin`` after it. ``nets.csv`` gives a line's total inductance and its RLC pi (``l_pi_nh`` beside C2, R and C1), and ``moments.csv`` the real and imaginary parts of every pole and residue, so that the complex pairs that a bare line's fit keeps show. The RLC stage rows come from ``stage_rlc.csv``, with the RLC pi's inductance, the real and imaginary parts of each node's dominant mode with Rd in G, and on a line the ngspice inductance share of its delay and slew. A listed RLC arc (``kozeff:stage-model:rlc:DRIVER:PIN:EDGE``) withholds kozeff's values on the lines and not on the twins, which are not gated. The RLC lines have pin-capacitance sinks only, so their physical and receiver columns are empty, and they have no reference SDF. A corner without an RLC reference has no RLC stage rows, and the step says so.
 
 ``make data`` runs the reference with ``--keep-going``: a pair that fails alone does not stop the other pairs, none of its rows is written, and it is listed in ``failed.csv`` of the reference and of the data set. The data files of an earlier run are removed at that point, so that no pair keeps an old value, and ``make data`` fails, at the stage check (which misses the rows it needs) or at the data step (which fails while ``failed.csv`` lists a pair).
 

@@ -493,9 +493,9 @@ The current-limit study of :doc:`method` found no driver model that removes thes
 Stage model on RLC lines
 ------------------------
 
-The figures come from ``python -m kozeff stage --kit sky130 --workers 3 --doc`` and the same command with ``--kit sg13g2``, on the sources of the commit that added the stage model on RLC lines, run on this eight-core machine with other work on it. They read the full RLC reference of the first corner (see RLC lines above), which ``python -m kozeff reference --kit KIT --workers 3`` wrote again from the result cache. The step modelled 768 sky130 groups and their 768 twins in 97.0 s on three workers (146.9 CPU seconds), and 960 sg13g2 groups and their twins in 122.8 s (157.5 CPU seconds).
+The figures come from ``python -m kozeff stage --kit sky130 --workers 2 --doc`` and the same command with ``--kit sg13g2``, on the sources of commit 20e52c1, which made the second step on RLC lines exact, run on this eight-core machine with other work on it. They read the full reference of the first corner (see RLC lines above), which ``python -m kozeff reference --kit KIT --workers 2`` wrote again from the result cache. The step modelled 768 sky130 groups and their 768 twins in 129.4 s on two workers (251.1 CPU seconds), and 960 sg13g2 groups and their twins in 176.7 s (319.0 CPU seconds).
 
-On the held-out lines the RLC gate misses in 3 of the 384 sky130 groups and in none of the 480 of sg13g2, and on the tuning lines in 3 and 6. Every miss is a driver-output slew of the strongest buffer, too fast. The one arc and edge that misses on held-out lines, sky130_fd_sc_hd__buf_16 A with the output falling, stands in ``signoff/pending`` as ``kozeff:stage-model:rlc:sky130_fd_sc_hd__buf_16:A:fall`` with its errors, beside the RC rows of the same arc. sg13g2_buf_16 passes with a worst of 0.97 of the bound. The worst held-out error per driver, on the RLC lines and on the RC families (ladder and tree) of the same run, with the largest inductance share of the held-out lines:
+On the held-out lines the RLC gate misses in none of the 384 sky130 groups and in 4 of the 480 of sg13g2, and on the tuning lines in none and 3. Every miss is a slew of sg13g2_buf_16, too fast, on three of the four sg13g2 lines longer than 2.5 mm (sg13g2_rlc_tuning_5001, sg13g2_rlc_heldout_6001 and sg13g2_rlc_heldout_6006). Both arcs and edges of sg13g2_buf_16 miss on held-out lines and stand in ``signoff/pending`` as ``kozeff:stage-model:rlc:sg13g2_buf_16:A:fall`` (worst slew -5.30%, 1.06 of the bound) and ``kozeff:stage-model:rlc:sg13g2_buf_16:A:rise`` (worst slew -6.71%, 1.34 of the bound), beside the RC rows of the same arcs. Every other driver of both kits is within the bound on the RLC lines, with a worst of 0.32 of the bound (sky130_fd_sc_hd__buf_16). The worst held-out error per driver, on the RLC lines, on their twins and on the RC families (ladder and tree) of the same run, with the largest inductance share of the held-out lines:
 
 .. list-table::
    :header-rows: 1
@@ -503,79 +503,99 @@ On the held-out lines the RLC gate misses in 3 of the 384 sky130 groups and in n
    * - driver
      - RLC lines, delay
      - RLC lines, slew
+     - twins, delay
+     - twins, slew
      - RC families, delay
      - RC families, slew
      - largest inductance share, delay and slew
    * - sky130_fd_sc_hd__a21oi_2
+     - +0.96%
      - +0.94%
-     - +1.06%
+     - +0.96%
+     - +0.96%
      - +2.39%
      - -4.05%
      - 1.0001, 0.9997
    * - sky130_fd_sc_hd__buf_16
      - -0.74%
-     - -5.96% (misses)
+     - -1.62%
+     - -0.60%
+     - -1.00%
      - +6.08% (misses)
      - -22.88% (misses)
      - 0.9990, 1.0111
    * - sky130_fd_sc_hd__buf_8
      - -0.74%
-     - -3.25%
+     - +0.83%
+     - -0.71%
+     - +0.86%
      - +3.07%
      - -14.26% (misses)
      - 0.9996, 1.0030
    * - sky130_fd_sc_hd__clkinv_4
      - -0.62%
-     - +1.37%
+     - +1.20%
+     - -0.61%
+     - +1.21%
      - +3.41%
      - -4.90%
      - 0.9998, 1.0008
    * - sg13g2_buf_16
-     - +1.65%
-     - -4.85%
+     - +2.29%
+     - -6.71% (misses)
+     - -0.75%
+     - -1.41%
      - +3.61%
      - -21.15% (misses)
      - 0.9809, 1.0334
    * - sg13g2_buf_4
-     - -0.70%
-     - +1.71%
+     - -0.66%
+     - +1.46%
+     - -0.64%
+     - +1.46%
      - +2.99%
      - -3.06%
      - 1.0017, 1.0035
    * - sg13g2_mux2_1
-     - +1.18%
-     - +0.72%
+     - +1.20%
+     - +0.68%
+     - +1.19%
+     - +0.69%
      - +1.53%
      - -2.13%
      - 1.0001, 0.9997
    * - sg13g2_nor2_1
      - -0.86%
-     - +0.94%
+     - +0.89%
+     - -0.85%
+     - +0.90%
      - +1.44%
      - -2.23%
      - 1.0009, 0.9974
 
-The worst held-out slew of sky130_fd_sc_hd__buf_16 is -5.96% on sky130_rlc_heldout_6001 at the driver output (A falling at 80 ps), that of sg13g2_buf_16 -4.85% on sg13g2_rlc_heldout_6001 (A falling at 100 ps). Their twins, modelled with the RC pi against the twins' own ngspice values, are off by at most -1.00% and -1.41% in slew. The ngspice inductance share of those rows is 1.011 and 1.033 at most, smaller than the gap, so most of it is the model's own: on a line the driver output's four-moment fit falls back to one pole, on the twin it keeps two real poles (see :doc:`method`, RLC lines). sky130_fd_sc_hd__buf_8 shows the same, -3.25% on the lines and +0.86% on the twins at an inductance share of at most 1.003. For the other drivers the worst errors on the lines and on the twins differ by less than 0.3%. The weak drivers read their tables beyond the index on the long lines, 66 of the 384 held-out groups of sky130 (sky130_fd_sc_hd__a21oi_2 and sky130_fd_sc_hd__clkinv_4) and 96 of the 480 of sg13g2 (sg13g2_mux2_1 and sg13g2_nor2_1). They stay gated, and all of them are within the bound. The largest inductance share of any RLC row is 1.0968, the driver-output slew of sg13g2_buf_16 on the tuning line sg13g2_rlc_tuning_5001 (A falling at 100 ps), on which the model's slew is 11.83% too fast.
+On every driver but the two strongest buffers a line and its twin have the same worst error within 0.05%, since the inductance moves their reference by less than 0.5%. The misses of sg13g2_buf_16 come from the Thevenin driver, not from the second step, which solves the model's circuit exactly (the second simulation below). Behind its tail resistance (78 ohm to 138 ohm on these rows) the model's own inductance share is the opposite of ngspice's. On sg13g2_rlc_heldout_6006 with A rising at 25 ps the model's sink slew on the line is 0.964 of that on the twin, while ngspice's is 1.033 of the twin's, and on sg13g2_rlc_tuning_5001 the model's is 0.894 against ngspice's 1.016. The linear source sharpens the edge that the line's inductance lets through, and the transistor output stage, which behaves as a current source over most of the swing (see Current-limited output stages above), does not. The twins of the same rows are within 0.1% (6006) and 0.7% (5001). The weak drivers read their tables beyond the index on the long lines, 66 of the 384 held-out groups of sky130 (sky130_fd_sc_hd__a21oi_2 and sky130_fd_sc_hd__clkinv_4) and 96 of the 480 of sg13g2 (sg13g2_mux2_1 and sg13g2_nor2_1). They stay gated, and all of them are within the bound. The largest inductance share of any RLC row is 1.0968, the driver-output slew of sg13g2_buf_16 on the tuning line sg13g2_rlc_tuning_5001 (A falling at 100 ps). On the held-out lines it is 1.0334, at the sinks of sg13g2_rlc_heldout_6006 (A rising at 25 ps), and on sky130 1.0111 (held out) and 1.0182 (tuning), both driver-output slews of sky130_fd_sc_hd__buf_16.
 
-The second step's fits keep no complex pair at the first corner (see :doc:`method`), so the step ran no second simulation there. ``tests/test_stage_ngspice.py`` runs it on sg13g2_buf_16 A falling at 400 ps into sg13g2_rlc_tuning_5001 at fast_1p32V_m40C, whose RLC pi behind Rd (53.6 ohm) overshoots by 8.2% under a step:
+The first version of the stage model on RLC lines, with the two-pole fits of :doc:`method` in its second step, missed on sky130_fd_sc_hd__buf_16 A falling (driver-output slew -5.96%) and passed sg13g2_buf_16 with a worst of 0.97 of the bound, because its nodes fell back to one pole and lost the inductance, which on sg13g2_buf_16 happened to offset the Thevenin driver's error.
+
+No RLC pi of the first corner overshoots behind its Rd, so the step ran no second simulation there. ``tests/test_stage_ngspice.py`` runs it on sg13g2_buf_16 A falling at 400 ps into sg13g2_rlc_tuning_5001 at fast_1p32V_m40C, whose RLC pi behind Rd (53.6 ohm) overshoots by 8.2% under a step. The line has 122 modes, and ngspice and the second step agree within 0.01% at both nodes:
 
 .. list-table::
    :header-rows: 1
 
    * - node
-     - fit
+     - dominant mode
      - delay, model against ngspice
      - slew, model against ngspice
    * - driver output U0:X
-     - one pole (a pole in the right half plane)
-     - 148.12 ps against 149.37 ps (-0.83%)
-     - 49.28 ps against 51.67 ps (-4.63%)
+     - -5747 per ns
+     - 149.374 ps against 149.365 ps (+0.006%)
+     - 51.668 ps against 51.666 ps (+0.003%)
    * - far sink U1:A
-     - complex pair, -48.0 +- 74.5j per ns
-     - 151.89 ps against 151.88 ps (+0.01%)
-     - 43.83 ps against 44.75 ps (-2.06%)
+     - -54.79 +- 70.71j per ns
+     - 151.874 ps against 151.878 ps (-0.002%)
+     - 44.752 ps against 44.750 ps (+0.003%)
 
-The far sink's delay is within 0.01%, but neither slew is within the 1% that the test asks, so the test stands in ``signoff/pending`` as a listed miss.
+The two-pole fits of the first version gave -0.83% and -4.63% at the driver output (one pole) and +0.01% and -2.06% at the far sink (a complex pair) on the same pair.
 
 sky130:
 
@@ -633,13 +653,13 @@ Each stage fault is a patch under ``tests/faults`` and a ``[[fault]]`` entry who
      - sg13g2_nor2_1 B rise with A = 0, 25 ps, sg13g2_tuning_ladder_near_1004
      - 0.02
      - slew +175.42% at the driver output (34.32 of the bound)
-   * - inductances left out of an RLC line's node moments
+   * - inductances left out of an RLC line's second step
      - both configurations
-     - sg13g2_buf_16 A rise, 400 ps, sg13g2_rlc_tuning_5003, at fast_1p32V_m40C
-     - 0.80
-     - slew +5.42% at the far sink (1.08 of the bound)
+     - sg13g2_buf_16 A fall, 100 ps, sg13g2_rlc_tuning_5001
+     - 0.89
+     - slew -10.04% at the driver output (2.01 of the bound)
 
-The RLC fault's row is the only one found. The clean and the patched model were run on every tuning row of every driver at the first corner of both kits, and of the strongest buffers at ff_n40C_1v95 and fast_1p32V_m40C (``python -m kozeff reference --kit KIT --corner CORNER --splits rlc_tuning --drivers BUFFER --physical none``, then the model with and without the patch). Leaving the inductances out moved no row that the clean model passes past the bound at the first corner, nor at ff_n40C_1v95, because the line's node fits fall back to one pole from m0 and m1, which the inductances do not change (see :doc:`method`, RLC lines). With the fault the far sink keeps the twin's two real poles, which at fast_1p32V_m40C put one sink slew past the bound. The sky130 configuration runs the same sg13g2 row. In CI no RLC reference of that corner exists, so the command simulates the pair alone, which gives the same worst share within 0.01 (0.79 clean). The sg13g2 rows moved with the DmpCeff window. With sg13g2_buf_4 A rising at 400 ps, the Ctotal and C1/C2 faults left the delay only 5.3% and 5.7% late, just past the bound, so both rows use A falling at 25 ps, whose short window sees less of the far capacitance. The Rd fault moved from sg13g2_mux2_1 to sg13g2_buf_4, because the tail resistance of sg13g2_mux2_1 (about 1.5 kohm) is three times the wire resistance of sg13g2_tuning_tree_far_1003, and dividing it moved the sink slews by only 6%.
+The clean and the patched model of the RLC fault were run on every tuning row of every driver at the first corner of both kits, and of sky130_fd_sc_hd__buf_16 at ff_n40C_1v95. Leaving the inductances out solves each line as its twin, so it moves a row by about the model's own inductance share. It moved no sky130 row by more than 0.08 of the bound at the first corner (sky130_fd_sc_hd__buf_8 A falling at 320 ps on sky130_rlc_tuning_5003) and 0.14 at ff_n40C_1v95, and it put three sg13g2_buf_16 rows on sg13g2_rlc_tuning_5001 that the clean model passes past the bound: A falling at 100 ps (0.89 clean, 2.01 patched), A falling at 25 ps (0.93 and 1.66) and A rising at 400 ps (0.37 and 1.10). The entry takes the first, whose patched error is the largest. The fault lies in code that both kits share, and the sky130 configuration runs the same sg13g2 row. In CI the first corner's RLC reference holds the held-out lines only, so the command simulates the pair alone, which gives the same driver-output slew (67.906 ps) and the same worst share of 0.89, in 0.6 ngspice CPU seconds. The sg13g2 rows moved with the DmpCeff window. With sg13g2_buf_4 A rising at 400 ps, the Ctotal and C1/C2 faults left the delay only 5.3% and 5.7% late, just past the bound, so both rows use A falling at 25 ps, whose short window sees less of the far capacitance. The Rd fault moved from sg13g2_mux2_1 to sg13g2_buf_4, because the tail resistance of sg13g2_mux2_1 (about 1.5 kohm) is three times the wire resistance of sg13g2_tuning_tree_far_1003, and dividing it moved the sink slews by only 6%.
 
 Histograms
 ----------
@@ -979,6 +999,40 @@ The stage step of the previous release modelled its rows in one process. It now 
 ``stage.csv``, ``stage_receivers.csv`` and ``stage_shipped.csv`` had the same SHA-256 digests after both runs. Four workers took 37% more CPU time than one for the rows of kozeff's library and 12% more for the shipped tables. The machine was shared with other work, and how much of the increase comes from the workers themselves was not measured.
 
 In the two-core CI run above, the stage step of sg13g2 at typ_1p20V_25C modelled the same 972 rows in 237.3 s on two workers with 89.3 CPU seconds (10.88 rows per CPU second), and the 864 rows with the shipped tables in 138.3 s with 52.1 CPU seconds, while the other steps of the run shared the two cores.
+
+
+The RLC gate adds to the first corner's steps of each kit, all on the held-out lines and their twins under the kit's strongest buffer (``ci_rlc_cells``). Each step below was run alone with ``--workers 2`` in a copy of the sources of commit 230f647, with an empty result cache, on this machine while other work loaded it. The RLC part of the stage step was timed by calling it alone, and the OpenSTA part likewise with dmp_ceff_elmore.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step, two workers
+     - sky130 wall time
+     - sky130 CPU
+     - sg13g2 wall time
+     - sg13g2 CPU
+   * - RLC reference (``reference --ci-sample``, its RLC batches)
+     - 114 s
+     - 176.9 ngspice CPU s
+     - 14 s
+     - 13.9 ngspice CPU s
+   * - stage model and RLC gate, 48 groups and 48 twins
+     - 17.2 s
+     - 24.2 CPU s, no ngspice
+     - 16.1 s
+     - 19.6 CPU s, no ngspice
+   * - OpenSTA on 48 line rows and 48 twin rows
+     - 2.5 s
+     - 2.4 CPU s
+     - 1.0 s
+     - 1.0 CPU s
+   * - the RLC fault's row, simulated alone, per configuration
+     - 9.6 s
+     - 0.6 ngspice CPU s
+     - 9.6 s
+     - 0.6 ngspice CPU s
+
+The fault's row is the same sg13g2 pair in both configurations. The data step's RLC rows were not timed apart from the rest of that step.
 
 Nets and net models
 -------------------
