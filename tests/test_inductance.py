@@ -1,5 +1,6 @@
 import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -575,26 +576,28 @@ def test_opensta_line_without_its_twin_fails():
 
 # the stage step without an RLC reference
 
-@pytest.mark.parametrize("corner, listed, failing", [
-    ("tt_025C_1v80", {"kozeff:rlc-gate:later-corners": "not run yet at the later corners"}, True),
-    ("ss_100C_1v60", {}, True),
-    ("ss_100C_1v60", {"kozeff:rlc-gate:later-corners": "not run yet at the later corners"}, False),
+@pytest.mark.parametrize("corner, sample, failing", [
+    ("tt_025C_1v80", True, True),
+    ("tt_025C_1v80", False, True),
+    ("ss_100C_1v60", False, True),
+    ("ss_100C_1v60", True, False),
 ])
-def test_stage_without_an_rlc_reference_fails_unless_a_later_corner_lists_it(tmp_path, monkeypatch, corner, listed,
-                                                                              failing):
+def test_stage_without_an_rlc_reference_fails_except_on_ci_sample_at_a_later_corner(tmp_path, monkeypatch, corner,
+                                                                                    sample, failing):
     monkeypatch.setattr(cli, "ROOT", tmp_path)
     kit = kits.kit("sky130")
     said = []
 
-    problems = cli.rlc_stage(kit, kit.corner(corner), None, listed, None, 1, said.append)
+    problems = cli.rlc_stage(kit, kit.corner(corner), None, {}, SimpleNamespace(ci_sample=sample, doc=False), 1,
+                             said.append)
 
     assert bool(problems) is failing
     if failing:
-        assert problems[0].startswith(f"missing build/reference/sky130/{corner}/reference_rlc.csv, so the RLC gate "
-                                      f"did not run")
+        assert problems == [f"missing build/reference/sky130/{corner}/reference_rlc.csv, so the RLC gate did not run "
+                            f"at {corner}; run python -m kozeff reference first"]
     else:
-        assert said == [f"no build/reference/sky130/{corner}/reference_rlc.csv: the RLC gate did not run at {corner}, "
-                        f"as kozeff:rlc-gate:later-corners lists"]
+        assert said == [f"CI's sample at {corner} runs no RLC reference, so the RLC gate was not run here; make stage "
+                        f"runs it at every corner"]
 
 
 def test_opensta_pairs_that_fail_alone_are_named(monkeypatch, tmp_path):

@@ -673,28 +673,22 @@ def command_stage(arguments):
     return 0
 
 
-# the open row of the RLC gate at the corners after the first, whose RLC reference CI does not run
-LATER_RLC_ROW = "kozeff:rlc-gate:later-corners"
-
-
 def rlc_stage(kit, corner, library, listed, arguments, workers, report):
     """The stage model of every RLC line and twin of the corner's RLC reference into stage_rlc.csv, the RLC
     gate on the held-out lines, the twins' errors beside the lines', and the second simulation of the least
-    damped group. Returns what fails. The first corner needs the RLC reference; a later one may lack it while
-    signoff/pending lists its gate as not run."""
+    damped group. Returns what fails. Every corner needs the RLC reference, except a later corner on CI's
+    sample, which runs none."""
     source = ROOT / "build" / "reference" / kit.name / corner.name / "reference_rlc.csv"
     target = ROOT / "build" / "stage" / kit.name / corner.name / "stage_rlc.csv"
     first = corner.name == kit.corners[0].name
     if not source.is_file():
         target.unlink(missing_ok=True)
-        if first:
-            return [f"missing {source.relative_to(ROOT)}, so the RLC gate did not run; run python -m kozeff "
-                    f"reference first"]
-        if LATER_RLC_ROW not in listed:
-            return [f"missing {source.relative_to(ROOT)}, so the RLC gate did not run at {corner.name}, and "
-                    f"{LATER_RLC_ROW} is not listed"]
-        report(f"no {source.relative_to(ROOT)}: the RLC gate did not run at {corner.name}, as {LATER_RLC_ROW} lists")
-        return []
+        if arguments.ci_sample and not first:
+            report(f"CI's sample at {corner.name} runs no RLC reference, so the RLC gate was not run here; make stage "
+                   f"runs it at every corner")
+            return []
+        return [f"missing {source.relative_to(ROOT)}, so the RLC gate did not run at {corner.name}; run python -m "
+                f"kozeff reference first"]
     nets_ = reference.with_twins(reference.committed(kit, cases_folder(kit), reference.RLC_SPLITS))
     groups, twin_groups, shares = inductance.read_reference(source)
     clock = ModelClock()
