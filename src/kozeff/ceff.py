@@ -2,6 +2,7 @@ import math
 from dataclasses import dataclass, field
 
 import numpy as np
+from scipy import linalg
 from scipy.optimize import brentq
 from scipy.special import lambertw
 
@@ -152,6 +153,8 @@ class DriverTables:
 def pi_ramp(pi, rd):
     """Voltages at the near and far capacitances of the pi load behind rd, driven by a ramp of unit slope
     from time zero, from the exact two-node solution."""
+    if isinstance(pi, pimodel.RlcPi):
+        return rlc_pi_ramp(pi, rd)
     near, resistance, far = float(pi.near), float(pi.resistance), float(pi.far)
     if resistance <= 0 or far <= 0:
         constant = rd * (near + far)
@@ -261,11 +264,15 @@ class NodeResponse:
     slew: float
     order: int
     fallback: str
+    poles: tuple = ()
 
 
-def net_responses(tree, loads, thevenin, nodes, thresholds):
+def net_responses(tree, loads, thevenin, nodes, thresholds, exact=False):
     """Delay and slew at each node of the net driven by the Thevenin ramp through Rd, from a two-pole model
-    of every node fitted to its first four moments with Rd in G, at the kit's thresholds."""
+    of every node fitted to its first four moments with Rd in G, at the kit's thresholds. An RLC line, and with
+    exact any net (the twin of a line), takes the exact solution instead."""
+    if tree.inductors or exact:
+        return line_responses(tree, loads, thevenin, nodes, thresholds)
     system = moments.system(tree, source_resistance=thevenin.resistance, loads=loads)
     found = moments.node_moments(system, 4)
     elmore = max(-float(found[1][system.index(node)]) for node in nodes)
@@ -276,12 +283,137 @@ def net_responses(tree, loads, thevenin, nodes, thresholds):
         model = awe.fit(values)
         response = lambda t, model=model: model.ramp(t, thevenin.start, thevenin.duration) / model.gain
         delay, slew = measure(response, thevenin.start, horizon, thresholds)
-        results.append(NodeResponse(node, delay, slew, model.order, model.fallback))
+        results.append(NodeResponse(node, delay, slew, model.order, model.fallback, model.poles))
     return results
 
 
 def pi_of(tree, loads):
-    """The pi model of the net with its pin loads, or a single capacitance where the net has no resistance."""
+    """The pi model of the net with its pin loads, or a single capacitance where the net has no resistance. An
+    RLC line has no RC pi and takes the RLC pi."""
+    if tree.inductors:
+        return pimodel.reduce_rlc(tree, loads=loads)
     if not tree.resistors:
         return pimodel.Pi(tree.total_capacitance + sum(loads.values()), 0.0, 0.0)
     return pimodel.reduce(tree, loads=loads)
+
+
+# RLC lines
+
+# the first crossings of a ringing response are bracketed on a grid this fine
+LINE_POINTS = 4001
+
+
+def rlc_pi_system(pi, rd):
+    """The state matrix of the RLC pi behind rd, over v2, the inductor current and v1, and its input vector."""
+    near, resistance, inductance, far = (float(value) for value in (pi.near, pi.resistance, pi.inductance, pi.far))
+    if not (near > 0 and resistance > 0 and inductance > 0 and far > 0 and rd > 0):
+        raise CeffError(f"the RLC pi C2 {near:.4g} F, R {resistance:.4g} ohm, L {inductance:.4g} H, C1 {far:.4g} F "
+                        f"behind Rd {rd:.4g} ohm has an element that is not positive")
+    system = np.array([[-1 / (rd * near), -1 / near, 0.0],
+                       [1 / inductance, -resistance / inductance, -1 / inductance],
+                       [0.0, 1 / far, 0.0]])
+    return system, np.array([1 / (rd * near), 0.0, 0.0])
+
+
+def rlc_pi_poles(pi, rd):
+    return np.linalg.eigvals(rlc_pi_system(pi, rd)[0])
+
+
+def rlc_pi_ramp(pi, rd):
+    """Voltages at C2 and C1 of the RLC pi behind rd, driven by a ramp of unit slope from time zero. The three
+    eigenvalues may hold a complex pair, which must be stable."""
+    system, drive = rlc_pi_system(pi, rd)
+    eigenvalues, vectors = np.linalg.eig(system)
+    if np.any(eigenvalues.real >= 0):
+        raise CeffError(f"the RLC pi behind Rd has poles {eigenvalues}, not all in the left half plane")
+    if np.linalg.cond(vectors) > 1e10:
+        raise CeffError(f"the RLC pi behind Rd has a repeated pole ({eigenvalues})")
+    weights = np.linalg.solve(vectors, drive)
+
+    def ramp(time):
+        # V diag((exp(lambda t) - 1 - lambda t) / lambda^2) V^-1 b
+        time = np.maximum(np.atleast_1d(np.asarray(time, dtype=float)), 0.0)
+        exponent = np.outer(time, eigenvalues)
+        terms = (np.expm1(exponent) - exponent) / eigenvalues ** 2 * weights
+        return (terms @ vectors.T).real[:, [0, 2]]
+
+    return ramp
+
+
+def line_modes(system):
+    """The modes of a net in modified nodal form: the unknowns without capacitance or inductance (the nodes
+    between a resistor and an inductor) are eliminated, and the others follow x' = A x + b u. Returns the
+    eigenvalues, eigenvectors and input weights of A, and the map that gives every unknown from the states and
+    the source. A mode that does not decay, or a repeated one, stops by name."""
+    conductance = system.conductance.toarray()
+    storage = system.capacitance.diagonal()
+    source = np.asarray(system.excitation, dtype=float)
+    kept, dropped = np.nonzero(storage > 0)[0], np.nonzero(storage <= 0)[0]
+    # the dropped unknowns store nothing, so their rows are algebraic: x_dropped = K_source u - K_kept x_kept
+    coupling = np.zeros((0, len(kept) + 1))
+    if len(dropped):
+        try:
+            coupling = linalg.solve(conductance[np.ix_(dropped, dropped)],
+                                    np.column_stack([conductance[np.ix_(dropped, kept)], source[dropped]]))
+        except linalg.LinAlgError:
+            raise CeffError("the net has nodes without capacitance that no resistance fixes") from None
+    reduced = conductance[np.ix_(kept, kept)] - conductance[np.ix_(kept, dropped)] @ coupling[:, :-1]
+    drive = source[kept] - conductance[np.ix_(kept, dropped)] @ coupling[:, -1]
+    state = -reduced / storage[kept][:, None]
+    eigenvalues, vectors = linalg.eig(state)
+    if np.any(eigenvalues.real >= 0):
+        raise CeffError(f"the net behind Rd has a mode of {max(eigenvalues.real):.4g} 1/s that does not decay")
+    if np.linalg.cond(vectors) > 1e12:
+        raise CeffError("the net behind Rd has a repeated mode")
+    weights = linalg.solve(vectors, drive / storage[kept])
+    rows = np.zeros((len(source), len(kept)), dtype=complex)
+    rows[kept] = vectors
+    rows[dropped] = -coupling[:, :-1] @ vectors
+    direct = np.zeros(len(source))
+    direct[dropped] = coupling[:, -1]
+    return eigenvalues, rows, weights, direct
+
+
+def line_responses(tree, loads, thevenin, nodes, thresholds):
+    """Delay and slew at each node of an RLC line (or its twin) driven by the Thevenin ramp through Rd, from the
+    exact solution of the line with Rd in G and the inductances in C. Every mode is kept, complex pairs among
+    them, and every level is taken at its first crossing. The order is the count of modes, and the poles are
+    the mode that weighs most in the node's step response, with its conjugate."""
+    system = moments.system(tree, source_resistance=thevenin.resistance, loads=loads)
+    eigenvalues, rows, weights, direct = line_modes(system)
+    chosen = [system.index(node) for node in nodes]
+    elmore = max(-float(value) for value in moments.node_moments(system, 2)[1][chosen])
+    horizon = thevenin.duration + 40 * max(elmore, 1e-15)
+
+    def voltages(time, chosen_rows):
+        # V diag((exp(lambda t) - 1 - lambda t) / lambda^2) V^-1 b for the ramp u = t, less its copy delayed by dt
+        time = np.atleast_1d(np.asarray(time, dtype=float)) - thevenin.start
+        ramp = 0
+        for delay, sign in ((0.0, 1), (thevenin.duration, -1)):
+            exponent = np.outer(np.maximum(time - delay, 0.0), eigenvalues)
+            ramp = ramp + sign * ((np.expm1(exponent) - exponent) / eigenvalues ** 2 * weights) @ rows[chosen_rows].T
+        source = np.clip(time / thevenin.duration, 0.0, 1.0)
+        return (ramp.real / thevenin.duration + np.outer(source, direct[chosen_rows])) / final[chosen_rows]
+
+    final = np.zeros(len(direct))
+    final[chosen] = (rows[chosen] @ (-weights / eigenvalues)).real + direct[chosen]
+    grid = thevenin.start + np.linspace(0.0, horizon, LINE_POINTS)
+    sampled = voltages(grid, chosen)
+    results = []
+    for column, node in enumerate(nodes):
+        index = chosen[column]
+        times = []
+        for level in (thresholds.low, thresholds.middle, thresholds.high):
+            above = np.nonzero(sampled[:, column] >= level)[0]
+            if len(above) == 0:
+                raise CeffError(f"{node} never reaches {level:.3g} of the swing within {horizon:.3g} s")
+            if above[0] == 0:
+                times.append(float(grid[0]))
+                continue
+            times.append(brentq(lambda t: float(voltages(t, [index])[0, 0]) - level, grid[above[0] - 1],
+                                grid[above[0]], xtol=1e-18))
+        strength = np.abs(rows[index] * weights / eigenvalues)
+        dominant = eigenvalues[np.argmax(strength)]
+        poles = (dominant, np.conj(dominant)) if dominant.imag else (dominant.real,)
+        results.append(NodeResponse(node, times[1], times[2] - times[0], len(eigenvalues), "", poles))
+    return results

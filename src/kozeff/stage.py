@@ -7,7 +7,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import ccs, ceff, characterise, kits, nets, spice, switched
+from . import ccs, ceff, characterise, kits, nets, pimodel, spice, switched
 from .liberty import LibertyError
 
 BOUND_FRACTION = 0.05
@@ -109,11 +109,12 @@ def tail_resistance(kit, library, driver, pin, when, output_edge, input_slew):
 
 
 def model(kit, library, tree, driver, pin, state, input_edge, input_slew, name="", driver_library=None,
-          sink_loads=None):
+          sink_loads=None, exact=False):
     """Stage delay and slew at the driver output and every sink for one switching of the driver. The driver's
     tables come from driver_library where it is given (the kit's shipped one, with the slew-slope Rd, since
     it has no CCS tables to read a tail resistance from). The sinks carry sink_loads where they are given (the
-    receiver model's), else the receivers' pin capacitances from library, as in the reference runs."""
+    receiver model's), else the receivers' pin capacitances from library, as in the reference runs. With exact
+    the second step solves the net exactly, as on an RLC line, which the RLC family's twins take too."""
     arcs = characterise.arcs(driver.function, kit.input_pins(driver.name), driver.output, driver.name)
     arc = next((arc for arc in arcs if arc.pin == pin), None)
     if arc is None or state not in arc.states:
@@ -131,12 +132,12 @@ def model(kit, library, tree, driver, pin, state, input_edge, input_slew, name="
         raise StageError(f"{name}: {problem}") from None
     if sink_loads is not None:
         loads = sink_loads
-    pi = ceff.pi_of(tree, loads)
     try:
+        pi = ceff.pi_of(tree, loads)
         result = ceff.find_ceff(pi, tables, name)
         nodes = [tree.driver.node] + [sink.node for sink in tree.sinks]
-        responses = ceff.net_responses(tree, loads, result.thevenin, nodes, kit.thresholds)
-    except ceff.CeffError as problem:
+        responses = ceff.net_responses(tree, loads, result.thevenin, nodes, kit.thresholds, exact)
+    except (ceff.CeffError, pimodel.PiError) as problem:
         raise StageError(f"{name}: {problem}") from None
     table_delay, table_slew = tables.delay(result.ceff), tables.slew(result.ceff)
     # the driver output's delay is the table's at Ceff, its slew the second step's
@@ -207,7 +208,7 @@ def evaluate_row(kit, library, by_name, drivers, driver_library, item):
     name = f"{driver_name} {pin} {input_edge} ({state_text or 'no side pins'}) {slew_text} ps {net_name}"
     output_edge, pi, ctotal, result, extrapolated, responses, table = model(
         kit, library, tree, driver, pin, parse_state(state_text), input_edge, float(slew_text) * 1e-12, name,
-        driver_library)
+        driver_library, exact=net.family == "rlc")
     by_node = {response.node: response for response in responses}
     errors = []
     for row in rows:
@@ -696,7 +697,7 @@ def open_row_line(kit, listed, prefix=STAGE_ROW):
     others = len([key for key in listed if key.startswith(prefix)
                   and not key[len(prefix):].startswith(later_corners())]) - len(rows)
     parts = []
-    for kind, label in (("arc", "arcs"), ("beyond", "beyond nets"), ("own", "own rows")):
+    for kind, label in (("arc", "arcs"), ("rlc", "RLC arcs"), ("beyond", "beyond nets"), ("own", "own rows")):
         names = [name for _, found, name in rows if found == kind]
         parts.append(f"{label} {' '.join(names) or 'none'}")
     corner = f" {prefix[len(STAGE_ROW):-1]}" if prefix != STAGE_ROW else ""
@@ -761,7 +762,7 @@ def needed_groups(kit, nets_, split="heldout", families=("ladder", "tree"), driv
 
 def stage_rows(kit, listed, prefix=STAGE_ROW):
     """The kit's stage rows under the corner's prefix as (key, kind, name), kind being arc (DRIVER:PIN:EDGE),
-    beyond or own. A row whose driver or net carries another kit's prefix is left to that kit's check, and a
+    rlc (an arc of the RLC gate), beyond or own. A row whose driver or net carries another kit's prefix is left to that kit's check, and a
     row under a later corner's name to that corner's."""
     others = tuple(f"{name}_" for name in kits.KITS if name != kit.name)
     found = []
@@ -777,6 +778,8 @@ def stage_rows(kit, listed, prefix=STAGE_ROW):
         kind = "arc"
         if name.startswith("beyond:"):
             kind, name = "beyond", name[len("beyond:"):]
+        elif name.startswith("rlc:"):
+            kind, name = "rlc", name[len("rlc:"):]
         if not name.startswith(others):
             found.append((key, kind, name))
     return found
@@ -793,13 +796,13 @@ def open_row_problems(kit, listed, nets_, prefix=STAGE_ROW):
     problems = []
     for key, kind, name in stage_rows(kit, listed, prefix):
         parts = name.split(":")
-        if kind == "arc" and parts[0] not in pins:
+        if kind in ("arc", "rlc") and parts[0] not in pins:
             problems.append(f"{key} names {parts[0]}, which is not a driver that the {kit.name} stage gate runs "
                             f"({', '.join(sorted(pins))})")
-        elif kind == "arc" and len(parts) != 3:
+        elif kind in ("arc", "rlc") and len(parts) != 3:
             problems.append(f"{key} names {name}, which is not of the form DRIVER:PIN:EDGE that the stage gate "
                             f"claims by")
-        elif kind == "arc" and (parts[1] not in pins[parts[0]] or parts[2] not in ("rise", "fall")):
+        elif kind in ("arc", "rlc") and (parts[1] not in pins[parts[0]] or parts[2] not in ("rise", "fall")):
             problems.append(f"{key} names {name}, which is not an input pin ({', '.join(pins[parts[0]])}) and "
                             f"output edge (rise or fall) of {parts[0]}")
         if kind == "beyond" and name not in beyond:
@@ -915,8 +918,8 @@ def linear_run(name, tree, loads, thevenin, offset, nodes, names, horizon, thres
 
 
 def linear_check(simulator, entry, tree, loads, thresholds):
-    """The model's two-pole delay and slew at every node against ngspice on the same linear circuit. The
-    driver output's two-pole delay is compared too, although the stage model reports the table's there."""
+    """The second step's delay and slew at every node against ngspice on the same linear circuit. The
+    driver output's delay is compared too, although the stage model reports the table's there."""
     thevenin = entry.result.thevenin
     nodes = list(entry.responses)
     responses = {response.node: response
