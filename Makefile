@@ -25,7 +25,7 @@ METRICS := $(addprefix metrics-,$(KIT_CORNERS))
 OPENSTAS := $(addprefix opensta-,$(KIT_CORNERS))
 DATA := $(addprefix data-,$(KIT_CORNERS))
 
-.PHONY: venv plan libraries nets read-nets samples reference stage metrics opensta data test check signoff pending clean \
+.PHONY: venv plan libraries nets read-nets groups read-groups samples reference stage metrics opensta data test check signoff pending clean \
 	$(LIBRARIES) $(PLANS) $(REFERENCES) $(STAGES) $(METRICS) $(OPENSTAS) $(DATA)
 
 $(VENV)/done: pyproject.toml
@@ -59,11 +59,23 @@ read-nets: $(addprefix library-,$(FIRST_CORNERS))
 	$(RUN) -m kozeff read-nets --kit sky130
 	$(RUN) -m kozeff read-nets --kit sg13g2
 
-# every driver with every committed net, both kinds of sink; writes the receiver share into doc
+# regenerates the committed coupled groups in tests/cases/KIT/coupled and their tables in doc from the kits'
+# extraction rules; only the pin capacitances of groups.csv come from the first corner's library
+groups: $(addprefix library-,$(FIRST_CORNERS))
+	$(RUN) -m kozeff groups --kit sky130 --doc
+	$(RUN) -m kozeff groups --kit sg13g2 --doc
+
+read-groups: $(addprefix library-,$(FIRST_CORNERS))
+	$(RUN) -m kozeff read-groups --kit sky130
+	$(RUN) -m kozeff read-groups --kit sg13g2
+
+# every driver with every committed net, both kinds of sink, and with every coupled group, aggressors quiet and
+# switching, with the skew sweep of the held-out groups; writes the receiver share and the delay change into doc
 reference: $(REFERENCES)
 
 $(REFERENCES): reference-%: library-%
 	$(RUN) -m kozeff reference --kit $(kit) --corner $(corner) $(doc) $(WORKER_FLAG)
+	$(RUN) -m kozeff crosstalk --kit $(kit) --corner $(corner) $(doc) $(WORKER_FLAG)
 
 # the stage model of every reference row, with kozeff's and the shipped tables; writes the summaries into doc
 stage: $(STAGES)

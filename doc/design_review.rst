@@ -122,6 +122,16 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - medium
      - A budget row per further corner that includes its reference runs, single-core steps of different kits and corners run side by side, and a total under 45 minutes.
      - ``.ci/run`` on a fresh clone of the three-corner work (``make check``: the libraries, CCS checks, gate-sample reference runs and stage checks of all three corners of both kits, and ``signoff run`` on both configurations) ended green in 30.3 minutes on the eight-core machine while other work loaded it. Library builds and reference runs of the two kits go side by side, and the single-core steps run in the background. :doc:`results` (CI time) gives every step's time.
+   * - R24
+     - A negative switch factor makes the grounded load negative in a gated aligned case. A sky130 met1 victim of 400 um with a 3 fF sink, 300 um beside one aggressor at 0.14 um, has 20.2 fF to ground and 41.4 fF of coupling, so y1 = 20.2 + 41.4 k is zero at k = -0.49, a same-way aggressor three quarters through its swing at the victim's 50% point.
+     - high
+     - The gated model works on the whole coupled network, and the switch-factor model is reported and refused by name where its scaled load has no pi. The models are not built yet.
+     - The group is committed among the tuning groups as ``sky130_tuning_coupled_r24_3900`` (see :doc:`nets`), with 41.4 fF of coupling from the rules and 23.3 fF of wire to ground and a receiver pin of 3.98 fF (rise). Its ngspice reference is in :doc:`results`. The unit test of the refusal is not written yet.
+   * - R25
+     - A quiet aggressor taken as ground, and a superposition on that grounded network, are not exact within the linear model. A sky130_fd_sc_hd__clkinv_4 fall at tt, 130 ps input, 18 fF to ground and 41 fF of coupling to an aggressor node of 18 fF held by 863 ohm gives 134.3 ps grounded against 127.6 ps on the full linear network (+5.3%), and +9.6% when held by the 1,913 ohm of sky130_fd_sc_hd__a21oi_2.
+     - high
+     - Every aggressor net is in the network, held through its driver's Rd when quiet and driven by its Thevenin ramp when switching. The model is not built yet.
+     - The ngspice reference runs every group with its aggressors quiet, each held at its rail by its own driver's transistors, and a quiet aggressor is never ground (see :doc:`method`, Crosstalk reference). The second simulation of the full coupled network is not written yet.
    * - R26
      - The CI budget could not hold the next release, and the machine kind has two cores. The clean-clone run of a6525c4 took 66.2 minutes pinned to two cores (libraries 41 minutes), and an ASAP7 library at 0.6 CPU seconds per transient adds 9,600 to 25,300 CPU seconds over three corners.
      - high

@@ -131,6 +131,49 @@ A failed run names its batch and the pairs whose measurements failed. A batch wh
 
 CI runs the gate's reference of every held-out net and of the tuning nets that the kit table names for the stage check and the faults (``--ci-sample``), and the physical reference of two held-out trees per kit (``physical_sample`` in the kit table). ``make reference`` runs every net of every split with both kinds of sink and writes the receiver share into :doc:`results`.
 
+Crosstalk reference
+-------------------
+
+``python -m kozeff crosstalk --kit KIT`` simulates every stage driver of the kit as the victim of every committed coupled group (see :doc:`nets`) and writes ``coupled.csv``, ``coupled_skew.csv``, ``coupled_alignments.csv`` and the run report ``coupled_runs.csv`` to ``build/reference/KIT/CORNER``. A deck (``decks/coupled.sp``, ``decks/coupled_pair.sp``, ``decks/node.meas``) holds the model lines and cell netlist, one PWL source per input pin of the victim driver and of each aggressor driver, and one block per pair: the victim driver, the aggressor drivers, every net of the group exactly as its SPEF gives it, the coupling capacitors between them, and a capacitor for every receiver pin of every net, set by ``alter`` to the pin's capacitance for the edge that reaches it. A quiet aggressor's receivers take the edge whose rail its driver holds.
+
+Aggressors
+~~~~~~~~~~
+
+Every run puts all aggressors of a group in one of three settings. A quiet aggressor's input is static, so its output sits at a rail through its driver's transistors. It holds the rail that the victim's output leaves, where a same-way aggressor would have stayed had it not switched, so its node moves with the victim through the coupling and is pulled back by its own driver. It is not ground. A same-way aggressor's output switches in the direction of the victim's output, and an opposite-way aggressor's in the other. A switching aggressor's input is the library's straight ramp, and its 50% point lies at the victim input's 50% point, or a skew after it in the sweep below. The earlier of the two ramps starts at 50 ps.
+
+The aggressor drivers are a strong and a weak driver of the kit, each switching through its first arc and side state, and every group is run with each of them, the strong and the weak one being pairs of their own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - strong
+     - weak
+   * - sky130
+     - sky130_fd_sc_hd__buf_16
+     - sky130_fd_sc_hd__clkinv_4 (A)
+   * - sg13g2
+     - sg13g2_buf_16
+     - sg13g2_nor2_1 (A, with B at 0)
+
+The strong drivers are the kits' strongest buffers, whose fast edges move a victim most, and whose holds (180 to 470 ohm on sky130 and 130 to 180 ohm on sg13g2, by the slew tables at 80 ps and 100 ps) come closest to ground. The weak drivers hold their rail through 1.2 kohm (sky130_fd_sc_hd__clkinv_4, both edges) and 2.1 to 5.8 kohm (sg13g2_nor2_1, falling and rising). On sky130, sky130_fd_sc_hd__a21oi_2 would hold a rising output through 7.5 kohm (two p-channel devices in series from A1). Every run's window covers the slowest driver of its batch, and with it the window of every run grew three to four times: five runs of sky130_heldout_coupled_4006 with the clkinv_4 victim took 41.4 s of ngspice CPU against 12.3 s with sky130_fd_sc_hd__clkinv_4 as the weak aggressor. sky130_fd_sc_hd__clkinv_4 is still three to seven times weaker than sky130_fd_sc_hd__buf_16, and sg13g2_nor2_1 keeps a weak driver with unequal edges in the set.
+
+Every group runs every arc, side state and edge of the victim driver at the kit's middle input slew (80 ps on sky130, 100 ps on sg13g2), with the aggressors quiet, and switching the same way and the opposite way at the kit's fastest and slowest input slews (20 and 320 ps on sky130, 25 and 400 ps on sg13g2). Delay and slew are measured at the victim's driver output and at every victim sink, with the thresholds of every other run, as the first crossing of each level. A run fails by pair and node unless every victim node starts within 2% of one rail and ends within 2% of the other, and unless every aggressor's driver output starts and ends at the rails that its setting gives it. Every row of ``coupled.csv`` carries the coupling share of the victim's capacitance (its coupling over its ground, coupling and receiver pin capacitance for the row's edge) and the delay change against the quiet run of the same pair, victim condition and node.
+
+Skew sweep
+~~~~~~~~~~
+
+On the held-out groups, the first arc and side state of every victim driver is also run, both edges, with the aggressors' skew swept from -2 to +2 victim input slews in steps of a quarter slew, the aligned point coming from the run above. ``coupled_skew.csv`` holds those rows, and ``coupled_alignments.csv`` gives, per pair, victim edge, setting and node, the skew of the latest victim crossing (the worst alignment) and of the earliest (the best), with equal delays going to the skew nearer zero. ``make reference`` runs the sweep, and CI does not.
+
+Batches and time steps
+~~~~~~~~~~~~~~~~~~~~~~
+
+A batch holds the pairs of one victim driver, one split and one time-scale class of its groups, each group with the strong and with the weak aggressor driver. A group's class has three bins of the single nets' sizes: the load bin of its lightest net (its ground and pin capacitance, which the coupling of a same-way aggressor can only make lighter), the load bin of its heaviest net (ground, coupling and pins, which its driver settles once every edge is over), and the bin of the longest Elmore delay through the wires of any of its nets with the coupling grounded. The window is the end of the last input ramp, the longest table delay of the victim driver and of both aggressor drivers at the top of the heavy bin, and eight times the largest Rd of the three drivers at the top of the heavy bin plus the top of the wire bin, and 0.1 ns. The largest step is a tenth of 10 ps plus the fastest table slew of the three drivers into half the bottom of the light bin. Both aggressor drivers of the kit enter every run, so the settings follow from the class and the run alone, and a pair runs alike in every batch. ``tests/test_crosstalk.py`` works both settings by hand on a small library, and ``tests/test_crosstalk_ngspice.py`` runs sg13g2_tuning_coupled_3006 with its strong aggressors switching at the fastest slew the opposite way (victim rising) and the same way (victim falling): with a ten-times smaller largest step the delays and slews agree within 0.5% at every node (sg13g2_buf_4 victim), and the strong pair alone agrees with the same pair in its batch within 0.1% (sg13g2_nor2_1 victim).
+
+A run's cache key holds the rendered deck, which names the aggressor drivers, and every source's points, which give the aggressors' edge, slew and skew, so every aggressor setting has its own key. Failed batches are split and retried pair by pair as on the single nets.
+
+CI runs the held-out groups at the first corner without the sweep (``--ci-sample``), with the victim drivers that the kit table names for it (see :doc:`results`).
+
 Stage model
 -----------
 

@@ -79,6 +79,7 @@ checks_without_simulation() {
     for kit in sky130 sg13g2; do
         step "Yosys maps onto the $kit library" $python -m kozeff map --kit $kit
         step "OpenSTA reads the $kit nets" $python -m kozeff read-nets --kit $kit
+        step "OpenSTA reads the $kit coupled groups" $python -m kozeff read-groups --kit $kit
     done
 }
 
@@ -137,6 +138,10 @@ for ((index = 0; index < count; index++)); do
         if [ $index -eq 0 ]; then
             background "first-corner-$kit" first_corner_steps $kit $corner
             background "signoff-$kit" signoff_steps $kit
+            # the held-out coupled groups with the kit table's victim drivers; make reference runs every group,
+            # every victim driver and the skew sweep
+            background "coupled-$kit" step "coupled reference of $kit $corner, CI sample" \
+                $python -m kozeff crosstalk --kit $kit --corner $corner --ci-sample
         else
             background "stage-$kit-$corner" step "stage model of $kit $corner, CI sample" \
                 $python -m kozeff stage --kit $kit --corner $corner --shipped --ci-sample

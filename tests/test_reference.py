@@ -309,6 +309,9 @@ class FakeBatch:
     def deck(self):
         return self.name
 
+    def plan(self, slews):
+        return reference.conditions(self.arcs, slews)
+
     def run(self, condition):
         return condition
 

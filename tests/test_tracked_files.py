@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 KITS = ("sky130", "sg13g2")
 
 # commands whose purpose is to write committed files, whatever their options
-COMMITTING = {cli.command_nets, cli.command_poles, cli.command_sample}
+COMMITTING = {cli.command_nets, cli.command_groups, cli.command_poles, cli.command_sample}
 
 
 # the commands that CI runs

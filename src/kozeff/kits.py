@@ -30,6 +30,17 @@ class Driver:
 
 
 @dataclass(frozen=True)
+class Coupling:
+    """The extraction rules that coupled groups read, the rules' metal number of each routing layer, the
+    aggressor drivers, and the victim drivers of CI's sample with the reason for each."""
+    rules: str
+    metals: dict
+    strong: str
+    weak: str
+    ci_victims: dict = field(default_factory=dict)
+
+
+@dataclass(frozen=True)
 class Kit:
     name: str
     pdk: str
@@ -59,6 +70,7 @@ class Kit:
     linear_net: str = ""
     fault_nets: tuple = ()
     ci_cells: dict = field(default_factory=dict)
+    coupling: Coupling = None
 
     @property
     def ci_tuning_nets(self):
@@ -82,7 +94,7 @@ class Kit:
         return Path(pdk_root())
 
     def path(self, text):
-        return Path(text.format(root=pdk_root()))
+        return Path(text.format(root=pdk_root(), flow=flow_home()))
 
     def corner(self, name=None):
         if name is None:
@@ -139,6 +151,10 @@ def pdk_root():
     return os.environ.get("PDK_ROOT", "/opt/pdk")
 
 
+def flow_home():
+    return os.environ.get("FLOW_HOME") or "/opt/orfs/flow"
+
+
 # kit tables
 
 SKY130 = Kit(
@@ -190,6 +206,9 @@ SKY130 = Kit(
                          "sky130_fd_sc_hd__buf_8": "its A fall is listed at this corner",
                          "sky130_fd_sc_hd__clkinv_4": "its A fall and A rise are listed at this corner"},
     },
+    coupling=Coupling("{flow}/platforms/sky130hd/rcx_patterns.rules", {"li1": 1, "met1": 2, "met2": 3},
+                      strong="sky130_fd_sc_hd__buf_16", weak="sky130_fd_sc_hd__clkinv_4",
+                      ci_victims={"sky130_fd_sc_hd__clkinv_4": "one arc, and the victim of design review R25"}),
 )
 
 SG13G2 = Kit(
@@ -238,6 +257,9 @@ SG13G2 = Kit(
         "fast_1p32V_m40C": {"sg13g2_buf_16": "the strongest buffer",
                             "sg13g2_buf_4": "its A fall is listed at this corner"},
     },
+    coupling=Coupling("{flow}/platforms/ihp-sg13g2/IHP_rcx_patterns.rules", {"Metal1": 1, "Metal2": 2, "Metal3": 3},
+                      strong="sg13g2_buf_16", weak="sg13g2_nor2_1",
+                      ci_victims={"sg13g2_buf_4": "one arc; sg13g2_nor2_1 doubles the runs and the ngspice time"}),
 )
 
 KITS = {kit.name: kit for kit in (SKY130, SG13G2)}

@@ -230,6 +230,10 @@ class Batch:
         step = (MIN_EDGE + max(edge, 0.0)) / STEPS_PER_EDGE
         return stop, step * self.step_scale
 
+    def plan(self, slews):
+        """The batch's runs, one per condition."""
+        return conditions(self.arcs, slews)
+
     def split(self):
         """A batch of each pair alone, in the same class and so with the same settings."""
         return [dataclasses.replace(self, name=f"{self.name}_alone{index}", pairs=[pair])
@@ -455,7 +459,7 @@ def simulate(batches_, simulator, slews, progress=print, failures=None):
     done = []
 
     def prepare(batch):
-        plan = conditions(batch.arcs, slews)
+        plan = batch.plan(slews)
         return batch.deck(), plan, [batch.run(condition) for condition in plan]
 
     def attempt(batch, deck, plan, runs):

@@ -1,0 +1,4 @@
+* $group, victim driven by $driver, aggressors by $aggressor
+${instances}
+${elements}
+${sinks}

@@ -4,11 +4,13 @@ kozeff produces reference stage delays for a driver cell that drives an RC net. 
 
 The gated numbers stand on a driver library that kozeff characterises itself in ngspice, from the same kit netlists and device models as the reference runs. The library is written in Liberty, with NLDM tables and CCS output current and receiver capacitance groups, under `build/lib/KIT/CORNER/`, one file per kit and corner, and its file and library names say kozeff, the kit and the corner. Nothing in it comes from a shipped Liberty file.
 
-What is built is the driver library of every driver at three corners of each kit (the corners of the locked limits files), with a timing group per side state where an arc has several and CCS data checked against ngspice, the reader and writer of Liberty files, the Yosys mapping check, the nets, the ngspice reference runs of every driver with every net, the net models (node moments, the two-pole AWE fit and the pi model), the moment metrics against ngspice, OpenSTA beside the reference under five delay calculators and a three-stage path per kit written by OpenSTA's write_path_spice, the stage model (Thevenin driver with the tail resistance of the CCS tables, Ceff over OpenSTA's charge window and the two-step response) with its check on held-out nets at every corner and its receiver model against the physical reference, and the data set of CSV files and reference SDF that `make data` writes. The stage model is claimed per corner, driver, input pin and output edge, and every arc and edge is claimed and gated except those listed in `signoff/pending` with their worst errors. The rest of the specification stands in `signoff/pending`, one row per part, with its reason.
+What is built is the driver library of every driver at three corners of each kit (the corners of the locked limits files), with a timing group per side state where an arc has several and CCS data checked against ngspice, the reader and writer of Liberty files, the Yosys mapping check, the nets, the ngspice reference runs of every driver with every net, the coupled groups from the kits' extraction rules with their ngspice reference of quiet and switching aggressors, the net models (node moments, the two-pole AWE fit and the pi model), the moment metrics against ngspice, OpenSTA beside the reference under five delay calculators and a three-stage path per kit written by OpenSTA's write_path_spice, the stage model (Thevenin driver with the tail resistance of the CCS tables, Ceff over OpenSTA's charge window and the two-step response) with its check on held-out nets at every corner and its receiver model against the physical reference, and the data set of CSV files and reference SDF that `make data` writes. The stage model is claimed per corner, driver, input pin and output edge, and every arc and edge is claimed and gated except those listed in `signoff/pending` with their worst errors. The rest of the specification stands in `signoff/pending`, one row per part, with its reason.
 
 ## Nets
 
 The nets in `tests/cases/KIT/` are RC ladders and branched trees, one SPEF file per net with a Verilog wrapper, made by `python -m kozeff nets --kit KIT` with a fixed seed per net (tuning seeds from 1000, held-out seeds from 2000). Their resistance and capacitance come from wire widths and lengths on the kit's routing layers (sky130 met1 and met2, sg13g2 Metal2 and Metal3), with each layer's sheet resistance, area capacitance and edge capacitance read from the kit's technology LEF. The resistive local layer (sky130 li1) appears only in stubs of 0.5 to 2 um, except in the beyond family, which lies past the gated range on purpose. The beyond family is a split of its own in `tests/cases/KIT/beyond`. Near-end-dominant members are 40 to 300 um long with light loads, and far-end-dominant members are 0.5 to 1.5 mm (sky130) or 0.5 to 2 mm (sg13g2) with three to six receivers at the far end. `doc/nets.rst` gives the layers, lengths, ratios of wire resistance to driver Rd and the gated range.
+
+The coupled groups in `tests/cases/KIT/coupled/` are a victim net and one or two aggressor nets beside it on one routing layer, at the layer's minimum width and one, two or four times its minimum spacing, over 100 to 1000 um, one group per SPEF file with a `*D_NET` per net and the coupling capacitors between them, made by `python -m kozeff groups --kit KIT` (tuning seeds from 3000, held-out seeds from 4000). Their coupling and ground capacitance per micrometre come from the OpenRCX extraction rules of the flow's platforms (`$FLOW_HOME/platforms/sky130hd/rcx_patterns.rules` and `$FLOW_HOME/platforms/ihp-sg13g2/IHP_rcx_patterns.rules`, `FLOW_HOME` defaulting to `/opt/orfs/flow`), read at run time. `python -m kozeff crosstalk --kit KIT` runs them in ngspice with the aggressors quiet or switching. `doc/nets.rst` gives the rule and the figures, and `doc/method.rst` the reference.
 
 ## Data set
 
@@ -149,7 +151,7 @@ On a fresh machine two commands do the work:
 | command | what it does |
 |---|---|
 | `make data` | the main job: installs the Python packages, characterises the driver libraries of both kits at every corner, runs every step below at every corner from the cache where it can, and writes the data set under `build/data/KIT/CORNER/` |
-| `make check` | the test command, as CI runs it: the libraries of both kits at every corner built from the committed characterisation plans, with the check of their CCS data, the unit tests, Yosys mapping onto each library, OpenSTA reading every net, the reference runs and the stage check at every corner (every driver on every held-out net at the first corner, the fixed sample below at the later ones), and at the first corner the stage histograms and the shipped-table comparison, OpenSTA beside the held-out reference, the three-stage paths, the moment metrics of the held-out nets and the data set of that gate sample with its SDF read by OpenSTA, then `signoff run` on both kit configurations (every corner), the open items, and last a comparison of git's status before and after the run, which fails if any step changed a tracked file |
+| `make check` | the test command, as CI runs it: the libraries of both kits at every corner built from the committed characterisation plans, with the check of their CCS data, the unit tests, Yosys mapping onto each library, OpenSTA reading every net and coupled group, the reference runs and the stage check at every corner (every driver on every held-out net at the first corner, the fixed sample below at the later ones), and at the first corner the stage histograms and the shipped-table comparison, OpenSTA beside the held-out reference, the three-stage paths, the moment metrics of the held-out nets, the data set of that gate sample with its SDF read by OpenSTA and the reference of the held-out coupled groups, then `signoff run` on both kit configurations (every corner), the open items, and last a comparison of git's status before and after the run, which fails if any step changed a tracked file |
 
 The steps of `make data` can also be run alone:
 
@@ -159,7 +161,7 @@ The steps of `make data` can also be run alone:
 | `make plan` | refines every table of both kits at every corner from the starting grid and writes the characterisation plans under `plans/KIT/CORNER.csv` (generated files, committed) |
 | `make signoff` | `make libraries`, then `signoff run` on both kit configurations |
 | `make test` | the unit tests, in one pytest process per worker |
-| `make reference` | every driver with every committed net in ngspice, with pin-capacitance and with transistor receivers, into `build/reference/KIT/CORNER/reference.csv` |
+| `make reference` | every driver with every committed net in ngspice, with pin-capacitance and with transistor receivers, into `build/reference/KIT/CORNER/reference.csv`, and every driver as the victim of every coupled group with the aggressors quiet and switching, and the skew sweep of the held-out groups, into `build/reference/KIT/CORNER/coupled.csv` |
 | `make stage` | the stage model of every reference row with kozeff's and with the kit's shipped tables, into `build/stage/KIT/CORNER/`, with error histograms and the summaries in the manual |
 | `make metrics` | Elmore, D2M, one-pole, S2M and scaled S2M of every sink against ngspice on the bare nets, into `build/metrics/KIT/CORNER/metrics.csv`, with histograms |
 | `make opensta` | OpenSTA's values of every reference row under four delay calculators, into `build/sta/KIT/CORNER/opensta.csv`, and the three-stage path of each kit |
@@ -171,8 +173,11 @@ The make targets call the command line, `python -m kozeff COMMAND` (in `build/ve
 | `library` | characterises the kit's drivers at one corner and writes the Liberty library, and with `--doc` the corner's centre table in `doc` |
 | `nets` | generates the kit's nets as SPEF with Verilog wrappers in `tests/cases`, and with `--doc` their summary in `doc` |
 | `read-nets` | has OpenSTA read every net with every driver, its wrapper and the library |
+| `groups` | generates the kit's coupled groups as SPEF with Verilog wrappers in `tests/cases/KIT/coupled`, and with `--doc` their tables in `doc` |
+| `read-groups` | has OpenSTA read every coupled group with its wrapper and the library, with the coupling grounded and kept |
 | `poles` | writes the AWE poles of every sink of every committed net to `doc/awe_poles.csv` |
 | `reference` | runs every driver with the committed nets in ngspice |
+| `crosstalk` | runs every driver as the victim of the committed coupled groups in ngspice, aggressors quiet and switching, with the skew sweep |
 | `stage` | models every reference row and gates the held-out nets |
 | `stage-row` | the stage check of one driver, arc, edge and slew on one net (the faults' command) |
 | `histograms` | draws the error histograms of the stage table per kit and per driver |
@@ -187,7 +192,7 @@ The make targets call the command line, `python -m kozeff COMMAND` (in `build/ve
 
 `python -m kozeff --help` lists them, and `python -m kozeff COMMAND --help` gives each command's options. The tables that the manual includes are written only under `--doc`, which make passes at the first corner of each kit and `make check` never passes. The `poles` and `sample` commands write into `doc` whenever they run, and CI runs neither.
 
-`.ci/run` installs the Debian packages that these need and then runs `make check`. CI must end within 60 minutes on a machine of two cores, so it does not refine the libraries. A build from the plan (`python -m kozeff library --from-plan`) simulates every index point of the committed plan and the centres of the grid cells whose row and column indices sum to a multiple of three, checks those centres against the interpolation budget and adds no point. It writes the same library as a refined build from the same plan (`tests/test_plan.py` holds one cell to that). At the later corners CI runs the reference and the held-out stage check only for the drivers named in the kit table (`ci_cells` in `src/kozeff/kits.py`, with the reason for each: the strongest buffer and the drivers with arcs listed at that corner), on the held-out net of lowest seed of each family and dominance. `make data` and `make signoff` add every driver and net at every corner and the refinement of every table. Nothing that CI runs is chosen by the commit. Set `WORKERS=N` to choose the number of ngspice sessions per kit, and of the processes in which the stage step models its rows; the default is the number of cores that the build may use. Every build prints its ngspice CPU seconds, from which the time on two cores is judged.
+`.ci/run` installs the Debian packages that these need and then runs `make check`. CI must end within 60 minutes on a machine of two cores, so it does not refine the libraries. A build from the plan (`python -m kozeff library --from-plan`) simulates every index point of the committed plan and the centres of the grid cells whose row and column indices sum to a multiple of three, checks those centres against the interpolation budget and adds no point. It writes the same library as a refined build from the same plan (`tests/test_plan.py` holds one cell to that). At the later corners CI runs the reference and the held-out stage check only for the drivers named in the kit table (`ci_cells` in `src/kozeff/kits.py`, with the reason for each: the strongest buffer and the drivers with arcs listed at that corner), on the held-out net of lowest seed of each family and dominance. The held-out coupled groups run at the first corner without the skew sweep, with the victim drivers that the kit table names (`ci_victims` of its `coupling`, with the reason for each). `make data` and `make signoff` add every driver and net at every corner and the refinement of every table. Nothing that CI runs is chosen by the commit. Set `WORKERS=N` to choose the number of ngspice sessions per kit, and of the processes in which the stage step models its rows; the default is the number of cores that the build may use. Every build prints its ngspice CPU seconds, from which the time on two cores is judged.
 
 ## Sign-off
 
@@ -210,10 +215,12 @@ The limits files `signoff/sky130.limits.toml`, `signoff/sg13g2.limits.toml` and 
 | `src/kozeff/pending.py` | the open-items list, which CI prints |
 | `src/kozeff/nets.py` | ladder and tree generator, wire R and C from the technology LEF, Verilog wrappers |
 | `src/kozeff/spef.py` | SPEF writer and reader, RC tree |
+| `src/kozeff/coupled.py` | coupled groups: the extraction rules' tables, the generator, the group's SPEF writer and reader, Verilog wrappers and OpenSTA's read check |
 | `src/kozeff/moments.py` | G and C of a net and the moment recursion, on floats or exact rationals |
 | `src/kozeff/awe.py` | two-pole fit from four moments, one-pole fallback, step and ramp responses |
 | `src/kozeff/pimodel.py` | admittance moments and the pi model, solved with sympy |
 | `src/kozeff/reference.py` | reference decks of driver and net pairs, batches, measurements and the receiver share |
+| `src/kozeff/crosstalk.py` | reference decks of coupled groups with quiet and switching aggressors, their batches, the skew sweep and the delay change against the quiet run |
 | `src/kozeff/ceff.py` | Thevenin driver from the tables, Ceff iteration, pi-load and second-step responses |
 | `src/kozeff/stage.py` | the stage model of reference rows, its errors, the held-out check and the linear-part comparison |
 | `src/kozeff/metrics.py` | moment metrics with their ramp extension, and their runs on the bare nets |
