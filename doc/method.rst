@@ -156,7 +156,7 @@ The aggressor drivers are a strong and a weak driver of the kit, each switching 
      - sg13g2_buf_16
      - sg13g2_nor2_1 (A, with B at 0)
 
-The strong drivers are the kits' strongest buffers, whose fast edges move a victim most, and whose holds (180 to 470 ohm on sky130 and 130 to 180 ohm on sg13g2, by the slew tables at 80 ps and 100 ps) come closest to ground. The weak drivers hold their rail through 1.2 kohm (sky130_fd_sc_hd__clkinv_4, both edges) and 2.1 to 5.8 kohm (sg13g2_nor2_1, falling and rising). On sky130, sky130_fd_sc_hd__a21oi_2 would hold a rising output through 7.5 kohm (two p-channel devices in series from A1). Every run's window covers the slowest driver of its batch, and with it the window of every run grew three to four times: five runs of sky130_heldout_coupled_4006 with the clkinv_4 victim took 41.4 s of ngspice CPU against 12.3 s with sky130_fd_sc_hd__clkinv_4 as the weak aggressor. sky130_fd_sc_hd__clkinv_4 is still three to seven times weaker than sky130_fd_sc_hd__buf_16, and sg13g2_nor2_1 keeps a weak driver with unequal edges in the set.
+The strong drivers are the kits' strongest buffers, whose fast edges move a victim most, and whose holds (180 to 470 ohm on sky130 and 130 to 180 ohm on sg13g2, from the load slope of the slew tables at an input slew of 80 ps and loads of 100 to 250 fF) come closest to ground. The weak drivers hold their rail through 1.2 kohm (sky130_fd_sc_hd__clkinv_4, both edges) and 2.1 to 5.8 kohm (sg13g2_nor2_1, falling and rising). On sky130, sky130_fd_sc_hd__a21oi_2 would hold a rising output through 7.5 kohm (two p-channel devices in series from A1). Every run's window covers the slowest driver of its batch, and with it the window of every run grew three to four times: five runs of sky130_heldout_coupled_4006 with the clkinv_4 victim took 41.4 s of ngspice CPU against 12.3 s with sky130_fd_sc_hd__clkinv_4 as the weak aggressor. sky130_fd_sc_hd__clkinv_4 is still three to seven times weaker than sky130_fd_sc_hd__buf_16, and sg13g2_nor2_1 keeps a weak driver with unequal edges in the set.
 
 Every group runs every arc, side state and edge of the victim driver at the kit's middle input slew (80 ps on sky130, 100 ps on sg13g2), with the aggressors quiet, and switching the same way and the opposite way at the kit's fastest and slowest input slews (20 and 320 ps on sky130, 25 and 400 ps on sg13g2). Delay and slew are measured at the victim's driver output and at every victim sink, with the thresholds of every other run, as the first crossing of each level. A run fails by pair and node unless every victim node starts within 2% of one rail and ends within 2% of the other, and unless every aggressor's driver output starts and ends at the rails that its setting gives it. Every row of ``coupled.csv`` carries the coupling share of the victim's capacitance (its coupling over its ground, coupling and receiver pin capacitance for the row's edge) and the delay change against the quiet run of the same pair, victim condition and node.
 
