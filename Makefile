@@ -48,6 +48,7 @@ $(PLANS): plan-%: venv
 
 $(LIBRARIES): library-%: venv
 	$(RUN) -m kozeff library --kit $(kit) --corner $(corner) $(doc) $(WORKER_FLAG)
+	$(RUN) -m kozeff ccs --kit $(kit) --corner $(corner) $(WORKER_FLAG)
 
 # regenerates the committed nets in tests/cases and their summary in doc; their R and C do not depend on the
 # libraries, only the Rd of nets.csv and of the summary does, which comes from the first corner's
@@ -69,8 +70,9 @@ read-groups: $(addprefix library-,$(FIRST_CORNERS))
 	$(RUN) -m kozeff read-groups --kit sky130
 	$(RUN) -m kozeff read-groups --kit sg13g2
 
-# every driver with every committed net, both kinds of sink, and with every coupled group, aggressors quiet and
-# switching, with the skew sweep of the held-out groups; writes the receiver share and the delay change into doc
+# every driver with every committed net, both kinds of sink, with every RLC line and its twin, and with every
+# coupled group, aggressors quiet and switching, with the skew sweep of the held-out groups; writes the receiver
+# share, the inductance share and the delay change into doc
 reference: $(REFERENCES)
 
 $(REFERENCES): reference-%: library-%

@@ -204,6 +204,48 @@ sg13g2:
 
 .. include:: receivers_sg13g2.rst
 
+RLC lines
+---------
+
+``python -m kozeff reference --kit KIT --splits rlc_tuning rlc_heldout --doc --workers 3`` simulated every driver of each kit with every RLC line and its twin at the first corner, with pin-capacitance sinks, both edges of every arc and state and the kit's three input slews, on the sources of the commit that added the RLC family, on this eight-core machine. The sky130 held-out lines had been simulated by an earlier run of the same sources and came from the result cache. The CPU seconds below add both runs. No batch failed and every run converged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - pairs (lines and twins by drivers)
+     - batches
+     - runs
+     - rows with their twin's
+     - rejected time points
+     - ngspice CPU seconds
+   * - sky130
+     - 128
+     - 48
+     - 576
+     - 2304
+     - 0
+     - 2989.9 (1471.1 held-out, 1518.8 tuning)
+   * - sg13g2
+     - 128
+     - 52
+     - 780
+     - 2880
+     - 0
+     - 2144.6
+
+The RLC classes hold the step to a quarter of their shortest time of flight (see :doc:`method`), so their runs take far more time points than those of the RC nets. Most of the time goes to the weak arcs with long windows, sky130_fd_sc_hd__a21oi_2 from A2 (a slew slope of 7.5 kohm, windows of up to 36 ns) and the six states of sg13g2_mux2_1.
+
+The inductance share of a row is its delay or slew with inductors over that of the twin without them. On sky130, whose lines have 0.05 to 0.23 nH/mm, inductance moves no delay by more than 0.16% and no slew by more than 1.82% (the driver-output slew of sky130_fd_sc_hd__buf_16 on sky130_rlc_tuning_5001, met5, 1.6 um by 3 mm, at 320 ps, falling), and the sink slews of the same pair by up to -1.54%. On sg13g2, whose TopMetal2 lines have 0.25 to 0.50 nH/mm, the strongest buffer sg13g2_buf_16 reaches -3.06% to +2.99% in delay and -5.67% to +9.68% in slew, all on the two lines of 3 mm on TopMetal2 (sg13g2_rlc_tuning_5001 and sg13g2_rlc_heldout_6006). Every other sg13g2 driver stays within 0.5%. On those sg13g2_buf_16 rows the output rises in steps of the line's round trip, and the ten-times smaller step moved one driver-output slew by 1.9% (see :doc:`method`), so shares of that size there carry the reference's own step error. The CI sample, every held-out line and its twin under the kit's strongest buffer, took 172.6 ngspice CPU seconds on sky130 and 13.6 on sg13g2 in a run with two workers and no result cache.
+
+sky130:
+
+.. include:: inductance_sky130.rst
+
+sg13g2:
+
+.. include:: inductance_sg13g2.rst
+
 Stage model
 -----------
 
@@ -361,7 +403,7 @@ The two-pole part of the error is small against the rest. On ``linear_net`` of e
 
 On the beyond nets every sky130 driver misses on every net, by up to +90.43% in delay (sky130_fd_sc_hd__a21oi_2 from B1 falling at 20 ps on sky130_beyond_1901). On sg13g2 only sg13g2_buf_4 misses, with driver-output slews from -18.44% to -19.58%, while sg13g2_mux2_1 and sg13g2_nor2_1 stay within the bound (worst +4.77%, sg13g2_nor2_1 on sg13g2_beyond_1901). Each beyond net stands in ``signoff/pending`` with the errors of the drivers that miss on it.
 
-Against the physical reference, with the receivers' transistors, the model's delays with pin capacitances at the sinks are up to 11.75% too long on the held-out nets of sky130 and 8.74% on those of sg13g2. The receiver model (see :doc:`method`) brings the worst delay down to +3.93% and +3.25%, and what still misses is slew. The worst errors by share of the bound over the held-out physical rows of each driver, which cover all 504 and 648 held-out groups:
+Against the physical reference, with the receivers' transistors, the model's delays with pin capacitances at the sinks are up to 11.75% too long on the held-out nets of sky130 and 8.74% on those of sg13g2. The receiver model of that run, which took its delays and slews from two whole runs with ``receiver_capacitance1`` and ``receiver_capacitance2`` at every sink, brings the worst delay down to +3.93% and +3.25%, and what still misses is slew. The windows in time order replace it, and their figures at every corner are in :doc:`method` (Receiver model). The worst errors by share of the bound over the held-out physical rows of each driver, which cover all 504 and 648 held-out groups:
 
 .. list-table::
    :header-rows: 1
@@ -402,7 +444,7 @@ Against the physical reference, with the receivers' transistors, the model's del
      - U4:A, sg13g2_heldout_tree_near_2009, B fall A=0, 25 ps
      - no
 
-The five drivers that miss stand in ``kozeff:stage-model:real-receivers`` with these figures, which the stage check holds to this run's when the physical rows cover every held-out group. The receiver loads bring the slew errors of sg13g2_mux2_1 and sg13g2_nor2_1 down from +7.10% and +10.22% with pin capacitances. The driver-output slews of sky130_fd_sc_hd__buf_8 and sky130_fd_sc_hd__clkinv_4 miss by about as much with pin capacitances (-13.10% and -7.37%) as with receiver loads. sky130_fd_sc_hd__a21oi_2 is within the bound in slew with pin capacitances (worst +4.05%) but misses by up to -5.31% with receiver loads. The rows of the tables below give the medians and worst errors per driver and node, and ``python -m kozeff histograms --kit KIT`` draws the receiver model's errors per kit and per driver (``histogram_receivers_KIT.png``).
+The five drivers that miss stood in ``kozeff:stage-model:real-receivers`` with these figures until the windows were taken in time order. The receiver loads bring the slew errors of sg13g2_mux2_1 and sg13g2_nor2_1 down from +7.10% and +10.22% with pin capacitances. The driver-output slews of sky130_fd_sc_hd__buf_8 and sky130_fd_sc_hd__clkinv_4 miss by about as much with pin capacitances (-13.10% and -7.37%) as with receiver loads. sky130_fd_sc_hd__a21oi_2 is within the bound in slew with pin capacitances (worst +4.05%) but misses by up to -5.31% with receiver loads. The rows of the tables below give the medians and worst errors per driver and node, and ``python -m kozeff histograms --kit KIT`` draws the receiver model's errors per kit and per driver (``histogram_receivers_KIT.png``).
 
 sky130, every split:
 
@@ -411,6 +453,42 @@ sky130, every split:
 sg13g2, every split:
 
 .. include:: stage_sg13g2.rst
+
+The strongest buffers
+---------------------
+
+sky130_fd_sc_hd__buf_16 and sg13g2_buf_16 joined the libraries of every corner, each refined from the starting grid by ``make plan`` (12 by 10 points at tt_025C_1v80 and typ_1p20V_25C, 518 and 478 runs). ``signoff run`` on the libraries with both buffers passed every item of each at every corner: per kit 6 logic, 9 liberty and 27 arcs items of the buffer, and the kit medians became 9.31%, 19.37% and 10.22% on sky130 (tt, ss, ff) and 3.95%, 3.51% and 4.44% on sg13g2 (typ, slow, fast). Those signoff runs were made in a work tree beside the repository, where the lock check does not apply. Yosys still maps the test design onto both libraries.
+
+Every RC net of the kit is paired with the buffer in the reference (both kinds of sink), and the stage check covers it at every corner. The figures below come from ``python -m kozeff reference --kit KIT --corner CORNER`` (every net, both kinds of sink) and ``python -m kozeff stage --kit KIT --corner CORNER --shipped`` on that table, for each kit and corner. The buffer keeps the tail resistance of the CCS tables, as every driver does. Its delays are within the bound except sky130's output rise at tt_025C_1v80 and ff_n40C_1v95, and every driver-output slew is too fast, the sign and size of sky130_fd_sc_hd__buf_8's output fall. Both output edges of both buffers stand in ``signoff/pending`` at every corner with these worst held-out errors (36 groups each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit and corner
+     - output fall, delay / slew
+     - output rise, delay / slew
+   * - sky130 tt_025C_1v80
+     - +2.67% / -22.88%
+     - +6.08% / -6.54%
+   * - sky130 ss_100C_1v60
+     - +1.61% / -24.39%
+     - +4.81% / -5.33%
+   * - sky130 ff_n40C_1v95
+     - +2.75% / -19.77%
+     - +7.20% / -5.67%
+   * - sg13g2 typ_1p20V_25C
+     - +2.44% / -15.58%
+     - +3.61% / -21.15%
+   * - sg13g2 slow_1p08V_125C
+     - +2.16% / -18.03%
+     - +3.33% / -15.42%
+   * - sg13g2 fast_1p32V_m40C
+     - +3.24% / -10.41%
+     - +4.06% / -12.64%
+
+On the same held-out rows at the first corner (``python -m kozeff opensta --kit KIT --splits heldout --all-calculators``), OpenSTA's dmp_ceff_elmore gives the buffers' driver delay a worst of +6.84% (sky130) and +3.83% (sg13g2) and driver slews of -21.69% and -28.80%, and ccs_ceff a worst delay of +24.71% and +17.78% and slews of -30.32% and -21.74%. ccs_ceff fell back to dmp_ceff_elmore on 6 of the 72 sky130 rows, those whose C2 is 0.092 fF.
+
+The current-limit study of :doc:`method` found no driver model that removes these misses on the tuning nets without moving a claimed arc past the bound, so the listed arcs of sky130_fd_sc_hd__buf_8, sky130_fd_sc_hd__clkinv_4 and sg13g2_buf_4 stand as before, and the full held-out gate at every corner gave the same rows and errors as the CI run of a6525c4.
 
 Planted faults
 --------------
@@ -631,6 +709,8 @@ The data set
 OpenSTA read every SDF file with no message, and the 84 probes of each kit (one per pair) gave annotated arrivals within 0.1 ps of the table. The step took 11.7 s on sky130 and 8.4 s on sg13g2. Of the stage rows, 4368 (sky130) and 6048 (sg13g2) carry kozeff's delay, slew and errors. The others name their row of ``signoff/pending`` in ``pending_row``: 369 rows of sky130_fd_sc_hd__buf_8 A with the output falling, and the rows of the beyond nets (429 on sky130, 594 on sg13g2). Every stage row carries the physical reference and the receiver model's values. With the receivers' pin capacitances on the nets, 9 of the 95 sinks of sky130 and 5 of sg13g2 have a one-pole fit in ``moments.csv``, each for a pole in the right half plane. The provenance line names commit 540f87a "with uncommitted changes", because the ``--doc`` steps had rewritten the manual's generated tables in the clone before the data step ran.
 
 At the commit that added the data set, ``make data WORKERS=6`` in a fresh clone with an empty result cache took 20 minutes 7 seconds of wall time and 3610 CPU seconds for the first corner of both kits. A second ``make data`` in the same clone took every run of the library, reference and metrics steps from the cache and wrote all 1354 CSV and SDF files with the same bytes (``sha256sum`` before and after). The linear-part runs of the stage check are cached since the next commit, and a repeat there simulated none of its 16 974 runs and again wrote the same bytes.
+
+``make data WORKERS=8`` ran end to end, every corner of both kits, in a fresh clone of commit 7ea5102 with an empty result cache. It took 1 hour 56 minutes 39 seconds of wall time and 16,577 CPU seconds (15,761 user and 816 system, from ``/usr/bin/time``), of which the steps printed 12,376 s of ngspice CPU. It ended with exit status 0 and wrote the data set of all six kit-corners. The run was not alone on the machine. For its first 75 minutes it was pinned to six of the eight cores, while the two-core CI run under CI time used the other two, and throughout it shared the cores with other reference and library runs, with a load average between 13 and 32, so the wall time is longer than on an idle machine. The stage step of sky130 at tt_025C_1v80 in that run modelled its 2352 rows with kozeff's library (1176 gate groups and 1176 physical groups with receiver loads) in 151.6 s on eight workers with 285.5 CPU seconds (8.24 rows per CPU second), and the 1176 rows with the shipped tables in 48.1 s with 78.2 CPU seconds.
 
 Slow and fast corners
 ---------------------

@@ -32,11 +32,26 @@ def ci_commands():
     found = re.findall(r"\$python -m kozeff (.+)$", text, re.M)
     for target in re.findall(r"\bmake --no-print-directory (\S+)", text):
         found += make_recipe(target)
+    # a shell variable takes each value the script assigns it; $sample is the kit table's CI sample of the
+    # corner, as python -m kozeff.kits KIT CORNER prints it
+    assigned = {}
+    for variable, value in re.findall(r"^\s*(?:\[.*\]\s*\|\|\s*)?(\w+)=(\w+)\s*$", text, re.M):
+        assigned.setdefault(variable, set()).add(value)
     commands = []
     for line in found:
         for name in KITS:
-            for corner in kits.kit(name).corners:
-                commands.append(shlex.split(line.replace("$kit", name).replace("$corner", corner.name)))
+            kit = kits.kit(name)
+            for corner in kit.corners:
+                values = {"kit": [name], "corner": [corner.name],
+                          "sample": [" ".join(kit.ci_sample(corner))]}
+                variants = [line]
+                for variable in sorted(set(re.findall(r"\$(\w+)", line))):
+                    choices = values.get(variable) or sorted(assigned.get(variable, ()))
+                    if not choices:
+                        pytest.fail(f"scripts/check.sh assigns no value to ${variable} of: {line}")
+                    variants = [variant.replace(f"${variable}", choice) for variant in variants
+                                for choice in choices]
+                commands += [shlex.split(variant) for variant in variants]
     return commands
 
 
@@ -216,8 +231,9 @@ def test_nets_write_their_summary_only_under_doc(moved_root, monkeypatch):
 
     monkeypatch.setattr(nets, "plan", plan)
     assert cli.main(["nets", "--kit", kit.name, "--doc"]) == 0
-    assert files_under(moved_root / "doc") == ["nets_sky130.rst"]
-    assert (moved_root / "doc" / "nets_sky130.rst").read_text() == (ROOT / "doc" / "nets_sky130.rst").read_text()
+    assert files_under(moved_root / "doc") == ["nets_rlc_sky130.rst", "nets_sky130.rst"]
+    for name in ("nets_sky130.rst", "nets_rlc_sky130.rst"):
+        assert (moved_root / "doc" / name).read_text() == (ROOT / "doc" / name).read_text()
 
 
 def test_a_centre_table_of_some_cells_is_refused(moved_root, no_simulation, capsys):

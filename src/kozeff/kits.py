@@ -63,6 +63,12 @@ class Kit:
     local_layer: str = ""
     beyond_layer: str = ""
     lengths: dict = field(default_factory=dict)
+    # the RLC family's layers, each with the layer below it that carries the return current
+    rlc_layers: tuple = ()
+    # heights and thicknesses of the layers: the technology LEF where it gives them, else this file, whose
+    # layer names stack_names maps
+    stack: str = ""
+    stack_names: dict = field(default_factory=dict)
     receivers: tuple = ()
     reference_slews: tuple = ()
     stage_loads: tuple = ()
@@ -71,10 +77,20 @@ class Kit:
     fault_nets: tuple = ()
     ci_cells: dict = field(default_factory=dict)
     coupling: Coupling = None
+    # the drivers of the held-out RLC lines in CI's first-corner sample, with the reason for each
+    ci_rlc_cells: dict = field(default_factory=dict)
 
     @property
     def ci_tuning_nets(self):
         return {self.linear_net, *self.fault_nets}
+
+    def ci_rlc_sample(self):
+        """The drivers that CI runs on the held-out RLC lines at the first corner."""
+        chosen = tuple(self.ci_rlc_cells)
+        unknown = [name for name in chosen if name not in {driver.name for driver in self.drivers if not driver.extra}]
+        if unknown or not chosen:
+            raise KitError(f"the RLC sample of {self.name} names no stage driver or unknown ones: {unknown}")
+        return tuple(driver.name for driver in self.drivers if driver.name in chosen)
 
     def ci_sample(self, corner):
         """The drivers whose reference runs and held-out stage check CI makes at a corner: every driver at the
@@ -192,6 +208,9 @@ SKY130 = Kit(
     local_layer="li1",
     beyond_layer="li1",
     lengths={"near": (40.0, 300.0), "far": (500.0, 1500.0), "beyond": (300.0, 1000.0)},
+    rlc_layers=(("met4", "met3"), ("met5", "met4")),
+    stack="{root}/sky130A/libs.tech/magic/sky130A.tech",
+    stack_names={"met3": "allm3", "met4": "allm4", "met5": "allm5"},
     receivers=(("sky130_fd_sc_hd__clkinv_4", "A"), ("sky130_fd_sc_hd__buf_8", "A"),
                ("sky130_fd_sc_hd__a21oi_2", "A1"), ("sky130_fd_sc_hd__a21oi_2", "B1")),
     reference_slews=(20e-12, 80e-12, 320e-12),
@@ -200,12 +219,13 @@ SKY130 = Kit(
     linear_net="sky130_tuning_ladder_far_1010",
     fault_nets=("sky130_tuning_ladder_far_1010", "sky130_tuning_ladder_far_1002", "sky130_tuning_tree_far_1003"),
     ci_cells={
-        "ss_100C_1v60": {"sky130_fd_sc_hd__buf_16": "the strongest buffer",
+        "ss_100C_1v60": {"sky130_fd_sc_hd__buf_16": "the strongest buffer, with both output edges listed",
                          "sky130_fd_sc_hd__buf_8": "its A fall is listed at this corner"},
-        "ff_n40C_1v95": {"sky130_fd_sc_hd__buf_16": "the strongest buffer",
+        "ff_n40C_1v95": {"sky130_fd_sc_hd__buf_16": "the strongest buffer, with both output edges listed",
                          "sky130_fd_sc_hd__buf_8": "its A fall is listed at this corner",
                          "sky130_fd_sc_hd__clkinv_4": "its A fall and A rise are listed at this corner"},
     },
+    ci_rlc_cells={"sky130_fd_sc_hd__buf_16": "the strongest buffer, whose fast edges show the inductance most"},
     coupling=Coupling("{flow}/platforms/sky130hd/rcx_patterns.rules", {"li1": 1, "met1": 2, "met2": 3},
                       strong="sky130_fd_sc_hd__buf_16", weak="sky130_fd_sc_hd__clkinv_4",
                       ci_victims={"sky130_fd_sc_hd__clkinv_4": "one arc, and the victim of design review R25"}),
@@ -246,6 +266,7 @@ SG13G2 = Kit(
     local_layer="Metal1",
     beyond_layer="Metal1",
     lengths={"near": (40.0, 300.0), "far": (500.0, 2000.0), "beyond": (3000.0, 5000.0)},
+    rlc_layers=(("TopMetal1", "Metal5"), ("TopMetal2", "TopMetal1")),
     receivers=(("sg13g2_inv_1", "A"), ("sg13g2_nor2_1", "A"), ("sg13g2_buf_4", "A"), ("sg13g2_mux2_1", "S")),
     reference_slews=(25e-12, 100e-12, 400e-12),
     stage_loads=(4.5e-15, 225e-15),
@@ -253,10 +274,11 @@ SG13G2 = Kit(
     linear_net="sg13g2_tuning_ladder_far_1010",
     fault_nets=("sg13g2_tuning_ladder_far_1006", "sg13g2_tuning_tree_far_1003", "sg13g2_tuning_ladder_near_1004"),
     ci_cells={
-        "slow_1p08V_125C": {"sg13g2_buf_16": "the strongest buffer"},
-        "fast_1p32V_m40C": {"sg13g2_buf_16": "the strongest buffer",
+        "slow_1p08V_125C": {"sg13g2_buf_16": "the strongest buffer, with both output edges listed"},
+        "fast_1p32V_m40C": {"sg13g2_buf_16": "the strongest buffer, with both output edges listed",
                             "sg13g2_buf_4": "its A fall is listed at this corner"},
     },
+    ci_rlc_cells={"sg13g2_buf_16": "the strongest buffer, whose fast edges show the inductance most"},
     coupling=Coupling("{flow}/platforms/ihp-sg13g2/IHP_rcx_patterns.rules", {"Metal1": 1, "Metal2": 2, "Metal3": 3},
                       strong="sg13g2_buf_16", weak="sg13g2_nor2_1",
                       ci_victims={"sg13g2_buf_4": "one arc; sg13g2_nor2_1 doubles the runs and the ngspice time"}),

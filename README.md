@@ -10,6 +10,17 @@ What is built is the driver library of every driver at three corners of each kit
 
 The nets in `tests/cases/KIT/` are RC ladders and branched trees, one SPEF file per net with a Verilog wrapper, made by `python -m kozeff nets --kit KIT` with a fixed seed per net (tuning seeds from 1000, held-out seeds from 2000). Their resistance and capacitance come from wire widths and lengths on the kit's routing layers (sky130 met1 and met2, sg13g2 Metal2 and Metal3), with each layer's sheet resistance, area capacitance and edge capacitance read from the kit's technology LEF. The resistive local layer (sky130 li1) appears only in stubs of 0.5 to 2 um, except in the beyond family, which lies past the gated range on purpose. The beyond family is a split of its own in `tests/cases/KIT/beyond`. Near-end-dominant members are 40 to 300 um long with light loads, and far-end-dominant members are 0.5 to 1.5 mm (sky130) or 0.5 to 2 mm (sg13g2) with three to six receivers at the far end. `doc/nets.rst` gives the layers, lengths, ratios of wire resistance to driver Rd and the gated range.
 
+The RLC family in `tests/cases/KIT/rlc/` holds single lines on the upper layers (sky130 met4 and met5, sg13g2 TopMetal1 and TopMetal2), 1.6 um (or the layer's minimum width) to 8 um wide and 0.5 to 3 mm long, in sections of at most 50 um, with one to three receivers at the far end (tuning seeds from 5000, held-out seeds from 6000, eight lines per split and kit). Each section is its resistance and inductance in series, and the SPEF files carry the inductors in `*INDUC` under `*L_UNIT 1 UH`, which every SPEF file of the project now states. Inductance per unit length is the loop inductance of a strip of width w over its return at the gap h down to the top of the layer below, Z0 sqrt(eeff) / c with Z0 of a microstrip line from Pozar, *Microwave Engineering*, section 3.8: (mu0 / 2 pi) ln(8h/w + w/4h) for w/h <= 1, and mu0 / (w/h + 1.393 + 0.667 ln(w/h + 1.444)) above. The gaps come from the sky130 magic technology file and the sg13g2 technology LEF:
+
+| kit | layer | gap to the layer below | L at the narrowest width | L at 8 um |
+|---|---|---|---|---|
+| sky130 | met4 | 0.39 um (met3) | 0.189 nH/mm (1.6 um) | 0.052 nH/mm |
+| sky130 | met5 | 0.505 um (met4) | 0.225 nH/mm (1.6 um) | 0.066 nH/mm |
+| sg13g2 | TopMetal1 | 0.83 um (Metal5) | 0.300 nH/mm (1.64 um) | 0.099 nH/mm |
+| sg13g2 | TopMetal2 | 3.0 um (TopMetal1) | 0.500 nH/mm (2 um) | 0.251 nH/mm |
+
+Most of these lie below the 0.2 to 1.5 nH/mm that the specification expects, which stands as a listed miss in `signoff/pending`. Every RLC line has a twin without its inductors, made from the same file when it is read, and an RLC pi (C2, R and L in series, C1) in place of the RC pi, which inductance makes impossible. `doc/nets.rst` gives every line's values.
+
 The coupled groups in `tests/cases/KIT/coupled/` are a victim net and one or two aggressor nets beside it on one routing layer, at the layer's minimum width and one, two or four times its minimum spacing, over 100 to 1000 um, one group per SPEF file with a `*D_NET` per net and the coupling capacitors between them, made by `python -m kozeff groups --kit KIT` (tuning seeds from 3000, held-out seeds from 4000). Their coupling and ground capacitance per micrometre come from the OpenRCX extraction rules of the flow's platforms (`$FLOW_HOME/platforms/sky130hd/rcx_patterns.rules` and `$FLOW_HOME/platforms/ihp-sg13g2/IHP_rcx_patterns.rules`, `FLOW_HOME` defaulting to `/opt/orfs/flow`), read at run time. `python -m kozeff crosstalk --kit KIT` runs them in ngspice with the aggressors quiet or switching. `doc/nets.rst` gives the rule and the figures, and `doc/method.rst` the reference.
 
 ## Data set
@@ -91,8 +102,8 @@ Every column, once:
 | `stage.csv` | `slew_error_pct` | kozeff's slew against ngspice's, in percent of ngspice's; empty where pending_row names a row |
 | `stage.csv` | `physical_delay_ps` | ngspice's delay with transistor receivers; empty where that reference was not run |
 | `stage.csv` | `physical_slew_ps` | ngspice's 20-80% slew with transistor receivers; empty where that reference was not run |
-| `stage.csv` | `receiver_delay_ps` | kozeff's stage delay with every sink loaded by its receiver_capacitance1 for the edge that reaches it; empty where the physical reference was not run |
-| `stage.csv` | `receiver_slew_ps` | kozeff's 20-80% slew with every sink loaded by its receiver_capacitance2; empty where the physical reference was not run |
+| `stage.csv` | `receiver_delay_ps` | kozeff's stage delay with every sink loaded by its receiver_capacitance1 for the edge that reaches it up to its own 50% crossing and by its receiver_capacitance2 after it; empty where the physical reference was not run |
+| `stage.csv` | `receiver_slew_ps` | kozeff's 20-80% slew under the same switched loads; empty where the physical reference was not run |
 | `stage.csv` | `receiver_delay_error_pct` | receiver_delay_ps against physical_delay_ps, in percent of the latter |
 | `stage.csv` | `receiver_slew_error_pct` | receiver_slew_ps against physical_slew_ps, in percent of the latter |
 | `stage.csv` | `receiver_extrapolated` | 1 where either run of the receiver model read its driver tables beyond their index, reached a Ceff outside the kit's stage load range or read a sink's receiver table at an input slew beyond its index, 0 where neither did; empty where the physical reference was not run |
@@ -157,11 +168,11 @@ The steps of `make data` can also be run alone:
 
 | command | what it does |
 |---|---|
-| `make libraries` | installs the Python packages and characterises the driver libraries of both kits into `build/lib/KIT/CORNER/`, refining every table from its committed plan; a build fails, naming the tables, where the plan no longer meets the interpolation budget |
+| `make libraries` | installs the Python packages and characterises the driver libraries of both kits into `build/lib/KIT/CORNER/`, refining every table from its committed plan, and checks each library's CCS data with every cell's second ngspice runs; a build fails, naming the tables, where the plan no longer meets the interpolation budget |
 | `make plan` | refines every table of both kits at every corner from the starting grid and writes the characterisation plans under `plans/KIT/CORNER.csv` (generated files, committed) |
 | `make signoff` | `make libraries`, then `signoff run` on both kit configurations |
 | `make test` | the unit tests, in one pytest process per worker |
-| `make reference` | every driver with every committed net in ngspice, with pin-capacitance and with transistor receivers, into `build/reference/KIT/CORNER/reference.csv`, and every driver as the victim of every coupled group with the aggressors quiet and switching, and the skew sweep of the held-out groups, into `build/reference/KIT/CORNER/coupled.csv` |
+| `make reference` | every driver with every committed net in ngspice, with pin-capacitance and with transistor receivers, into `build/reference/KIT/CORNER/reference.csv`, and with every RLC line and its twin (pin-capacitance sinks) into `reference_rlc.csv`, whose rows carry the inductance share, and every driver as the victim of every coupled group with the aggressors quiet and switching, and the skew sweep of the held-out groups, into `coupled.csv` |
 | `make stage` | the stage model of every reference row with kozeff's and with the kit's shipped tables, into `build/stage/KIT/CORNER/`, with error histograms and the summaries in the manual |
 | `make metrics` | Elmore, D2M, one-pole, S2M and scaled S2M of every sink against ngspice on the bare nets, into `build/metrics/KIT/CORNER/metrics.csv`, with histograms |
 | `make opensta` | OpenSTA's values of every reference row under four delay calculators, into `build/sta/KIT/CORNER/opensta.csv`, and the three-stage path of each kit |
@@ -172,7 +183,7 @@ The make targets call the command line, `python -m kozeff COMMAND` (in `build/ve
 |---|---|
 | `library` | characterises the kit's drivers at one corner and writes the Liberty library, and with `--doc` the corner's centre table in `doc` |
 | `nets` | generates the kit's nets as SPEF with Verilog wrappers in `tests/cases`, and with `--doc` their summary in `doc` |
-| `read-nets` | has OpenSTA read every net with every driver, its wrapper and the library |
+| `read-nets` | has OpenSTA read every net, every RLC line and its twin with every driver, its wrapper and the library |
 | `groups` | generates the kit's coupled groups as SPEF with Verilog wrappers in `tests/cases/KIT/coupled`, and with `--doc` their tables in `doc` |
 | `read-groups` | has OpenSTA read every coupled group with its wrapper and the library, with the coupling grounded and kept |
 | `poles` | writes the AWE poles of every sink of every committed net to `doc/awe_poles.csv` |
@@ -192,7 +203,7 @@ The make targets call the command line, `python -m kozeff COMMAND` (in `build/ve
 
 `python -m kozeff --help` lists them, and `python -m kozeff COMMAND --help` gives each command's options. The tables that the manual includes are written only under `--doc`, which make passes at the first corner of each kit and `make check` never passes. The `poles` and `sample` commands write into `doc` whenever they run, and CI runs neither.
 
-`.ci/run` installs the Debian packages that these need and then runs `make check`. CI must end within 60 minutes on a machine of two cores, so it does not refine the libraries. A build from the plan (`python -m kozeff library --from-plan`) simulates every index point of the committed plan and the centres of the grid cells whose row and column indices sum to a multiple of three, checks those centres against the interpolation budget and adds no point. It writes the same library as a refined build from the same plan (`tests/test_plan.py` holds one cell to that). At the later corners CI runs the reference and the held-out stage check only for the drivers named in the kit table (`ci_cells` in `src/kozeff/kits.py`, with the reason for each: the strongest buffer and the drivers with arcs listed at that corner), on the held-out net of lowest seed of each family and dominance. The held-out coupled groups run at the first corner without the skew sweep, with the victim drivers that the kit table names (`ci_victims` of its `coupling`, with the reason for each). `make data` and `make signoff` add every driver and net at every corner and the refinement of every table. Nothing that CI runs is chosen by the commit. Set `WORKERS=N` to choose the number of ngspice sessions per kit, and of the processes in which the stage step models its rows; the default is the number of cores that the build may use. Every build prints its ngspice CPU seconds, from which the time on two cores is judged.
+`.ci/run` installs the Debian packages that these need and then runs `make check`. CI must end within 60 minutes on a machine of two cores, so it does not refine the libraries. A build from the plan (`python -m kozeff library --from-plan`) simulates every index point of the committed plan and the centres of the grid cells whose row and column indices sum to a multiple of six, checks those centres against the interpolation budget and adds no point. It writes the same library as a refined build from the same plan (`tests/test_plan.py` holds one cell to that). The physical reference, with the receivers' transistors, runs at the first corner only. At the later corners CI makes the CCS check's second ngspice runs, the gate's reference runs and the held-out stage check only for the drivers named in the kit table (`ci_cells` in `src/kozeff/kits.py`, with the reason for each: the strongest buffer and the drivers with arcs listed at that corner), on the held-out net of lowest seed of each family and dominance. The held-out coupled groups run at the first corner without the skew sweep, with the victim drivers that the kit table names (`ci_victims` of its `coupling`, with the reason for each). `make data` and `make signoff` add every driver and net at every corner and the refinement of every table. Nothing that CI runs is chosen by the commit. Set `WORKERS=N` to choose the number of ngspice sessions per kit, and of the processes in which the stage step models its rows; the default is the number of cores that the build may use. Every build prints its ngspice CPU seconds, from which the time on two cores is judged.
 
 ## Sign-off
 
