@@ -174,7 +174,7 @@ A batch holds the pairs of one victim driver, one split and one time-scale class
 
 A run's cache key holds the rendered deck, which names the aggressor drivers, and every source's points, which give the aggressors' edge, slew and skew, so every aggressor setting has its own key. Failed batches are split and retried pair by pair as on the single nets.
 
-CI runs the held-out groups at the first corner without the sweep (``--ci-sample``), with the victim drivers that the kit table names for it (see :doc:`results`).
+CI runs the held-out groups at the first corner without the sweep (``--ci-sample``), with the victim drivers and the aggressor input slews that the kit table names for it, each with its reason: sky130_fd_sc_hd__clkinv_4 with the aggressors at 20 ps alone on sky130, and sg13g2_buf_4 with the aggressors at 25 and 400 ps on sg13g2. :doc:`results` gives the sample's time.
 
 Stage model
 -----------

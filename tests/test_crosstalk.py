@@ -418,3 +418,28 @@ def test_ci_victims_must_be_stage_drivers(victims, message):
 def test_ci_victims_of_the_kits():
     assert crosstalk.ci_victims(KIT) == ["sg13g2_buf_4"]
     assert crosstalk.ci_victims(kits.kit("sky130")) == ["sky130_fd_sc_hd__clkinv_4"]
+
+
+@pytest.mark.parametrize("slews, message", [({}, "names no aggressor slew"),
+                                            ({100 * PS: "the middle slew"}, "1e-10"),
+                                            ({25 * PS: "", 30 * PS: ""}, "3e-11")])
+def test_ci_aggressor_slews_are_the_fastest_or_slowest(slews, message):
+    kit = dataclasses.replace(KIT, coupling=dataclasses.replace(KIT.coupling, ci_aggressor_slews=slews))
+
+    with pytest.raises(reference.ReferenceError, match=message):
+        crosstalk.ci_aggressor_slews(kit)
+
+
+def test_ci_aggressor_slews_of_the_kits():
+    assert crosstalk.ci_aggressor_slews(KIT) == (25 * PS, 400 * PS)
+    assert crosstalk.ci_aggressor_slews(kits.kit("sky130")) == (20 * PS,)
+
+
+def test_plan_at_the_named_aggressor_slews(tmp_path):
+    library = write_library(tmp_path / "small.lib")
+    found = crosstalk.batches(KIT, CORNER, library, [member(small_group())], ["sg13g2_buf_4"], slews=(25 * PS,))
+    cases = found[0].plan(None)
+
+    assert len(cases) == 2 * 3
+    assert {(case.aggression.mode, case.aggression.slew) for case in cases} == {(QUIET, 0.0), (SAME, 25 * PS),
+                                                                                 (OPPOSITE, 25 * PS)}

@@ -615,13 +615,16 @@ def command_crosstalk(arguments):
     library = liberty.Library(built_library(kit, corner))
     drivers = arguments.drivers or None
     if arguments.ci_sample:
-        # the held-out groups without the skew sweep, with the victim drivers that the kit table names
+        # the held-out groups without the skew sweep, with the victim drivers and aggressor slews that the kit
+        # table names
         members = crosstalk.committed(kit, groups_folder(kit), ["heldout"])
         drivers = crosstalk.ci_victims(kit)
+        slews = crosstalk.ci_aggressor_slews(kit)
     else:
         members = crosstalk.committed(kit, groups_folder(kit), arguments.splits, arguments.groups)
+        slews = None
     sweep = not (arguments.ci_sample or arguments.no_sweep)
-    batches = crosstalk.batches(kit, corner, library, members, drivers, skew=sweep)
+    batches = crosstalk.batches(kit, corner, library, members, drivers, skew=sweep, slews=slews)
     folder = ROOT / "build" / "reference" / kit.name / corner.name
     started = time.monotonic()
     runs = sum(len(batch.plan(kit.reference_slews)) for batch in batches)
@@ -1283,8 +1286,8 @@ def command_parser():
     crosser.add_argument("--groups", nargs="*")
     crosser.add_argument("--drivers", nargs="*", help="only these victim drivers")
     crosser.add_argument("--ci-sample", action="store_true",
-                         help="CI's sample: the held-out groups with the victim drivers that the kit table names, no "
-                              "skew sweep")
+                         help="CI's sample: the held-out groups with the victim drivers and aggressor slews that the "
+                              "kit table names, no skew sweep")
     crosser.add_argument("--no-sweep", action="store_true", help="leave out the skew sweep")
     crosser.add_argument("--workers", type=int, help="ngspice sessions (default: WORKERS, else the cores)")
     crosser.add_argument("--doc", action="store_true",

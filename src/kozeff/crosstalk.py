@@ -77,15 +77,19 @@ class Case:
         return f"{self.victim.label()}.{self.aggression.label()}"
 
 
-def aggressions(kit):
-    """Quiet, and both switching modes at the kit's fastest and slowest input slews, aligned at 50%."""
-    slews = (min(kit.reference_slews), max(kit.reference_slews))
-    return [Aggression(QUIET)] + [Aggression(mode, slew) for mode in (SAME, OPPOSITE) for slew in slews]
+def aggressor_slews(kit):
+    return (min(kit.reference_slews), max(kit.reference_slews))
+
+
+def aggressions(kit, slews=None):
+    """Quiet, and both switching modes at the kit's fastest and slowest input slews (or the given ones),
+    aligned at 50%."""
+    return [Aggression(QUIET)] + [Aggression(mode, slew) for mode in (SAME, OPPOSITE)
+                                  for slew in slews or aggressor_slews(kit)]
 
 
 def sweep(kit, victim_slew):
-    slews = (min(kit.reference_slews), max(kit.reference_slews))
-    return [Aggression(mode, slew, steps * victim_slew) for mode in (SAME, OPPOSITE) for slew in slews
+    return [Aggression(mode, slew, steps * victim_slew) for mode in (SAME, OPPOSITE) for slew in aggressor_slews(kit)
             for steps in SKEWS]
 
 
@@ -211,6 +215,7 @@ class Batch:
     sweep_arc: tuple = None
     step_scale: float = 1.0
     aggressors: list = None
+    slews: tuple = None
     scale: GroupClass = field(default=None, init=False, repr=False, compare=False)
 
     def __post_init__(self):
@@ -231,7 +236,7 @@ class Batch:
         skew sweep of the batch's sweep arc."""
         middle = middle_slew(self.kit)
         cases = [Case(victim, aggression) for victim in victim_conditions(self.arcs, middle)
-                 for aggression in aggressions(self.kit)]
+                 for aggression in aggressions(self.kit, self.slews)]
         if self.sweep_arc:
             arc, state = self.sweep_arc
             cases += [Case(Condition(arc, state, edge, middle), aggression) for edge in ("rise", "fall")
@@ -451,14 +456,24 @@ def ci_victims(kit):
     return chosen
 
 
+def ci_aggressor_slews(kit):
+    """The aggressor input slews of CI's sample, which the kit table names with a reason each."""
+    chosen = tuple(sorted(kit.coupling.ci_aggressor_slews))
+    if not chosen or set(chosen) - set(aggressor_slews(kit)):
+        raise ReferenceError(f"the CI sample of coupled groups of {kit.name} names no aggressor slew or one that "
+                             f"is not the kit's fastest or slowest: {chosen}")
+    return chosen
+
+
 def victim_conditions(arcs, slew):
     return [Condition(arc, state, edge, slew) for arc in arcs for state in arc.states for edge in ("rise", "fall")]
 
 
-def batches(kit, corner, library, members, drivers=None, skew=False):
+def batches(kit, corner, library, members, drivers=None, skew=False, slews=None):
     """Pairs of every stage driver (or of the named ones) as victim with every group and both aggressor
-    drivers, in batches of one victim driver, one split and one time-scale class. With skew, the held-out
-    batches also sweep the aggressors' skew on the first arc and state of their victim driver."""
+    drivers, in batches of one victim driver, one split and one time-scale class, with the aggressors at the
+    kit's fastest and slowest input slews or at the given ones. With skew, the held-out batches also sweep the
+    aggressors' skew on the first arc and state of their victim driver."""
     unknown = set(drivers or ()) - {driver.name for driver in kit.drivers if not driver.extra}
     if unknown:
         raise ReferenceError(f"kit {kit.name} has no stage driver {', '.join(sorted(unknown))}")
@@ -479,7 +494,8 @@ def batches(kit, corner, library, members, drivers=None, skew=False):
             for scale in sorted(classes, key=lambda item: (item.light, item.heavy, item.wire)):
                 name = f"xt_{kit.name}_{corner.name}_{driver.name}_{split}_{scale.label()}"
                 sweep_arc = (arcs[0], arcs[0].states[0]) if skew and split == coupled.SPLITS["heldout"] else None
-                found.append(Batch(name, kit, corner, driver, classes[scale], library, arcs=arcs, sweep_arc=sweep_arc))
+                found.append(Batch(name, kit, corner, driver, classes[scale], library, arcs=arcs, sweep_arc=sweep_arc,
+                                   slews=tuple(slews) if slews else None))
     return found
 
 

@@ -32,12 +32,13 @@ class Driver:
 @dataclass(frozen=True)
 class Coupling:
     """The extraction rules that coupled groups read, the rules' metal number of each routing layer, the
-    aggressor drivers, and the victim drivers of CI's sample with the reason for each."""
+    aggressor drivers, and the victim drivers and aggressor input slews of CI's sample with the reason for each."""
     rules: str
     metals: dict
     strong: str
     weak: str
     ci_victims: dict = field(default_factory=dict)
+    ci_aggressor_slews: dict = field(default_factory=dict)
 
 
 @dataclass(frozen=True)
@@ -228,7 +229,9 @@ SKY130 = Kit(
     ci_rlc_cells={"sky130_fd_sc_hd__buf_16": "the strongest buffer, whose fast edges show the inductance most"},
     coupling=Coupling("{flow}/platforms/sky130hd/rcx_patterns.rules", {"li1": 1, "met1": 2, "met2": 3},
                       strong="sky130_fd_sc_hd__buf_16", weak="sky130_fd_sc_hd__clkinv_4",
-                      ci_victims={"sky130_fd_sc_hd__clkinv_4": "one arc, and the victim of design review R25"}),
+                      ci_victims={"sky130_fd_sc_hd__clkinv_4": "one arc, and the victim of design review R25"},
+                      ci_aggressor_slews={20e-12: "the fastest input slew alone: with 320 ps as well the step took "
+                                                  "233 s of ngspice CPU from an empty cache"}),
 )
 
 SG13G2 = Kit(
@@ -281,7 +284,8 @@ SG13G2 = Kit(
     ci_rlc_cells={"sg13g2_buf_16": "the strongest buffer, whose fast edges show the inductance most"},
     coupling=Coupling("{flow}/platforms/ihp-sg13g2/IHP_rcx_patterns.rules", {"Metal1": 1, "Metal2": 2, "Metal3": 3},
                       strong="sg13g2_buf_16", weak="sg13g2_nor2_1",
-                      ci_victims={"sg13g2_buf_4": "one arc; sg13g2_nor2_1 doubles the runs and the ngspice time"}),
+                      ci_victims={"sg13g2_buf_4": "one arc; sg13g2_nor2_1 doubles the runs and the ngspice time"},
+                      ci_aggressor_slews={25e-12: "the fastest input slew", 400e-12: "the slowest input slew"}),
 )
 
 KITS = {kit.name: kit for kit in (SKY130, SG13G2)}

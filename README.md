@@ -203,7 +203,7 @@ The make targets call the command line, `python -m kozeff COMMAND` (in `build/ve
 
 `python -m kozeff --help` lists them, and `python -m kozeff COMMAND --help` gives each command's options. The tables that the manual includes are written only under `--doc`, which make passes at the first corner of each kit and `make check` never passes. The `poles` and `sample` commands write into `doc` whenever they run, and CI runs neither.
 
-`.ci/run` installs the Debian packages that these need and then runs `make check`. CI must end within 60 minutes on a machine of two cores, so it does not refine the libraries. A build from the plan (`python -m kozeff library --from-plan`) simulates every index point of the committed plan and the centres of the grid cells whose row and column indices sum to a multiple of six, checks those centres against the interpolation budget and adds no point. It writes the same library as a refined build from the same plan (`tests/test_plan.py` holds one cell to that). The physical reference, with the receivers' transistors, runs at the first corner only. At the later corners CI makes the CCS check's second ngspice runs, the gate's reference runs and the held-out stage check only for the drivers named in the kit table (`ci_cells` in `src/kozeff/kits.py`, with the reason for each: the strongest buffer and the drivers with arcs listed at that corner), on the held-out net of lowest seed of each family and dominance. The held-out coupled groups run at the first corner without the skew sweep, with the victim drivers that the kit table names (`ci_victims` of its `coupling`, with the reason for each). `make data` and `make signoff` add every driver and net at every corner and the refinement of every table. Nothing that CI runs is chosen by the commit. Set `WORKERS=N` to choose the number of ngspice sessions per kit, and of the processes in which the stage step models its rows; the default is the number of cores that the build may use. Every build prints its ngspice CPU seconds, from which the time on two cores is judged.
+`.ci/run` installs the Debian packages that these need and then runs `make check`. CI must end within 60 minutes on a machine of two cores, so it does not refine the libraries. A build from the plan (`python -m kozeff library --from-plan`) simulates every index point of the committed plan and the centres of the grid cells whose row and column indices sum to a multiple of six, checks those centres against the interpolation budget and adds no point. It writes the same library as a refined build from the same plan (`tests/test_plan.py` holds one cell to that). The physical reference, with the receivers' transistors, runs at the first corner only. At the later corners CI makes the CCS check's second ngspice runs, the gate's reference runs and the held-out stage check only for the drivers named in the kit table (`ci_cells` in `src/kozeff/kits.py`, with the reason for each: the strongest buffer and the drivers with arcs listed at that corner), on the held-out net of lowest seed of each family and dominance. The held-out coupled groups run at the first corner without the skew sweep, with the victim drivers and aggressor input slews that the kit table names (`ci_victims` and `ci_aggressor_slews` of its `coupling`, with the reason for each). `make data` and `make signoff` add every driver and net at every corner and the refinement of every table. Nothing that CI runs is chosen by the commit. Set `WORKERS=N` to choose the number of ngspice sessions per kit, and of the processes in which the stage step models its rows; the default is the number of cores that the build may use. Every build prints its ngspice CPU seconds, from which the time on two cores is judged.
 
 ## Sign-off
 
