@@ -71,3 +71,17 @@ proc kozeff_pair {verilog top calculator spef} {
   read_spef $spef
   puts "kozeff: pair $top $calculator"
 }
+
+# a coupled group, its coupling capacitors grounded at read time and scaled by the factor, or kept
+proc kozeff_coupled {verilog top calculator spef coupling} {
+  read_verilog $verilog
+  link_design $top
+  sta::set_delay_calculator $calculator
+  set ::kozeff_calculator $calculator
+  if {$coupling eq "keep"} {
+    read_spef -keep_capacitive_coupling $spef
+  } else {
+    read_spef -coupling_reduction_factor $coupling $spef
+  }
+  puts "kozeff: pair $top $calculator $coupling"
+}

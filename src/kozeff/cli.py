@@ -4,8 +4,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import (awe, benches, ccs, characterise, coupled, crosstalk, dataset, histograms, kits, liberty, mapping, metrics,
-               moments, nets, path, pending, pimodel, receivers, reference, spef, spice, sta, stage)
+from . import (awe, benches, ccs, characterise, coupled, coupledstage, crosstalk, dataset, histograms, kits, liberty,
+               mapping, metrics, moments, nets, path, pending, pimodel, receivers, reference, spef, spice, sta, stage)
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -672,6 +672,154 @@ def command_crosstalk(arguments):
     return 0
 
 
+def command_coupled_stage(arguments):
+    kit = kits.kit(arguments.kit)
+    corner = kit.corner(arguments.corner)
+    library = liberty.Library(built_library(kit, corner))
+    members = crosstalk.committed(kit, groups_folder(kit))
+    source = ROOT / "build" / "reference" / kit.name / corner.name
+    groups = coupledstage.read_reference(source / "coupled.csv")
+    swept = {} if arguments.ci_sample else coupledstage.read_reference(source / "coupled_skew.csv", allow_missing=True)
+    folder = ROOT / "build" / "stage" / kit.name / corner.name
+    folder.mkdir(parents=True, exist_ok=True)
+    workers = spice.default_workers() if arguments.workers is None else arguments.workers
+    report = lambda line: print(line, flush=True)
+    started = time.monotonic()
+    clock = ModelClock()
+    with clock:
+        modelled = coupledstage.model_all(kit, library, members, {**groups, **swept}, progress=report, workers=workers)
+    coupledstage.write_csv(folder / "coupled_stage.csv", coupledstage.COLUMNS,
+                           coupledstage.table_rows(kit, corner, modelled))
+    stopped = sum(1 for entry in modelled if entry.stopped)
+    refused = sum(1 for entry in modelled if entry.factor_stopped and not entry.stopped)
+    report(f"{(folder / 'coupled_stage.csv').relative_to(ROOT)}: {len(modelled)} coupled rows modelled "
+           f"({len(swept)} of the skew sweep), {stopped} stopped by the gated model and {refused} more by the "
+           f"switch-factor model, {time.monotonic() - started:.1f} s")
+    report(clock.line(len(modelled), workers, "coupled groups, both models"))
+
+    listed = pending.rows((ROOT / "signoff" / "pending").read_text())
+    prefix = coupledstage.row_prefix(kit, corner)
+    for split in ("coupled_tuning", "coupled_heldout"):
+        for verdict in coupledstage.judge(modelled, split):
+            status = "within" if verdict.passed else "MISSES"
+            report(f"{split} {verdict.driver} {verdict.pin} output {verdict.output_edge} ({verdict.rows} rows): gated "
+                   f"model {status} 5% or 2 ps, {coupledstage.verdict_text(verdict)}")
+            report(f"  switch-factor model beside it: {coupledstage.factor_text(verdict)}")
+    for line in coupledstage.miss_lines(coupledstage.judge(modelled), prefix):
+        report(f"open row: {line}")
+    sweep = coupledstage.skew_report(modelled)
+    if sweep:
+        coupledstage.write_csv(folder / "coupled_skew_report.csv", coupledstage.SKEW_COLUMNS,
+                               [[row[column] for column in coupledstage.SKEW_COLUMNS] for row in sweep])
+        for row in sweep:
+            report(f"skew sweep {row['group']} {row['driver']} {row['pin']} {row['input_edge']} {row['aggressor']} "
+                   f"{row['mode']} at {row['aggressor_slew_ps']} ps, {row['node']}: worst alignment "
+                   f"{row['ngspice_worst_skew_slews']} slews ({row['ngspice_worst_delay_ps']} ps) in ngspice, "
+                   f"{row['model_worst_skew_slews'] or 'none'} slews ({row['model_worst_delay_ps'] or '-'} ps) in the "
+                   f"gated model" + (f", {row['stopped']} model rows stopped" if row["stopped"] != "0" else ""))
+    else:
+        report("no skew sweep in the reference tables, so none was reported; make reference runs it")
+    if arguments.doc:
+        write_coupled_summary(kit, modelled, sweep, f"python -m kozeff coupled --kit {kit.name} --doc")
+    sample = (crosstalk.ci_victims(kit), crosstalk.ci_aggressor_slews(kit)) if arguments.ci_sample else None
+    problems = coupledstage.gate_problems(kit, modelled, listed, members, prefix, sample)
+    if problems:
+        raise coupledstage.CrosstalkError("; ".join(problems))
+    return 0
+
+
+def write_coupled_summary(kit, modelled, sweep, command):
+    """The crosstalk gate per victim arc with both models, and the skew sweep per group, as tables that
+    doc/results.rst includes."""
+    gate = []
+    for split in ("coupled_tuning", "coupled_heldout"):
+        for verdict in coupledstage.judge(modelled, split):
+            cells = []
+            for chosen in (verdict.worst, verdict.factor_worst):
+                cells += [f"{chosen[quantity][0].percent:+.2f}%" if quantity in chosen else "" for quantity in
+                          stage.QUANTITIES]
+            gate.append((split.split("_")[1], verdict.driver, f"{verdict.pin} {verdict.output_edge}", verdict.rows,
+                         *cells[:2], len(verdict.stopped), *cells[2:], verdict.factor_stopped))
+    skews = [(row["group"], row["driver"], row["input_edge"], row["aggressor"], f"{row['mode']} {row['aggressor_slew_ps']}",
+              row["node"], f"{row['ngspice_worst_skew_slews']} ({row['ngspice_worst_delay_ps']})",
+              f"{row['model_worst_skew_slews']} ({row['model_worst_delay_ps']})" if row["model_worst_skew_slews"] else "")
+             for row in sweep]
+    write_generated(f"coupled_stage_{kit.name}.rst", command, list_table(
+        ("groups", "victim driver", "pin and output edge", "rows", "gated delay", "gated slew", "gated stopped",
+         "switch-factor delay", "switch-factor slew", "switch-factor refused"), gate))
+    if skews:
+        write_generated(f"coupled_skew_{kit.name}.rst", command, list_table(
+            ("group", "victim driver", "input edge", "aggressor", "mode and slew (ps)", "node",
+             "ngspice worst skew in slews (delay ps)", "gated model worst skew in slews (delay ps)"), skews))
+
+
+def coupled_rows(kit, corner, library, member, driver, aggressor, case):
+    """The reference rows of one pair and setting simulated alone, as the coupled table holds them."""
+    arcs = characterise.arcs(driver.function, kit.input_pins(driver.name), driver.output, driver.name)
+    pair = crosstalk.Pair(member, driver, aggressor, coupled.with_drivers(member.group, driver, aggressor.driver))
+    name = f"xtrow_{kit.name}_{corner.name}_{driver.name}_{member.group.name}_{aggressor.driver.name}"
+    batch = crosstalk.Batch(name, kit, corner, driver, [pair], library, arcs=arcs)
+    with spice.Simulator(kit, ROOT / "build" / "run" / kit.name / corner.name / "row", workers=1,
+                         cache=spice.Cache(ROOT / "build" / "cache")) as simulator:
+        result, = simulator.run(batch.deck(), [batch.run(case)])
+        summary = simulator.report.summary()
+    share = crosstalk.coupling_share(library, member.group, case.output_edge)
+    rows = [{"split": member.split, "node": row["node"], "role": row["role"], "output_edge": case.output_edge,
+             "coupling_share": f"{share:.4f}", "delay_ps": f"{row['delay'] * 1e12:.4f}",
+             "slew_ps": f"{row['slew'] * 1e12:.4f}"} for row in batch.rows(case, result)]
+    return rows, summary
+
+
+def command_coupled_row(arguments):
+    """The crosstalk check of one victim arc and aggressor setting on one group: rows of the coupled table
+    where it holds them, else the pair simulated alone."""
+    kit = kits.kit(arguments.kit)
+    corner = kit.corner(arguments.corner)
+    library = liberty.Library(built_library(kit, corner))
+    member, = crosstalk.committed(kit, groups_folder(kit), None, [arguments.group])
+    driver = kit.driver(arguments.driver)
+    aggressors = {aggressor.driver.name: aggressor for aggressor in crosstalk.aggressor_drivers(kit)}
+    if arguments.aggressor not in aggressors:
+        raise coupledstage.CrosstalkError(f"{arguments.aggressor} is not an aggressor driver of kit {kit.name}")
+    switching = arguments.mode != crosstalk.QUIET
+    if switching and arguments.aggressor_slew is None:
+        raise coupledstage.CrosstalkError(f"a {arguments.mode} aggressor needs --aggressor-slew")
+    slew = f"{float(arguments.slew):.6g}"
+    key = (driver.name, arguments.pin, arguments.edge, arguments.state, slew, member.group.name, arguments.aggressor,
+           arguments.mode, f"{float(arguments.aggressor_slew):.6g}" if switching else "",
+           f"{float(arguments.skew):.6g}" if switching else "")
+    source = ROOT / "build" / "reference" / kit.name / corner.name / "coupled.csv"
+    groups = {}
+    if source.is_file():
+        groups = {found: rows for found, rows in coupledstage.read_reference(source).items() if found == key}
+    if groups:
+        print(f"reference rows from {source.relative_to(ROOT)}")
+    else:
+        arcs = characterise.arcs(driver.function, kit.input_pins(driver.name), driver.output, driver.name)
+        arc = next((arc for arc in arcs if arc.pin == arguments.pin), None)
+        state = stage.parse_state(arguments.state)
+        if arc is None or state not in arc.states:
+            raise coupledstage.CrosstalkError(f"{driver.name} has no arc from {arguments.pin} in state "
+                                              f"{arguments.state!r}")
+        case = crosstalk.Case(reference.Condition(arc, state, arguments.edge, float(slew) * 1e-12),
+                              coupledstage.aggression_of(key))
+        rows, summary = coupled_rows(kit, corner, library, member, driver, aggressors[arguments.aggressor], case)
+        groups = {key: rows}
+        print(f"reference rows simulated for this pair alone ({summary})")
+    entry, = coupledstage.model_all(kit, library, [member], groups)
+    if entry.stopped:
+        raise coupledstage.CrosstalkError(f"row stopped on {member.group.name}: {entry.stopped}")
+    for error in entry.errors:
+        print(f"  {error.node:10s} {error.quantity:5s} model {error.model * 1e12:9.3f} ps, ngspice "
+              f"{error.ngspice * 1e12:9.3f} ps, {error.percent:+7.2f}% ({error.share:.2f} of the bound)")
+    error = stage.worst(entry.errors)
+    text = coupledstage.describe(error, entry.key)
+    if error.share > 1:
+        raise coupledstage.CrosstalkError(f"out of tolerance on {member.group.name}: {text}")
+    print(f"within 5% or 2 ps on {member.group.name}: worst {text}")
+    return 0
+
+
 class ModelClock:
     """Wall and CPU seconds of the stage model's steps, the worker processes' CPU included: os.times counts a
     child once it has been waited for, and every pool is shut down before its step ends."""
@@ -1302,6 +1450,32 @@ def command_parser():
                         help="at a later corner, gate only CI's sample of cells and held-out nets")
     stager.add_argument("--workers", type=int, help="model processes (default: WORKERS, else the cores)")
     stager.set_defaults(handler=command_stage)
+    coupler = commands.add_parser("coupled", help="the gated and switch-factor models of every coupled "
+                                  "reference row, the crosstalk gate on the held-out groups and the skew sweep")
+    coupler.add_argument("--kit", required=True)
+    coupler.add_argument("--corner")
+    coupler.add_argument("--ci-sample", action="store_true",
+                         help="CI's sample: the gate needs only the victim drivers and aggressor slews that the kit "
+                              "table names, and the skew sweep is left out")
+    coupler.add_argument("--workers", type=int, help="processes that model the rows (default: WORKERS, else the cores)")
+    coupler.add_argument("--doc", action="store_true",
+                         help="write the gate and the skew sweep to doc/coupled_stage_KIT.rst and coupled_skew_KIT.rst")
+    coupler.set_defaults(handler=command_coupled_stage)
+    coupled_row = commands.add_parser("coupled-row", help="the crosstalk check of one victim arc and aggressor "
+                                      "setting on one coupled group (the faults' command)")
+    coupled_row.add_argument("--kit", required=True)
+    coupled_row.add_argument("--corner")
+    coupled_row.add_argument("--group", required=True)
+    coupled_row.add_argument("--driver", required=True)
+    coupled_row.add_argument("--pin", required=True)
+    coupled_row.add_argument("--state", default="", help="side-pin values as PIN=0 PIN=1, empty for none")
+    coupled_row.add_argument("--edge", required=True, choices=("rise", "fall"))
+    coupled_row.add_argument("--slew", required=True, help="the victim's input slew in ps")
+    coupled_row.add_argument("--aggressor", required=True, help="the aggressor driver")
+    coupled_row.add_argument("--mode", required=True, choices=crosstalk.MODES)
+    coupled_row.add_argument("--aggressor-slew", help="the aggressors' input slew in ps")
+    coupled_row.add_argument("--skew", default="0", help="the aggressors' skew in ps")
+    coupled_row.set_defaults(handler=command_coupled_row)
     row = commands.add_parser("stage-row", help="the stage check of one driver, arc, edge and slew on one net")
     row.add_argument("--kit", required=True)
     row.add_argument("--corner")

@@ -262,8 +262,10 @@ def dcalc_script(library, requests, calculator):
     """The Tcl of one calculator over pairs: (verilog, top, spef, rows), each row (id, input port, input pin,
     output pin, cases, slew in seconds, output edge, sink pins)."""
     lines = [f"source {_quote(TCL / 'dcalc.tcl')}", f"read_liberty {_quote(Path(library).resolve())}", "report_units"]
-    for verilog, top, spef, rows in requests:
-        lines.append(f"kozeff_pair {_quote(Path(verilog).resolve())} {top} {calculator} {_quote(Path(spef).resolve())}")
+    for verilog, top, spef, rows, *coupling in requests:
+        files = f"{_quote(Path(verilog).resolve())} {top} {calculator} {_quote(Path(spef).resolve())}"
+        # a coupled group names how its coupling capacitors are read
+        lines.append(f"kozeff_coupled {files} {coupling[0]}" if coupling else f"kozeff_pair {files}")
         for row, port, pin, output, cases, slew, edge, sinks in rows:
             case_text = " ".join(f"{name} {value}" for name, value in cases)
             lines.append(f"kozeff_row {row} {port} {pin} {output} {{{case_text}}} {slew / 1e-9:.9g} {edge} "
@@ -274,7 +276,7 @@ def dcalc_script(library, requests, calculator):
 def stopped_at(text, requests):
     """Where a run that stopped early was: the first requested row that the log does not finish."""
     finished = set(re.findall(r"^kozeff: end (\S+)$", text, re.M))
-    for _, top, _, rows in requests:
+    for _, top, _, rows, *_ in requests:
         for row, _, pin, _, cases, slew, edge, _ in rows:
             if str(row) not in finished:
                 case_text = " ".join(f"{name}={value}" for name, value in cases)
@@ -283,7 +285,7 @@ def stopped_at(text, requests):
     return ""
 
 
-def run_dcalc(library, requests, calculator, folder):
+def run_dcalc(library, requests, calculator, folder, label=""):
     """OpenSTA's timed values of every requested row with one delay calculator."""
     if not shutil.which("sta"):
         raise StaError("sta is not on PATH")
@@ -291,18 +293,18 @@ def run_dcalc(library, requests, calculator, folder):
         raise StaError(f"missing {library}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    script = folder / f"dcalc_{calculator}.tcl"
+    script = folder / f"dcalc_{calculator}{label}.tcl"
     script.write_text(dcalc_script(library, requests, calculator))
     process = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", script.name], capture_output=True, text=True,
                              stdin=subprocess.DEVNULL, cwd=folder)
     text = process.stdout + process.stderr
-    (folder / f"dcalc_{calculator}.log").write_text(text)
+    (folder / f"dcalc_{calculator}{label}.log").write_text(text)
     problems = unparsed(text)
     if process.returncode != 0 or problems:
         raise StaError(f"OpenSTA exited with {process.returncode} under {calculator}{stopped_at(text, requests)}: "
                        f"{'; '.join(problems[:4]) or 'no message'}")
     rows = read_rows(text, read_units(text))
-    wanted = [row[0] for _, _, _, rows_ in requests for row in rows_]
+    wanted = [row[0] for _, _, _, rows_, *_ in requests for row in rows_]
     missing = [row for row in wanted if str(row) not in rows]
     if missing:
         raise StaError(f"OpenSTA under {calculator} reported {len(wanted) - len(missing)} of {len(wanted)} rows, "
@@ -507,3 +509,52 @@ def sdf_check(library, designs, folder):
     if sorted(arrivals) != sorted(wanted):
         raise StaError(f"OpenSTA reported {len(arrivals)} of {len(wanted)} SDF probes")
     return arrivals
+
+
+# coupled groups
+
+# read_spef's coupling reduction factors, and the kept coupling capacitors
+COUPLINGS = ("0", "1", "2", "keep")
+
+
+def coupled_requests(kit, rows, folder, couplings=COUPLINGS):
+    """Group files and rows for OpenSTA's reading of each coupled group at every coupling factor: rows are
+    (key, group with its drivers, victim driver, pin, input edge, state, slew in seconds). Returns the
+    requests for run_dcalc, one per group and factor, and by row number the key, factor, edges and victim."""
+    from . import characterise, coupled
+
+    folder = Path(folder)
+    by_group = {}
+    for row in rows:
+        by_group.setdefault(row[1].name + "__" + row[2].name, []).append(row)
+    requests, rows_by_number = [], {}
+    number = 0
+    for label, items in sorted(by_group.items()):
+        group, driver = items[0][1], items[0][2]
+        path = folder / "groups" / f"{label}.spef"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        coupled.write(group, path)
+        path.with_suffix(".v").write_text(coupled.wrapper(kit, group))
+        inputs = kit.input_pins(driver.name)
+        ports = {pin: "in" if index == 0 else f"side{index}" for index, pin in enumerate(inputs)}
+        arcs = {arc.pin: arc for arc in characterise.arcs(driver.function, inputs, driver.output, driver.name)}
+        victim = group.victim
+        instance = victim.driver.instance
+        sinks = [f"{sink.instance}/{sink.pin}" for sink in victim.sinks]
+        for coupling in couplings:
+            chosen = []
+            for key, _, _, pin, input_edge, state, slew in items:
+                output_edge = arcs[pin].output_edge(input_edge, state)
+                chosen.append((number, ports[pin], f"{instance}/{pin}", f"{instance}/{driver.output}",
+                               [(ports[side], value) for side, value in state], slew, output_edge, sinks))
+                rows_by_number[number] = (key, coupling, input_edge, output_edge, victim)
+                number += 1
+            requests.append((path.with_suffix(".v"), f"{group.name}_top", path, chosen, coupling))
+    return requests, rows_by_number
+
+
+def coupled_values(number, found, key, input_edge, output_edge, tree):
+    """OpenSTA's arrival and slew at the victim's driver output and every sink of one row, as (node, role,
+    delay, slew)."""
+    _, nodes = peer_values(number, found, key, input_edge, output_edge, tree)
+    return [(node, role, arrival, slew) for node, role, arrival, slew, _ in nodes]

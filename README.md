@@ -190,6 +190,8 @@ The make targets call the command line, `python -m kozeff COMMAND` (in `build/ve
 | `reference` | runs every driver with the committed nets in ngspice |
 | `crosstalk` | runs every driver as the victim of the committed coupled groups in ngspice, aggressors quiet and switching, with the skew sweep |
 | `stage` | models every reference row and gates the held-out nets |
+| `coupled` | models every coupled reference row with the gated and the switch-factor model, gates the held-out groups and reports the skew sweep |
+| `coupled-row` | the crosstalk check of one victim arc and aggressor setting on one coupled group (the faults' command) |
 | `stage-row` | the stage check of one driver, arc, edge and slew on one net (the faults' command) |
 | `histograms` | draws the error histograms of the stage table per kit and per driver |
 | `metrics` | the moment metrics of every sink against ngspice on the bare nets |
