@@ -149,3 +149,184 @@ def test_ceff_outside_the_load_range_stops_the_row(library, monkeypatch, low, hi
     with pytest.raises(coupledstage.CrosstalkError, match=f"r24 row: crosstalk-aware Ceff lies {side} the table's "
                                                           f"load range"):
         coupledstage.gated(stage)
+
+
+# the gate, on rows made by hand
+
+def entry(delay_error=0.0, slew_error=0.0, split="coupled_heldout", mode=SAME, skew="0", stopped="", group="g1",
+          ngspice=100 * PS):
+    key = ("sg13g2_buf_4", "A", "rise", "", "100", group, "sg13g2_buf_16", mode, "" if mode == QUIET else "25",
+           "" if mode == QUIET else skew)
+    found = coupledstage.Modelled(key, split, "rise", 0.4, [], stopped=stopped)
+    if not stopped:
+        found.errors = [coupledstage.NodeError("V1:A", "sink", "delay", ngspice + delay_error, ngspice),
+                        coupledstage.NodeError("V1:A", "sink", "slew", ngspice + slew_error, ngspice)]
+        found.factor_errors = list(found.errors)
+    return found
+
+
+@pytest.mark.parametrize("error, passed", [(4.99 * PS, True), (5.01 * PS, False)])
+def test_gate_bound_is_five_percent(error, passed):
+    verdict, = coupledstage.judge([entry(error)])
+
+    assert verdict.passed is passed
+
+
+def test_gate_floor_is_two_picoseconds():
+    verdicts = [coupledstage.judge([entry(error, ngspice=20 * PS)])[0] for error in (1.99 * PS, 2.01 * PS)]
+
+    assert [verdict.passed for verdict in verdicts] == [True, False]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gate_keeps_the_worst_in_either_order(order):
+    rows = [entry(2 * PS, group="g1"), entry(-7 * PS, group="g2")][::order]
+
+    verdict, = coupledstage.judge(rows)
+
+    assert verdict.worst["delay"][1][5] == "g2"
+    assert verdict.worst["delay"][0].error == pytest.approx(-7 * PS)
+
+
+def test_gate_judges_quiet_and_aligned_held_out_rows_only():
+    rows = [entry(1 * PS), entry(50 * PS, skew="25"), entry(50 * PS, split="coupled_tuning"),
+            entry(1 * PS, mode=QUIET)]
+
+    verdict, = coupledstage.judge(rows)
+
+    assert verdict.passed and verdict.rows == 2
+
+
+def test_stopped_row_is_a_miss_with_its_reason():
+    verdict, = coupledstage.judge([entry(1 * PS), entry(stopped="g2 row: crosstalk-aware Ceff lies above")])
+
+    assert not verdict.passed
+    assert "1 of 2 rows stopped, the first: g2 row: crosstalk-aware Ceff lies above" in coupledstage.verdict_text(verdict)
+
+
+def test_misses_must_be_listed_and_listings_must_miss(monkeypatch):
+    monkeypatch.setattr(coupledstage, "needed_keys", lambda *arguments: set())
+    kit = kits.kit("sg13g2")
+    missing = coupledstage.gate_problems(kit, [entry(10 * PS)], {}, [])
+    stale = coupledstage.gate_problems(kit, [entry(1 * PS)], {"kozeff:crosstalk:sg13g2_buf_4:A:rise": "a reason"}, [])
+    sampled = coupledstage.gate_problems(kit, [entry(1 * PS)], {"kozeff:crosstalk:sg13g2_buf_4:A:rise": "a reason"}, [],
+                                         sample=(["sg13g2_buf_4"], (25 * PS,)))
+
+    assert missing == ["sg13g2_buf_4:A:rise misses the crosstalk bound on held-out coupled groups and is not listed "
+                       "as kozeff:crosstalk:sg13g2_buf_4:A:rise"]
+    assert stale == ["sg13g2_buf_4:A:rise is within the crosstalk bound on held-out coupled groups; remove "
+                     "kozeff:crosstalk:sg13g2_buf_4:A:rise"]
+    assert sampled == []
+
+
+@pytest.mark.parametrize("name", ["sg13g2_buf_4:B:rise", "sg13g2_buf_4:A:up", "sg13g2_inv_1:A:rise", "sg13g2_buf_4"])
+def test_listed_row_must_name_an_arc_of_the_gate(monkeypatch, name):
+    monkeypatch.setattr(coupledstage, "needed_keys", lambda *arguments: set())
+
+    problems = coupledstage.gate_problems(kits.kit("sg13g2"), [entry(10 * PS)],
+                                          {f"kozeff:crosstalk:{name}": "a reason", "kozeff:crosstalk:sg13g2_buf_4:A:rise":
+                                           "a reason"}, [])
+
+    assert problems == [f"kozeff:crosstalk:{name} names {name}, which is not a victim driver, input pin and output edge "
+                        f"(DRIVER:PIN:EDGE) of the sg13g2 crosstalk gate"]
+
+
+def test_gate_without_held_out_rows_fails(monkeypatch):
+    monkeypatch.setattr(coupledstage, "needed_keys", lambda *arguments: set())
+
+    assert coupledstage.gate_problems(kits.kit("sg13g2"), [entry(split="coupled_tuning")], {}, []) == [
+        "no held-out coupled rows in the reference table, so the crosstalk gate did not run"]
+
+
+def test_gate_needs_every_held_out_row_of_the_sample():
+    kit = kits.kit("sg13g2")
+    members = crosstalk.committed(kit, CASES / "sg13g2" / "coupled", ["heldout"])
+    needed = coupledstage.needed_keys(kit, members, ["sg13g2_buf_4"], (25 * PS,))
+
+    assert len(needed) == 8 * 2 * 2 * 3
+    problems = coupledstage.gate_problems(kit, [entry(1 * PS)], {}, members, sample=(["sg13g2_buf_4"], (25 * PS,)))
+    assert problems[0].startswith("the coupled reference lacks 96 held-out rows that the gate needs, the first "
+                                  "sg13g2_buf_4 A fall  100 sg13g2_heldout_coupled_4000 sg13g2_buf_16 opposite 25 0")
+
+
+# the reference table
+
+def write_reference(path, rows):
+    columns = coupledstage.NEEDED
+    path.write_text("\n".join([",".join(columns)] + [",".join(row) for row in rows]) + "\n")
+    return path
+
+
+def reference_row(**change):
+    row = dict(zip(coupledstage.NEEDED, ("sg13g2_buf_4", "A", "rise", "", "100", "g1", "sg13g2_buf_16", "same", "25", "0",
+                                         "coupled_heldout", "V1:A", "sink", "rise", "0.4", "120.5", "80.25")))
+    row.update(change)
+    return [row[column] for column in coupledstage.NEEDED]
+
+
+def test_reference_is_grouped_by_row(tmp_path):
+    path = write_reference(tmp_path / "coupled.csv", [reference_row(), reference_row(node="V0:X", role="driver"),
+                                                      reference_row(mode="quiet", aggressor_slew_ps="", skew_ps="")])
+
+    found = coupledstage.read_reference(path)
+
+    assert sorted(len(rows) for rows in found.values()) == [1, 2]
+
+
+@pytest.mark.parametrize("change, message", [({"delay_ps": "1x"}, "coupled.csv:2: a value is not a number"),
+                                             ({"mode": "sideways"}, "coupled.csv:2: aggressor mode 'sideways'"),
+                                             ({"skew_ps": ""}, "coupled.csv:2: a value is not a number")])
+def test_garbled_reference_is_refused_by_line(tmp_path, change, message):
+    path = write_reference(tmp_path / "coupled.csv", [reference_row(**change)])
+
+    with pytest.raises(coupledstage.CrosstalkError, match=message):
+        coupledstage.read_reference(path)
+
+
+def test_reference_without_a_column_or_file_is_refused(tmp_path):
+    path = tmp_path / "coupled.csv"
+    path.write_text("driver,pin\nsg13g2_buf_4,A\n")
+
+    with pytest.raises(coupledstage.CrosstalkError, match="coupled.csv: no column input_edge"):
+        coupledstage.read_reference(path)
+    with pytest.raises(coupledstage.CrosstalkError, match="missing .*absent.csv"):
+        coupledstage.read_reference(tmp_path / "absent.csv")
+    assert coupledstage.read_reference(tmp_path / "absent.csv", allow_missing=True) == {}
+
+
+def test_short_row_is_refused(tmp_path):
+    path = tmp_path / "coupled.csv"
+    path.write_text(",".join(coupledstage.NEEDED) + "\n" + ",".join(reference_row()[:-3]) + "\n")
+
+    with pytest.raises(coupledstage.CrosstalkError, match="coupled.csv:2: the row does not have"):
+        coupledstage.read_reference(path)
+
+
+# the skew sweep
+
+def swept(skew, delay, model):
+    found = entry(skew=f"{skew:g}")
+    found.rows = [{"node": "V1:A", "delay_ps": f"{delay}"}]
+    found.gated = coupledstage.Result(0, None, 0, 0, {"V1:A": (model * PS, 0)}, ())
+    return found
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_skew_report_finds_the_latest_alignment_in_either_order(order):
+    rows = [swept(-25, 110.0, 104.0), swept(0, 100.0, 101.0), swept(50, 120.0, 99.0)][::order]
+
+    found, = coupledstage.skew_report(rows)
+
+    assert found["ngspice_worst_skew_slews"] == "0.5" and found["ngspice_worst_delay_ps"] == "120.0000"
+    assert found["model_worst_skew_slews"] == "-0.25" and found["model_worst_delay_ps"] == "104.0000"
+    assert found["model_delay_at_ngspice_worst_ps"] == "99.0000"
+
+
+def test_skew_report_ties_go_to_the_skew_nearer_zero():
+    found, = coupledstage.skew_report([swept(-25, 120.0, 100.0), swept(0, 100.0, 100.0), swept(25, 120.0, 100.0)])
+
+    assert found["ngspice_worst_skew_slews"] == "-0.25" and found["model_worst_skew_slews"] == "0"
+
+
+def test_skew_report_needs_the_aligned_run():
+    assert coupledstage.skew_report([swept(-25, 120.0, 100.0), swept(25, 110.0, 100.0)]) == []
