@@ -753,6 +753,66 @@ def write_coupled_summary(kit, modelled, sweep, command):
              "ngspice worst skew in slews (delay ps)", "gated model worst skew in slews (delay ps)"), skews))
 
 
+def command_coupled_sta(arguments):
+    kit = kits.kit(arguments.kit)
+    corner = kit.corner(arguments.corner)
+    library_file = built_library(kit, corner)
+    members = {member.group.name: member for member in crosstalk.committed(kit, groups_folder(kit))}
+    rows = coupledstage.read_stage(ROOT / "build" / "stage" / kit.name / corner.name / "coupled_stage.csv")
+    splits = [coupled.SPLITS[split] for split in (arguments.splits or coupled.SPLITS)]
+    rows = [row for row in rows if row["split"] in splits and (row["mode"] == crosstalk.QUIET or float(row["skew_ps"]) == 0)]
+    if not rows:
+        raise sta.StaError(f"no aligned rows of the {', '.join(splits)} groups in coupled_stage.csv")
+    strong = next(aggressor for aggressor in crosstalk.aggressor_drivers(kit) if aggressor.role == "strong")
+    conditions = {}
+    for row in rows:
+        key = (row["driver"], row["pin"], row["input_edge"], row["state"], row["input_slew_ps"], row["group"])
+        if key not in conditions:
+            if key[5] not in members:
+                raise coupledstage.CrosstalkError(f"coupled_stage.csv names group {key[5]}, which is not committed")
+            driver = kit.driver(key[0])
+            # OpenSTA times the victim alone, so the aggressors keep the strong driver whatever the row's
+            conditions[key] = (key, coupled.with_drivers(members[key[5]].group, driver, strong.driver), driver, key[1],
+                               key[2], stage.parse_state(key[3]), float(key[4]) * 1e-12)
+    folder = ROOT / "build" / "sta" / kit.name / corner.name
+    requests, numbers = sta.coupled_requests(kit, list(conditions.values()), folder)
+    started = time.monotonic()
+    found = sta.run_dcalc(library_file, requests, "dmp_ceff_elmore", folder, "_coupled")
+    print(f"{kit.name} {corner.name}: OpenSTA timed {len(conditions)} victim conditions of "
+          f"{len({key[5] for key in conditions})} groups at coupling reduction factors 0, 1 and 2 and with the "
+          f"coupling kept, {len(numbers)} rows in {time.monotonic() - started:.1f} s", flush=True)
+    values, table = {}, {}
+    for number, (key, coupling, input_edge, output_edge, victim) in sorted(numbers.items()):
+        for node, role, delay, slew in sta.coupled_values(number, found, key, input_edge, output_edge, victim):
+            values[(key[5], *key[:5], coupling, node)] = (delay, slew)
+            table.setdefault((key, node), {"role": role})[coupling] = (delay, slew)
+    lines = []
+    for (key, node), entry in sorted(table.items()):
+        driver, pin, input_edge, state, slew, group = key
+        lines.append([kit.name, corner.name, group, members[group].split, driver, pin, input_edge, state, slew, node,
+                      entry["role"], *(f"{entry[coupling][index] * 1e12:.4f}" for coupling in sta.COUPLINGS
+                                       for index in range(2))])
+    coupledstage.write_csv(folder / "coupled_opensta.csv", coupledstage.OPENSTA_COLUMNS, lines)
+    findings = []
+    for split in splits:
+        for setting, quantity, count, over, error, row in coupledstage.opensta_findings(rows, values, split):
+            findings.append((split, setting, quantity, count, over, error, row))
+            print(f"OpenSTA at the matching factor, {split} {setting} {quantity}: {over} of {count} rows past 5% or "
+                  f"2 ps, worst {error.percent:+.2f}% ({error.error * 1e12:+.2f} ps of {error.ngspice * 1e12:.1f} ps) "
+                  f"at {row['node']}, {row['group']}, {row['driver']} {row['pin']} {row['input_edge']}"
+                  f"{' ' + row['state'] if row['state'] else ''}, {row['aggressor']}")
+    kept = [abs(entry["keep"][index] - entry["1"][index]) for entry in table.values() for index in range(2)]
+    print(f"with -keep_capacitive_coupling OpenSTA differs from factor 1 by at most {max(kept) * 1e12:.4f} ps")
+    if arguments.doc:
+        write_generated(f"coupled_opensta_{kit.name}.rst", f"python -m kozeff coupled-sta --kit {kit.name} --doc",
+                        list_table(("groups", "aggressors", "quantity", "rows", "past 5% or 2 ps", "worst", "where"),
+                                   [(split.split("_")[1], setting, quantity, count, over, f"{error.percent:+.2f}%",
+                                     f"{row['group']} {row['node']}, {row['driver']} {row['pin']} {row['input_edge']}"
+                                     f"{' ' + row['state'] if row['state'] else ''}, {row['aggressor']}")
+                                    for split, setting, quantity, count, over, error, row in findings]))
+    return 0
+
+
 def coupled_rows(kit, corner, library, member, driver, aggressor, case):
     """The reference rows of one pair and setting simulated alone, as the coupled table holds them."""
     arcs = characterise.arcs(driver.function, kit.input_pins(driver.name), driver.output, driver.name)
@@ -1461,6 +1521,14 @@ def command_parser():
     coupler.add_argument("--doc", action="store_true",
                          help="write the gate and the skew sweep to doc/coupled_stage_KIT.rst and coupled_skew_KIT.rst")
     coupler.set_defaults(handler=command_coupled_stage)
+    coupled_sta = commands.add_parser("coupled-sta", help="OpenSTA's values of every aligned coupled row at "
+                                      "coupling reduction factors 0, 1 and 2 and with the coupling kept")
+    coupled_sta.add_argument("--kit", required=True)
+    coupled_sta.add_argument("--corner")
+    coupled_sta.add_argument("--splits", nargs="*", choices=tuple(coupled.SEEDS))
+    coupled_sta.add_argument("--doc", action="store_true",
+                             help="write OpenSTA at the matching factor against ngspice to doc/coupled_opensta_KIT.rst")
+    coupled_sta.set_defaults(handler=command_coupled_sta)
     coupled_row = commands.add_parser("coupled-row", help="the crosstalk check of one victim arc and aggressor "
                                       "setting on one coupled group (the faults' command)")
     coupled_row.add_argument("--kit", required=True)

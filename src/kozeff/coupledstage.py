@@ -757,3 +757,50 @@ def write_csv(path, columns, rows):
         writer.writerow(columns)
         writer.writerows(rows)
     temporary.replace(path)
+
+
+# OpenSTA beside the models
+
+# the read_spef coupling reduction factor whose grounded coupling matches an aligned setting of equal ramps
+MATCHING_FACTOR = {QUIET: "1", SAME: "0", OPPOSITE: "2"}
+OPENSTA_COLUMNS = ("kit", "corner", "group", "split", "driver", "pin", "input_edge", "state", "input_slew_ps", "node",
+                   "role") + tuple(f"opensta_{quantity}_{coupling}_ps" for coupling in ("0", "1", "2", "keep")
+                                   for quantity in QUANTITIES)
+
+
+def read_stage(path):
+    """The rows of coupled_stage.csv, refused whole where the file or a column is missing."""
+    path = Path(path)
+    if not path.is_file():
+        raise CrosstalkError(f"missing {path}; run python -m kozeff coupled first")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = [column for column in COLUMNS if column not in (reader.fieldnames or ())]
+        if missing:
+            raise CrosstalkError(f"{path}: no column {', '.join(missing)}")
+        return list(reader)
+
+
+def opensta_findings(rows, values, split="coupled_heldout"):
+    """OpenSTA at the factor that matches each aligned setting against ngspice, per setting and quantity over
+    the split: (setting, quantity, rows, rows past the bound, worst error, its row). values holds OpenSTA's
+    (delay, slew) by (group, driver, pin, input_edge, state, slew, factor, node)."""
+    found = {}
+    for row in rows:
+        if row["split"] != split or (row["mode"] != QUIET and float(row["skew_ps"]) != 0):
+            continue
+        factor = MATCHING_FACTOR[row["mode"]]
+        key = (row["group"], row["driver"], row["pin"], row["input_edge"], row["state"], row["input_slew_ps"], factor,
+               row["node"])
+        if key not in values:
+            raise CrosstalkError(f"OpenSTA has no value of {' '.join(key[:6])} at factor {factor} at {row['node']}")
+        setting = row["mode"] if row["mode"] == QUIET else f"{row['mode']} at {row['aggressor_slew_ps']} ps"
+        for index, quantity in enumerate(QUANTITIES):
+            error = NodeError(row["node"], row["role"], quantity, values[key][index],
+                              float(row[f"ngspice_{quantity}_ps"]) * 1e-12)
+            entry = found.setdefault((setting, quantity), [0, 0, None, None])
+            entry[0] += 1
+            entry[1] += error.share > 1
+            if entry[2] is None or error.share > entry[2].share:
+                entry[2], entry[3] = error, row
+    return [(setting, quantity, *entry) for (setting, quantity), entry in sorted(found.items())]

@@ -191,6 +191,7 @@ The make targets call the command line, `python -m kozeff COMMAND` (in `build/ve
 | `crosstalk` | runs every driver as the victim of the committed coupled groups in ngspice, aggressors quiet and switching, with the skew sweep |
 | `stage` | models every reference row and gates the held-out nets |
 | `coupled` | models every coupled reference row with the gated and the switch-factor model, gates the held-out groups and reports the skew sweep |
+| `coupled-sta` | has OpenSTA time every aligned coupled row at coupling reduction factors 0, 1 and 2 and with the coupling kept, beside the models and ngspice |
 | `coupled-row` | the crosstalk check of one victim arc and aggressor setting on one coupled group (the faults' command) |
 | `stage-row` | the stage check of one driver, arc, edge and slew on one net (the faults' command) |
 | `histograms` | draws the error histograms of the stage table per kit and per driver |
