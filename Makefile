@@ -85,6 +85,7 @@ stage: $(STAGES)
 $(STAGES): stage-%: reference-%
 	$(RUN) -m kozeff stage --kit $(kit) --corner $(corner) --shipped $(doc) $(WORKER_FLAG)
 	$(RUN) -m kozeff histograms --kit $(kit) --corner $(corner)
+	$(RUN) -m kozeff coupled --kit $(kit) --corner $(corner) $(doc) $(WORKER_FLAG)
 
 # the moment metrics of every sink against ngspice on the bare nets; writes their summary into doc
 metrics: $(METRICS)
@@ -97,6 +98,7 @@ opensta: $(OPENSTAS)
 
 $(OPENSTAS): opensta-%: stage-%
 	$(RUN) -m kozeff opensta --kit $(kit) --corner $(corner) --all-calculators $(doc)
+	$(RUN) -m kozeff coupled-sta --kit $(kit) --corner $(corner) $(doc)
 	$(RUN) -m kozeff path --kit $(kit) --corner $(corner)
 
 # the data set: every step above from the cache where it can, then the CSV files and reference SDF of each kit and
@@ -106,9 +108,12 @@ data: $(DATA)
 
 $(DATA): data-%: library-%
 	$(RUN) -m kozeff reference --kit $(kit) --corner $(corner) $(doc) --keep-going $(WORKER_FLAG)
+	$(RUN) -m kozeff crosstalk --kit $(kit) --corner $(corner) $(doc) $(WORKER_FLAG)
 	$(RUN) -m kozeff stage --kit $(kit) --corner $(corner) --shipped $(doc) $(WORKER_FLAG)
+	$(RUN) -m kozeff coupled --kit $(kit) --corner $(corner) $(doc) $(WORKER_FLAG)
 	$(RUN) -m kozeff metrics --kit $(kit) --corner $(corner) $(doc) $(WORKER_FLAG)
 	$(RUN) -m kozeff opensta --kit $(kit) --corner $(corner) --all-calculators $(doc)
+	$(RUN) -m kozeff coupled-sta --kit $(kit) --corner $(corner) $(doc)
 	$(RUN) -m kozeff data --kit $(kit) --corner $(corner)
 
 samples: $(addprefix library-,$(FIRST_CORNERS))

@@ -125,6 +125,17 @@ first_corner_steps() {
     step "OpenSTA beside the reference of $kit" $python -m kozeff opensta --kit $kit --corner $corner --splits heldout
     step "three-stage path of $kit" $python -m kozeff path --kit $kit --corner $corner
 }
+# the held-out coupled groups with the kit table's victim drivers and aggressor slews, their models and gate, and
+# OpenSTA beside them; make reference and make stage run every group, every victim driver and the skew sweep
+coupled_steps() {
+    local kit=$1 corner=$2
+    step "coupled reference of $kit $corner, CI sample" \
+        $python -m kozeff crosstalk --kit $kit --corner $corner --ci-sample
+    step "crosstalk models and gate of $kit $corner, CI sample" \
+        $python -m kozeff coupled --kit $kit --corner $corner --ci-sample
+    step "OpenSTA beside the held-out coupled groups of $kit" \
+        $python -m kozeff coupled-sta --kit $kit --corner $corner --splits heldout
+}
 signoff_steps() {
     local kit=$1
     step "signoff $kit" signoff run signoff/$kit.toml
@@ -150,10 +161,7 @@ for ((index = 0; index < count; index++)); do
         if [ $index -eq 0 ]; then
             background "first-corner-$kit" first_corner_steps $kit $corner
             background "signoff-$kit" signoff_steps $kit
-            # the held-out coupled groups with the kit table's victim drivers; make reference runs every group,
-            # every victim driver and the skew sweep
-            background "coupled-$kit" step "coupled reference of $kit $corner, CI sample" \
-                $python -m kozeff crosstalk --kit $kit --corner $corner --ci-sample
+            background "coupled-$kit" coupled_steps $kit $corner
         else
             background "stage-$kit-$corner" step "stage model of $kit $corner, CI sample" \
                 $python -m kozeff stage --kit $kit --corner $corner --shipped --ci-sample
@@ -170,6 +178,7 @@ done
 # pandas, every reference SDF read by OpenSTA, and the annotated probes against the table
 for kit in sky130 sg13g2; do
     [ -z "${jobs[first-corner-$kit]:-}" ] || collect "first-corner-$kit"
+    [ -z "${jobs[coupled-$kit]:-}" ] || collect "coupled-$kit"
     step "data set of $kit" $python -m kozeff data --kit $kit
 done
 collect "${!jobs[@]}"

@@ -5,7 +5,7 @@ from pathlib import Path
 import pandas
 import pytest
 
-from kozeff import dataset, kits, reference, sdf, sta
+from kozeff import coupledstage, dataset, kits, reference, sdf, sta
 from kozeff.dataset import DataError
 
 from built import library_of
@@ -167,7 +167,8 @@ def test_readme_documents_every_column_once_in_order():
 def test_column_names_carry_units():
     plain = {"net", "split", "family", "dominance", "layers", "sinks", "node", "m0", "fit_order", "fallback", "driver",
              "pin", "state", "input_edge", "role", "output_edge", "iterations", "extrapolated", "input", "calculator",
-             "batch", "reason", "pending_row", "receiver_extrapolated", "ccs_path"}
+             "batch", "reason", "pending_row", "receiver_extrapolated", "ccs_path", "group", "aggressor", "mode",
+             "coupling_share", "switch_factors", "opensta_factor", "gated_stopped", "factor_stopped"}
     for name, columns in dataset.COLUMNS.items():
         for column in columns:
             assert column in plain or re.search(r"_(ps|ps2|ps3|ff|ff_ps|ff_ps2|ohm|pct|per_ns)$", column), (name, column)
@@ -478,3 +479,45 @@ def test_each_state_keeps_its_own_conditional_iopath(tmp_path):
     arrivals = sta.sdf_check(library_of(kit), [(verilog, top, files, [(number, files[0], cases, sink, edge)])],
                              tmp_path / "run")
     assert arrivals[number] == pytest.approx((120 + 10 * len(tree.sinks)) * 1e-12, abs=0.1e-12)
+
+
+# the coupled groups' file
+
+def coupled_stage_row(**change):
+    row = {column: "" for column in coupledstage.COLUMNS}
+    row.update(group="g1", split="coupled_heldout", driver="sg13g2_buf_4", pin="A", input_edge="rise", state="",
+               input_slew_ps="100", aggressor="sg13g2_buf_16", mode="same", aggressor_slew_ps="25", skew_ps="0",
+               node="V1:A", role="sink", output_edge="rise", coupling_share="0.4", ngspice_delay_ps="90",
+               ngspice_slew_ps="60", gated_delay_ps="91", gated_slew_ps="61")
+    row.update(change)
+    return row
+
+
+def opensta_row():
+    row = {column: "" for column in coupledstage.OPENSTA_COLUMNS}
+    row.update(group="g1", driver="sg13g2_buf_4", pin="A", input_edge="rise", state="", input_slew_ps="100",
+               node="V1:A")
+    for factor in ("0", "1", "2", "keep"):
+        row.update({f"opensta_delay_{factor}_ps": f"{10 + int(factor if factor != 'keep' else 9)}",
+                    f"opensta_slew_{factor}_ps": f"{20 + int(factor if factor != 'keep' else 9)}"})
+    return row
+
+
+@pytest.mark.parametrize("mode, factor", [("quiet", "1"), ("same", "0"), ("opposite", "2")])
+def test_coupling_rows_take_opensta_at_the_matching_factor(mode, factor):
+    row, = dataset.coupling_rows([coupled_stage_row(mode=mode)], [opensta_row()])
+    found = dict(zip(dataset.COLUMNS["coupling.csv"], row))
+
+    assert (found["opensta_factor"], found["opensta_delay_ps"], found["opensta_slew_ps"]) == (
+        factor, f"{10 + int(factor)}", f"{20 + int(factor)}")
+    assert (found["gated_delay_ps"], found["ngspice_delay_ps"]) == ("91", "90")
+
+
+def test_coupling_row_that_opensta_did_not_time_is_refused():
+    with pytest.raises(dataset.DataError, match="coupled_opensta.csv has no row of g1 sg13g2_buf_4 A rise  100 V0:X"):
+        dataset.coupling_rows([coupled_stage_row(node="V0:X")], [opensta_row()])
+
+
+def test_coupling_row_of_an_unknown_mode_is_refused():
+    with pytest.raises(dataset.DataError, match="aggressor mode 'sideways'"):
+        dataset.coupling_rows([coupled_stage_row(mode="sideways")], [opensta_row()])

@@ -1317,6 +1317,11 @@ def command_data(arguments):
             dataset.read_table(ROOT / "build" / "sta" / kit.name / corner.name / "opensta.csv",
                                dataset.OPENSTA_SOURCE),
             failed), header),
+        dataset.write(folder, "coupling.csv", dataset.coupling_rows(
+            dataset.read_table(ROOT / "build" / "stage" / kit.name / corner.name / "coupled_stage.csv",
+                               coupledstage.COLUMNS),
+            dataset.read_table(ROOT / "build" / "sta" / kit.name / corner.name / "coupled_opensta.csv",
+                               coupledstage.OPENSTA_COLUMNS)), header),
     ]
     if failed_rows:
         written.append(dataset.write(folder, "failed.csv", [tuple(row[name] for name in dataset.COLUMNS["failed.csv"])

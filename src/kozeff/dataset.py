@@ -5,6 +5,7 @@ import subprocess
 from pathlib import Path
 
 from . import awe, moments, nets, pimodel, spice
+from .coupledstage import MATCHING_FACTOR
 
 
 class DataError(Exception):
@@ -32,6 +33,11 @@ COLUMNS = {
     "opensta.csv": ("calculator", "driver", "pin", "state", "input_edge", "input_slew_ps", "net", "node", "role",
                     "c2_ff", "r_pi_ohm", "c1_ff", "ceff_ff", "opensta_delay_ps", "opensta_wire_ps",
                     "opensta_slew_ps", "printed_delay_ps", "printed_slew_ps", "waveform_slew_ps", "ccs_path"),
+    "coupling.csv": ("group", "split", "driver", "pin", "state", "input_edge", "input_slew_ps", "output_edge",
+                     "aggressor", "mode", "aggressor_slew_ps", "skew_ps", "node", "role", "coupling_share",
+                     "gated_ceff_ff", "gated_delay_ps", "gated_slew_ps", "switch_factors", "factor_ceff_ff",
+                     "factor_delay_ps", "factor_slew_ps", "ngspice_delay_ps", "ngspice_slew_ps", "opensta_factor",
+                     "opensta_delay_ps", "opensta_slew_ps", "gated_stopped", "factor_stopped"),
     "failed.csv": ("driver", "net", "batch", "reason"),
 }
 
@@ -271,6 +277,33 @@ def opensta_rows(opensta_table, failed):
             raise DataError(f"opensta.csv gives ccs_path {row['ccs_path']!r} under {row['calculator']} at "
                             f"{' '.join(_node_key(row))}")
         rows.append(tuple(row[name] for name in OPENSTA_SOURCE))
+    return sorted(rows)
+
+
+# coupled groups
+
+def coupling_rows(stage_table, opensta_table):
+    """Every row of the coupled stage table with OpenSTA's values at the factor that matches its setting, which
+    do not depend on the aggressors' driver, slew or skew. A row that OpenSTA did not time is refused."""
+    timed = {}
+    for row in opensta_table:
+        key = tuple(row[name] for name in ("group", "driver", "pin", "input_edge", "state", "input_slew_ps", "node"))
+        timed[key] = row
+    rows = []
+    for row in stage_table:
+        key = tuple(row[name] for name in ("group", "driver", "pin", "input_edge", "state", "input_slew_ps", "node"))
+        if row["mode"] not in MATCHING_FACTOR:
+            raise DataError(f"coupled_stage.csv gives aggressor mode {row['mode']!r} at {' '.join(key)}")
+        if key not in timed:
+            raise DataError(f"coupled_opensta.csv has no row of {' '.join(key)}")
+        factor = MATCHING_FACTOR[row["mode"]]
+        rows.append((row["group"], row["split"], row["driver"], row["pin"], row["state"], row["input_edge"],
+                     row["input_slew_ps"], row["output_edge"], row["aggressor"], row["mode"], row["aggressor_slew_ps"],
+                     row["skew_ps"], row["node"], row["role"], row["coupling_share"], row["gated_ceff_ff"],
+                     row["gated_delay_ps"], row["gated_slew_ps"], row["switch_factors"], row["factor_ceff_ff"],
+                     row["factor_delay_ps"], row["factor_slew_ps"], row["ngspice_delay_ps"], row["ngspice_slew_ps"],
+                     factor, timed[key][f"opensta_delay_{factor}_ps"], timed[key][f"opensta_slew_{factor}_ps"],
+                     row["gated_stopped"], row["factor_stopped"]))
     return sorted(rows)
 
 

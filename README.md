@@ -34,6 +34,7 @@ The coupled groups in `tests/cases/KIT/coupled/` are a victim net and one or two
 | `stage.csv` | driver, input pin, side state, input edge, input slew, net and node (driver output or sink) |
 | `metrics.csv` | net, sink and input (a step, or a ramp at each reference slew) |
 | `opensta.csv` | delay calculator and stage row |
+| `coupling.csv` | coupled group, victim driver, input pin, side state, input edge, input slew, aggressor driver, aggressor setting (quiet, or same-way or opposite at an aggressor slew and skew) and victim node |
 | `failed.csv` | pair (driver and net) whose reference run failed; written only when one did, and then `make data` fails |
 
 A pair whose reference run failed has no value in any file. `stage.csv` carries kozeff's stage delay, slew and errors for every claimed arc and edge. Where an arc and edge is listed in `signoff/pending`, or the net is a beyond net, they are left out and the column `pending_row` names the row that says why. The measured errors stand in that row and in `build/stage/KIT/CORNER/stage.csv`, and the row's Ceff, Rd and ramp are still written. The receiver model's values and errors stand wherever the physical reference was run, and `receiver_extrapolated` marks the rows where that model read a table beyond its index or reached a Ceff outside the stage load range, which are reported and not gated. Under ccs_ceff, `ccs_path` in `opensta.csv` separates the rows that OpenSTA timed on its CCS path from those where it fell back to dmp_ceff_elmore. Files are written beside their target and renamed into place, so an interrupted run leaves no half-written file.
@@ -148,6 +149,35 @@ Every column, once:
 | `opensta.csv` | `printed_slew_ps` | the slew that report_dcalc prints for the arc edge; empty under ccs_ceff |
 | `opensta.csv` | `waveform_slew_ps` | the driver waveform slew that report_dcalc prints; empty where the calculator prints none |
 | `opensta.csv` | `ccs_path` | under ccs_ceff, 1 where OpenSTA timed the driver arc on its CCS path and 0 where it fell back to the dmp_ceff_elmore result; empty under the other calculators |
+| `coupling.csv` | `group` | the coupled group's name, as in its SPEF file |
+| `coupling.csv` | `split` | coupled_tuning or coupled_heldout |
+| `coupling.csv` | `driver` | the victim's driver cell |
+| `coupling.csv` | `pin` | the input pin of the victim's arc |
+| `coupling.csv` | `state` | the side-input state of the arc, as PIN=VALUE pairs; empty where the arc has one state |
+| `coupling.csv` | `input_edge` | rise or fall at the victim's input pin |
+| `coupling.csv` | `input_slew_ps` | the 20-80% slew of the victim's input ramp |
+| `coupling.csv` | `output_edge` | rise or fall at the victim's driver output |
+| `coupling.csv` | `aggressor` | the driver of every aggressor net |
+| `coupling.csv` | `mode` | quiet (the aggressors hold the rail that the victim leaves), same or opposite |
+| `coupling.csv` | `aggressor_slew_ps` | the 20-80% slew of the aggressors' input ramps; empty when quiet |
+| `coupling.csv` | `skew_ps` | the aggressors' input 50% point after the victim's; empty when quiet |
+| `coupling.csv` | `node` | the victim's driver output or a victim sink pin, instance:pin |
+| `coupling.csv` | `role` | driver or sink |
+| `coupling.csv` | `coupling_share` | the victim's coupling capacitance over its ground, coupling and receiver pin capacitance for the edge |
+| `coupling.csv` | `gated_ceff_ff` | the gated model's crosstalk-aware Ceff; empty where the row stopped |
+| `coupling.csv` | `gated_delay_ps` | the gated model's delay from the victim's input 50% point to the node's first 50% crossing; empty where the row stopped |
+| `coupling.csv` | `gated_slew_ps` | the gated model's 20-80% slew at the node, between first crossings; empty where the row stopped |
+| `coupling.csv` | `switch_factors` | the switch factor k of every aggressor net that the switch-factor model settled on, as NET=K |
+| `coupling.csv` | `factor_ceff_ff` | the switch-factor model's Ceff; empty where that model refused the row |
+| `coupling.csv` | `factor_delay_ps` | the switch-factor model's delay at the node; empty where it refused the row |
+| `coupling.csv` | `factor_slew_ps` | the switch-factor model's 20-80% slew at the node; empty where it refused the row |
+| `coupling.csv` | `ngspice_delay_ps` | ngspice's delay with the aggressors as set, first crossing |
+| `coupling.csv` | `ngspice_slew_ps` | ngspice's 20-80% slew with the aggressors as set, first crossings |
+| `coupling.csv` | `opensta_factor` | the coupling reduction factor whose grounded coupling matches the setting: 1 quiet, 0 same, 2 opposite |
+| `coupling.csv` | `opensta_delay_ps` | OpenSTA's arrival at the node with read_spef at that factor, under dmp_ceff_elmore |
+| `coupling.csv` | `opensta_slew_ps` | OpenSTA's slew at the node at that factor |
+| `coupling.csv` | `gated_stopped` | why the gated model stopped the row (a crosstalk-aware Ceff outside the table's load range, a net without a driver); empty where it gave values |
+| `coupling.csv` | `factor_stopped` | why the switch-factor model refused the row (a scaled load without a pi); empty where it gave values |
 | `failed.csv` | `driver` | the driver cell of a pair whose reference run failed |
 | `failed.csv` | `net` | the net of that pair |
 | `failed.csv` | `batch` | the ngspice batch that failed |
