@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and got only the specification and the plan. Their findings R1 to R11 are kept here with the test or run that covers each. R12 to R17 come from a second round, after the first driver library, by a reviewer who read the plan with the specification and the method and nets documents. R18 to R22 come from a third round, after the data-set release, by a reviewer who read the specification and the whole plan for the CCS tables, the tail-resistance driver model and the corners, and ran nothing. R23 to R27 come from a fourth round on the next release (RLC lines, coupled groups, ASAP7) and CI on two cores, by a reviewer who worked cases by hand and with exact linear solves and ran no simulator; a row whose part is not built yet says so. S1 and S2 come from a second reading of the plan, and B1 to B4 were found by the library builds and their checks. A finding whose part is not built yet says so, and its part stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it and got only the specification and the plan. Their findings R1 to R11 are kept here with the test or run that covers each. R12 to R17 come from a second round, after the first driver library, by a reviewer who read the plan with the specification and the method and nets documents. R18 to R22 come from a third round, after the data-set release, by a reviewer who read the specification and the whole plan for the CCS tables, the tail-resistance driver model and the corners, and ran nothing. R23 to R27 come from a fourth round on the next release (RLC lines, coupled groups, ASAP7) and CI on two cores, by a reviewer who worked cases by hand and with exact linear solves and ran no simulator; a row whose part is not built yet says so. S1 and S2 come from a second reading of the plan, B1 to B5 were found by the library builds and their checks, and B6 to B8 by the crosstalk models and their tuning. A finding whose part is not built yet says so, and its part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -125,13 +125,13 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R24
      - A negative switch factor makes the grounded load negative in a gated aligned case. A sky130 met1 victim of 400 um with a 3 fF sink, 300 um beside one aggressor at 0.14 um, has 20.2 fF to ground and 41.4 fF of coupling, so y1 = 20.2 + 41.4 k is zero at k = -0.49, a same-way aggressor three quarters through its swing at the victim's 50% point.
      - high
-     - The gated model works on the whole coupled network, and the switch-factor model is reported and refused by name where its scaled load has no pi. The models are not built yet.
-     - The group is committed among the tuning groups as ``sky130_tuning_coupled_r24_3900`` (see :doc:`nets`), with 41.4 fF of coupling from the rules and 23.3 fF of wire to ground and a receiver pin of 3.98 fF (rise). Its ngspice reference is in :doc:`results`. The unit test of the refusal is not written yet.
+     - The gated model works on the whole coupled network, and the switch-factor model is reported and refused by name where its scaled load has no pi.
+     - The group is committed among the tuning groups as ``sky130_tuning_coupled_r24_3900`` (see :doc:`nets`), with 41.4 fF of coupling from the rules and 23.3 fF of wire to ground and a receiver pin of 3.98 fF (rise), and its ngspice reference is in the coupled table. ``tests/test_coupledstage.py`` holds the refusal: the pi of its scaled load fails below k = -0.37 and y1 is zero at k = -0.66, and with sky130_fd_sc_hd__clkinv_4 beside sky130_fd_sc_hd__buf_16 at 20 ps, aligned the same way, k settles at -1 and only the switch-factor model refuses the row (see :doc:`method`, Crosstalk models).
    * - R25
      - A quiet aggressor taken as ground, and a superposition on that grounded network, are not exact within the linear model. A sky130_fd_sc_hd__clkinv_4 fall at tt, 130 ps input, 18 fF to ground and 41 fF of coupling to an aggressor node of 18 fF held by 863 ohm gives 134.3 ps grounded against 127.6 ps on the full linear network (+5.3%), and +9.6% when held by the 1,913 ohm of sky130_fd_sc_hd__a21oi_2.
      - high
-     - Every aggressor net is in the network, held through its driver's Rd when quiet and driven by its Thevenin ramp when switching. The model is not built yet.
-     - The ngspice reference runs every group with its aggressors quiet, each held at its rail by its own driver's transistors, and a quiet aggressor is never ground (see :doc:`method`, Crosstalk reference). The second simulation of the full coupled network is not written yet.
+     - Every aggressor net is in the network, held through its driver's Rd when quiet and driven by its Thevenin ramp when switching; Ceff is matched to the charge that the victim's driver delivers into that network.
+     - The ngspice reference runs every group with its aggressors quiet, each held at its rail by its own driver's transistors (see :doc:`method`, Crosstalk reference). ``tests/test_coupledstage_ngspice.py`` runs this case's network and sources in ngspice, held by 863 and 1,913 ohm and with an opposite aggressor, within 1% of the gated model in delay and slew. The model gives 134.1 ps grounded and 118.5 ps and 108.8 ps held by the two resistances, because its Ceff is the crosstalk-aware one (46.3 fF against 59.0 fF grounded), and with the reference's receiver pins and sky130_fd_sc_hd__clkinv_4 as the holder it meets ngspice's transistor-level 130.96 ps at the driver output, where the grounded switch-factor model gives 145.8 ps.
    * - R26
      - The CI budget could not hold the next release, and the machine kind has two cores. The clean-clone run of a6525c4 took 66.2 minutes pinned to two cores (libraries 41 minutes), and an ASAP7 library at 0.6 CPU seconds per transient adds 9,600 to 25,300 CPU seconds over three corners.
      - high
@@ -172,3 +172,18 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - high
      - CI builds every cell at every corner, from the committed plan, and signoff judges them whole. Only the reference runs and the stage check of the later corners use the named sample of drivers and held-out nets.
      - ``signoff run signoff/sky130.toml -D variant=ci`` on the one-cell ss_100C_1v60 library and a two-cell ff_n40C_1v95 library gave the 28.25% above (a trial configuration, not committed). The CI run in :doc:`results` gives the kit medians of every corner from full libraries.
+   * - B6
+     - With each aggressor's ramp fitted once at its single-net Ceff with the coupling grounded, the gated model missed 5% or 2 ps in 21.0% of the same-way and 32.0% of the opposite delays of the sg13g2 tuning groups, mostly where a weak aggressor (sg13g2_nor2_1) beside a strong victim is slowed or sped by the victim far past its grounded edge.
+     - high
+     - Each switching aggressor's ramp is fitted at its own crosstalk-aware Ceff, with the victim and the other aggressors on their ramps, in turn with the victim's until every Ceff settles.
+     - The tuning figures in :doc:`method` (Crosstalk models): 6.6% of the same-way and 26.7% of the opposite delays miss after the change, before the held-out gate was run.
+   * - B7
+     - A strong aggressor can deliver more charge into a weak victim's net, or draw more from it, than any load of the victim's table draws through Rd in the charge window, so the crosstalk-aware Ceff has no root in the load range. On the sg13g2 tuning groups 160 of 1600 rows had none for the victim or for an aggressor, 105 of them with sg13g2_mux2_1 or sg13g2_nor2_1 as the victim beside sg13g2_buf_16.
+     - high
+     - The row stops by name, saying on which side of the range the root lies, and a stopped held-out row is a miss of its arc; no value stands in for it.
+     - ``tests/test_coupledstage.py`` (a root above and below a narrowed range). The gate's counts of stopped rows in :doc:`results`.
+   * - B8
+     - OpenSTA 3.1 times a group read with ``-keep_capacitive_coupling`` exactly as at coupling reduction factor 1, so it has no crosstalk analysis to compare with beyond its one factor for the whole design.
+     - medium
+     - The peer table holds factors 0, 1 and 2 and the kept coupling, and compares each aligned setting with ngspice at its matching factor, as a finding.
+     - ``python -m kozeff coupled-sta`` prints the largest difference between the kept coupling and factor 1 (0.0000 ps on the CI sample of both kits) and the rows where the matching factor misses (see :doc:`results`).

@@ -908,6 +908,53 @@ The step prints the worst delay and slew on the held-out physical rows per drive
 
 The drivers that miss on some held-out physical row stand in the one row ``kozeff:stage-model:real-receivers`` of ``signoff/pending``, which both kits share. Its reason is ``the receiver model misses 5% or 2 ps against the physical reference on held-out nets:`` followed by one item per driver, ``DRIVER delay +X.XX% slew +Y.YY%``, with items separated by semicolons. The two figures are the driver's worst delay and slew error, by share of the bound, over its held-out physical rows. Each kit's check reads the items of its own drivers. CI runs the physical reference on two held-out trees per kit only, and on such a sample the row must name at least every driver that misses there. With the physical rows of every held-out group, as ``make reference`` and ``make stage`` give them, the row must name exactly the drivers that miss, with that run's figures. A row that names no driver or a driver that the check does not run, a garbled item and a run without held-out physical rows each fail the check.
 
+Crosstalk models
+----------------
+
+``python -m kozeff coupled --kit KIT`` models every row of ``coupled.csv`` and ``coupled_skew.csv`` (see Crosstalk reference) with two models, the gated model and the switch-factor model beside it, and writes ``build/stage/KIT/CORNER/coupled_stage.csv`` (``src/kozeff/coupledstage.py``). A row is one victim driver, input pin, side state, input edge and input slew on one group, with one aggressor driver in one setting, and each model gives delay and slew at the victim's driver output and at every victim sink.
+
+Coupled network
+~~~~~~~~~~~~~~~
+
+The gated model takes the whole group as one linear RC network (``src/kozeff/network.py``). It holds every net with its resistors and ground capacitors, the pin capacitance of every receiver for the edge that reaches its net, as in the reference runs, and the coupling capacitors between nets. Each net's driver is a Thevenin source at its driver pin: the victim's ramp behind its Rd, a switching aggressor's own ramp behind its own Rd, and a quiet aggressor's rail behind its Rd. Every Rd is the tail resistance of the driver's CCS vectors, as in the single-net stage model. A quiet aggressor takes the tail resistance of the edge that ends at the rail it holds, at the kit's middle input slew.
+
+The network is solved exactly by its modes. With the conductance matrix G (Rd of every driver included) and the capacitance matrix C (coupling capacitors included), the generalised eigenproblem G v = p C v has real positive poles and modes orthonormal in C, and each mode's response to a ramp is closed-form. Voltages are changes from the rails the nets start at, in supplies, with the victim's swing +1, a same-way aggressor's +1, an opposite one's -1 and a quiet one's 0. The response at a node is the sum of the responses to every source, so a skew is one more evaluation. Delay and slew are taken at the first crossing of each level, found on a grid of 4001 points from the earliest ramp start to 15 slowest time constants past the last ramp's end and refined by root finding, as ngspice's measurement takes them. A node without capacitance, a net without a driver or driven away from its driver pin, and a coupling capacitor that names a node of no net of the group stop the row by name.
+
+Crosstalk-aware Ceff
+~~~~~~~~~~~~~~~~~~~~
+
+The victim's Ceff is the capacitance that draws, through Rd over the charge window, the same charge as the victim's driver delivers into the coupled network while the aggressors switch as set. The charge that a driver delivers is the charge in its own net's capacitors, coupling capacitors included, because the net's resistors only move charge within it. As in the single-net balance, both sides are driven by the ramp fitted at the capacitance (table delay and slew there, with the tail Rd) running on past its duration, and the window ends at the table slew over the 20% to 80% span, at most 1.4 ramps after the ramp's start. The aggressors' ramps stop at their swing. The root is found by the same bracketed search, over the victim table's load range, and a root outside that range stops the row by name. It lies below the range where a same-way aggressor has delivered more charge into the victim's net than any load draws in the window, and above it where an opposite aggressor's charge exceeds what the largest load can draw through Rd.
+
+A switching aggressor's ramp is fitted at its own crosstalk-aware Ceff, found by the same balance from its side, with the victim and the other aggressors on their ramps. Every aggressor starts at its single-net Ceff with its coupling grounded. The victim's balance and each aggressor's are then solved in turn until every Ceff moves by less than 1e-4 of itself, in at most 20 passes, and a row that does not settle stops by name. The victim's ramp at its Ceff drives the network beside the aggressors' ramps, and delay and slew at the victim's driver output and sinks are the network's. Unlike the single-net model, the driver output's delay is the network's and not the table's at Ceff.
+
+Both choices were made on the 1600 rows of the sg13g2 tuning groups at typ_1p20V_25C, before the held-out gate was run. With the aggressors' ramps fitted once at their grounded Ceff, the gated model missed 5% or 2 ps in 21.0% of the same-way and 32.0% of the opposite delays (node by node), and refitting them at their own crosstalk-aware Ceff brought these to 6.6% and 26.7%. At the driver output, the table's delay at Ceff missed in 15.5% of the same-way and 18.0% of the opposite rows, and the network's in 5.3% and 21.8%. Superposing the aggressors' responses on the victim's ramp fitted at its quiet Ceff missed far more (up to 289% in delay on the same-way rows of sg13g2_nor2_1), and was not taken. On quiet rows no tuning delay missed.
+
+Switch-factor model
+~~~~~~~~~~~~~~~~~~~
+
+The switch-factor model is the field's simpler one and is reported, never gated. Each coupling capacitor is grounded at its victim node and scaled by the switch factor k = 1 - a/v of the aggressor net on its other side. v is the victim's swing at its 50% time, a half swing, and a the aggressor's signed share of its swing at the same time on its table ramp, the ramp through its table delay at its single-net Ceff (coupling grounded) with its table slew over the 20% to 80% span, started at its own input's 50% point. The victim's 50% time is its table delay at its Ceff. k is 1 for a quiet aggressor, 0 and 2 for aligned equal ramps switching the same and the opposite way, and between -1 and 3 otherwise. The scaled loads join the pin loads, the pi model and Ceff follow as for a single net, and k is computed again from the new Ceff's table delay until every k moves by less than 1e-4, in at most 50 passes. Delay and slew then come from the single-net model's second step on the victim net with its scaled loads, with the table's delay at Ceff at the driver output.
+
+A negative k can leave the scaled load without a pi, and such a row is refused by name for this model alone. On ``sky130_tuning_coupled_r24_3900`` (design review R24, 27.3 fF of wire and pin capacitance and 41.4 fF of coupling) y1 reaches zero at k = -0.66, and the pi already fails below k = -0.37, where its C2 turns negative. With sky130_fd_sc_hd__clkinv_4 as the victim beside sky130_fd_sc_hd__buf_16 at 20 ps, aligned and switching the same way, k settles at -1 and the row is refused, while the gated model gives it. ``tests/test_coupledstage.py`` holds k by hand at an aligned point (0, 1 and 2), at a skewed one (-0.4 and 2.4 for an aggressor 30 ps late with a table delay of 50 ps and slew of 60 ps, at the victim's 100 ps) and at its limits, and the refusal.
+
+Second simulation
+~~~~~~~~~~~~~~~~~
+
+``tests/test_coupledstage_ngspice.py`` builds the network of design review R25 (sky130_fd_sc_hd__clkinv_4 falling from a 130 ps input at tt, the victim with 18 fF to ground and 41 fF of coupling to an aggressor node of 18 fF) and compares the gated model with ngspice on the same network and sources, the victim's fitted ramp behind its Rd and the aggressor's rail behind 863 or 1913 ohm, or its own fitted ramp rising. Delay and slew agree within 1% at the victim's driver output and far pin. On that network the gated model gives 134.1 ps with the aggressor node grounded, 118.5 ps held by 863 ohm and 108.8 ps by 1913 ohm, 11.6% and 18.9% earlier. The design review's 127.6 ps kept the grounded network's Ceff, where this model's crosstalk-aware Ceff is 46.3 fF against 59.0 fF grounded. With the receivers of the reference (sky130_fd_sc_hd__clkinv_4 A, 8.99 fF each) and sky130_fd_sc_hd__clkinv_4 itself as the quiet aggressor, the gated model gives 130.96 ps at the driver output and 131.01 ps at the far pin against ngspice's 130.96 ps and 131.01 ps, and the switch-factor model (k = 1) 145.8 ps.
+
+The gate
+~~~~~~~~
+
+The held-out groups are gated on their quiet and aligned rows, with both aggressor drivers at both aggressor slews: per corner, victim driver, input pin and output edge, the worst delay and slew of the gated model over the victim's driver output and sinks must lie within 5% or 2 ps of ngspice, and a row that the model stops counts as a miss. These claims are apart from those on single nets. An arc and edge that misses stands in ``signoff/pending`` as ``kozeff:crosstalk:DRIVER:PIN:EDGE`` at the first corner and ``kozeff:crosstalk:CORNER:DRIVER:PIN:EDGE`` at the others, with its worst delay and slew errors and the count of stopped rows, and the check fails where a miss is not listed, or on the full table where a listed arc passes. The switch-factor model's worst errors and refusals are printed beside each arc. CI runs the gate on its sample (see Crosstalk reference), where it needs every held-out row of the sample and does not call a listed arc that passes out of date.
+
+The skew sweep is reported and not gated. For every swept setting, at the victim node that is latest in the aligned run, ``coupled_skew_report.csv`` gives the worst (latest) alignment and its delay from ngspice and from the gated model, equal delays going to the skew nearer zero, and the model's delay at ngspice's worst skew.
+
+``python -m kozeff coupled-row`` checks one row on one group from the coupled table, or simulates the pair alone where the table lacks it, and is the command of the planted fault ``aggressor_direction`` (``tests/faults/aggressor_direction.patch``), which runs every switching aggressor's ramp the other way in the gated model. It is caught on sg13g2_tuning_coupled_3006 (sg13g2_nor2_1 B rising, A at 0, beside sg13g2_buf_16 at 25 ps switching the same way: 0.87% in the clean model, +259% with the fault) and sky130_tuning_coupled_3004 (sky130_fd_sc_hd__clkinv_4 A rising beside sky130_fd_sc_hd__buf_16 at 20 ps: 1.80% clean, +316% in sink slew with the fault).
+
+OpenSTA and coupling
+~~~~~~~~~~~~~~~~~~~~
+
+``python -m kozeff coupled-sta --kit KIT`` has OpenSTA time every victim condition of the aligned rows under dmp_ceff_elmore, with the group read by ``read_spef -coupling_reduction_factor`` 0, 1 and 2 and with ``-keep_capacitive_coupling`` (``tcl/dcalc.tcl``), and writes ``build/sta/KIT/CORNER/coupled_opensta.csv``. OpenSTA grounds the coupling at read time, scaled by one factor for the whole design, and has no aggressor alignment. Each row is compared with ngspice at the factor that matches its setting for aligned equal ramps (1 quiet, 0 same-way, 2 opposite), whatever the aggressors' driver and slew.
+
 OpenSTA beside the reference
 ----------------------------
 

@@ -4,7 +4,7 @@ kozeff produces reference stage delays for a driver cell that drives an RC net. 
 
 The gated numbers stand on a driver library that kozeff characterises itself in ngspice, from the same kit netlists and device models as the reference runs. The library is written in Liberty, with NLDM tables and CCS output current and receiver capacitance groups, under `build/lib/KIT/CORNER/`, one file per kit and corner, and its file and library names say kozeff, the kit and the corner. Nothing in it comes from a shipped Liberty file.
 
-What is built is the driver library of every driver at three corners of each kit (the corners of the locked limits files), with a timing group per side state where an arc has several and CCS data checked against ngspice, the reader and writer of Liberty files, the Yosys mapping check, the nets, the ngspice reference runs of every driver with every net, the coupled groups from the kits' extraction rules with their ngspice reference of quiet and switching aggressors, the net models (node moments, the two-pole AWE fit and the pi model), the moment metrics against ngspice, OpenSTA beside the reference under five delay calculators and a three-stage path per kit written by OpenSTA's write_path_spice, the stage model (Thevenin driver with the tail resistance of the CCS tables, Ceff over OpenSTA's charge window and the two-step response) with its check on held-out nets at every corner and its receiver model against the physical reference, and the data set of CSV files and reference SDF that `make data` writes. The stage model is claimed per corner, driver, input pin and output edge, and every arc and edge is claimed and gated except those listed in `signoff/pending` with their worst errors. The rest of the specification stands in `signoff/pending`, one row per part, with its reason.
+What is built is the driver library of every driver at three corners of each kit (the corners of the locked limits files), with a timing group per side state where an arc has several and CCS data checked against ngspice, the reader and writer of Liberty files, the Yosys mapping check, the nets, the ngspice reference runs of every driver with every net, the coupled groups from the kits' extraction rules with their ngspice reference of quiet and switching aggressors, crosstalk-aware Ceff on the whole coupled network with the switch-factor model beside it and their gate on the held-out groups, OpenSTA's values at coupling reduction factors 0, 1 and 2, the net models (node moments, the two-pole AWE fit and the pi model), the moment metrics against ngspice, OpenSTA beside the reference under five delay calculators and a three-stage path per kit written by OpenSTA's write_path_spice, the stage model (Thevenin driver with the tail resistance of the CCS tables, Ceff over OpenSTA's charge window and the two-step response) with its check on held-out nets at every corner and its receiver model against the physical reference, and the data set of CSV files and reference SDF that `make data` writes. The stage model is claimed per corner, driver, input pin and output edge, and every arc and edge is claimed and gated except those listed in `signoff/pending` with their worst errors. The rest of the specification stands in `signoff/pending`, one row per part, with its reason.
 
 ## Nets
 
@@ -21,7 +21,7 @@ The RLC family in `tests/cases/KIT/rlc/` holds single lines on the upper layers 
 
 Most of these lie below the 0.2 to 1.5 nH/mm that the specification expects, which stands as a listed miss in `signoff/pending`. Every RLC line has a twin without its inductors, made from the same file when it is read, and an RLC pi (C2, R and L in series, C1) in place of the RC pi, which inductance makes impossible. `doc/nets.rst` gives every line's values.
 
-The coupled groups in `tests/cases/KIT/coupled/` are a victim net and one or two aggressor nets beside it on one routing layer, at the layer's minimum width and one, two or four times its minimum spacing, over 100 to 1000 um, one group per SPEF file with a `*D_NET` per net and the coupling capacitors between them, made by `python -m kozeff groups --kit KIT` (tuning seeds from 3000, held-out seeds from 4000). Their coupling and ground capacitance per micrometre come from the OpenRCX extraction rules of the flow's platforms (`$FLOW_HOME/platforms/sky130hd/rcx_patterns.rules` and `$FLOW_HOME/platforms/ihp-sg13g2/IHP_rcx_patterns.rules`, `FLOW_HOME` defaulting to `/opt/orfs/flow`), read at run time. `python -m kozeff crosstalk --kit KIT` runs them in ngspice with the aggressors quiet or switching. `doc/nets.rst` gives the rule and the figures, and `doc/method.rst` the reference.
+The coupled groups in `tests/cases/KIT/coupled/` are a victim net and one or two aggressor nets beside it on one routing layer, at the layer's minimum width and one, two or four times its minimum spacing, over 100 to 1000 um, one group per SPEF file with a `*D_NET` per net and the coupling capacitors between them, made by `python -m kozeff groups --kit KIT` (tuning seeds from 3000, held-out seeds from 4000). Their coupling and ground capacitance per micrometre come from the OpenRCX extraction rules of the flow's platforms (`$FLOW_HOME/platforms/sky130hd/rcx_patterns.rules` and `$FLOW_HOME/platforms/ihp-sg13g2/IHP_rcx_patterns.rules`, `FLOW_HOME` defaulting to `/opt/orfs/flow`), read at run time. `python -m kozeff crosstalk --kit KIT` runs them in ngspice with the aggressors quiet or switching, and `python -m kozeff coupled --kit KIT` models them with the gated model (the whole group as one linear network with every driver's Thevenin source, and crosstalk-aware Ceff) and the switch-factor model beside it. `doc/nets.rst` gives the rule and the figures, `doc/method.rst` the reference and the models, and `doc/results.rst` their figures.
 
 ## Data set
 
@@ -192,7 +192,7 @@ On a fresh machine two commands do the work:
 | command | what it does |
 |---|---|
 | `make data` | the main job: installs the Python packages, characterises the driver libraries of both kits at every corner, runs every step below at every corner from the cache where it can, and writes the data set under `build/data/KIT/CORNER/` |
-| `make check` | the test command, as CI runs it: the libraries of both kits at every corner built from the committed characterisation plans, with the check of their CCS data, the unit tests, Yosys mapping onto each library, OpenSTA reading every net and coupled group, the reference runs and the stage check at every corner (every driver on every held-out net at the first corner, the fixed sample below at the later ones), and at the first corner the stage histograms and the shipped-table comparison, OpenSTA beside the held-out reference, the three-stage paths, the moment metrics of the held-out nets, the data set of that gate sample with its SDF read by OpenSTA and the reference of the held-out coupled groups, then `signoff run` on both kit configurations (every corner), the open items, and last a comparison of git's status before and after the run, which fails if any step changed a tracked file |
+| `make check` | the test command, as CI runs it: the libraries of both kits at every corner built from the committed characterisation plans, with the check of their CCS data, the unit tests, Yosys mapping onto each library, OpenSTA reading every net and coupled group, the reference runs and the stage check at every corner (every driver on every held-out net at the first corner, the fixed sample below at the later ones), and at the first corner the stage histograms and the shipped-table comparison, OpenSTA beside the held-out reference, the three-stage paths, the moment metrics of the held-out nets, the data set of that gate sample with its SDF read by OpenSTA, and the reference of the held-out coupled groups with both crosstalk models, their gate and OpenSTA beside them, then `signoff run` on both kit configurations (every corner), the open items, and last a comparison of git's status before and after the run, which fails if any step changed a tracked file |
 
 The steps of `make data` can also be run alone:
 
@@ -203,9 +203,9 @@ The steps of `make data` can also be run alone:
 | `make signoff` | `make libraries`, then `signoff run` on both kit configurations |
 | `make test` | the unit tests, in one pytest process per worker |
 | `make reference` | every driver with every committed net in ngspice, with pin-capacitance and with transistor receivers, into `build/reference/KIT/CORNER/reference.csv`, and with every RLC line and its twin (pin-capacitance sinks) into `reference_rlc.csv`, whose rows carry the inductance share, and every driver as the victim of every coupled group with the aggressors quiet and switching, and the skew sweep of the held-out groups, into `coupled.csv` |
-| `make stage` | the stage model of every reference row with kozeff's and with the kit's shipped tables, into `build/stage/KIT/CORNER/`, with error histograms and the summaries in the manual |
+| `make stage` | the stage model of every reference row with kozeff's and with the kit's shipped tables, into `build/stage/KIT/CORNER/`, with error histograms and the summaries in the manual, and both crosstalk models of every coupled reference row with their gate into `coupled_stage.csv` |
 | `make metrics` | Elmore, D2M, one-pole, S2M and scaled S2M of every sink against ngspice on the bare nets, into `build/metrics/KIT/CORNER/metrics.csv`, with histograms |
-| `make opensta` | OpenSTA's values of every reference row under four delay calculators, into `build/sta/KIT/CORNER/opensta.csv`, and the three-stage path of each kit |
+| `make opensta` | OpenSTA's values of every reference row under four delay calculators, into `build/sta/KIT/CORNER/opensta.csv`, of every aligned coupled row at coupling reduction factors 0, 1 and 2 and with the coupling kept, into `coupled_opensta.csv`, and the three-stage path of each kit |
 
 The make targets call the command line, `python -m kozeff COMMAND` (in `build/venv`), whose commands are:
 
