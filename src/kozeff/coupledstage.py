@@ -1,5 +1,6 @@
 import csv
 import dataclasses
+import functools
 import math
 import re
 from dataclasses import dataclass, field
@@ -32,14 +33,20 @@ class SwitchFactorError(CrosstalkError):
 def driver_tables(library, driver, pin, state, output_edge, input_slew, name=""):
     """Delay and slew tables of one arc, state and output edge at an input slew, with the tail resistance of the
     CCS vectors as Rd."""
-    when = state_when(library, driver, pin, state)
     try:
-        tail = tail_resistance(library, driver, pin, when, output_edge, input_slew)
-        return ceff.DriverTables(library.table(driver.name, driver.output, pin, f"cell_{output_edge}", when=when),
-                                 library.table(driver.name, driver.output, pin, f"{output_edge}_transition",
-                                               when=when), input_slew, tail)
-    except (LibertyError, ccs.CcsError, ceff.CeffError) as problem:
+        delay, slew, tail = _arc_tables(library, driver, pin, state, output_edge, input_slew)
+        return ceff.DriverTables(delay, slew, input_slew, tail)
+    except (LibertyError, ccs.CcsError, ceff.CeffError, StageError) as problem:
         raise CrosstalkError(f"{name}: {driver.name} {pin} {output_edge}: {problem}") from None
+
+
+@functools.lru_cache(maxsize=256)
+def _arc_tables(library, driver, pin, state, output_edge, input_slew):
+    # the tail resistance integrates the CCS vectors, which costs more than a row's model, and rows share arcs
+    when = state_when(library, driver, pin, state)
+    tail = tail_resistance(library, driver, pin, when, output_edge, input_slew)
+    return (library.table(driver.name, driver.output, pin, f"cell_{output_edge}", when=when),
+            library.table(driver.name, driver.output, pin, f"{output_edge}_transition", when=when), tail)
 
 
 def load_range(tables):
