@@ -330,3 +330,58 @@ def test_skew_report_ties_go_to_the_skew_nearer_zero():
 
 def test_skew_report_needs_the_aligned_run():
     assert coupledstage.skew_report([swept(-25, 120.0, 100.0), swept(25, 110.0, 100.0)]) == []
+
+
+# one row through both models
+
+def review_rows(mode, aggressor_slew):
+    return [{"split": "coupled_tuning", "node": node, "role": role, "output_edge": "fall", "coupling_share": "0.6",
+             "delay_ps": "100", "slew_ps": "80"} for node, role in (("V0:Y", "driver"), ("V1:A2", "sink"))]
+
+
+def review_key(mode=SAME, slew="20"):
+    return ("sky130_fd_sc_hd__clkinv_4", "A", "rise", "", "80", "sky130_tuning_coupled_r24_3900",
+            "sky130_fd_sc_hd__buf_16", mode, slew if mode != QUIET else "", "0" if mode != QUIET else "")
+
+
+def test_row_keeps_the_reason_each_model_stopped(library):
+    members = crosstalk.committed(SKY130, CASES / "sky130" / "coupled", ["tuning"], ["sky130_tuning_coupled_r24_3900"])
+
+    entry, = coupledstage.model_all(SKY130, library, members, {review_key(): review_rows(SAME, "20")})
+
+    assert entry.gated and not entry.stopped
+    assert entry.factor is None and "has no pi" in entry.factor_stopped
+    assert {error.node for error in entry.errors} == {"V0:Y", "V1:A2"} and entry.factor_errors == []
+
+
+def test_row_that_the_gated_model_stops_stops_both(library, monkeypatch):
+    members = crosstalk.committed(SKY130, CASES / "sky130" / "coupled", ["tuning"], ["sky130_tuning_coupled_r24_3900"])
+    monkeypatch.setattr(coupledstage, "load_range", lambda tables: (0.5 * FF, 3 * FF))
+
+    entry, = coupledstage.model_all(SKY130, library, members, {review_key(OPPOSITE): review_rows(OPPOSITE, "20")})
+
+    assert entry.gated is None and "crosstalk-aware Ceff lies above" in entry.stopped
+    assert entry.factor_stopped == entry.stopped
+
+
+def test_row_of_the_wrong_edge_or_group_is_refused(library):
+    members = crosstalk.committed(SKY130, CASES / "sky130" / "coupled", ["tuning"], ["sky130_tuning_coupled_r24_3900"])
+    rows = review_rows(SAME, "20")
+    rising = [dict(row, output_edge="rise") for row in rows]
+    stray = review_key()[:5] + ("sky130_tuning_coupled_9999",) + review_key()[6:]
+
+    with pytest.raises(coupledstage.CrosstalkError, match="the reference says rise, the arc fall"):
+        coupledstage.model_all(SKY130, library, members, {review_key(): rising})
+    with pytest.raises(coupledstage.CrosstalkError, match="group sky130_tuning_coupled_9999 is not committed"):
+        coupledstage.model_all(SKY130, library, members, {stray: rows})
+
+
+def test_setup_refuses_a_coupling_to_a_node_of_no_net(library):
+    stage = review_stage(library)
+    group = dataclasses.replace(stage.group, couplings=stage.group.couplings + [("victim:3", "aggressor7:1", FF)])
+    aggressor = next(item for item in crosstalk.aggressor_drivers(SKY130) if item.role == "strong")
+
+    with pytest.raises(coupledstage.CrosstalkError, match="r24 row: a coupling capacitor names node aggressor7:1, "
+                                                          "which no net of the group holds"):
+        coupledstage.setup(SKY130, library, group, SKY130.driver("sky130_fd_sc_hd__clkinv_4"), "A", (), "rise",
+                           80 * PS, aggressor, Aggression(SAME, 20 * PS), "r24 row")

@@ -1,7 +1,6 @@
 import csv
 import dataclasses
 import functools
-import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
