@@ -385,3 +385,13 @@ def test_setup_refuses_a_coupling_to_a_node_of_no_net(library):
                                                           "which no net of the group holds"):
         coupledstage.setup(SKY130, library, group, SKY130.driver("sky130_fd_sc_hd__clkinv_4"), "A", (), "rise",
                            80 * PS, aggressor, Aggression(SAME, 20 * PS), "r24 row")
+
+
+def test_skew_groups_count_the_settings_the_model_finds():
+    rows = [{"group": "g1", "model_worst_skew_slews": model, "ngspice_worst_skew_slews": measured,
+             "ngspice_worst_delay_ps": delay} for model, measured, delay in
+            (("0.25", "0", "100"), ("0.5", "0", "130"), ("", "1", "120"))]
+
+    found, = coupledstage.skew_groups(rows)
+
+    assert found[:3] == ("g1", 3, 1) and found[3]["ngspice_worst_delay_ps"] == "130"

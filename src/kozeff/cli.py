@@ -740,17 +740,18 @@ def write_coupled_summary(kit, modelled, sweep, command):
                           stage.QUANTITIES]
             gate.append((split.split("_")[1], verdict.driver, f"{verdict.pin} {verdict.output_edge}", verdict.rows,
                          *cells[:2], len(verdict.stopped), *cells[2:], verdict.factor_stopped))
-    skews = [(row["group"], row["driver"], row["input_edge"], row["aggressor"], f"{row['mode']} {row['aggressor_slew_ps']}",
-              row["node"], f"{row['ngspice_worst_skew_slews']} ({row['ngspice_worst_delay_ps']})",
-              f"{row['model_worst_skew_slews']} ({row['model_worst_delay_ps']})" if row["model_worst_skew_slews"] else "")
-             for row in sweep]
+    skews = [(group, count, found, f"{row['driver']} {row['input_edge']}, {row['aggressor']} {row['mode']} at "
+              f"{row['aggressor_slew_ps']} ps, {row['node']}", f"{row['ngspice_worst_skew_slews']} ({row['ngspice_worst_delay_ps']})",
+              f"{row['model_worst_skew_slews']} ({row['model_worst_delay_ps']})" if row["model_worst_skew_slews"] else "stopped")
+             for group, count, found, row in coupledstage.skew_groups(sweep)]
     write_generated(f"coupled_stage_{kit.name}.rst", command, list_table(
         ("groups", "victim driver", "pin and output edge", "rows", "gated delay", "gated slew", "gated stopped",
          "switch-factor delay", "switch-factor slew", "switch-factor refused"), gate))
     if skews:
         write_generated(f"coupled_skew_{kit.name}.rst", command, list_table(
-            ("group", "victim driver", "input edge", "aggressor", "mode and slew (ps)", "node",
-             "ngspice worst skew in slews (delay ps)", "gated model worst skew in slews (delay ps)"), skews))
+            ("group", "swept settings", "model's worst skew within a quarter slew of ngspice's",
+             "setting of the latest alignment", "ngspice worst skew in slews (delay ps)",
+             "gated model worst skew in slews (delay ps)"), skews))
 
 
 def command_coupled_sta(arguments):

@@ -725,6 +725,21 @@ def skew_report(modelled):
     return found
 
 
+def skew_groups(sweep):
+    """Per group: the count of swept settings, how many of them the gated model puts its worst alignment within a
+    quarter slew of ngspice's, and the setting whose worst alignment is latest in ngspice, ties to the first."""
+    found = {}
+    for row in sweep:
+        found.setdefault(row["group"], []).append(row)
+    result = []
+    for group, rows in sorted(found.items()):
+        near = sum(1 for row in rows if row["model_worst_skew_slews"]
+                   and abs(float(row["model_worst_skew_slews"]) - float(row["ngspice_worst_skew_slews"])) <= 0.25)
+        latest = max(rows, key=lambda row: float(row["ngspice_worst_delay_ps"]))
+        result.append((group, len(rows), near, latest))
+    return result
+
+
 # tables
 
 COLUMNS = ("kit", "corner", "group", "split", "family", "driver", "pin", "input_edge", "state", "input_slew_ps",
