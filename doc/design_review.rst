@@ -183,7 +183,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The row stops by name, saying on which side of the range the root lies, and a stopped held-out row is a miss of its arc; no value stands in for it.
      - ``tests/test_coupledstage.py`` (a root above and below a narrowed range). The gate's counts of stopped rows in :doc:`results`.
    * - B8
-     - OpenSTA 3.1 times a group read with ``-keep_capacitive_coupling`` exactly as at coupling reduction factor 1, so it has no crosstalk analysis to compare with beyond its one factor for the whole design.
+     - OpenSTA 3.1 times a group read with ``-keep_capacitive_coupling`` as at coupling reduction factor 1, within 0.01 ps, so it has no crosstalk analysis to compare with beyond its one factor for the whole design.
      - medium
      - The peer table holds factors 0, 1 and 2 and the kept coupling, and compares each aligned setting with ngspice at its matching factor, as a finding.
-     - ``python -m kozeff coupled-sta`` prints the largest difference between the kept coupling and factor 1 (0.0000 ps on the CI sample of both kits) and the rows where the matching factor misses (see :doc:`results`).
+     - ``python -m kozeff coupled-sta`` prints the largest difference between the kept coupling and factor 1 (0.0090 ps over every aligned sg13g2 row at typ_1p20V_25C) and the rows where the matching factor misses (see :doc:`results`).

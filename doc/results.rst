@@ -538,8 +538,20 @@ Each stage fault is a patch under ``tests/faults`` and a ``[[fault]]`` entry who
      - sg13g2_nor2_1 B rise with A = 0, 25 ps, sg13g2_tuning_ladder_near_1004
      - 0.02
      - slew +175.42% at the driver output (34.32 of the bound)
+   * - aggressor ramps reversed in the gated crosstalk model
+     - sky130
+     - sky130_fd_sc_hd__clkinv_4 A rise, 80 ps, sky130_tuning_coupled_3004 beside sky130_fd_sc_hd__buf_16 switching the same way at 20 ps
+     - 0.36
+     - slew +315.80% at a sink (63.16 of the bound)
+   * - aggressor ramps reversed in the gated crosstalk model
+     - sg13g2
+     - sg13g2_nor2_1 B rise with A = 0, 100 ps, sg13g2_tuning_coupled_3006 beside sg13g2_buf_16 switching the same way at 25 ps
+     - 0.17
+     - delay +259.10% at the driver output (51.82 of the bound)
 
 The sg13g2 rows moved with the DmpCeff window. With sg13g2_buf_4 A rising at 400 ps, the Ctotal and C1/C2 faults left the delay only 5.3% and 5.7% late, just past the bound, so both rows use A falling at 25 ps, whose short window sees less of the far capacitance. The Rd fault moved from sg13g2_mux2_1 to sg13g2_buf_4, because the tail resistance of sg13g2_mux2_1 (about 1.5 kohm) is three times the wire resistance of sg13g2_tuning_tree_far_1003, and dividing it moved the sink slews by only 6%.
+
+The crosstalk fault's command is ``python -m kozeff coupled-row``, the crosstalk check of one aligned same-way row of a tuning group, which it takes from the coupled table or, where CI's sample lacks it, simulates alone (sg13g2_nor2_1 agreed with the full table's row within 0.01 ps in delay and slew). Both rows were chosen among the tuning rows of the full coupled reference where the clean gated model is well within the bound, and the fault makes a same-way aggressor act as an opposite one.
 
 Histograms
 ----------

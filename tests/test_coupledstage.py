@@ -395,3 +395,20 @@ def test_skew_groups_count_the_settings_the_model_finds():
     found, = coupledstage.skew_groups(rows)
 
     assert found[:3] == ("g1", 3, 1) and found[3]["ngspice_worst_delay_ps"] == "130"
+
+
+@pytest.mark.parametrize("stopped", ["", "g1 row: crosstalk-aware Ceff lies below"])
+def test_table_rows_keep_their_columns(stopped):
+    found = entry(1 * PS, stopped=stopped)
+    found.rows = [{"node": "V1:A", "role": "sink", "delay_ps": "100", "slew_ps": "100"}]
+    if not stopped:
+        found.gated = coupledstage.Result(20 * FF, None, 0, 1, {"V1:A": (101 * PS, 99 * PS)}, ())
+    found.factor_stopped = stopped or "g1 row: the load scaled by switch factors aggressor1 -1.000 has no pi"
+
+    row, = coupledstage.table_rows(kits.kit("sg13g2"), kits.kit("sg13g2").corner(), [found])
+    values = dict(zip(coupledstage.COLUMNS, row))
+
+    assert len(row) == len(coupledstage.COLUMNS)
+    assert values["gated_stopped"] == stopped and values["switch_factors"] == ""
+    assert values["factor_stopped"] == found.factor_stopped
+    assert values["gated_delay_ps"] == ("" if stopped else "101.0000")

@@ -665,7 +665,7 @@ def command_crosstalk(arguments):
     if simulator.report.retries:
         print(f"{len(simulator.report.retries)} failed batches were retried pair by pair")
     if arguments.doc:
-        command = f"python -m kozeff crosstalk --kit {kit.name} --doc"
+        command = f"python -m kozeff crosstalk --kit {kit.name}{'' if sweep else ' --no-sweep'} --doc"
         write_generated(f"crosstalk_{kit.name}.rst", command,
                         list_table(crosstalk.SUMMARY_HEADERS, crosstalk.summary_cells(summary)),
                         list_table(crosstalk.ALIGNMENT_HEADERS, crosstalk.alignment_cells(worst)) if worst else [])

@@ -756,10 +756,10 @@ def table_rows(kit, corner, modelled):
         for row in entry.rows:
             node = row["node"]
             values = []
-            for result in (entry.gated, entry.factor):
+            for position, result in enumerate((entry.gated, entry.factor)):
                 values += [f"{value * 1e12:.4f}" for value in result.responses[node]] if result else ["", ""]
                 values.append(f"{result.ceff * 1e15:.4f}" if result else "")
-                if result is entry.gated:
+                if position == 0:
                     values.append(entry.stopped)
             factors = " ".join(f"{name}={value:.4f}" for name, value in entry.factor.factors.items()) \
                 if entry.factor else ""
