@@ -246,6 +246,173 @@ sg13g2:
 
 .. include:: inductance_sg13g2.rst
 
+Coupled groups
+--------------
+
+The coupled reference at the first corner comes from ``python -m kozeff crosstalk --kit sg13g2 --doc`` (every group with every stage driver as the victim, both aggressor drivers quiet and switching, and the skew sweep of the held-out groups) and from ``python -m kozeff crosstalk --kit sky130 --no-sweep --doc`` (the same without the sweep), both with two ngspice sessions. The sky130 sweep was stopped after sky130_fd_sc_hd__buf_8 and part of sky130_fd_sc_hd__a21oi_2, because with the machine shared its held-out batches of sky130_fd_sc_hd__a21oi_2 took about an hour each, so the sweep of sky130 below covers sky130_fd_sc_hd__buf_8 alone (``--splits heldout --drivers sky130_fd_sc_hd__buf_8``, every run from the cache).
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - groups
+     - pairs (groups by victim and aggressor drivers)
+     - batches
+     - runs
+     - rows
+     - rejected time points
+   * - sky130
+     - 17
+     - 136
+     - 52
+     - 1040 (no sweep)
+     - 8160
+     - 0
+   * - sg13g2
+     - 16
+     - 128
+     - 64
+     - 5696 (4096 of the sweep)
+     - 9800 aligned, 25600 swept
+     - 0
+
+Of the sky130 runs, 140 were simulated in this run (557.2 ngspice CPU seconds) and 900 came from the cache of earlier runs of the same decks. The sg13g2 run was made before this release's merge of the RLC lines, and its CPU seconds were not kept.
+
+The delay change of a row is its delay over the quiet run's of the same pair, victim condition and node. A same-way aggressor makes the victim earlier by up to 94% on both kits, and an opposite one later by up to 230% at a sky130 driver output and 125% at an sg13g2 one, the largest on sky130_heldout_coupled_4005 and sg13g2_tuning_coupled_3004. The sg13g2 groups at two and four times the minimum spacing have no coupling capacitor (see :doc:`nets`), so their rows change by less than 0.3%. The tables give the range per aggressor driver, setting and node kind, over the aligned rows of both splits, and for sg13g2 the worst alignments of the sweep.
+
+sky130 (aligned rows):
+
+.. include:: crosstalk_sky130.rst
+
+sg13g2:
+
+.. include:: crosstalk_sg13g2.rst
+
+CI runs the held-out groups at the first corner without the sweep, with sky130_fd_sc_hd__clkinv_4 and sg13g2_buf_4 as the victims. From an empty result cache, pinned to two cores with two ngspice sessions, ``python -m kozeff crosstalk --kit KIT --ci-sample --workers 2`` took the figures below, with each kit on two cores of its own while other work loaded the machine. With both aggressor slews sky130 took 232.6 ngspice CPU seconds, so its sample keeps the aggressors at the fastest slew (20 ps) alone, a cut that the kit table names. Every held-out group and both aggressor drivers stay in both samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit
+     - victim driver
+     - aggressor slews
+     - runs
+     - ngspice CPU
+     - wall time
+   * - sky130, before the cut
+     - sky130_fd_sc_hd__clkinv_4
+     - 20 and 320 ps
+     - 60
+     - 232.6 s
+     - 171.2 s
+   * - sky130
+     - sky130_fd_sc_hd__clkinv_4
+     - 20 ps
+     - 36
+     - 153.0 s
+     - 95.4 s
+   * - sg13g2
+     - sg13g2_buf_4
+     - 25 and 400 ps
+     - 80
+     - 135.8 s
+     - 105.1 s
+
+Crosstalk models
+~~~~~~~~~~~~~~~~
+
+``python -m kozeff coupled --kit KIT --doc`` modelled every row of those tables with the gated and the switch-factor model. On sg13g2 that is 11392 rows (3200 quiet and aligned, 8192 of the sweep), modelled in 4263 s on three worker processes with 8877 CPU seconds, and on sky130 2720 quiet and aligned rows, in 1203 s on two with 2189 CPU seconds, while other work loaded the machine.
+
+Every victim arc and edge of both kits misses 5% or 2 ps on some held-out row, so each stands in ``signoff/pending`` under ``kozeff:crosstalk:`` with its worst delay and slew and its stopped rows. The gated model meets the bound on most quiet rows and loses it under the aggressors, most of all beside the opposite aggressor, where its delays are early and where the charge balance of a weak victim beside sg13g2_buf_16 or sky130_fd_sc_hd__buf_16 has no root in the load range. Counted per row (every node of a victim condition and aggressor setting), on the sg13g2 held-out groups:
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - rows
+     - gated model within 5% or 2 ps
+     - gated model stopped
+     - switch-factor model within
+     - switch-factor model refused or stopped
+   * - quiet
+     - 320
+     - 280
+     - 18
+     - 225
+     - 18
+   * - same way, 25 ps
+     - 320
+     - 225
+     - 49
+     - 155
+     - 102
+   * - same way, 400 ps
+     - 320
+     - 284
+     - 0
+     - 154
+     - 90
+   * - opposite, 25 ps
+     - 320
+     - 161
+     - 102
+     - 154
+     - 102
+   * - opposite, 400 ps
+     - 320
+     - 161
+     - 101
+     - 154
+     - 101
+
+The 18 quiet rows that stop are sg13g2_mux2_1 and sg13g2_nor2_1 on sg13g2_heldout_coupled_4002, whose Ceff lies above the 250 fF end of their tables, as on the beyond nets. On the sky130 held-out groups, of 256 rows per setting, the gated model is within the bound on 208 quiet rows, 154 and 151 same-way rows (20 and 320 ps, 2 and 4 stopped) and only 33 and 32 opposite ones (92 and 87 stopped), and the switch-factor model on 130 quiet rows and on 1 to 18 of the others, refusing 126 to 165 same-way rows.
+
+The tables give, per victim arc and edge and split, the worst delay and slew error of each model over the quiet and aligned rows and the rows that each stopped. The switch-factor model is reported and never gated.
+
+sky130:
+
+.. include:: coupled_stage_sky130.rst
+
+sg13g2:
+
+.. include:: coupled_stage_sg13g2.rst
+
+Skew sweep
+~~~~~~~~~~
+
+Per held-out group, the tables give how many swept settings (victim arc and edge, aggressor driver, setting and slew, at the victim node latest in the aligned run) the gated model puts its worst alignment within a quarter slew of ngspice's, and the setting whose worst alignment is latest in ngspice, with that alignment and delay from ngspice and from the model. On the sg13g2 groups at two and four times the minimum spacing nothing couples, so the delays of a setting differ only by the reference's step error and their worst skew is noise. On the four sg13g2 groups that couple, the model finds the worst alignment within a quarter slew of ngspice's in 75 of 128 same-way settings and 61 of 128 opposite ones, where 57 opposite settings stop at every skew. At ngspice's worst skew its delay at that node is within -5.4% and +2.1% of ngspice's in eight of ten of the 130 settings that it gives (median -0.8%). On sky130, for sky130_fd_sc_hd__buf_8 alone, it finds 24 of 64 same-way and 55 of 64 opposite settings, and at ngspice's worst skew it is within -4.5% and +5.5% in eight of ten of the 90 settings that it gives (median +0.5%).
+
+sky130, sky130_fd_sc_hd__buf_8 only:
+
+.. include:: coupled_skew_sky130.rst
+
+sg13g2:
+
+.. include:: coupled_skew_sg13g2.rst
+
+OpenSTA and the coupling factor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python -m kozeff coupled-sta --kit KIT --doc`` timed every victim condition of the quiet and aligned rows in OpenSTA at coupling reduction factors 0, 1 and 2 and with ``-keep_capacitive_coupling``. The kept coupling timed as factor 1 within 0.009 ps on sg13g2 (0.001 ps on sky130). It is a finding that OpenSTA applies one factor to the whole design and has no alignment: at the factor that matches each setting it misses 5% or 2 ps on most rows under a switching aggressor, and on many quiet rows too, where it grounds an aggressor that its driver only holds. The tables count, per setting and quantity, the rows where the matching factor misses, with the worst.
+
+sky130:
+
+.. include:: coupled_opensta_sky130.rst
+
+sg13g2:
+
+.. include:: coupled_opensta_sg13g2.rst
+
+Design review R25 in ngspice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The case of design review R25 was also run at transistor level, with sky130_fd_sc_hd__clkinv_4 receivers on both nets (8.99 fF each) and sky130_fd_sc_hd__clkinv_4 as the quiet aggressor's driver, through the coupled reference's decks (a script of this work, not committed). ngspice gave 130.96 ps at the driver output and 131.01 ps at the far pin, the gated model the same to 0.01 ps, and the switch-factor model, which grounds the quiet aggressor, 145.79 ps and 145.86 ps (+11.3%).
+
+CI
+~~
+
+CI's sample adds three steps per kit at the first corner, beside the stage check: the coupled reference above, the models and gate on it (``python -m kozeff coupled --ci-sample``), and OpenSTA on the held-out groups. Run alone with two workers, the models took 91.2 CPU seconds (96 rows, 47.4 s) on sky130 and 145.1 CPU seconds (160 rows, 71.8 s) on sg13g2, and OpenSTA under 2 s per kit. The second simulation of R25 (``tests/test_coupledstage_ngspice.py``, three ngspice runs) and the unit tests of the models join the unit tests. ``.ci/run`` was not run for this release.
+
 Stage model
 -----------
 
