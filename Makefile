@@ -29,7 +29,7 @@ METRICS := $(addprefix metrics-,$(KIT_CORNERS))
 OPENSTAS := $(addprefix opensta-,$(KIT_CORNERS))
 DATA := $(addprefix data-,$(KIT_CORNERS))
 
-.PHONY: venv plan libraries nets read-nets samples reference stage metrics opensta data test check signoff pending clean \
+.PHONY: venv plan libraries nets read-nets groups read-groups samples reference stage metrics opensta data test check signoff pending clean \
 	$(LIBRARIES) $(PLANS) $(REFERENCES) $(STAGES) $(METRICS) $(OPENSTAS) $(DATA)
 
 $(VENV)/done: pyproject.toml
@@ -64,12 +64,24 @@ read-nets: $(addprefix library-,$(NET_FIRST_CORNERS))
 	$(RUN) -m kozeff read-nets --kit sky130
 	$(RUN) -m kozeff read-nets --kit sg13g2
 
-# every driver with every committed net, both kinds of sink, and with every RLC line and its twin; writes the
-# receiver share and the inductance share into doc
+# regenerates the committed coupled groups in tests/cases/KIT/coupled and their tables in doc from the kits'
+# extraction rules; only the pin capacitances of groups.csv come from the first corner's library
+groups: $(addprefix library-,$(FIRST_CORNERS))
+	$(RUN) -m kozeff groups --kit sky130 --doc
+	$(RUN) -m kozeff groups --kit sg13g2 --doc
+
+read-groups: $(addprefix library-,$(FIRST_CORNERS))
+	$(RUN) -m kozeff read-groups --kit sky130
+	$(RUN) -m kozeff read-groups --kit sg13g2
+
+# every driver with every committed net, both kinds of sink, with every RLC line and its twin, and with every
+# coupled group, aggressors quiet and switching, with the skew sweep of the held-out groups; writes the receiver
+# share, the inductance share and the delay change into doc
 reference: $(REFERENCES)
 
 $(REFERENCES): reference-%: library-%
 	$(RUN) -m kozeff reference --kit $(kit) --corner $(corner) $(doc) $(WORKER_FLAG)
+	$(RUN) -m kozeff crosstalk --kit $(kit) --corner $(corner) $(doc) $(WORKER_FLAG)
 
 # the stage model of every reference row, with kozeff's and the shipped tables; writes the summaries into doc
 stage: $(STAGES)
@@ -77,6 +89,7 @@ stage: $(STAGES)
 $(STAGES): stage-%: reference-%
 	$(RUN) -m kozeff stage --kit $(kit) --corner $(corner) --shipped $(doc) $(WORKER_FLAG)
 	$(RUN) -m kozeff histograms --kit $(kit) --corner $(corner)
+	$(RUN) -m kozeff coupled --kit $(kit) --corner $(corner) $(doc) $(WORKER_FLAG)
 
 # the moment metrics of every sink against ngspice on the bare nets; writes their summary into doc
 metrics: $(METRICS)
@@ -89,6 +102,7 @@ opensta: $(OPENSTAS)
 
 $(OPENSTAS): opensta-%: stage-%
 	$(RUN) -m kozeff opensta --kit $(kit) --corner $(corner) --all-calculators $(doc)
+	$(RUN) -m kozeff coupled-sta --kit $(kit) --corner $(corner) $(doc)
 	$(RUN) -m kozeff path --kit $(kit) --corner $(corner)
 
 # the data set: every step above from the cache where it can, then the CSV files and reference SDF of each kit and
@@ -98,9 +112,12 @@ data: $(DATA)
 
 $(DATA): data-%: library-%
 	$(RUN) -m kozeff reference --kit $(kit) --corner $(corner) $(doc) --keep-going $(WORKER_FLAG)
+	$(RUN) -m kozeff crosstalk --kit $(kit) --corner $(corner) $(doc) $(WORKER_FLAG)
 	$(RUN) -m kozeff stage --kit $(kit) --corner $(corner) --shipped $(doc) $(WORKER_FLAG)
+	$(RUN) -m kozeff coupled --kit $(kit) --corner $(corner) $(doc) $(WORKER_FLAG)
 	$(RUN) -m kozeff metrics --kit $(kit) --corner $(corner) $(doc) $(WORKER_FLAG)
 	$(RUN) -m kozeff opensta --kit $(kit) --corner $(corner) --all-calculators $(doc)
+	$(RUN) -m kozeff coupled-sta --kit $(kit) --corner $(corner) $(doc)
 	$(RUN) -m kozeff data --kit $(kit) --corner $(corner)
 
 samples: $(addprefix library-,$(FIRST_CORNERS))

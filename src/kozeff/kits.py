@@ -80,6 +80,18 @@ class Driver:
 
 
 @dataclass(frozen=True)
+class Coupling:
+    """The extraction rules that coupled groups read, the rules' metal number of each routing layer, the
+    aggressor drivers, and the victim drivers and aggressor input slews of CI's sample with the reason for each."""
+    rules: str
+    metals: dict
+    strong: str
+    weak: str
+    ci_victims: dict = field(default_factory=dict)
+    ci_aggressor_slews: dict = field(default_factory=dict)
+
+
+@dataclass(frozen=True)
 class Kit:
     name: str
     pdk: str
@@ -116,6 +128,7 @@ class Kit:
     linear_net: str = ""
     fault_nets: tuple = ()
     ci_cells: dict = field(default_factory=dict)
+    coupling: Coupling = None
     # the drivers of the held-out RLC lines in CI's first-corner sample, with the reason for each
     ci_rlc_cells: dict = field(default_factory=dict)
     # the netlist as ngspice cannot read it, rewritten per cell into every deck; None where it is included whole
@@ -242,7 +255,7 @@ def pdk_root():
 
 
 def flow_home():
-    return os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+    return os.environ.get("FLOW_HOME") or "/opt/orfs/flow"
 
 
 # the thresholds of the sky130 and sg13g2 libraries
@@ -305,6 +318,11 @@ SKY130 = Kit(
                          "sky130_fd_sc_hd__clkinv_4": "its A fall and A rise are listed at this corner"},
     },
     ci_rlc_cells={"sky130_fd_sc_hd__buf_16": "the strongest buffer, whose fast edges show the inductance most"},
+    coupling=Coupling("{flow}/platforms/sky130hd/rcx_patterns.rules", {"li1": 1, "met1": 2, "met2": 3},
+                      strong="sky130_fd_sc_hd__buf_16", weak="sky130_fd_sc_hd__clkinv_4",
+                      ci_victims={"sky130_fd_sc_hd__clkinv_4": "one arc, and the victim of design review R25"},
+                      ci_aggressor_slews={20e-12: "the fastest input slew alone: with 320 ps as well the step took "
+                                                  "233 s of ngspice CPU from an empty cache"}),
 )
 
 SG13G2 = Kit(
@@ -356,6 +374,10 @@ SG13G2 = Kit(
                             "sg13g2_buf_4": "its A fall is listed at this corner"},
     },
     ci_rlc_cells={"sg13g2_buf_16": "the strongest buffer, whose fast edges show the inductance most"},
+    coupling=Coupling("{flow}/platforms/ihp-sg13g2/IHP_rcx_patterns.rules", {"Metal1": 1, "Metal2": 2, "Metal3": 3},
+                      strong="sg13g2_buf_16", weak="sg13g2_nor2_1",
+                      ci_victims={"sg13g2_buf_4": "one arc; sg13g2_nor2_1 doubles the runs and the ngspice time"},
+                      ci_aggressor_slews={25e-12: "the fastest input slew", 400e-12: "the slowest input slew"}),
 )
 
 ASAP7 = Kit(

@@ -4,7 +4,7 @@ kozeff produces reference stage delays for a driver cell that drives an RC net. 
 
 The gated numbers stand on a driver library that kozeff characterises itself in ngspice, from the same kit netlists and device models as the reference runs. The library is written in Liberty, with NLDM tables and CCS output current and receiver capacitance groups, under `build/lib/KIT/CORNER/`, one file per kit and corner, and its file and library names say kozeff, the kit and the corner. Nothing in it comes from a shipped Liberty file.
 
-What is built is the driver library of every driver at three corners of each kit (the corners of the locked limits files), for ASAP7 as well, with a timing group per side state where an arc has several and CCS data checked against ngspice, the reader and writer of Liberty files, the Yosys mapping check, the nets, the ngspice reference runs of every driver with every net, the net models (node moments, the two-pole AWE fit and the pi model), the moment metrics against ngspice, OpenSTA beside the reference under five delay calculators and a three-stage path per kit written by OpenSTA's write_path_spice, the stage model (Thevenin driver with the tail resistance of the CCS tables, Ceff over OpenSTA's charge window and the two-step response) with its check on held-out nets at every corner and its receiver model against the physical reference, and the data set of CSV files and reference SDF that `make data` writes. ASAP7 has its driver library alone so far. Its nets, reference runs and stage model are still to come, and every step after the library runs on sky130 and sg13g2 only. The stage model is claimed per corner, driver, input pin and output edge, and every arc and edge is claimed and gated except those listed in `signoff/pending` with their worst errors. The rest of the specification stands in `signoff/pending`, one row per part, with its reason.
+What is built is the driver library of every driver at three corners of each kit (the corners of the locked limits files), for ASAP7 as well, with a timing group per side state where an arc has several and CCS data checked against ngspice, the reader and writer of Liberty files, the Yosys mapping check, the nets, the ngspice reference runs of every driver with every net, the coupled groups from the kits' extraction rules with their ngspice reference of quiet and switching aggressors, crosstalk-aware Ceff on the whole coupled network with the switch-factor model beside it and their gate on the held-out groups, OpenSTA's values at coupling reduction factors 0, 1 and 2, the net models (node moments, the two-pole AWE fit and the pi model), the moment metrics against ngspice, OpenSTA beside the reference under five delay calculators and a three-stage path per kit written by OpenSTA's write_path_spice, the stage model (Thevenin driver with the tail resistance of the CCS tables, Ceff over OpenSTA's charge window and the two-step response) with its check on held-out nets at every corner and its receiver model against the physical reference, and the data set of CSV files and reference SDF that `make data` writes. ASAP7 has its driver library alone so far. Its nets, reference runs and stage model are still to come, and every step after the library runs on sky130 and sg13g2 only. The stage model is claimed per corner, driver, input pin and output edge, and every arc and edge is claimed and gated except those listed in `signoff/pending` with their worst errors. The rest of the specification stands in `signoff/pending`, one row per part, with its reason.
 
 ## Kits
 
@@ -31,6 +31,8 @@ The RLC family in `tests/cases/KIT/rlc/` holds single lines on the upper layers 
 
 Most of these lie below the 0.2 to 1.5 nH/mm that the specification expects, which stands as a listed miss in `signoff/pending`. Every RLC line has a twin without its inductors, made from the same file when it is read, and an RLC pi (C2, R and L in series, C1) in place of the RC pi, which inductance makes impossible. `doc/nets.rst` gives every line's values.
 
+The coupled groups in `tests/cases/KIT/coupled/` are a victim net and one or two aggressor nets beside it on one routing layer, at the layer's minimum width and one, two or four times its minimum spacing, over 100 to 1000 um, one group per SPEF file with a `*D_NET` per net and the coupling capacitors between them, made by `python -m kozeff groups --kit KIT` (tuning seeds from 3000, held-out seeds from 4000). Their coupling and ground capacitance per micrometre come from the OpenRCX extraction rules of the flow's platforms (`$FLOW_HOME/platforms/sky130hd/rcx_patterns.rules` and `$FLOW_HOME/platforms/ihp-sg13g2/IHP_rcx_patterns.rules`, `FLOW_HOME` defaulting to `/opt/orfs/flow`), read at run time. `python -m kozeff crosstalk --kit KIT` runs them in ngspice with the aggressors quiet or switching, and `python -m kozeff coupled --kit KIT` models them with the gated model (the whole group as one linear network with every driver's Thevenin source, and crosstalk-aware Ceff) and the switch-factor model beside it. `doc/nets.rst` gives the rule and the figures, `doc/method.rst` the reference and the models, and `doc/results.rst` their figures.
+
 ## Data set
 
 `make data` writes, per kit and corner, small CSV files and reference SDF files under `build/data/KIT/CORNER/`. They are rebuilt by make and never committed. Each CSV file starts with one line beginning `#` that names the kozeff commit (followed by "with uncommitted changes in" and the first such file where a tracked source file differed from it: the code, decks, Tcl, committed nets, signoff configurations and open items, the Makefile or `pyproject.toml`, but not the manual or this file), the kit, the corner, a digest of the kit files that the runs read (the cell netlist and the model files), the ngspice version and the thresholds at which delays and slews are measured; `pandas.read_csv(path, comment="#")` reads every file. A second `make data` with nothing changed takes every ngspice run from the cache and writes the same bytes.
@@ -42,6 +44,7 @@ Most of these lie below the 0.2 to 1.5 nH/mm that the specification expects, whi
 | `stage.csv` | driver, input pin, side state, input edge, input slew, net and node (driver output or sink) |
 | `metrics.csv` | net, sink and input (a step, or a ramp at each reference slew) |
 | `opensta.csv` | delay calculator and stage row |
+| `coupling.csv` | coupled group, victim driver, input pin, side state, input edge, input slew, aggressor driver, aggressor setting (quiet, or same-way or opposite at an aggressor slew and skew) and victim node |
 | `failed.csv` | pair (driver and net) whose reference run failed; written only when one did, and then `make data` fails |
 
 A pair whose reference run failed has no value in any file. `stage.csv` carries kozeff's stage delay, slew and errors for every claimed arc and edge. Where an arc and edge is listed in `signoff/pending`, or the net is a beyond net, they are left out and the column `pending_row` names the row that says why. The measured errors stand in that row and in `build/stage/KIT/CORNER/stage.csv`, and the row's Ceff, Rd and ramp are still written. The receiver model's values and errors stand wherever the physical reference was run, and `receiver_extrapolated` marks the rows where that model read a table beyond its index or reached a Ceff outside the stage load range, which are reported and not gated. Under ccs_ceff, `ccs_path` in `opensta.csv` separates the rows that OpenSTA timed on its CCS path from those where it fell back to dmp_ceff_elmore. Files are written beside their target and renamed into place, so an interrupted run leaves no half-written file.
@@ -169,6 +172,35 @@ Every column, once:
 | `opensta.csv` | `printed_slew_ps` | the slew that report_dcalc prints for the arc edge; empty under ccs_ceff |
 | `opensta.csv` | `waveform_slew_ps` | the driver waveform slew that report_dcalc prints; empty where the calculator prints none |
 | `opensta.csv` | `ccs_path` | under ccs_ceff, 1 where OpenSTA timed the driver arc on its CCS path and 0 where it fell back to the dmp_ceff_elmore result; empty under the other calculators |
+| `coupling.csv` | `group` | the coupled group's name, as in its SPEF file |
+| `coupling.csv` | `split` | coupled_tuning or coupled_heldout |
+| `coupling.csv` | `driver` | the victim's driver cell |
+| `coupling.csv` | `pin` | the input pin of the victim's arc |
+| `coupling.csv` | `state` | the side-input state of the arc, as PIN=VALUE pairs; empty where the arc has one state |
+| `coupling.csv` | `input_edge` | rise or fall at the victim's input pin |
+| `coupling.csv` | `input_slew_ps` | the 20-80% slew of the victim's input ramp |
+| `coupling.csv` | `output_edge` | rise or fall at the victim's driver output |
+| `coupling.csv` | `aggressor` | the driver of every aggressor net |
+| `coupling.csv` | `mode` | quiet (the aggressors hold the rail that the victim leaves), same or opposite |
+| `coupling.csv` | `aggressor_slew_ps` | the 20-80% slew of the aggressors' input ramps; empty when quiet |
+| `coupling.csv` | `skew_ps` | the aggressors' input 50% point after the victim's; empty when quiet |
+| `coupling.csv` | `node` | the victim's driver output or a victim sink pin, instance:pin |
+| `coupling.csv` | `role` | driver or sink |
+| `coupling.csv` | `coupling_share` | the victim's coupling capacitance over its ground, coupling and receiver pin capacitance for the edge |
+| `coupling.csv` | `gated_ceff_ff` | the gated model's crosstalk-aware Ceff; empty where the row stopped |
+| `coupling.csv` | `gated_delay_ps` | the gated model's delay from the victim's input 50% point to the node's first 50% crossing; empty where the row stopped |
+| `coupling.csv` | `gated_slew_ps` | the gated model's 20-80% slew at the node, between first crossings; empty where the row stopped |
+| `coupling.csv` | `switch_factors` | the switch factor k of every aggressor net that the switch-factor model settled on, as NET=K |
+| `coupling.csv` | `factor_ceff_ff` | the switch-factor model's Ceff; empty where that model refused the row |
+| `coupling.csv` | `factor_delay_ps` | the switch-factor model's delay at the node; empty where it refused the row |
+| `coupling.csv` | `factor_slew_ps` | the switch-factor model's 20-80% slew at the node; empty where it refused the row |
+| `coupling.csv` | `ngspice_delay_ps` | ngspice's delay with the aggressors as set, first crossing |
+| `coupling.csv` | `ngspice_slew_ps` | ngspice's 20-80% slew with the aggressors as set, first crossings |
+| `coupling.csv` | `opensta_factor` | the coupling reduction factor whose grounded coupling matches the setting: 1 quiet, 0 same, 2 opposite |
+| `coupling.csv` | `opensta_delay_ps` | OpenSTA's arrival at the node with read_spef at that factor, under dmp_ceff_elmore |
+| `coupling.csv` | `opensta_slew_ps` | OpenSTA's slew at the node at that factor |
+| `coupling.csv` | `gated_stopped` | why the gated model stopped the row (a crosstalk-aware Ceff outside the table's load range, a net without a driver); empty where it gave values |
+| `coupling.csv` | `factor_stopped` | why the switch-factor model refused the row (a scaled load without a pi); empty where it gave values |
 | `failed.csv` | `driver` | the driver cell of a pair whose reference run failed |
 | `failed.csv` | `net` | the net of that pair |
 | `failed.csv` | `batch` | the ngspice batch that failed |
@@ -183,7 +215,7 @@ On a fresh machine two commands do the work:
 | command | what it does |
 |---|---|
 | `make data` | the main job: installs the Python packages, characterises the driver libraries of both kits at every corner, runs every step below at every corner from the cache where it can, and writes the data set under `build/data/KIT/CORNER/` |
-| `make check` | the test command, as CI runs it: the libraries of both kits at every corner built from the committed characterisation plans, with the check of their CCS data, the unit tests, Yosys mapping onto each library, OpenSTA reading every net, the reference runs and the stage check at every corner (every driver on every held-out net at the first corner, the fixed sample below at the later ones, and at the first corner the held-out RLC lines and their twins under each kit's strongest buffer, with their RLC gate), and at the first corner the stage histograms and the shipped-table comparison, OpenSTA beside the held-out reference, the three-stage paths, the moment metrics of the held-out nets and the data set of that gate sample with its SDF read by OpenSTA, then `signoff run` on both kit configurations (every corner), the open items, and last a comparison of git's status before and after the run, which fails if any step changed a tracked file |
+| `make check` | the test command, as CI runs it: the libraries of both kits at every corner built from the committed characterisation plans, with the check of their CCS data, the unit tests, Yosys mapping onto each library, OpenSTA reading every net and coupled group, the reference runs and the stage check at every corner (every driver on every held-out net at the first corner, the fixed sample below at the later ones, and at the first corner the held-out RLC lines and their twins under each kit's strongest buffer, with their RLC gate), and at the first corner the stage histograms and the shipped-table comparison, OpenSTA beside the held-out reference, the three-stage paths, the moment metrics of the held-out nets, the data set of that gate sample with its SDF read by OpenSTA, and the reference of the held-out coupled groups with both crosstalk models, their gate and OpenSTA beside them, then `signoff run` on both kit configurations (every corner), the open items, and last a comparison of git's status before and after the run, which fails if any step changed a tracked file |
 
 The steps of `make data` can also be run alone:
 
@@ -193,10 +225,10 @@ The steps of `make data` can also be run alone:
 | `make plan` | refines every table of all three kits at every corner from the starting grid and writes the characterisation plans under `plans/KIT/CORNER.csv` (generated files, committed) |
 | `make signoff` | `make libraries`, then `signoff run` on the configurations of all three kits |
 | `make test` | the unit tests, in one pytest process per worker |
-| `make reference` | every driver with every committed net in ngspice, with pin-capacitance and with transistor receivers, into `build/reference/KIT/CORNER/reference.csv`, and with every RLC line and its twin (pin-capacitance sinks) into `reference_rlc.csv`, whose rows carry the inductance share |
-| `make stage` | the stage model of every reference row with kozeff's and with the kit's shipped tables, into `build/stage/KIT/CORNER/`, with error histograms and the summaries in the manual, and of every RLC line and its twin into `stage_rlc.csv`, with the RLC gate on the held-out lines |
+| `make reference` | every driver with every committed net in ngspice, with pin-capacitance and with transistor receivers, into `build/reference/KIT/CORNER/reference.csv`, with every RLC line and its twin (pin-capacitance sinks) into `reference_rlc.csv`, whose rows carry the inductance share, and every driver as the victim of every coupled group with the aggressors quiet and switching, and the skew sweep of the held-out groups, into `coupled.csv` |
+| `make stage` | the stage model of every reference row with kozeff's and with the kit's shipped tables, into `build/stage/KIT/CORNER/`, with error histograms and the summaries in the manual, of every RLC line and its twin into `stage_rlc.csv`, with the RLC gate on the held-out lines, and both crosstalk models of every coupled reference row with their gate into `coupled_stage.csv` |
 | `make metrics` | Elmore, D2M, one-pole, S2M and scaled S2M of every sink against ngspice on the bare nets, into `build/metrics/KIT/CORNER/metrics.csv`, with histograms |
-| `make opensta` | OpenSTA's values of every reference row under four delay calculators, into `build/sta/KIT/CORNER/opensta.csv`, with every RLC line and its twin, and the three-stage path of each kit |
+| `make opensta` | OpenSTA's values of every reference row under four delay calculators, into `build/sta/KIT/CORNER/opensta.csv`, with every RLC line and its twin, of every aligned coupled row at coupling reduction factors 0, 1 and 2 and with the coupling kept, into `coupled_opensta.csv`, and the three-stage path of each kit |
 
 The make targets call the command line, `python -m kozeff COMMAND` (in `build/venv`), whose commands are:
 
@@ -205,9 +237,15 @@ The make targets call the command line, `python -m kozeff COMMAND` (in `build/ve
 | `library` | characterises the kit's drivers at one corner and writes the Liberty library, and with `--doc` the corner's centre table in `doc` |
 | `nets` | generates the kit's nets as SPEF with Verilog wrappers in `tests/cases`, and with `--doc` their summary in `doc` |
 | `read-nets` | has OpenSTA read every net, every RLC line and its twin with every driver, its wrapper and the library |
+| `groups` | generates the kit's coupled groups as SPEF with Verilog wrappers in `tests/cases/KIT/coupled`, and with `--doc` their tables in `doc` |
+| `read-groups` | has OpenSTA read every coupled group with its wrapper and the library, with the coupling grounded and kept |
 | `poles` | writes the AWE poles of every sink of every committed net to `doc/awe_poles.csv` |
 | `reference` | runs every driver with the committed nets in ngspice |
+| `crosstalk` | runs every driver as the victim of the committed coupled groups in ngspice, aggressors quiet and switching, with the skew sweep |
 | `stage` | models every reference row and gates the held-out nets, and the held-out RLC lines apart from them |
+| `coupled` | models every coupled reference row with the gated and the switch-factor model, gates the held-out groups and reports the skew sweep |
+| `coupled-sta` | has OpenSTA time every aligned coupled row at coupling reduction factors 0, 1 and 2 and with the coupling kept, beside the models and ngspice |
+| `coupled-row` | the crosstalk check of one victim arc and aggressor setting on one coupled group (the faults' command) |
 | `stage-row` | the stage check of one driver, arc, edge and slew on one net (the faults' command) |
 | `histograms` | draws the error histograms of the stage table per kit and per driver |
 | `metrics` | the moment metrics of every sink against ngspice on the bare nets |
@@ -221,7 +259,7 @@ The make targets call the command line, `python -m kozeff COMMAND` (in `build/ve
 
 `python -m kozeff --help` lists them, and `python -m kozeff COMMAND --help` gives each command's options. The tables that the manual includes are written only under `--doc`, which make passes at the first corner of each kit and `make check` never passes. The `poles` and `sample` commands write into `doc` whenever they run, and CI runs neither.
 
-`.ci/run` installs the Debian packages that these need and then runs `make check`. CI must end within 60 minutes on a machine of two cores, so it does not refine the libraries. A build from the plan (`python -m kozeff library --from-plan`) simulates every index point of the committed plan and the centres of the grid cells whose row and column indices sum to a multiple of six, checks those centres against the interpolation budget and adds no point. It writes the same library as a refined build from the same plan (`tests/test_plan.py` holds one cell to that). The physical reference, with the receivers' transistors, runs at the first corner only. At the later corners CI makes the CCS check's second ngspice runs, the gate's reference runs and the held-out stage check only for the drivers named in the kit table (`ci_cells` in `src/kozeff/kits.py`, with the reason for each: the strongest buffer and the drivers with arcs listed at that corner), on the held-out net of lowest seed of each family and dominance. `make data` and `make signoff` add every driver and net at every corner and the refinement of every table. Nothing that CI runs is chosen by the commit. Set `WORKERS=N` to choose the number of ngspice sessions per kit, and of the processes in which the stage step models its rows; the default is the number of cores that the build may use. Every build prints its ngspice CPU seconds, from which the time on two cores is judged.
+`.ci/run` installs the Debian packages that these need and then runs `make check`. CI must end within 60 minutes on a machine of two cores, so it does not refine the libraries. A build from the plan (`python -m kozeff library --from-plan`) simulates every index point of the committed plan and the centres of the grid cells whose row and column indices sum to a multiple of six, checks those centres against the interpolation budget and adds no point. It writes the same library as a refined build from the same plan (`tests/test_plan.py` holds one cell to that). The physical reference, with the receivers' transistors, runs at the first corner only. At the later corners CI makes the CCS check's second ngspice runs, the gate's reference runs and the held-out stage check only for the drivers named in the kit table (`ci_cells` in `src/kozeff/kits.py`, with the reason for each: the strongest buffer and the drivers with arcs listed at that corner), on the held-out net of lowest seed of each family and dominance. The held-out coupled groups run at the first corner without the skew sweep, with the victim drivers and aggressor input slews that the kit table names (`ci_victims` and `ci_aggressor_slews` of its `coupling`, with the reason for each). `make data` and `make signoff` add every driver and net at every corner and the refinement of every table. Nothing that CI runs is chosen by the commit. Set `WORKERS=N` to choose the number of ngspice sessions per kit, and of the processes in which the stage step models its rows; the default is the number of cores that the build may use. Every build prints its ngspice CPU seconds, from which the time on two cores is judged.
 
 ## Sign-off
 
@@ -244,10 +282,12 @@ The limits files `signoff/sky130.limits.toml`, `signoff/sg13g2.limits.toml` and 
 | `src/kozeff/pending.py` | the open-items list, which CI prints |
 | `src/kozeff/nets.py` | ladder and tree generator, wire R and C from the technology LEF, Verilog wrappers |
 | `src/kozeff/spef.py` | SPEF writer and reader, RC tree |
+| `src/kozeff/coupled.py` | coupled groups: the extraction rules' tables, the generator, the group's SPEF writer and reader, Verilog wrappers and OpenSTA's read check |
 | `src/kozeff/moments.py` | G and C of a net and the moment recursion, on floats or exact rationals |
 | `src/kozeff/awe.py` | two-pole fit from four moments, one-pole fallback, step and ramp responses |
 | `src/kozeff/pimodel.py` | admittance moments and the pi model, solved with sympy |
 | `src/kozeff/reference.py` | reference decks of driver and net pairs, batches, measurements and the receiver share |
+| `src/kozeff/crosstalk.py` | reference decks of coupled groups with quiet and switching aggressors, their batches, the skew sweep and the delay change against the quiet run |
 | `src/kozeff/ceff.py` | Thevenin driver from the tables, Ceff iteration, pi-load and second-step responses |
 | `src/kozeff/stage.py` | the stage model of reference rows, its errors, the held-out check and the linear-part comparison |
 | `src/kozeff/metrics.py` | moment metrics with their ramp extension, and their runs on the bare nets |
