@@ -737,7 +737,7 @@ The RLC gate takes the held-out lines, ``rlc_heldout``, with the bound of the RC
 
 Every line's twin is modelled too, against the twin's own ngspice values, and reported beside the line as the worst error of each driver and quantity on the twins. The twins are not gated.
 
-The first corner needs ``reference_rlc.csv``, and the step fails without it. A later corner may lack it while ``signoff/pending`` lists ``kozeff:rlc-gate:later-corners``, since CI runs the RLC reference at the first corner only. With ``--ci-sample`` at the first corner the RLC gate needs only the held-out groups of the kit's RLC sample of drivers (``ci_rlc_cells``, the strongest buffer), which CI runs on every held-out line, and judges those drivers' RLC rows in full. ``make stage`` gates every driver.
+Every corner needs ``reference_rlc.csv``, and the step fails without it, except a later corner on CI's sample (``--ci-sample``), since CI runs the RLC reference at the first corner only. The step then says that the RLC gate was not run there. With ``--ci-sample`` at the first corner the RLC gate needs only the held-out groups of the kit's RLC sample of drivers (``ci_rlc_cells``, the strongest buffer), which CI runs on every held-out line, and judges those drivers' RLC rows in full. ``make stage`` gates every driver.
 
 The step also runs a second simulation of the least damped group of the run, the one whose RLC pi behind Rd overshoots the most under a step: ngspice drives the same line from the same Thevenin ramp and Rd, and the step prints the second step's values against it at every node. At the first corner no group overshoots, and the step says so. ``tests/test_stage_ngspice.py`` runs the comparison on sg13g2_buf_16 A falling at 400 ps into sg13g2_rlc_tuning_5001 at fast_1p32V_m40C, whose RLC pi behind Rd (53.6 ohm) overshoots by 8.2%, and holds the driver output and the far sink to 1% in delay and slew. Its far sink's dominant mode is a complex pair.
 

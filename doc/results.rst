@@ -605,6 +605,172 @@ sg13g2:
 
 .. include:: stage_rlc_sg13g2.rst
 
+Slow and fast corners
+~~~~~~~~~~~~~~~~~~~~~
+
+The RLC reference of every later corner was run with ``python -m kozeff reference --kit KIT --corner CORNER --splits rlc_tuning rlc_heldout --physical none --workers 2`` and modelled with ``python -m kozeff stage --kit KIT --corner CORNER --workers 2``, the reference on the sources of commit 0988fd6 and the stage step on those of 2011d60, beside each corner's RC reference from an earlier full run. The reference took 3117.1 ngspice CPU seconds at ss_100C_1v60 and 2161.5 at ff_n40C_1v95 on sky130, and 3259.7 at slow_1p08V_125C and 1679.5 at fast_1p32V_m40C on sg13g2, ff_n40C_1v95 and fast_1p32V_m40C partly from the result cache of the fault search (36 and 42 runs). Modelling the lines and twins took 218.5, 272.1, 317.4 and 287.6 CPU seconds.
+
+Only sg13g2_buf_16 misses, at fast_1p32V_m40C, on both edges: ``kozeff:stage-model:fast_1p32V_m40C:rlc:sg13g2_buf_16:A:fall`` (worst slew -9.17%, 1.83 of the bound) and ``kozeff:stage-model:fast_1p32V_m40C:rlc:sg13g2_buf_16:A:rise`` (worst slew -11.90% and delay -4.05%) stand in ``signoff/pending``. 11 of the 480 held-out sg13g2 groups miss there, on four of the eight held-out lines, and 9 of the 480 tuning groups, on sg13g2_rlc_tuning_5001 and sg13g2_rlc_tuning_5003. The misses follow the tail resistance of sg13g2_buf_16 on these rows, 54 to 89 ohm at fast_1p32V_m40C, 78 to 138 ohm at the first corner and 136 to 211 ohm at slow_1p08V_125C, where it passes with a worst of 0.39 of the bound. Every sky130 driver passes at both corners. On the tuning lines sky130_fd_sc_hd__buf_16 misses at ff_n40C_1v95 in 2 of 384 groups (-5.63% sink slew on sky130_rlc_tuning_5001, A falling at 20 ps). The largest inductance share of any row is 1.1917, the driver-output slew of sg13g2_buf_16 on sg13g2_rlc_tuning_5001 at fast_1p32V_m40C (A falling at 25 ps), and the largest of sky130 is 1.0287, that of sky130_fd_sc_hd__buf_16 on sky130_rlc_tuning_5001 at ff_n40C_1v95 (A falling at 80 ps). The worst held-out errors per corner and driver, with the RC families of the same runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - driver
+     - RLC lines, delay
+     - RLC lines, slew
+     - twins, delay
+     - twins, slew
+     - RC families, delay
+     - RC families, slew
+     - largest inductance share, delay and slew
+   * - ss_100C_1v60
+     - sky130_fd_sc_hd__a21oi_2
+     - -0.64%
+     - +0.75%
+     - -0.65%
+     - +0.76%
+     - +1.67%
+     - -3.12%
+     - 1.0000, 1.0002
+   * - ss_100C_1v60
+     - sky130_fd_sc_hd__buf_16
+     - -0.99%
+     - +0.86%
+     - -0.97%
+     - +0.76%
+     - +4.81% (misses)
+     - -24.39% (misses)
+     - 0.9995, 1.0045
+   * - ss_100C_1v60
+     - sky130_fd_sc_hd__buf_8
+     - -0.61%
+     - +0.94%
+     - -0.59%
+     - +0.98%
+     - +1.68% (misses)
+     - -6.81% (misses)
+     - 0.9998, 1.0013
+   * - ss_100C_1v60
+     - sky130_fd_sc_hd__clkinv_4
+     - -0.68%
+     - +1.06%
+     - -0.68%
+     - +1.06%
+     - +1.51%
+     - -4.20%
+     - 0.9999, 0.9995
+   * - ff_n40C_1v95
+     - sky130_fd_sc_hd__a21oi_2
+     - -0.66%
+     - -1.92%
+     - -0.66%
+     - -1.90%
+     - -3.71%
+     - -4.42%
+     - 1.0003, 1.0008
+   * - ff_n40C_1v95
+     - sky130_fd_sc_hd__buf_16
+     - -0.68%
+     - -3.76%
+     - -0.47%
+     - -2.02%
+     - +7.20% (misses)
+     - -19.77% (misses)
+     - 0.9987, 1.0179
+   * - ff_n40C_1v95
+     - sky130_fd_sc_hd__buf_8
+     - -0.62%
+     - +1.21%
+     - -0.57%
+     - +1.05%
+     - -3.94% (misses)
+     - -24.22% (misses)
+     - 1.0008, 1.0060
+   * - ff_n40C_1v95
+     - sky130_fd_sc_hd__clkinv_4
+     - -0.71%
+     - -0.91%
+     - -0.71%
+     - -0.89%
+     - -4.96% (misses)
+     - -6.02% (misses)
+     - 0.9998, 1.0012
+   * - slow_1p08V_125C
+     - sg13g2_buf_16
+     - -0.89%
+     - -1.95%
+     - -0.78%
+     - +1.42%
+     - +3.33% (misses)
+     - -18.03% (misses)
+     - 1.0025, 0.9869
+   * - slow_1p08V_125C
+     - sg13g2_buf_4
+     - -0.71%
+     - +0.95%
+     - -0.68%
+     - +0.92%
+     - +1.32%
+     - -2.83%
+     - 0.9995, 1.0015
+   * - slow_1p08V_125C
+     - sg13g2_mux2_1
+     - -1.11%
+     - +0.50%
+     - -1.11%
+     - +0.50%
+     - +1.36%
+     - -1.22%
+     - 1.0001, 1.0002
+   * - slow_1p08V_125C
+     - sg13g2_nor2_1
+     - -0.73%
+     - +0.55%
+     - -0.73%
+     - +0.56%
+     - +1.18%
+     - -1.20%
+     - 0.9994, 1.0021
+   * - fast_1p32V_m40C
+     - sg13g2_buf_16
+     - -4.05% (misses)
+     - -11.90% (misses)
+     - -0.81%
+     - -2.28%
+     - +4.06% (misses)
+     - -12.64% (misses)
+     - 1.0543, 1.1358
+   * - fast_1p32V_m40C
+     - sg13g2_buf_4
+     - -1.17%
+     - -1.20%
+     - -0.48%
+     - +1.06%
+     - +4.25% (misses)
+     - -5.06% (misses)
+     - 0.9920, 0.9926
+   * - fast_1p32V_m40C
+     - sg13g2_mux2_1
+     - +1.04%
+     - +0.69%
+     - -1.03%
+     - +0.72%
+     - +1.30%
+     - -2.81%
+     - 1.0003, 0.9989
+   * - fast_1p32V_m40C
+     - sg13g2_nor2_1
+     - -0.88%
+     - +1.10%
+     - -0.77%
+     - +1.10%
+     - +1.84%
+     - -3.23%
+     - 0.9970, 1.0037
+
+At fast_1p32V_m40C the step ran the second simulation on the least damped group, sg13g2_buf_16 A falling at 400 ps into sg13g2_rlc_heldout_6000, whose RLC pi behind Rd (53.6 ohm) overshoots by 11.03%. The second step and ngspice agreed within 0.05% at the driver output and both sinks (35 modes, the sinks' dominant mode -186.9 +- 275.8j per ns).
+
 Planted faults
 --------------
 
