@@ -573,7 +573,7 @@ On the held-out lines the RLC gate misses in none of the 384 sky130 groups and i
      - -2.23%
      - 1.0009, 0.9974
 
-On every driver but the two strongest buffers a line and its twin have the same worst error within 0.05%, since the inductance moves their reference by less than 0.5%. The misses of sg13g2_buf_16 come from the Thevenin driver, not from the second step, which solves the model's circuit exactly (the second simulation below). Behind its tail resistance (78 ohm to 138 ohm on these rows) the model's own inductance share is the opposite of ngspice's. On sg13g2_rlc_heldout_6006 with A rising at 25 ps the model's sink slew on the line is 0.964 of that on the twin, while ngspice's is 1.033 of the twin's, and on sg13g2_rlc_tuning_5001 the model's is 0.894 against ngspice's 1.016. The linear source sharpens the edge that the line's inductance lets through, and the transistor output stage, which behaves as a current source over most of the swing (see Current-limited output stages above), does not. The twins of the same rows are within 0.1% (6006) and 0.7% (5001). The weak drivers read their tables beyond the index on the long lines, 66 of the 384 held-out groups of sky130 (sky130_fd_sc_hd__a21oi_2 and sky130_fd_sc_hd__clkinv_4) and 96 of the 480 of sg13g2 (sg13g2_mux2_1 and sg13g2_nor2_1). They stay gated, and all of them are within the bound. The largest inductance share of any RLC row is 1.0968, the driver-output slew of sg13g2_buf_16 on the tuning line sg13g2_rlc_tuning_5001 (A falling at 100 ps). On the held-out lines it is 1.0334, at the sinks of sg13g2_rlc_heldout_6006 (A rising at 25 ps), and on sky130 1.0111 (held out) and 1.0182 (tuning), both driver-output slews of sky130_fd_sc_hd__buf_16.
+On every driver but the two strongest buffers a line and its twin have the same worst error within 0.05%, since the inductance moves their reference by less than 0.5%. The misses of sg13g2_buf_16 come from the Thevenin driver, not from the second step, which solves the model's circuit exactly (the second simulation below). Behind its tail resistance (78 ohm to 138 ohm on these rows) the model's own inductance share is the opposite of ngspice's. On sg13g2_rlc_heldout_6006 with A rising at 25 ps the model's sink slew on the line is 0.964 of that on the twin, while ngspice's is 1.033 of the twin's, and on sg13g2_rlc_tuning_5001 the model's is 0.894 against ngspice's 1.016. The linear source sharpens the edge that the line's inductance lets through, and the transistor output stage, which behaves as a current source over most of the swing (see :doc:`method`, Current-limited output stages), does not. The twins of the same rows are within 0.1% (6006) and 0.7% (5001). The weak drivers read their tables beyond the index on the long lines, 66 of the 384 held-out groups of sky130 (sky130_fd_sc_hd__a21oi_2 and sky130_fd_sc_hd__clkinv_4) and 96 of the 480 of sg13g2 (sg13g2_mux2_1 and sg13g2_nor2_1). They stay gated, and all of them are within the bound. The largest inductance share of any RLC row at the first corner is 1.0968, the driver-output slew of sg13g2_buf_16 on the tuning line sg13g2_rlc_tuning_5001 (A falling at 100 ps). On the held-out lines it is 1.0334, at the sinks of sg13g2_rlc_heldout_6006 (A rising at 25 ps), and on sky130 1.0111 (held out) and 1.0182 (tuning), both driver-output slews of sky130_fd_sc_hd__buf_16.
 
 The first version of the stage model on RLC lines, with the two-pole fits of :doc:`method` in its second step, missed on sky130_fd_sc_hd__buf_16 A falling (driver-output slew -5.96%) and passed sg13g2_buf_16 with a worst of 0.97 of the bound, because its nodes fell back to one pole and lost the inductance, which on sg13g2_buf_16 happened to offset the Thevenin driver's error.
 
