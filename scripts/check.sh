@@ -83,7 +83,7 @@ checks_without_simulation() {
     done
 }
 
-# the libraries come first, because some tests read the first corner's and every later step reads its own
+# the libraries come first, because the tests read them and every later step reads its own
 for ((index = 0; index < count; index++)); do
     built=()
     for kit in sky130 sg13g2; do
@@ -109,10 +109,11 @@ for ((index = 0; index < count; index++)); do
         fi
     done
     if [ $index -eq 0 ]; then
-        background unit-tests step "unit tests over the workers" scripts/unit_tests.sh
         background reads checks_without_simulation
     fi
 done
+# some tests read a later corner's library, so they start once every library is built
+background unit-tests step "unit tests over the workers" scripts/unit_tests.sh
 
 # the gate's reference on every held-out net and the named tuning nets at the first corner, with the held-out RLC
 # lines and their twins under the kit's strongest buffer, and on CI's sample of cells and held-out nets at the
