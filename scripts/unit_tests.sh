@@ -4,6 +4,8 @@
 # because the ngspice tests take most of the time
 set -u
 cd "$(dirname "$0")/.."
+# the tests import numpy before kozeff sets one BLAS thread, and some fork workers after it has run
+export OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 MKL_NUM_THREADS=1
 python=build/venv/bin/python
 count=${WORKERS:-$(nproc)}
 logs=build/unit-tests
